@@ -54,6 +54,17 @@ are grouped by block, oscillator first.
    seeded random current of 1 uA rms, about the tank's thermal noise, and
    runs 120 ns.
 
+1.9 Relaxation mode at the slow corner
+   In the first transistor loop at the slow corner the tank died 80 ns
+   after release, while the drains went on toggling every few
+   nanoseconds. Below the band each drain sees only the 10 pF blocking
+   capacitor, and with the gates coupled from the opposite drain the pair
+   formed an astable multivibrator with a loop gain of about 4 (gm R_g Cc
+   over the blocking capacitance). The gates now take the opposite side
+   from the coil, which the coil shorts below the band, so that mode has no
+   gain left. The least amplitude at the slow corner rose from 0.26 to
+   0.32 V.
+
 2. Loop runs
 ============
 

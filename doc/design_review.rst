@@ -138,8 +138,8 @@ the shortest run that shows it.
      - The coil centre is grounded and the switches tie straight to the
        taps. The pair reaches the coil through 10 pF blocking
        capacitors, each drain has its own PMOS source, and each gate is
-       AC-coupled to the opposite drain and DC-tied to its own, so the
-       pair cannot latch.
+       AC-coupled to the opposite side of the coil and DC-tied to its own
+       drain, so the pair can neither latch nor run as a multivibrator.
      - Project row band_step: every code must raise the frequency by at
        least 0.5 % (vco bench).
    * - R2-2

@@ -30,7 +30,7 @@ and the measurement code and loop model are Python (dietapline/).
 The coil's centre is grounded, so the tap switches see the full supply on
 their gates. The cross-coupled NMOS pair reaches the coil through 10 pF
 blocking capacitors, each drain has its own PMOS source, and each gate is
-AC-coupled to the opposite drain and DC-tied to its own.
+AC-coupled to the opposite side of the coil and DC-tied to its own drain.
 
 ## 2. Results
 

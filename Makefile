@@ -2,16 +2,19 @@
 # Makefile   tests, sign-off, benches and plots
 # ----------------------------------------------------------------------------
 
-PYTHON   ?= python3
-CORNER   ?= typ
-KIT_INIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-BLOCKS   := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+SHELL       := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
+PYTHON      ?= python3
+CORNER      ?= typ
+KIT_INIT    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+BLOCKS      := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 export PDK := ihp-sg13g2
 # ngspice runs side by side inside one bench; sign-off in CI uses one
 export DIETAPLINE_JOBS ?= 2
 
-.PHONY: test signoff vco model loop blocks $(BLOCKS) logic plots clean
+.PHONY: test signoff vco model loop pump blocks $(BLOCKS) logic crossings plots clean
 
 # ---- the two main jobs --------------------------------------------------------
 
@@ -23,7 +26,7 @@ signoff:
 
 # ---- one bench at one corner, while designing -----------------------------------
 
-vco model loop:
+vco model loop pump:
 	signoff sim signoff/dietapline.toml $@ --corner $(CORNER)
 
 # ---- block decks, each in its own folder -------------------------------------------
@@ -44,6 +47,17 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/mash111_tb.vvp rtl/mash111.sv tb/mash111_tb.sv
 	vvp -n build/logic/mash111_tb.vvp
+	$(PYTHON) benches/logic.py
+
+# ---- crossings, outside CI ------------------------------------------------------------
+# Every block deck at slow and cold, fast and hot at low supply, and with the
+# passives against the transistors; the oscillator bench at the first two.
+
+crossings:
+	mkdir -p build/crossings
+	$(PYTHON) tools/crossings.py
+	signoff sim signoff/dietapline.toml vco --corner slow --at temp=-40 | tee build/crossings/vco_slow_cold.log
+	signoff sim signoff/dietapline.toml vco --corner fast --at temp=105 --at vdd=1.14 | tee build/crossings/vco_fast_hot_low.log
 
 # ---- plots from the last typical runs --------------------------------------------
 

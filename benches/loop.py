@@ -1,51 +1,71 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py  Settling run and closed loop on transistors
+# loop.py  Settling run, transistor loop and model comparison
 # ----------------------------------------------------------------------------
 
+import argparse
+import json
+import os
+import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dietapline import loop, measure                                   # noqa: E402
+from dietapline import loop, loopmodel, measure                       # noqa: E402
 from dietapline import oscillator as osc                               # noqa: E402
 from dietapline.spice import (Corner, SimulationError, print_figures,  # noqa: E402
-                              read_table, run_deck, run_many)
+                              read_table, run_deck)
 
 FIT_CONTROLS = (0.45, 0.50, 0.575, 0.65, 0.70)
-START_ERROR = -2.0e-9          # aimed residual at the first compared edge
 NOMINAL_SETTLED = 1.2e-9       # offset current / pump current x period
+SETTLE_START = -1.5e-9         # aimed residual at the first compared edge
+CHECK_OFFSET = -0.6e-9         # run started near lock, feedback this much early
+AIM_TOLERANCE = 0.3e-9
+LONG_START = -1.2e-9           # run started off lock
 ALIGN_TOLERANCE = 0.25e-9
-ALIGN_TRIES = 3
+ALIGN_TRIES = 4
+AIM_STOP = 18e-9
 SETTLE_WINDOW = 1e-6
+STEP_WINDOW = 1.5e-6           # twice R1 C1, where the response has died
+LOCK_CYCLES = 40
+GUESS = loopmodel.Filter(4.72e3, 156.3e-12, 2.2e-12, 39.3e3, 0.75e-12)
+# The pump's own output resistance (near 0.7 Mohm) bends Z below 30 kHz and
+# the resistors' spread capacitance above 20 MHz, both far from crossover.
+FIT_BAND = (50e3, 20e6)
 
+
+# ----------------------------------------------------------------------------
+# Blocks at this corner
+# ----------------------------------------------------------------------------
 
 def band_and_fit(corner):
     """Band whose mid-control frequency lies nearest the target, and a
     quadratic fit of its tuning curve about 0.575 V."""
-    folder = corner.folder
-    jobs = [(osc.tran_deck(corner, code, osc.CONTROL_MID, 16e-9, f"band_{code}"),
-             folder, f"band_{code}", ()) for code in osc.CODES]
-    run_many(jobs)
-    mid = {code: osc.read_tank(folder, f"band_{code}", 6e-9)[0] for code in osc.CODES}
-    code = min(mid, key=lambda c: abs(mid[c] - loop.TARGET))
+    mid = osc.run_points(corner, [(code, osc.CONTROL_MID, None, None) for code in osc.CODES],
+                         name="band")
+    frequency = {code: mid[code, osc.CONTROL_MID, None, None][0] for code in osc.CODES}
+    code = min(frequency, key=lambda c: abs(frequency[c] - loop.TARGET))
 
-    names = {control: f"fit_{control:.3f}" for control in FIT_CONTROLS}
-    jobs = [(osc.tran_deck(corner, code, control, 16e-9, names[control]), folder,
-             names[control], ()) for control in FIT_CONTROLS]
-    run_many(jobs)
+    points = [(code, control, None, None) for control in FIT_CONTROLS]
+    curve = osc.run_points(corner, points, name="fit")
     controls = np.array(FIT_CONTROLS)
-    frequency = np.array([osc.read_tank(folder, names[c], 6e-9)[0] for c in FIT_CONTROLS])
-    fit = np.polyfit(controls - osc.CONTROL_MID, frequency, 2)
+    measured = np.array([curve[point][0] for point in points])
+    fit = np.polyfit(controls - osc.CONTROL_MID, measured, 2)
     roots = np.roots(fit - np.array([0, 0, loop.TARGET]))
     roots = roots[np.isreal(roots)].real + osc.CONTROL_MID
     if not len(roots):
         raise SimulationError(f"band {code} never reaches {loop.TARGET / 1e9:.3f} GHz")
     v_lock = roots[np.argmin(np.abs(roots - osc.CONTROL_MID))]
     return code, fit, v_lock
+
+
+def gain_at(fit, voltage):
+    return np.polyval(np.polyder(fit), voltage - osc.CONTROL_MID)
 
 
 def vtune_load(corner, code, v_lock):
@@ -67,23 +87,98 @@ echo "vtune_load = $&load"
     return run_deck(deck, corner.folder, "vtune_load", expect=("vtune_load",))["vtune_load"]
 
 
+def pump_and_filter(corner, code, v_lock):
+    """Pump current at the loop's trim code with vctrl at the lock voltage,
+    and the filter fitted to its transimpedance with the band's varactors
+    on vtune."""
+    trim = " ".join("trim_high" if (loop.TRIM >> bit) & 1 else "0" for bit in range(4))
+    supply = f"{corner.vdd:.4f}"
+    common = f"""{corner.includes()}
+vsupply vdd 0 dc {{vdd}}
+vtrim trim_high 0 dc {{vdd}}
+{osc.bias_block("vdd", ("ibias_vco", "ibias_cml", "ibias_div", "ibias_out"))}
+xpump up down {trim} 0 0 vctrl iref
++ vpreset_low vpreset_mid vpreset_high vdd 0 charge_pump"""
+
+    pump = f"""pump current at the loop trim
+{common}
+vup up 0 dc 0
+vdown down 0 dc 0
+vhold vctrl 0 dc {v_lock:.4f}
+.control
+op
+let idle = i(vhold)
+echo "pump_idle = $&idle"
+alter vup dc={supply}
+op
+let up = i(vhold)
+echo "pump_up = $&up"
+alter vup dc=0
+alter vdown dc={supply}
+op
+let down = i(vhold)
+echo "pump_down = $&down"
+.endc
+.end
+"""
+    into = run_deck(pump, corner.folder, "pump", expect=("pump_idle", "pump_up", "pump_down"))
+    current = 0.5 * (into["pump_up"] - into["pump_down"])
+
+    impedance_deck = f"""filter transimpedance
+{common}
+vup up 0 dc 0
+vdown down 0 dc 0
+xfilter vctrl vtune 0 loop_filter
+cw_vtune vtune 0 20f
+{osc.resonator(code, "vtune")}
+ipump 0 vctrl dc 0 ac 1
+* bias tee: holds vctrl at the lock voltage against the bleed, open above 1 kHz
+vhold hold 0 dc {v_lock:.4f}
+lhold hold vctrl 1k
+.control
+ac dec 40 10e3 300e6
+wrdata filter.impedance real(v(vtune)) imag(v(vtune))
+.endc
+.end
+"""
+    run_deck(impedance_deck, corner.folder, "filter")
+    table = read_table(corner.folder / "filter.impedance", ["real", "imag"])
+    band = (table["time"] >= FIT_BAND[0]) & (table["time"] <= FIT_BAND[1])
+    impedance = table["real"][band] + 1j * table["imag"][band]
+    try:
+        fitted = loopmodel.fit_filter(table["time"][band], impedance, GUESS)
+    except ValueError as error:
+        raise SimulationError(f"filter fit: {error}") from error
+    return current, fitted
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
 def align(corner, make_deck, name, target):
-    """Move the reference so that the edge pair after release starts
-    `target` apart (feedback minus reference)."""
-    start = loop.Start(delay=3e-9)
+    """Move the behavioural feedback's starting phase so that the edge pair
+    after release starts `target` apart (feedback minus reference), with the
+    PFD idle before that pair. The reference stays where it is, so the
+    modulator's words do not move. It starts early so that the feedback can
+    follow it while still low at time 0: the kit flip-flop that a high clock
+    meets in the operating point starts set."""
+    start = loop.Start(delay=loop.EARLIEST_DELAY)
+    phase = -((start.delay + target) / loop.PERIOD % 1.0)
     for attempt in range(ALIGN_TRIES):
         stop = start.pair_edge + 1.5e-9
-        run_deck(make_deck(start, stop, f"{name}_align{attempt}", False), corner.folder,
-                 f"{name}_align{attempt}")
-        error = loop.pair_error(corner.folder, f"{name}_align{attempt}", corner.vdd, start)
+        run = f"{name}_align{attempt}"
+        run_deck(make_deck(start, stop, run, False, phase), corner.folder, run)
+        ref, feedback = loop.edges(corner.folder, run, corner.vdd)
+        chosen = ref[np.argmin(np.abs(ref - start.pair_edge - 0.3e-9))]
+        nearest = feedback[np.argmin(np.abs(feedback - chosen))]
+        error = nearest - chosen
         if abs(error - target) < ALIGN_TOLERANCE:
-            return start
-        delay = start.delay + (error - target)
-        while delay < 1e-9:
-            delay += loop.PERIOD
-        while delay >= 1e-9 + loop.PERIOD:
-            delay -= loop.PERIOD
-        start = loop.Start(delay=delay)
+            detector = loop.detector_start(corner.folder, run, corner.vdd)
+            if not loop.detector_idle(ref, feedback, min(chosen, nearest) - 1e-12, detector):
+                raise SimulationError(f"{name}: the PFD does not pair the first compared edges")
+            return start, phase
+        phase = -((-phase + (target - error) / loop.PERIOD) % 1.0)
     raise SimulationError(f"{name}: start error not reached in {ALIGN_TRIES} runs")
 
 
@@ -101,65 +196,140 @@ def compared(corner, name, start, behavioural, count=None):
     return ref, feedback, moduli, phase / loop.TARGET
 
 
-def settling(corner, fit, load):
+def write_residual(path, ref, residual, model):
+    np.savetxt(path, np.column_stack((ref, residual, model)), delimiter=",",
+               header="reference_edge_s,residual_s,model_s", comments="")
+
+
+def model_start(table, at, settled_voltage, residual):
+    """Filter state at edge 0 of a run, about the settled tuning voltage."""
+    voltages = loop.sample(table["time"], [table["c1"], table["vctrl"], table["vtune"]], at)
+    return np.concatenate((voltages - settled_voltage, [residual]))
+
+
+def settling(corner, fit, load, v_lock, model):
     """Behavioural settling run: output frequency error over its last
-    microsecond and the loop's own settled phase.
+    microsecond, the loop's settled phase, the lock error over its first
+    40 cycles and the model against its response.
 
     The frequency is the oscillator cycles that the divider counted over
     the last microsecond's feedback intervals (the words it divided by),
     over the time those intervals took."""
-    def deck(start, stop, name, released):
-        return loop.settling_deck(corner, fit, start, stop, name, load, released)
+    def deck(start, stop, name, released, phase):
+        return loop.settling_deck(corner, fit, start, stop, name, load, released, v_lock,
+                                  phase)
 
-    start = align(corner, deck, "settle", NOMINAL_SETTLED + START_ERROR)
+    start, phase = align(corner, deck, "settle",
+                         NOMINAL_SETTLED + loop.reset_word_phase() + SETTLE_START)
     stop = start.pair_edge + loop.SETTLE_CYCLES * loop.PERIOD
-    run_deck(deck(start, stop, "settle", True), corner.folder, "settle")
+    run_deck(deck(start, stop, "settle", True, phase), corner.folder, "settle")
 
     ref, feedback, moduli, phase = compared(corner, "settle", start, True)
     settled = np.mean((feedback - ref - phase)[-100:])
-    np.savetxt(corner.folder / "settle_residual.csv",
-               np.column_stack((ref, feedback - ref - phase - settled)),
-               delimiter=",", header="reference_edge_s,residual_s", comments="")
+    residual = feedback - ref - phase - settled
 
     window = round(SETTLE_WINDOW / loop.PERIOD)
     cycles = np.sum(moduli[-window - 1:-1])
     frequency = cycles / (feedback[-1] - feedback[-window - 1])
     ppm = 1e6 * abs(frequency / loop.TARGET - 1)
-    vtune = read_table(corner.folder / "settle.state", ["vtune"])["vtune"][-1]
-    start_error = (feedback - ref - phase)[0] - settled
-    return ppm, settled, start_error, vtune
+
+    lock_pct = measure.lock_error_pct(ref[:LOCK_CYCLES + 1], feedback[:LOCK_CYCLES + 1],
+                                      moduli[:LOCK_CYCLES], loop.N_MEAN, 1 / loop.TARGET,
+                                      settled + phase[0], last=8)
+
+    state = read_table(corner.folder / "settle.state", ["vtune", "vctrl", "c1"])
+    last = state["time"] >= state["time"][-1] - SETTLE_WINDOW
+    settled_voltage = np.mean(state["vtune"][last])
+    pump_current, loop_filter = model
+    gain = gain_at(fit, settled_voltage)
+    predicted = loop.phase_response(loop_filter, pump_current, gain,
+                                    model_start(state, ref[0], settled_voltage, residual[0]),
+                                    len(ref))
+    step = ref - ref[0] < STEP_WINDOW
+    step_pct = loop.step_error_pct(residual[step], predicted[step])
+    write_residual(corner.folder / "settle_residual.csv", ref, residual, predicted)
+
+    return {"ppm": ppm, "settled": settled, "start": residual[0], "lock_pct": lock_pct,
+            "step_pct": step_pct, "voltage": settled_voltage, "gain": gain,
+            "peak": residual[np.argmax(np.abs(residual[1:])) + 1]}
 
 
-def transistor_run(corner, code, settled):
-    """Forty reference cycles of the whole loop on transistors."""
-    def deck(start, stop, name, released):
-        return loop.transistor_deck(corner, code, start, stop, name, released)
+def aim_run(corner, code, v_lock, name):
+    """Short transistor run without release, from which the start is aimed."""
+    start = loop.Start(delay=loop.EARLIEST_DELAY)
+    run_deck(loop.transistor_deck(corner, code, start, AIM_STOP, name, False, v_lock),
+             corner.folder, name)
+    return start
 
-    start = align(corner, deck, "loop", settled + START_ERROR)
-    stop = start.pair_edge + (loop.CYCLES + 0.5) * loop.PERIOD
-    run_deck(deck(start, stop, "loop", True), corner.folder, "loop")
+
+def aimed(corner, name, start, target):
+    folder = corner.folder
+    tank = read_table(folder / f"{name}.tank", ["tank"])
+    oscillator = measure.crossings(tank["time"], tank["tank"], 0.0, rising=True, minimum=12)
+    ref, feedback = loop.edges(folder, name, corner.vdd)
+    word_time, word = loop.word_table(folder, name, corner.vdd)
+    # the self-biased buffer's delay settles after its first edges
+    lag = (ref[-1] - start.delay) % loop.PERIOD
+    detector = loop.detector_start(folder, name, corner.vdd)
+    delay, predicted = loop.aim_delay(oscillator, feedback, word_time, word, start.delay,
+                                      target, lag, detector)
+    return loop.Start(delay=delay), predicted
+
+
+def transistor_run(corner, code, v_lock, aim, name, target, cycles, settled, settle, model):
+    """`cycles` reference cycles of the whole loop on transistors, from a
+    start aimed `target` off the settled phase."""
+    aim_error = settled + loop.reset_word_phase() + target
+    start, predicted = aimed(corner, aim, loop.Start(delay=loop.EARLIEST_DELAY), aim_error)
+    if abs(predicted - aim_error) > AIM_TOLERANCE:
+        print(f"{name}: the nearest start that the PFD pairs cleanly lies "
+              f"{(predicted - aim_error) * 1e9:+.2f} ns from the aim")
+    stop = start.pair_edge + (cycles + 0.5) * loop.PERIOD
+    run_deck(loop.transistor_deck(corner, code, start, stop, name, True, v_lock),
+             corner.folder, name)
 
     folder = corner.folder
-    ref, feedback, moduli, phase = compared(corner, "loop", start, False, loop.CYCLES + 1)
+    ref, feedback, moduli, phase = compared(corner, name, start, False, cycles + 1)
+    residual = feedback - ref - phase - settled
     vco_period = 1 / loop.TARGET
 
-    error_pct = measure.lock_error_pct(ref, feedback, moduli, loop.N_MEAN, vco_period,
-                                       settled + phase[0], last=8)
-    residual = feedback - ref - phase - settled
-    np.savetxt(folder / "lock_residual.csv", np.column_stack((ref, residual)),
-               delimiter=",", header="reference_edge_s,residual_s", comments="")
-
-    tank = read_table(folder / "loop.tank", ["tank"])
+    tank = read_table(folder / f"{name}.tank", ["tank"])
     oscillator = measure.crossings(tank["time"], tank["tank"], 0.0, rising=True, minimum=2)
     shift = loop.count_window_shift(oscillator, feedback, vco_period)
     errors, _ = measure.count_errors(oscillator, feedback - shift, moduli)
 
-    state = read_table(folder / "loop.state", ["vtune", "supply"])
+    state = read_table(folder / f"{name}.state", ["vtune", "supply", "vctrl", "c1"])
     window = state["time"] >= ref[-1] - 8 * loop.PERIOD
     supply = np.trapezoid(state["supply"][window], state["time"][window]) / \
         (state["time"][window][-1] - state["time"][window][0])
-    return error_pct, errors, supply * corner.vdd, residual[0]
 
+    pump_current, loop_filter = model
+    predicted = loop.phase_response(loop_filter, pump_current, settle["gain"],
+                                    model_start(state, ref[0], settle["voltage"], residual[0]),
+                                    len(ref))
+    write_residual(folder / f"{name}_residual.csv", ref, residual, predicted)
+
+    # charge over each cycle, from 1.5 ns before its reference edge, after release
+    capacitances = (loop_filter.c1, loop_filter.c2, loop_filter.c3)
+    voltages = [state["c1"], state["vctrl"], state["vtune"]]
+    bounds = np.append(ref - 1.5e-9, ref[-1] + loop.PERIOD - 1.5e-9)
+    charge = np.diff(loop.filter_charge(state["time"], voltages, capacitances, bounds))
+    sign_errors = loop.correction_sign_errors(feedback - ref - settled, charge, residual)
+
+    return {"start": residual[0], "count_errors": errors, "sign_errors": sign_errors,
+            "power": supply * corner.vdd, "residual": residual, "ref": ref,
+            "feedback": feedback, "moduli": moduli, "phase": phase,
+            "model_pct": loop.step_error_pct(residual, predicted)}
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# ----------------------------------------------------------------------------
+# Sign-off form: settling run and ten cycles started in lock
+# ----------------------------------------------------------------------------
 
 def main():
     corner = Corner.from_environment()
@@ -167,23 +337,130 @@ def main():
 
     code, fit, v_lock = band_and_fit(corner)
     load = vtune_load(corner, code, v_lock)
-    ppm, settled, settle_start, vtune_end = settling(corner, fit, load)
-    error_pct, errors, power, start_error = transistor_run(corner, code, settled)
+    model = pump_and_filter(corner, code, v_lock)
 
+    # the settling run and the aim of the transistor run are independent
+    workers = min(2, int(os.environ.get("DIETAPLINE_JOBS", "1")))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        settle_job = pool.submit(settling, corner, fit, load, v_lock, model)
+        aim_job = pool.submit(aim_run, corner, code, v_lock, "check_aim")
+        settle = settle_job.result()
+        aim_job.result()
+
+    check = transistor_run(corner, code, v_lock, "check_aim", "check", CHECK_OFFSET,
+                           loop.CHECK_CYCLES, settle["settled"], settle, model)
+    if abs(check["start"]) > loop.PERIOD / 2:
+        raise SimulationError(f"check run started {check['start'] * 1e9:.3f} ns off the "
+                              "settled phase")
+    (corner.folder / "lock_residual.csv").write_text(
+        (corner.folder / "check_residual.csv").read_text())
+
+    pump_current, loop_filter = model
+    crossover, margin = loopmodel.Loop(pump_current, settle["gain"], loop.N_MEAN,
+                                       loop_filter).margin()
+    (corner.folder / "loop_state.json").write_text(json.dumps({
+        "code": int(code), "fit": list(map(float, fit)), "v_lock": float(v_lock),
+        "settled": float(settle["settled"]), "voltage": float(settle["voltage"]),
+        "gain": float(settle["gain"]), "pump_current": float(pump_current),
+        "filter": [loop_filter.r1, loop_filter.c1, loop_filter.c2, loop_filter.r3,
+                   loop_filter.c3]}, indent=1))
+
+    print("lock_error_pct is read from the settling run (transistor bias, reference "
+          "buffer, PFD, pump and filter; behavioural oscillator and divider) over its "
+          f"first {LOCK_CYCLES} cycles; the {loop.LONG_CYCLES}-cycle run of the whole "
+          "loop on transistors is make loop-long")
+    print(f"count_errors, correction_sign_errors and power_mw are read from "
+          f"{loop.CHECK_CYCLES} cycles of the whole loop on transistors started in lock")
+    print("step_error_pct compares the linear model with the settling run over its "
+          f"first {STEP_WINDOW * 1e6:.1f} us")
+    print(f"ngspice CPU time of this corner: {cpu_minutes():.1f} min")
     print_figures("loop", {
         "band_code": code,
         "vtune_lock_v": v_lock,
         "vtune_load_ff": load * 1e15,
-        "settle_ppm": ppm,
-        "settle_start_error_ns": settle_start * 1e9,
-        "settled_phase_ns": settled * 1e9,
-        "settle_vtune_v": vtune_end,
-        "start_error_ns": start_error * 1e9,
-        "lock_error_pct": error_pct,
-        "count_errors": errors,
-        "power_mw": power * 1e3,
+        "pump_current_ua": pump_current * 1e6,
+        "model_crossover_mhz": crossover / 1e6,
+        "model_margin_deg": margin,
+        "settle_ppm": settle["ppm"],
+        "settle_start_error_ns": settle["start"] * 1e9,
+        "settle_peak_ns": settle["peak"] * 1e9,
+        "settled_phase_ns": settle["settled"] * 1e9,
+        "settle_vtune_v": settle["voltage"],
+        "lock_error_pct": settle["lock_pct"],
+        "step_error_pct": settle["step_pct"],
+        "check_start_error_ns": check["start"] * 1e9,
+        "check_model_error_pct": check["model_pct"],
+        "count_errors": check["count_errors"],
+        "correction_sign_errors": check["sign_errors"],
+        "power_mw": check["power"] * 1e3,
+    })
+
+
+# ----------------------------------------------------------------------------
+# Long run by hand: forty cycles of the whole loop started off lock
+# ----------------------------------------------------------------------------
+
+def corner_from_run(folder):
+    """The corner of an earlier sign-off run of this bench, from its header."""
+    header = (folder / "header.spice").read_text()
+
+    def value(pattern):
+        match = re.search(pattern, header, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"{folder}/header.spice: no match for {pattern}")
+        return match.group(1)
+
+    # ngspice reads its start-up file from the run folder, as under signoff
+    if "PDK_ROOT" not in os.environ:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(kit.glob("*.osdi"))
+    if not models:
+        raise SimulationError(f"no OSDI models in {kit}")
+    target = folder / "long"
+    target.mkdir(exist_ok=True)
+    (target / ".spiceinit").write_text("\n".join(
+        ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        + [f"osdi {path}" for path in models]) + "\n")
+    return Corner(folder.name, value(r"mos_(\w+)"), float(value(r"^\.param vdd=([0-9.]+)")),
+                  float(value(r"^\.temp ([-0-9.]+)")),
+                  float(value(r"^\.param coil_q=([0-9.]+)")),
+                  folder / "header.spice", folder / "cells.spice", target)
+
+
+def long_run(folder):
+    corner = corner_from_run(folder)
+    state = json.loads((folder / "loop_state.json").read_text())
+    loop.compile_logic(corner.folder)
+    model = (state["pump_current"], loopmodel.Filter(*state["filter"]))
+    settle = {"gain": state["gain"], "voltage": state["voltage"]}
+
+    aim_run(corner, state["code"], state["v_lock"], "long_aim")
+    run = transistor_run(corner, state["code"], state["v_lock"], "long_aim", "long",
+                         LONG_START, loop.LONG_CYCLES, state["settled"], settle, model)
+    if abs(run["start"]) < 1e-9:
+        raise SimulationError(f"long run started only {run['start'] * 1e9:.3f} ns off")
+    error_pct = measure.lock_error_pct(run["ref"], run["feedback"], run["moduli"],
+                                       loop.N_MEAN, 1 / loop.TARGET,
+                                       state["settled"] + run["phase"][0], last=8)
+    print(f"whole loop on transistors, {loop.LONG_CYCLES} cycles, corner {corner.name}")
+    print(f"ngspice CPU time: {cpu_minutes():.1f} min")
+    print_figures("loop_long", {
+        "long_start_error_ns": run["start"] * 1e9,
+        "long_lock_error_pct": error_pct,
+        "long_count_errors": run["count_errors"],
+        "long_correction_sign_errors": run["sign_errors"],
+        "long_model_error_pct": run["model_pct"],
+        "long_power_mw": run["power"] * 1e3,
     })
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--long", type=Path, metavar="RUN_FOLDER",
+                        help="run the 40-cycle transistor loop from an earlier run's folder")
+    arguments = parser.parse_args()
+    if arguments.long:
+        long_run(arguments.long.resolve())
+    else:
+        main()

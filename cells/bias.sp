@@ -2,8 +2,8 @@
 * bias.sp: beta-multiplier bias, presets and pump reference
 * ----------------------------------------------------------------------
 
-.subckt bias enable ibias_vco ibias_cml ibias_div ibias_out iref vbias_var
-+ vpreset_low vpreset_mid vpreset_high vdd vss
+.subckt bias enable ibias_vco ibias_cml ibias_div ibias_out ibias_window iref
++ vbias_var vpreset_low vpreset_mid vpreset_high vwindow_low vwindow_high vdd vss
 
 * ----------------------------------------------------------------------
 * Enable
@@ -14,6 +14,7 @@ xmoff_pgate pgate     enable   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p
 xmoff_ngate ngate     enable_b vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls core gates off
 xmoff_start start     enable_b vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds start-up off
 xmoff_pbus  pbus      enable   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls output mirrors off
+xmoff_vbus  vco_bus   enable   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls the oscillator mirror off
 xmoff_iref  iref_gate enable   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pulls pump mirror off
 
 * ----------------------------------------------------------------------
@@ -24,6 +25,7 @@ xmcore_p2 pgate pgate vdd         vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p  ad=1.
 xmcore_n1 ngate ngate vss         vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; W/L 1, moderate inversion at 5 uA
 xmcore_n2 pgate ngate core_source vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; four units of xmcore_n1, K = 4
 xrcore core_source vss vss rppd w=1u l=80u  ; sets 50 uA outputs at typ
+
 
 * ----------------------------------------------------------------------
 * Start-up
@@ -43,19 +45,33 @@ xmstart_kick  pgate start    ngate vss sg13_lv_nmos w=1u    l=0.5u ng=1 as=0.34p
 * gate does not slow the core on start-up.
 xmbus_n   pbus      ngate vss vss sg13_lv_nmos w=2u  l=2u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; copy of xmcore_n1
 xmbus_p   pbus      pbus  vdd vdd sg13_lv_pmos w=5u  l=2u ng=1  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  ; unit of the output mirrors
-xmout_vco ibias_vco pbus  vdd vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p   ad=9.5p  ps=64.4u  pd=53.8u   ; 10 units, 2 % over the pin range
+xmout_vco ibias_vco vco_bus vdd vdd sg13_lv_pmos w=55u l=2u ng=11 as=12.1p ad=10.4p ps=70.9u pd=58.8u  ; 11 units, the cascoded copy runs 9 % low
 xmout_cml ibias_cml pbus  vdd vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p   ad=9.5p  ps=64.4u  pd=53.8u   ; 10 units, 2 % over the pin range
 xmout_div ibias_div pbus  vdd vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p   ad=9.5p  ps=64.4u  pd=53.8u   ; 10 units, 2 % over the pin range
 xmout_out ibias_out pbus  vdd vdd sg13_lv_pmos w=50u l=2u ng=10 as=11p   ad=9.5p  ps=64.4u  pd=53.8u   ; 10 units, 2 % over the pin range
+xmout_win ibias_window pbus vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.2p ad=1.9p ps=14.4u pd=11.2u ; 2 units, 10 uA for the window comparator
+
+* The oscillator's current has a branch of its own with a cascoded copy,
+* because drain-induced barrier lowering in xmbus_n moves pbus with the
+* supply and the oscillator turns its current into pushing. The cascode
+* gate is a copy of xmcore_n1 raised by the core current across 50 kohm.
+xmcasc_p  casc_bias pgate     vdd vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  ; copy of xmcore_p2
+xrcasc    casc_bias casc_foot vss rppd w=0.5u l=96u  ; 50 kohm, 0.25 V
+xmcasc_n  casc_foot casc_foot vss vss sg13_lv_nmos w=2u  l=2u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; copy of xmcore_n1
+xmvco_n   vco_drain ngate     vss vss sg13_lv_nmos w=2u  l=2u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; copy of xmcore_n1
+xmvco_c   vco_bus   casc_bias vco_drain vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=10.76u pd=19.36u  ; holds vco_drain near 0.25 V
+xmvco_p   vco_bus   vco_bus   vdd vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  ; unit of xmout_vco
 
 * ----------------------------------------------------------------------
 * Preset ladder
 * ----------------------------------------------------------------------
 xrladder0 vpreset_low  ladder_foot  vss rppd w=2u l=21.72u  ; 2850 ohm
-xrladder1 vpreset_mid  vpreset_low  vss rppd w=2u l=20.32u  ; 2668 ohm
-xrladder2 pump_ref     vpreset_mid  vss rppd w=2u l=0.89u   ; 149.5 ohm
-xrladder3 vpreset_high pump_ref     vss rppd w=2u l=22.94u  ; 3008 ohm
-xrladder4 vdd          vpreset_high vss rppd w=2u l=22.21u  ; 2913 ohm
+xrladder1 vwindow_low  vpreset_low  vss rppd w=2u l=7.552u  ; 1013 ohm, 1/3 of the supply
+xrladder2 vpreset_mid  vwindow_low  vss rppd w=2u l=12.51u  ; 1655 ohm
+xrladder3 pump_ref     vpreset_mid  vss rppd w=2u l=0.89u   ; 149.5 ohm
+xrladder4 vwindow_high pump_ref     vss rppd w=2u l=11.89u  ; 1575 ohm, 5/8 of the supply
+xrladder5 vpreset_high vwindow_high vss rppd w=2u l=10.79u  ; 1433 ohm
+xrladder6 vdd          vpreset_high vss rppd w=2u l=22.21u  ; 2913 ohm
 xmladder_off ladder_foot enable vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; 60 ohm, counted in xrladder0
 
 * ----------------------------------------------------------------------
@@ -95,12 +111,20 @@ xrstring20 string19   vss      vss rppd w=2u l=18u
 * ----------------------------------------------------------------------
 * Varactor bias
 * ----------------------------------------------------------------------
-* vbias_var follows 0.479 of the supply through vpreset_mid. The
-* 100 kohm and 2.5 pF filter keeps supply ripple above 1 MHz off the
-* varactors, at the cost of about 1.2 us to settle after enable.
-xmvar_source  replica     pgate   vdd         vdd sg13_lv_pmos w=4u   l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   ; 4 uA for the filter slew
-xmvar_replica replica     replica vpreset_mid vss sg13_lv_nmos w=2u   l=0.2u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   ; varactor length, 2 uA/um puts the C-V step mid-range
-xmvar_return  vpreset_mid ngate   vss         vss sg13_lv_nmos w=1.6u l=2u   ng=1 as=0.544p ad=0.544p ps=3.88u  pd=3.88u   ; takes the 4 uA back out of the tap
+* vbias_var is a replica stacked on two diodes and fed with 4 uA from
+* the core, so it follows the varactor threshold, falls 1.0 to 1.5 mV/K and
+* moves only 0.06 to 0.1 V/V with the supply. The source runs in weak
+* inversion, because at the slow corner it has 0.16 V of headroom. At the
+* slow corner and -40 C it runs out of headroom and sits about 20 mV below
+* the supply. The 100 kohm and 2.5 pF filter keeps the varactors' swing off
+* it, at about 1.2 us to settle after enable.
+xmvar_sink    var_drain  ngate      vss        vss sg13_lv_nmos w=6u   l=8u   ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u  ; 4 uA, slews the filter in 0.6 us
+xmvar_casc    var_gate   casc_bias  var_drain  vss sg13_lv_nmos w=10u  l=1u   ng=2 as=1.9p   ad=3.4p   ps=13.26u pd=23.68u  ; cascode against the supply
+xmvar_diode   var_gate   var_gate   vdd        vdd sg13_lv_pmos w=80u  l=2u   ng=8 as=13.6p  ad=12.0p  ps=99.4u  pd=83.0u   ; weak inversion
+xmvar_source  replica    var_gate   vdd        vdd sg13_lv_pmos w=80u  l=2u   ng=8 as=13.6p  ad=12.0p  ps=99.4u  pd=83.0u   ; 4 uA within 0.1 V of the supply
+xmvar_replica replica    replica    var_stack1 vss sg13_lv_nmos w=10u  l=0.2u ng=5 as=2.04p  ad=1.7p   ps=14.04u pd=11.7u   ; varactor length
+xmvar_copy1   var_stack1 var_stack1 var_stack2 vss sg13_lv_nmos w=5u   l=2u   ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  ; density of xmcore_n1
+xmvar_copy2   var_stack2 var_stack2 vss        vss sg13_lv_nmos w=20u  l=2u   ng=2 as=3.8p   ad=3.4p   ps=25.76u pd=23.68u  ; weak inversion, sets the slope
 xrvar_filter1 replica    var_filter vss rppd w=0.5u l=96u  ; 50 kohm
 xrvar_filter2 var_filter vbias_var  vss rppd w=0.5u l=96u  ; 50 kohm
 xcvar_filter vbias_var vss cap_cmim w=41u l=41u  ; 2.5 pF, 600 kHz pole with 100 kohm
@@ -109,6 +133,7 @@ xcvar_filter vbias_var vss cap_cmim w=41u l=41u  ; 2.5 pF, 600 kHz pole with 100
 * Wire loads
 * ----------------------------------------------------------------------
 cw_pbus      pbus      vss 15f  ; 150 um
+cw_vco_bus   vco_bus   vss 5f   ; 50 um
 cw_ngate     ngate     vss 6f   ; 60 um
 cw_iref_gate iref_gate vss 6f   ; 60 um
 

@@ -49,7 +49,7 @@ xp_pcb      pcas         pcas         vdd          vdd  sg13_lv_pmos w=2.4u    l
 * ------------------------------------------------------------------------
 xn_dref     dref         nbias        vss          vss  sg13_lv_nmos w=5u      l=0.5u   ng=5   ad=1.1p      as=1.1p      pd=8.2u     ps=8.2u ; five sink units
 xn_drefc    nbias        ncas         dref         vss  sg13_lv_nmos w=10u     l=0.4u   ng=5   ad=2.2p      as=2.2p      pd=14.2u    ps=14.2u ; five cascode units
-xn_ucopy    ucopy        nbias        vss          vss  sg13_lv_nmos w=5u      l=0.5u   ng=5   ad=1.1p      as=1.1p      pd=8.2u     ps=8.2u ; copy for the up reference
+xn_ucopy    ucopy        nbias_f      vss          vss  sg13_lv_nmos w=5u      l=0.5u   ng=5   ad=1.1p      as=1.1p      pd=8.2u     ps=8.2u ; copy for the up reference
 xn_ucopyc   pbias        ncas         ucopy        vss  sg13_lv_nmos w=10u     l=0.4u   ng=5   ad=2.2p      as=2.2p      pd=14.2u    ps=14.2u ; copy for the up reference
 xp_urefc    pbias        pcas         uref         vdd  sg13_lv_pmos w=15u     l=0.2u   ng=5   ad=3.3p      as=3.3p      pd=20.2u    ps=20.2u ; five cascode units
 xp_uref     uref         pbias        vdd          vdd  sg13_lv_pmos w=15u     l=0.5u   ng=5   ad=3.3p      as=3.3p      pd=20.2u    ps=20.2u ; five source units
@@ -57,17 +57,77 @@ xp_uref     uref         pbias        vdd          vdd  sg13_lv_pmos w=15u     l
 * ------------------------------------------------------------------------
 * Pump currents and steering
 * ------------------------------------------------------------------------
-xp_up       up_src       pbias        vdd          vdd  sg13_lv_pmos w=237u    l=0.5u   ng=79  ad=45.48p    as=45.48p    pd=270.32u  ps=270.32u ; 79 units offset the copy error
+xp_up       up_src       pbias_f      vdd          vdd  sg13_lv_pmos w=237u    l=0.5u   ng=79  ad=45.48p    as=45.48p    pd=270.32u  ps=270.32u ; 79 units offset the copy error
 xp_upc      up_node      pcas         up_src       vdd  sg13_lv_pmos w=240u    l=0.2u   ng=80  ad=45.6p     as=46.5p     pd=270.4u   ps=277u ; flat to 0.75 V at slow
 xp_uploop   vctrl        up_loop_b    up_node      vdd  sg13_lv_pmos w=40u     l=0.13u  ng=8   ad=7.6p      as=9.1p      pd=43.04u   ps=53.64u ; drop 40 mV at 380 uA
 xp_updummy  dummy        up_dummy_b   up_node      vdd  sg13_lv_pmos w=40u     l=0.13u  ng=8   ad=7.6p      as=9.1p      pd=43.04u   ps=53.64u ; matches the loop switch
-xn_dn       dn_src       nbias        vss          vss  sg13_lv_nmos w=80u     l=0.5u   ng=80  ad=15.2p     as=15.5p     pd=110.4u   ps=113u ; Vdsat 0.12 V at 380 uA, slow
+xn_dn       dn_src       nbias_f      vss          vss  sg13_lv_nmos w=80u     l=0.5u   ng=80  ad=15.2p     as=15.5p     pd=110.4u   ps=113u ; Vdsat 0.12 V at 380 uA, slow
 xn_dnc      dn_node      ncas         dn_src       vss  sg13_lv_nmos w=160u    l=0.4u   ng=80  ad=30.4p     as=31p       pd=190.4u   ps=195u ; flat down to 0.40 V at slow
 xn_dnloop   vctrl        dn_loop      dn_node      vss  sg13_lv_nmos w=20u     l=0.13u  ng=4   ad=3.8p      as=5.3p      pd=21.52u   ps=32.12u ; drop 30 mV at 380 uA
 xn_dndummy  dummy        dn_dummy     dn_node      vss  sg13_lv_nmos w=20u     l=0.13u  ng=4   ad=3.8p      as=5.3p      pd=21.52u   ps=32.12u ; matches the loop switch
-xn_bleed    bleed_src    nbias        vss          vss  sg13_lv_nmos w=12u     l=0.5u   ng=12  ad=2.28p     as=2.58p     pd=16.56u   ps=19.16u ; 12 of 80 units, 15 %
+xn_bleed    bleed_src    nbias_f      vss          vss  sg13_lv_nmos w=12u     l=0.5u   ng=12  ad=2.28p     as=2.58p     pd=16.56u   ps=19.16u ; 12 of 80 units, 15 %
 xn_bleedc   bleed_node   ncas         bleed_src    vss  sg13_lv_nmos w=24u     l=0.4u   ng=12  ad=4.56p     as=5.16p     pd=28.56u   ps=33.16u ; 12 of 80 units, 15 %
 xn_bleedsw  vctrl        run          bleed_node   vss  sg13_lv_nmos w=2u      l=0.13u  ng=1   ad=0.68p     as=0.68p     pd=4.68u    ps=4.68u ; off in preset
+
+* ------------------------------------------------------------------------
+* Gate filters
+* ------------------------------------------------------------------------
+* The reference branches carry 1/16 of the pump current, so their noise
+* reaches vctrl sixteen times larger. 400 kohm and 80 pF on each output
+* gate line (5 kHz) keep it out of the loop band. In preset the switches
+* short the resistors, so that a new trim code settles in well under a
+* microsecond instead of 0.2 ms.
+xr_nf1      nbias        nf1          vss          rppd w=1u      l=388u ; 100 kohm of 400
+xr_nf2      nf1          nf2          vss          rppd w=1u      l=388u ; 100 kohm of 400
+xr_nf3      nf2          nf3          vss          rppd w=1u      l=388u ; 100 kohm of 400
+xr_nf4      nf3          nbias_f      vss          rppd w=1u      l=388u ; 100 kohm of 400
+xr_pf1      pbias        pf1          vss          rppd w=1u      l=388u ; 100 kohm of 400
+xr_pf2      pf1          pf2          vss          rppd w=1u      l=388u ; 100 kohm of 400
+xr_pf3      pf2          pf3          vss          rppd w=1u      l=388u ; 100 kohm of 400
+xr_pf4      pf3          pbias_f      vss          rppd w=1u      l=388u ; 100 kohm of 400
+xc_nf01     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf02     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf03     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf04     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf05     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf06     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf07     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf08     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf09     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf10     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf11     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf12     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf13     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf14     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf15     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf16     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf17     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf18     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf19     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_nf20     nbias_f      vss          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf01     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf02     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf03     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf04     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf05     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf06     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf07     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf08     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf09     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf10     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf11     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf12     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf13     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf14     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf15     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf16     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf17     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf18     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf19     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xc_pf20     pbias_f      vdd          cap_cmim w=52u     l=52u ; one of 20, 80 pF in all
+xn_nbyp     nbias        run_b        nbias_f      vss  sg13_lv_nmos w=4u      l=0.13u  ng=1   ad=1.36p     as=1.36p     pd=8.68u    ps=8.68u ; shorts the filter in preset
+xn_pbyp     pbias        run_b        pbias_f      vss  sg13_lv_nmos w=4u      l=0.13u  ng=1   ad=1.36p     as=1.36p     pd=8.68u    ps=8.68u ; shorts the filter in preset
+xp_pbyp     pbias        run          pbias_f      vdd  sg13_lv_pmos w=8u      l=0.13u  ng=2   ad=1.52p     as=2.72p     pd=8.76u    ps=17.36u ; p side, gate line near 0.7 V
 
 * ------------------------------------------------------------------------
 * Switch drivers

@@ -11,7 +11,9 @@
 + centre
 
 * ---- section inductances (tap plan) ----------------------------------------
-.param l0     = 60.80p
+* Half the step out of band 0, the lowest-gain band, comes off that band's
+* margin, so l0 is kept short.
+.param l0     = 46.00p
 .param l1     = 32.00p
 .param l2     = 41.32p
 .param l3     = 44.26p

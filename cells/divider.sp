@@ -4,8 +4,10 @@
 * Every modulus from 16 to 31 has bit 4 set, which four 2/3 cells give with
 * no extension logic, so modulus4 is not used. The word taken at one rising
 * edge of feedback sets the length of the interval that this edge starts.
+* The cell outputs clock2 to clock5 leave as state0 to state3 for the band
+* search's snapshot.
 .subckt divider in_p in_n modulus0 modulus1 modulus2 modulus3 modulus4
-+ feedback ibias vdd vss
++ feedback clock2 clock3 clock4 clock5 ibias vdd vss
 
 * ----------------------------------------------------------------------------
 * 2/3 chain
@@ -20,6 +22,10 @@ cw_clock4  clock4  vss 3f  $ 30 um between cells
 cw_modout2 modout2 vss 3f  $ 30 um between cells
 cw_modout3 modout3 vss 3f  $ 30 um between cells
 cw_modout4 modout4 vss 3f  $ 30 um between cells
+cw_state0  clock2  vss 4f  $ 40 um to the snapshot register
+cw_state1  clock3  vss 4f  $ 40 um to the snapshot register
+cw_state2  clock4  vss 4f  $ 40 um to the snapshot register
+cw_state3  clock5  vss 4f  $ 40 um to the snapshot register
 
 * ----------------------------------------------------------------------------
 * Feedback driver

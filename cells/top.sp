@@ -1,17 +1,19 @@
 * ----------------------------------------------------------------------------
 * top.sp   dietapline synthesizer, analog blocks wired
 * ----------------------------------------------------------------------------
-* The logic sits outside: it reads ref_clock, feedback, up and down, and
-* drives the modulus word, band code, pump trim, preset and enable.
+* The logic sits outside: it reads ref_clock, feedback, up and down, the
+* divider state and the window flags, and drives the modulus word, band
+* code, pump trim, preset and enable.
 
 .subckt top ref_in lo_p lo_n ref_clock feedback up down
 + modulus0 modulus1 modulus2 modulus3 modulus4
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + trim0 trim1 trim2 trim3 preset0 preset1 enable vdd vss
++ state0 state1 state2 state3 below above
 
 * ---- bias -------------------------------------------------------------------
-xbias    enable ibias_vco ibias_cml ibias_div ibias_out iref vbias_var
-+        vpreset_low vpreset_mid vpreset_high vdd vss bias
+xbias    enable ibias_vco ibias_cml ibias_div ibias_out ibias_window iref vbias_var
++        vpreset_low vpreset_mid vpreset_high vwindow_low vwindow_high vdd vss bias
 
 * ---- reference, PFD, pump and filter ------------------------------------------
 xref     ref_in ref_clock vdd vss ref_buffer
@@ -19,6 +21,7 @@ xpfd     ref_clock feedback up down vdd vss pfd
 xpump    up down trim0 trim1 trim2 trim3 preset0 preset1 vctrl iref
 +        vpreset_low vpreset_mid vpreset_high vdd vss charge_pump
 xfilter  vctrl vtune vss loop_filter
+xwindow  vctrl vwindow_low vwindow_high below above ibias_window vdd vss window_comparator
 
 * ---- oscillator ---------------------------------------------------------------
 * The coil centre is the tank's DC ground.
@@ -35,7 +38,7 @@ xcore    open_p open_n ibias_vco enable vdd vss vco_core
 * ---- buffers and divider --------------------------------------------------------
 xcml     open_p open_n cml_p cml_n ibias_cml vdd vss cml_buffer
 xdiv     cml_p cml_n modulus0 modulus1 modulus2 modulus3 modulus4 feedback
-+        ibias_div vdd vss divider
++        state0 state1 state2 state3 ibias_div vdd vss divider
 xout     cml_p cml_n lo_p lo_n ibias_out vdd vss output_buffer
 
 * ---- wire loads -------------------------------------------------------------------
@@ -48,5 +51,7 @@ cw_vtune     vtune     vss 20f                                  $ 200 um filter 
 cw_cml_p     cml_p     vss 5f                                   $ 50 um to divider and output
 cw_cml_n     cml_n     vss 5f
 cw_vbias_var vbias_var vss 20f                                  $ 200 um bias to varactors
+cw_window_lo vwindow_low  vss 10f                               $ 100 um bias to window comparator
+cw_window_hi vwindow_high vss 10f
 
 .ends top

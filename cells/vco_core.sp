@@ -12,33 +12,53 @@
 .subckt vco_core open_p open_n ibias enable vdd vss
 
 * ---- bias mirror -------------------------------------------------------------
-xnref   ibias ibias vss   vss sg13_lv_nmos w=4u  l=1u   ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u    $ 50 uA in, long for matching
-xnmir   pmir  ibias nsw   vss sg13_lv_nmos w=4u  l=1u   ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xnref   ibias ibias vss   vss sg13_lv_nmos w=16u l=4u   ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 50 uA in, long for matching
+xnmir   pmir  ibias nsw   vss sg13_lv_nmos w=16u l=4u   ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ long, because its drain follows the supply
 xnsw    nsw   enable vss  vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ off when disabled
-xpdio   pmir  pmir  vdd   vdd sg13_lv_pmos w=4u  l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u    $ 1/25 of a tail half
+xpdio   pmir  pmir  vdd   vdd sg13_lv_pmos w=8u  l=1u   ng=4  as=1.56p ad=1.56p ps=9.12u pd=9.12u    $ 1/20 of a tail half
 xpoff   pmir  enable vdd  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ parks the tail gate at vdd
 
 * ---- tail gate filter ------------------------------------------------------
-* 21 kohm and 0.6 pF put the corner at 13 MHz, below the loop's noise band edge.
-xrtail  pmir  ptail vss rppd w=0.5u l=40u
+* 5 kohm against 0.6 pF and the feeds' 3 pF of gate put the corner near
+* 9 MHz. A larger resistor slowed the tail on enable past 100 ns.
+xrtail  pmir  ptail vss rppd w=0.5u l=9.4u
 xctail  ptail vdd cap_cmim w=20u l=20u
 
 * ---- split tail ------------------------------------------------------------
-xptp    drain_p ptail vdd vdd sg13_lv_pmos w=100u l=0.5u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u  $ 1.25 mA, long for low noise
-xptn    drain_n ptail vdd vdd sg13_lv_pmos w=100u l=0.5u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
+* Near the top of the swing the feeds' gate charge couples each drain to
+* ptail, which rides on the supply. This is most of the pushing left at the
+* slow corner. Shorter feeds push less but have less output resistance,
+* which turns the supply into amplitude and, through the varactors, into
+* frequency at the typical and fast corners.
+xptp    drain_p ptail vdd vdd sg13_lv_pmos w=160u l=1u ng=40 as=31.2p ad=31.2p ps=182.4u pd=182.4u  $ 1.0 mA, long for output resistance
+xptn    drain_n ptail vdd vdd sg13_lv_pmos w=160u l=1u ng=40 as=31.2p ad=31.2p ps=182.4u pd=182.4u
+
+* ---- gate level shift ------------------------------------------------------
+* 30 uA into the middle of each gate tie puts the drain about 0.3 V below
+* the gate, so the feeds keep their headroom at the top of the swing. The
+* middle of the tie sits between two swings of opposite phase and hardly
+* moves, which keeps these sources saturated. Fed at the gate itself they
+* ran into triode at each peak at the slow corner.
+xpshp   tie_p   ptail vdd vdd sg13_lv_pmos w=4.8u l=1u ng=2 as=0.91p ad=0.82p ps=6.76u pd=5.88u
+xpshn   tie_n   ptail vdd vdd sg13_lv_pmos w=4.8u l=1u ng=2 as=0.91p ad=0.82p ps=6.76u pd=5.88u
 
 * ---- cross-coupled pair ----------------------------------------------------
 xpairp  drain_p gate_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ gm 3x the start-up need
 xpairn  drain_n gate_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xccp    open_n  gate_p cap_cmim w=12u l=12u                                                   $ 0.22 pF, 5x the gate
 xccn    open_p  gate_n cap_cmim w=12u l=12u
-xrgp    gate_p  drain_p vss rppd w=0.5u l=40u                                                 $ 21 kohm DC tie
-xrgn    gate_n  drain_n vss rppd w=0.5u l=40u
+xrgp1   gate_p  tie_p   vss rppd w=0.5u l=20u                                                 $ 21 kohm DC tie in halves
+xrgp2   tie_p   drain_p vss rppd w=0.5u l=20u
+xrgn1   gate_n  tie_n   vss rppd w=0.5u l=20u
+xrgn2   tie_n   drain_n vss rppd w=0.5u l=20u
 
 * ---- DC blocking to the coil -----------------------------------------------
 * 10 pF carries the full tank current. It takes 0.3 nH off the coil's 2.9 nH.
-xcblkp  drain_p open_p cap_cmim w=82u l=82u
-xcblkn  drain_n open_n cap_cmim w=82u l=82u
+* Two devices a side, because a MIM device is at most 75 um on a side.
+xcblkp1 drain_p open_p cap_cmim w=58u l=58u
+xcblkp2 drain_p open_p cap_cmim w=58u l=58u
+xcblkn1 drain_n open_n cap_cmim w=58u l=58u
+xcblkn2 drain_n open_n cap_cmim w=58u l=58u
 
 * ---- wire loads ------------------------------------------------------------
 cw_drain_p drain_p vss 5f                                                             $ 50 um

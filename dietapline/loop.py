@@ -18,11 +18,15 @@ INT_PART = 23
 N_MEAN = INT_PART + FRAC / 2**20    # 23.68, 2.96 GHz
 TARGET = N_MEAN * REFERENCE
 TRIM = 8                            # pump at 200 uA, centre of the table
-RELEASE_EDGE = 3                    # reference edge paired first after release
+RELEASE_EDGE = 2                    # reference edge paired first after release
 RELEASE_LEAD = 2.5e-9               # release this long before that edge
-CYCLES = 40
-SETTLE_CYCLES = 500
+EARLIEST_DELAY = 1e-9               # first reference edge no earlier than this
+CHECK_CYCLES = 10                   # transistor run started in lock
+LONG_CYCLES = 40                    # transistor run started off lock
+SETTLE_CYCLES = 440
 DIVIDER_LATENCY = 0                 # a word counts in the interval its edge starts
+DEAD_BAND = 0.1e-9                  # phase errors too small to judge a pulse's sign
+PFD_RESET = 0.5e-9                  # PFD reset pulse with margin
 
 VVP = "loop_logic_cosim.vvp"
 RTL = [ROOT / "rtl" / "mash111.sv", ROOT / "rtl" / "cosim" / "loop_logic_cosim.sv"]
@@ -98,11 +102,21 @@ def band_pins(code):
     return " ".join(rail(level) for level in osc.thermometer(code))
 
 
+def preload_line(prefix, voltage):
+    """C1 and the tuning node start at the lock voltage while the preset
+    still holds vctrl at mid, so that the release is a phase step with
+    little frequency step in it."""
+    if voltage is None:
+        return ""
+    return (f".ic v({prefix}xfilter.c1_top)={voltage:.4f} "
+            f"v({prefix}vtune)={voltage:.4f}")
+
+
 # ----------------------------------------------------------------------------
 # Transistor loop
 # ----------------------------------------------------------------------------
 
-def transistor_deck(corner, code, start, stop, name, released=True):
+def transistor_deck(corner, code, start, stop, name, released=True, preload=None):
     """The whole synthesizer on transistors, coil model aside."""
     return f"""dietapline closed loop on transistors
 {corner.includes()}
@@ -124,15 +138,24 @@ xbuf1 modulus1 pin1 vdd_logic 0 sg13g2_buf_1
 xbuf0 modulus0 pin0 vdd_logic 0 sg13g2_buf_1
 xdut ref_in lo_p lo_n ref_clock feedback up down
 + modulus0 modulus1 modulus2 modulus3 modulus4 {band_pins(code)}
-+ {trim_pins()} 0 preset1 vdd_logic vdd 0 top
++ {trim_pins()} 0 preset1 vdd_logic vdd 0
++ state0 state1 state2 state3 below above top
 clo_p lo_p 0 50f
 clo_n lo_n 0 50f
+xloadstate0 logic_state0 state0 vdd_logic 0 sg13g2_buf_1
+xloadstate1 logic_state1 state1 vdd_logic 0 sg13g2_buf_1
+xloadstate2 logic_state2 state2 vdd_logic 0 sg13g2_buf_1
+xloadstate3 logic_state3 state3 vdd_logic 0 sg13g2_buf_1
+xloadbelow logic_below below vdd_logic 0 sg13g2_buf_1
+xloadabove logic_above above vdd_logic 0 sg13g2_buf_1
 xlogicclock logic_clock ref_clock vdd_logic 0 sg13g2_buf_1
 xlogicfeedback logic_feedback feedback vdd_logic 0 sg13g2_buf_1
 .ic v(xdut.open_p)=0.02 v(xdut.open_n)=-0.02 v(up)=0 v(down)=0
+{preload_line("xdut.", preload)}
 * rshunt puts 10 Gohm on every node: the dynamic divider has no DC state
 * of its own, and without it the operating point does not converge.
-.options method=trap rshunt=1e10
+* KLU matches the default solver within 0.1 ps on this deck and is faster.
+.options klu method=trap rshunt=1e10
 .control
 tran 4p {stop} 0 6p
 let tank = v(xdut.open_p) - v(xdut.open_n)
@@ -140,7 +163,8 @@ let supply = -i(vsupply)
 wrdata {name}.edges v(ref_clock) v(feedback)
 wrdata {name}.word v(modulus0) v(modulus1) v(modulus2) v(modulus3) v(modulus4)
 wrdata {name}.tank tank
-wrdata {name}.state v(xdut.vtune) supply
+wrdata {name}.pump v(up) v(down)
+wrdata {name}.state v(xdut.vtune) supply v(xdut.vctrl) v(xdut.xfilter.c1_top)
 .endc
 .end
 """
@@ -150,11 +174,14 @@ wrdata {name}.state v(xdut.vtune) supply
 # Behavioural settling run
 # ----------------------------------------------------------------------------
 
-def settling_deck(corner, fit, start, stop, name, vtune_load, released=True):
+def settling_deck(corner, fit, start, stop, name, vtune_load, released=True, preload=None,
+                  phase=-0.25):
     """Transistor bias, reference buffer, PFD, pump and filter around an
     oscillator and divider in the phase domain. fit holds the band's
     frequency polynomial in the tuning voltage about 0.575 V (Hz, highest
-    power first)."""
+    power first), phase the divider's phase at time 0 in reference cycles
+    (the feedback rises where it and the reference's phase add to a whole
+    number)."""
     # Horner form: ngspice's pwr() keeps the sign of its base.
     terms = f"({fit[0]:.9e})"
     for coefficient in fit[1:]:
@@ -173,8 +200,11 @@ cvaractor vtune 0 {vtune_load:.4e}
 cw_vtune vtune 0 20f
 cw_feedback feedback 0 6f
 xlogicclock logic_clock ref_clock vdd_logic 0 sg13g2_buf_1
-* divider phase against the reference, in reference cycles
-bdivider 0 divphase i = {{1e-9*(({terms})/max(v(modulus),16) - {REFERENCE:.9e})}}
+* divider phase against the reference, in reference cycles. Until the
+* modulator's first word the flops hold 0, which counts as the reset word:
+* divided by 16 instead, the feedback would run ahead of the reference and
+* leave the PFD one edge out of step at release.
+bdivider 0 divphase i = {{1e-9*(({terms})/(v(modulus) > 15.5 ? v(modulus) : {INT_PART}) - {REFERENCE:.9e})}}
 cdivider divphase 0 1e-9
 bfeedback feedback_drive 0 v = {{0.5*vdd*(1 + tanh(40*sin(6.283185307*({REFERENCE:.9e}*time + v(divphase)))))}}
 rfeedback feedback_drive feedback 1k
@@ -184,13 +214,15 @@ abridge_fb [feedback] [feedback_digital] bridge_in
 abridge_word [held4 held3 held2 held1 held0] [bit4 bit3 bit2 bit1 bit0] bridge_word
 .model bridge_word dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 bmodulus modulus 0 v = {{16*v(bit4) + 8*v(bit3) + 4*v(bit2) + 2*v(bit1) + v(bit0)}}
-.ic v(up)=0 v(down)=0 v(divphase)=-0.25
-.options method=trap rshunt=1e10
+.ic v(up)=0 v(down)=0 v(divphase)={phase:.6f}
+{preload_line("", preload)}
+.options klu method=trap rshunt=1e10
 .control
 tran 10p {stop} 0 100p
 wrdata {name}.edges v(ref_clock) v(feedback)
 wrdata {name}.word v(modulus)
-wrdata {name}.state v(vtune)
+wrdata {name}.pump v(up) v(down)
+wrdata {name}.state v(vtune) v(vctrl) v(xfilter.c1_top)
 .endc
 .end
 """
@@ -222,12 +254,14 @@ def edges(folder, name, vdd):
     return ref, feedback
 
 
-def pair_error(folder, name, vdd, start):
-    """Phase error t_fb - t_ref at the pair that the release aims at."""
-    ref, feedback = edges(folder, name, vdd)
-    chosen = ref[np.argmin(np.abs(ref - start.pair_edge - 0.3e-9))]
-    nearest = feedback[np.argmin(np.abs(feedback - chosen))]
-    return nearest - chosen
+def word_table(folder, name, vdd):
+    """Times and values of the modulus word at the transistor divider's pins."""
+    columns = [f"bit{bit}" for bit in range(5)]
+    table = read_table(folder / f"{name}.word", columns)
+    word = np.zeros(len(table["time"]), dtype=int)
+    for bit, column in enumerate(columns):
+        word += (table[column] > vdd / 2).astype(int) << bit
+    return table["time"], word
 
 
 def words_at(folder, name, times, vdd, behavioural=False):
@@ -257,12 +291,6 @@ def paired(ref, feedback, first_ref, count=None):
     return ref, feedback[index]
 
 
-def residual(ref, feedback, moduli, vco_period, settled):
-    """r_k of the lock error reading, for plots and the settled phase."""
-    phase = vco_period * np.concatenate(([0.0], np.cumsum(moduli[:len(ref) - 1] - N_MEAN)))
-    return feedback - ref - phase - settled
-
-
 def count_window_shift(oscillator_edges, feedback, vco_period):
     """Shift that puts each feedback edge half a period after the oscillator
     edge that launched it, whatever the divider's delay."""
@@ -270,6 +298,11 @@ def count_window_shift(oscillator_edges, feedback, vco_period):
     previous = previous[previous >= 0]
     lag = np.median((feedback[-len(previous):] - oscillator_edges[previous]) % vco_period)
     return lag - 0.5 * vco_period
+
+
+def sample(time, values, at):
+    """Each column of `values` (list of arrays on `time`) at the times `at`."""
+    return np.array([np.interp(at, time, column) for column in values])
 
 
 # ----------------------------------------------------------------------------
@@ -293,13 +326,270 @@ def modulator_phase(ref_time, ref_value, reset, feedback, captured, vdd, latency
     falling = measure.crossings(ref_time, ref_value, vdd / 2, rising=False, minimum=2)
     falling = falling[falling > reset]
     place = np.searchsorted(falling, feedback)          # 0: reset word
-    length = max(int(place.max()) + 2, 1 << 16)
-    words = np.concatenate(([INT_PART], measure.mash111_sequence(FRAC, INT_PART, length - 1)))
+    words, total = sequence_phase(int(place.max()) + 2)
     wrong = np.nonzero(words[place] != np.asarray(captured))[0]
     if len(wrong):
         k = int(wrong[0])
         raise SimulationError(f"feedback edge {k}: word {captured[k]} captured, "
                               f"sequence holds {words[place[k]]}")
     used = np.maximum(place - latency, 0)
+    return words[used], total[used]
+
+
+def sequence_phase(length):
+    """The reset word and the modulator's words after it (at least 2^16),
+    and the phase S[m] before word m, in oscillator periods about its mean."""
+    length = max(length, 1 << 16)
+    words = np.concatenate(([INT_PART], measure.mash111_sequence(FRAC, INT_PART, length - 1)))
     total = np.concatenate(([0.0], np.cumsum(words - N_MEAN)))
-    return words[used], total[used] - np.mean(total)
+    return words, total - np.mean(total)
+
+
+def reset_word_phase():
+    """Modulator phase (s) of a feedback edge that takes the reset word,
+    as the first compared edge of every run does."""
+    return sequence_phase(0)[1][0] / TARGET
+
+
+# ----------------------------------------------------------------------------
+# Aimed start of the transistor run
+# ----------------------------------------------------------------------------
+# Before release the oscillator runs open loop at the preset, so its edges
+# do not depend on the reference. Only the modulus words do, and they move
+# with the reference delay. One short run without release gives the
+# oscillator edges and the divider's lag, and the feedback edges for any
+# other delay follow by counting the moduli that the shifted words select.
+
+def divider_lag(oscillator, feedback):
+    """Oscillator period at the end of a run, the divider's lag behind the
+    oscillator edge that launches each feedback edge, and that edge's index.
+
+    Raises ValueError when the lags scatter by more than a quarter period."""
+    oscillator = np.asarray(oscillator, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if len(oscillator) < 12 or len(feedback) < 2:
+        raise ValueError("12 oscillator edges and 2 feedback edges are needed")
+    period = np.median(np.diff(oscillator[-12:]))
+    feedback = feedback[feedback > oscillator[0] + period]
+    if len(feedback) < 2:
+        raise ValueError("fewer than 2 feedback edges after the first oscillator edge")
+    before = np.searchsorted(oscillator, feedback) - 1
+    angle = 2 * np.pi * (feedback - oscillator[before]) / period
+    lag = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
+    index = np.array([int(np.argmin(np.abs(oscillator + lag - edge))) for edge in feedback])
+    spread = np.abs(oscillator[index] + lag - feedback)
+    if np.max(spread) > period / 4:
+        raise ValueError(f"divider lag scatters by {np.max(spread) * 1e12:.0f} ps")
+    return period, lag, feedback, index
+
+
+def predict_feedback(oscillator, period, lag, first, first_index, word_time, word,
+                     shift, until):
+    """Feedback edges from `first` on, up to the first one past `until`,
+    with every modulus word `shift` later than in the run, and the least
+    distance of a capture from a word change (a capture that close could go
+    either way). Edges past the end of the run follow the last oscillator
+    period, and words past its end hold their last value."""
+    change = word_time[1:][np.diff(word) != 0]
+    time, index, closest = first, first_index, np.inf
+    predicted = [first]
+    while time <= until:
+        seen = time - shift
+        position = np.searchsorted(word_time, seen, side="right") - 1
+        value = int(word[max(position, 0)])
+        if len(change):
+            closest = min(closest, float(np.min(np.abs(change - seen))))
+        index += 16 + (value & 15)
+        if index < len(oscillator):
+            time = oscillator[index] + lag
+        else:
+            time = oscillator[-1] + (index - len(oscillator) + 1) * period + lag
+        predicted.append(time)
+    return np.array(predicted), closest
+
+
+def detector_start(folder, name, vdd, at=0.5e-9):
+    """Levels of up and down at `at`, before the first edge of a run. The
+    kit flip-flops settle from the operating point into a state of their
+    own, whatever the initial condition on their outputs."""
+    table = read_table(folder / f"{name}.pump", ["up", "down"])
+    if table["time"][-1] < at:
+        raise SimulationError(f"{name}: the run ends before {at * 1e9:.1f} ns")
+    return tuple(bool(np.interp(at, table["time"], table[pin]) > vdd / 2)
+                 for pin in ("up", "down"))
+
+
+def detector_idle(ref, feedback, before, start=(False, False), spacing=PFD_RESET):
+    """True when a tri-state PFD whose up and down start at `start` and
+    which sees the `ref` and `feedback` edges that come before `before` is
+    idle at `before`, and no two of those edges fall within `spacing` of
+    each other (the reset could swallow one). An edge that finds its own
+    flop already set is lost, as in the circuit."""
+    events = sorted([(time, 0) for time in ref if time < before]
+                    + [(time, 1) for time in feedback if time < before])
+    times = np.array([time for time, _ in events])
+    if len(times) > 1 and np.min(np.diff(times)) < spacing:
+        return False
+    state = list(start)
+    for _, which in events:
+        state[which] = True
+        if all(state):
+            state = [False, False]
+    return not any(state)
+
+
+def aim_delay(oscillator, feedback, word_time, word, delay, target, reference_lag=0.0,
+              detector=(False, False), setup=0.2e-9):
+    """Reference delay, within two periods from EARLIEST_DELAY, whose paired
+    feedback edge is predicted to lie `target` after the reference edge, for
+    a run made with `delay`. reference_lag is the reference buffer's delay
+    from the source edge. Only delays after which the PFD, starting from
+    the up and down levels `detector`, takes that pair as one comparison are
+    kept: the detector pairs edges by its own history from the start, not
+    by nearness. Returns (delay, predicted error).
+
+    Raises SimulationError when the prediction does not reproduce the run's
+    own feedback edges within 20 ps, or when no delay is left."""
+    try:
+        period, lag, feedback, index = divider_lag(oscillator, feedback)
+    except ValueError as error:
+        raise SimulationError(f"aim: {error}") from error
+    word_time = np.asarray(word_time, dtype=float)
+    word = np.asarray(word, dtype=int)
+
+    again, _ = predict_feedback(oscillator, period, lag, feedback[0], index[0],
+                                word_time, word, 0.0, feedback[-1] - 1e-12)
+    miss = np.max(np.abs(again[:len(feedback)] - feedback))
+    if len(again) < len(feedback) or miss > 20e-12:
+        raise SimulationError(f"aim: the divider model misses the run by {miss * 1e12:.0f} ps")
+
+    best = None
+    for candidate in np.arange(EARLIEST_DELAY, EARLIEST_DELAY + 2 * PERIOD, 2e-12):
+        pair = candidate + RELEASE_EDGE * PERIOD + reference_lag
+        predicted, closest = predict_feedback(oscillator, period, lag, feedback[0], index[0],
+                                              word_time, word, candidate - delay,
+                                              pair + PERIOD / 2)
+        if closest < setup:
+            continue
+        nearest = predicted[np.argmin(np.abs(predicted - pair))]
+        error = nearest - pair
+        if best is not None and abs(error - target) >= abs(best[1] - target):
+            continue
+        earlier = candidate + reference_lag + PERIOD * np.arange(RELEASE_EDGE)
+        if detector_idle(earlier, predicted, min(pair, nearest) - 1e-12, detector):
+            best = (float(candidate), float(error))
+    if best is None:
+        raise SimulationError("aim: no delay gives a clean start")
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Correction sign
+# ----------------------------------------------------------------------------
+
+def filter_charge(time, voltages, capacitances, at):
+    """Charge held by the filter capacitors at each of `at`: the sum of
+    C_i v_i over C1, C2 and C3 (with the loads counted in them)."""
+    if len(voltages) != len(capacitances):
+        raise ValueError("one capacitance a node")
+    levels = sample(time, voltages, at)
+    return np.asarray(capacitances, dtype=float) @ levels
+
+
+def correction_sign_errors(error, charge, residual, dead_band=DEAD_BAND):
+    """Count of failed checks that a phase offset draws pump charge that
+    moves the phase back.
+
+    error[k] is the PFD's phase error at compared edge k (feedback minus
+    reference, less the settled phase; positive when the feedback is late),
+    charge[k] the charge the pump left in the filter over that cycle, and
+    residual[k] the phase error with the modulator's phase removed. A cycle
+    whose |error| exceeds the dead band counts one error when its charge has
+    the other sign (late feedback must draw up current). One more error
+    counts when the mean of the last three residuals has not moved from
+    residual[0] toward zero.
+
+    Raises ValueError for unequal or garbled inputs, fewer than 4 cycles,
+    a start residual inside the dead band, or no cycle to judge."""
+    error = np.asarray(error, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    if not (error.ndim == charge.ndim == residual.ndim == 1):
+        raise ValueError("error, charge and residual must be 1-D")
+    if not (len(error) == len(charge) == len(residual)):
+        raise ValueError("error, charge and residual must be of one length")
+    if len(error) < 4:
+        raise ValueError("at least 4 cycles are needed")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(charge))
+            and np.all(np.isfinite(residual))):
+        raise ValueError("NaN or infinite values")
+    if abs(residual[0]) <= dead_band:
+        raise ValueError(f"start residual {residual[0] * 1e12:.0f} ps lies in the dead band")
+    judged = np.abs(error) > dead_band
+    if not np.any(judged):
+        raise ValueError("no cycle outside the dead band")
+    wrong = int(np.sum(judged & (np.sign(charge) != np.sign(error))))
+    moved = (residual[0] - np.mean(residual[-3:])) * np.sign(residual[0]) > 0
+    return wrong + (0 if moved else 1)
+
+
+# ----------------------------------------------------------------------------
+# Linear model on the same start
+# ----------------------------------------------------------------------------
+
+def phase_response(loop_filter, pump_current, gain, state, cycles, period=PERIOD,
+                   frequency=TARGET):
+    """Residual phase error (s) of the linear loop at `cycles` reference
+    edges, from state = (v_C1, v_ctrl, v_tune, residual) at edge 0, the
+    voltages taken from their settled value.
+
+    The pump's charge, pump_current times the residual, lands on C2 at each
+    edge (its pulse is short against the period), and the filter, the
+    oscillator gain (Hz/V) and the integration of frequency into feedback
+    phase run exactly between edges. A positive residual (late feedback)
+    draws up current."""
+    from scipy.linalg import expm
+
+    r1, c1, c2, r3, c3 = (loop_filter.r1, loop_filter.c1, loop_filter.c2,
+                          loop_filter.r3, loop_filter.c3)
+    if not all(value > 0 for value in (r1, c1, c2, r3, c3)):
+        raise ValueError("every filter value must be positive")
+    if not (pump_current > 0 and gain > 0 and period > 0 and frequency > 0):
+        raise ValueError("pump current, gain, period and frequency must be positive")
+    state = np.asarray(state, dtype=float)
+    if state.shape != (4,) or not np.all(np.isfinite(state)):
+        raise ValueError("state must hold four finite values")
+    if cycles < 1:
+        raise ValueError("at least one cycle")
+    matrix = np.array([
+        [-1 / (r1 * c1), 1 / (r1 * c1), 0.0, 0.0],
+        [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2), 0.0],
+        [0.0, 1 / (r3 * c3), -1 / (r3 * c3), 0.0],
+        [0.0, 0.0, -gain / frequency, 0.0],
+    ])
+    step = expm(matrix * period)
+    residual = np.empty(cycles)
+    for k in range(cycles):
+        residual[k] = state[3]
+        state = state.copy()
+        state[1] += pump_current * state[3] / c2
+        state = step @ state
+    return residual
+
+
+def step_error_pct(residual, model, start=None):
+    """RMS of (residual - model) over the compared cycles, in percent of
+    the step, |start| (default residual[0]).
+
+    Raises ValueError for unequal, empty or garbled inputs or a step under
+    1 ps."""
+    residual = np.asarray(residual, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if residual.ndim != 1 or residual.shape != model.shape or len(residual) < 2:
+        raise ValueError("residual and model must be 1-D, of one length, 2 or more")
+    if not (np.all(np.isfinite(residual)) and np.all(np.isfinite(model))):
+        raise ValueError("NaN or infinite values")
+    start = residual[0] if start is None else start
+    if not abs(start) >= measure.MIN_START_ERROR:
+        raise ValueError(f"step {start:.3e} s is below 1 ps")
+    return 100.0 * np.sqrt(np.mean((residual - model) ** 2)) / abs(start)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py  Edge timing, divider count and lock error readings
+# measure.py  Edge timing, counts, lock error, spurs and jitter
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -227,3 +227,163 @@ def mash111_sequence(frac, int_part, count, seed=LFSR_SEED):
         lfsr = ((lfsr << 1) | (((lfsr >> 14) ^ (lfsr >> 13)) & 1)) & 0x7FFF
 
     return words
+
+
+# ----------------------------------------------------------------------------
+# Pump currents
+# ----------------------------------------------------------------------------
+
+def _curve(name, values, length=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise ValueError(f"{name} must be a 1-D sequence of at least two values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    if length is not None and len(values) != length:
+        raise ValueError(f"{name} has {len(values)} values, {length} expected")
+    return values
+
+
+def droop_pct(control, current, centre):
+    """Largest departure of a pump current from its value at `centre`
+    over the sweep, in percent: 100 * max |I(v) / I(centre) - 1|."""
+    control = _curve("control", control)
+    current = _curve("current", current, len(control))
+    if np.any(np.diff(control) <= 0):
+        raise ValueError("control is not strictly increasing")
+    if not control[0] <= centre <= control[-1]:
+        raise ValueError(f"centre {centre} lies outside the sweep")
+    at_centre = np.interp(centre, control, current)
+    if not at_centre > 0:
+        raise ValueError("the current at the centre must be positive")
+    return 100.0 * float(np.max(np.abs(current / at_centre - 1.0)))
+
+
+def mismatch_pct(up, down):
+    """Largest up-down difference over the sweep, in percent of the mean
+    of the two at the same point."""
+    up = _curve("up", up)
+    down = _curve("down", down, len(up))
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise ValueError("up and down currents must be positive")
+    return 100.0 * float(np.max(np.abs(up - down) / (0.5 * (up + down))))
+
+
+# ----------------------------------------------------------------------------
+# Spurs, jitter and pushing
+# ----------------------------------------------------------------------------
+
+def _uniform(time, samples):
+    """Samples on an even grid of as many points as given."""
+    time = _edges("time", time)
+    samples = _curve("samples", samples, len(time))
+    if len(time) < 16:
+        raise ValueError("at least 16 samples are needed")
+    grid = np.linspace(time[0], time[-1], len(time))
+    return grid, np.interp(grid, time, samples)
+
+
+def amplitude_spectrum(time, samples):
+    """Frequency and peak amplitude of each tone in a record.
+
+    A flat-top window holds a tone's amplitude to 0.1 dB wherever it falls
+    between bins. Non-uniform samples are interpolated onto an even grid
+    first."""
+    from scipy.signal import windows
+
+    grid, values = _uniform(time, samples)
+    step = grid[1] - grid[0]
+    window = windows.flattop(len(values), sym=False)
+    spectrum = np.fft.rfft((values - np.mean(values)) * window)
+    frequency = np.fft.rfftfreq(len(values), step)
+    return frequency, 2.0 * np.abs(spectrum) / np.sum(window)
+
+
+def spur_dbc(time, samples, low, high, gain=None):
+    """Largest spur with its offset between `low` and `high` (Hz), in dBc.
+
+    samples is the output phase in radians, or, when gain (Hz/V) is given,
+    the oscillator's control voltage. A phase tone of peak b puts a
+    sideband of b/2 beside the carrier (narrow-band FM). A control tone of
+    peak V at f gives b = gain V / f. Returns (dBc, offset in Hz)."""
+    if not 0 < low < high:
+        raise ValueError("the band must satisfy 0 < low < high")
+    frequency, amplitude = amplitude_spectrum(time, samples)
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 1:
+        raise ValueError("the record resolves no bin inside the band")
+    if gain is not None:
+        if not gain > 0:
+            raise ValueError("gain must be positive")
+        amplitude = gain * amplitude / np.where(frequency > 0, frequency, np.inf)
+    index = np.nonzero(inside)[0]
+    peak = index[np.argmax(amplitude[index])]
+    if not amplitude[peak] > 0:
+        raise ValueError("no spur in the band")
+    return 20.0 * np.log10(amplitude[peak] / 2.0), float(frequency[peak])
+
+
+def integrate_psd(frequency, psd, low, high):
+    """Integral of a one-sided PSD from low to high.
+
+    Each interval is integrated as a power law between its end points, which
+    is exact for 1/f^n segments; an interval with a zero end is taken as a
+    straight line."""
+    frequency = _edges("frequency", frequency)
+    psd = _curve("psd", psd, len(frequency))
+    if np.any(psd < 0):
+        raise ValueError("psd must not be negative")
+    if not (frequency[0] > 0 and frequency[0] <= low < high <= frequency[-1]):
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the grid")
+
+    def at(point):
+        index = int(np.clip(np.searchsorted(frequency, point) - 1, 0, len(frequency) - 2))
+        f1, f2 = frequency[index], frequency[index + 1]
+        s1, s2 = psd[index], psd[index + 1]
+        if s1 > 0 and s2 > 0:
+            return s1 * np.exp(np.log(s2 / s1) * np.log(point / f1) / np.log(f2 / f1))
+        return s1 + (s2 - s1) * (point - f1) / (f2 - f1)
+
+    inner = (frequency > low) & (frequency < high)
+    f = np.concatenate(([low], frequency[inner], [high]))
+    s = np.concatenate(([at(low)], psd[inner], [at(high)]))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(f[:-1], f[1:], s[:-1], s[1:]):
+        if s1 > 0 and s2 > 0:
+            slope = np.log(s2 / s1) / np.log(f2 / f1)
+            if abs(slope + 1.0) < 1e-9:
+                total += s1 * f1 * np.log(f2 / f1)
+            else:
+                total += s1 * f1 / (slope + 1.0) * ((f2 / f1) ** (slope + 1.0) - 1.0)
+        else:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+    return total
+
+
+def jitter_rms(frequency, phase_psd, carrier, low=10e3, high=30e6):
+    """RMS jitter (s) of a carrier whose one-sided phase PSD is phase_psd
+    (rad^2/Hz), integrated from low to high."""
+    if not carrier > 0:
+        raise ValueError("carrier must be positive")
+    return np.sqrt(integrate_psd(frequency, phase_psd, low, high)) / (2 * np.pi * carrier)
+
+
+def pushing_slope(supply, frequency):
+    """Least-squares slope of frequency against supply (Hz/V)."""
+    supply = _curve("supply", supply)
+    frequency = _curve("frequency", frequency, len(supply))
+    if np.ptp(supply) <= 0:
+        raise ValueError("supply must take at least two values")
+    return float(np.polyfit(supply, frequency, 1)[0])
+
+
+def worst_pushing(curves):
+    """The band with the largest pushing magnitude.
+
+    curves maps a band to its (supply, frequency) points. Returns
+    (band, slope in Hz/V), the slope with its sign."""
+    if not curves:
+        raise ValueError("no curves given")
+    slopes = {band: pushing_slope(*points) for band, points in curves.items()}
+    band = max(slopes, key=lambda key: abs(slopes[key]))
+    return band, slopes[band]

@@ -2,20 +2,36 @@
 # oscillator.py  Oscillator bench circuit and its readings
 # ----------------------------------------------------------------------------
 
+import os
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import measure
-from .spice import SimulationError, read_table
+from .spice import SimulationError, read_table, run_deck
 
 TAPS = 12
 CODES = range(TAPS + 1)
 CONTROL_LOW = 0.40
 CONTROL_HIGH = 0.75
 CONTROL_MID = 0.575
+CONTROL_STEPS = tuple(round(CONTROL_LOW + 0.05 * k, 3) for k in range(8))
+
+# Mid preset as a share of the supply, as the bias deck measures the ladder
+MID_RATIO = 0.479
+
+# Band search error, one count of about 0.98 MHz
+SEARCH_ERROR = 1.0e6
 
 # Next-stage loads on the CML buffer outputs (divider cell and output buffer
 # inputs, with 20 um of wire each)
 BUFFER_LOAD = 32e-15
+
+# Batch runs: the kick starts the tank near its final swing, so 2.5 ns
+# settle it to about 1 MHz, and 4 ns hold 10 cycles or more
+BATCH_STOP = 6.5e-9
+BATCH_SETTLE = 2.5e-9
+POINTS_PER_PROCESS = 6
 
 
 def thermometer(code):
@@ -25,19 +41,35 @@ def thermometer(code):
     return [1 if tap < code else 0 for tap in range(TAPS)]
 
 
+def supply_value(vdd):
+    """Deck text for the supply: the corner's parameter or a number."""
+    return "{vdd}" if vdd is None else f"{float(vdd):.4f}"
+
+
+# ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
 def bias_block(enable, loads):
     """The bias block, with a diode-connected NMOS, as its receivers hold,
     on each output named in `loads` (ibias_vco, ibias_cml, ibias_div,
-    ibias_out, iref)."""
-    lines = [f"xbias {enable} ibias_vco ibias_cml ibias_div ibias_out iref vbias_var",
-             "+ vpreset_low vpreset_mid vpreset_high vdd 0 bias"]
+    ibias_out, ibias_window, iref).
+
+    Ports in order: enable ibias_vco ibias_cml ibias_div ibias_out
+    ibias_window iref vbias_var vpreset_low vpreset_mid vpreset_high
+    vwindow_low vwindow_high vdd vss. Outputs not in `loads` are left open,
+    and the supply node is vdd."""
+    lines = [f"xbias {enable} ibias_vco ibias_cml ibias_div ibias_out ibias_window iref",
+             "+ vbias_var vpreset_low vpreset_mid vpreset_high vwindow_low vwindow_high",
+             "+ vdd 0 bias"]
     lines += [f"xload_{pin} {pin} {pin} 0 0 sg13_lv_nmos w=4u l=1u ng=2" for pin in loads]
     return "\n".join(lines)
 
 
-def resonator(code, tune):
+def resonator(code, tune, vdd=None):
     """Coil and tap array, the band code from ideal levels (the logic's
-    static register), the varactors on node `tune`."""
+    static register) at the supply `vdd` (None: the corner's), the varactors
+    on node `tune`."""
     taps = " ".join(f"tap_p{k}" for k in range(TAPS)) + " " + \
         " ".join(f"tap_n{k}" for k in range(TAPS))
     codes = " ".join(f"code{k}" for k in range(TAPS))
@@ -45,39 +77,46 @@ def resonator(code, tune):
              f"xtaps {taps}",
              f"+ {codes} open_p open_n {tune} vbias_var vdd 0 tap_array"]
     for tap, level in enumerate(thermometer(code)):
-        lines.append(f"vcode{tap} code{tap} 0 dc {'{vdd}' if level else 0}")
+        lines.append(f"vcode{tap} code{tap} 0 dc {supply_value(vdd) if level else 0}")
     return "\n".join(lines)
 
 
-def circuit(code, control, enable="dc {vdd}", kick=True):
+def circuit(code, control, enable=None, kick=True, vdd=None):
     """The oscillator with its real bias, tap array, coil and CML buffer.
 
-    control is the tuning voltage in volts, enable a source specification
-    for the core's enable pin (the bias block stays enabled). kick starts
-    the tank from a small differential voltage instead of waiting for
-    numerical noise."""
+    control is the tuning voltage in volts. enable is a source
+    specification for the core's enable pin (None: on at the supply), the
+    bias block stays enabled. kick starts the tank from a small
+    differential charge instead of waiting for numerical noise. vdd sets
+    the supply in volts for every source here (None: the corner's
+    parameter vdd)."""
+    supply = supply_value(vdd)
+    enable = enable or f"dc {supply}"
     lines = [
-        "vsupply vdd 0 dc {vdd}",
-        "vbiasenable bias_enable 0 dc {vdd}",
+        f"vsupply vdd 0 dc {supply}",
+        f"vbiasenable bias_enable 0 dc {supply}",
         f"venable enable 0 {enable}",
         f"vcontrol vctrl 0 dc {control}",
-        bias_block("bias_enable", ("ibias_div", "ibias_out", "iref")),
-        resonator(code, "vctrl"),
+        bias_block("bias_enable", ("ibias_div", "ibias_out", "ibias_window", "iref")),
+        resonator(code, "vctrl", vdd),
         "xcore open_p open_n ibias_vco enable vdd 0 vco_core",
         "xbuffer open_p open_n cml_p cml_n ibias_cml vdd 0 cml_buffer",
         f"cload_p cml_p 0 {BUFFER_LOAD}",
         f"cload_n cml_n 0 {BUFFER_LOAD}",
     ]
     if kick:
-        lines.append(".ic v(open_p)=0.02 v(open_n)=-0.02")
+        # A differential charge of 0.7 pC puts the tank near its final swing
+        # without moving the drains' common mode, which settles slowly.
+        lines.append("ikick open_n open_p pulse(0 8m 0.1n 10p 10p 80p)")
     return "\n".join(lines)
 
 
-def tran_deck(corner, code, control, stop, name, temp=None):
-    """Transient deck that writes the tank's differential voltage."""
+def tran_deck(corner, code, control, stop, name, temp=None, vdd=None):
+    """Transient deck that writes the tank's differential voltage to
+    name.tank. temp (C) and vdd (V) override the corner's."""
     return f"""oscillator code {code} control {control}
 {corner.includes(temp)}
-{circuit(code, control)}
+{circuit(code, control, vdd=vdd)}
 .options method=trap
 .control
 tran 4p {stop} 0 6p
@@ -88,16 +127,101 @@ wrdata {name}.tank tank
 """
 
 
-def read_tank(folder, name, settle):
-    """Frequency and amplitude of the tank after `settle` seconds."""
+def read_tank(folder, name, settle, minimum=12):
+    """Frequency and amplitude of the tank after `settle` seconds, from at
+    least `minimum` rising zero crossings."""
     table = read_table(f"{folder}/{name}.tank", ["tank"])
     keep = table["time"] >= settle
     time, tank = table["time"][keep], table["tank"][keep]
-    rises = measure.crossings(time, tank, 0.0, rising=True, minimum=12)
+    rises = measure.crossings(time, tank, 0.0, rising=True, minimum=minimum)
     frequency = (len(rises) - 1) / (rises[-1] - rises[0])
     amplitude = 0.25 * (np.max(tank) - np.min(tank))
     return frequency, amplitude
 
+
+# ----------------------------------------------------------------------------
+# Batch runs
+# ----------------------------------------------------------------------------
+
+def batch_deck(corner, points, name, temp=None, stop=BATCH_STOP):
+    """One ngspice deck that runs every (code, control, vdd) point of
+    `points` in turn, at temperature temp (None: the corner's), and writes
+    point k's tank to name_k.tank. The sources are altered between points,
+    so the models load once."""
+    if not points:
+        raise ValueError("no points to run")
+    first_code, first_control, first_vdd = points[0]
+    body = []
+    for index, (code, control, vdd) in enumerate(points):
+        supply = f"{float(vdd):.4f}"
+        body += [f"alter vsupply dc={supply}",
+                 f"alter vbiasenable dc={supply}",
+                 f"alter venable dc={supply}",
+                 f"alter vcontrol dc={float(control):.4f}"]
+        body += [f"alter vcode{tap} dc={supply if level else 0}"
+                 for tap, level in enumerate(thermometer(code))]
+        body += [f"tran 4p {stop} 0 6p",
+                 "let tank = v(open_p) - v(open_n)",
+                 f"wrdata {name}_{index}.tank tank",
+                 "destroy all"]
+    return f"""oscillator batch {name}
+{corner.includes(temp)}
+{circuit(first_code, first_control, vdd=first_vdd)}
+.options method=trap
+.save v(open_p) v(open_n)
+.control
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def run_points(corner, points, name="batch", chunks=None, stop=BATCH_STOP,
+               settle=BATCH_SETTLE):
+    """Frequency and amplitude of the tank at every point.
+
+    points is a sequence of (code, control, vdd, temp) tuples: band code,
+    tuning voltage (V), supply (V, None for the corner's) and temperature
+    (C, None for the corner's). Points that share a temperature run in one
+    ngspice process, split into up to `chunks` processes (default
+    DIETAPLINE_JOBS) of at least six points that run side by side. Returns a dict from each point
+    tuple to (frequency in Hz, single-ended amplitude in V). Raises
+    SimulationError when a run fails or a tank does not oscillate."""
+    points = list(dict.fromkeys(points))
+    workers = chunks or int(os.environ.get("DIETAPLINE_JOBS", "1"))
+    groups = {}
+    for point in points:
+        code, control, vdd, temp = point
+        vdd = corner.vdd if vdd is None else vdd
+        groups.setdefault(temp, []).append((point, (code, control, vdd)))
+
+    jobs = []
+    for group_index, (temp, members) in enumerate(groups.items()):
+        count = max(1, min(workers, len(members) // POINTS_PER_PROCESS))
+        for chunk in range(count):
+            part = members[chunk::count]
+            deck_name = f"{name}_{group_index}_{chunk}"
+            deck = batch_deck(corner, [settings for _, settings in part], deck_name,
+                              temp=temp, stop=stop)
+            jobs.append((deck, deck_name, part))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda job: run_deck(job[0], corner.folder, job[1]), jobs))
+
+    results = {}
+    for _, deck_name, part in jobs:
+        for index, (point, _) in enumerate(part):
+            try:
+                results[point] = read_tank(corner.folder, f"{deck_name}_{index}", settle,
+                                           minimum=10)
+            except ValueError as error:
+                raise SimulationError(f"{deck_name}_{index} {point}: {error}") from error
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Tank Q and start-up
+# ----------------------------------------------------------------------------
 
 def ac_deck(corner, code, name):
     """Small-signal deck of the disabled oscillator's tank impedance."""
@@ -109,6 +233,31 @@ idrive open_p open_n dc 0 ac 1
 ac lin 801 2.2e9 3.8e9
 let impedance = mag(v(open_p) - v(open_n))
 wrdata {name}.impedance impedance
+.endc
+.end
+"""
+
+
+def ac_batch_deck(corner, codes, name):
+    """ac_deck for several band codes in one ngspice process; code k's
+    impedance goes to name_k.impedance."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to run")
+    body = []
+    for code in codes:
+        body += [f"alter vcode{tap} dc={corner.vdd if level else 0}"
+                 for tap, level in enumerate(thermometer(code))]
+        body += ["ac lin 801 2.2e9 3.8e9",
+                 "let impedance = mag(v(open_p) - v(open_n))",
+                 f"wrdata {name}_{code}.impedance impedance",
+                 "destroy all"]
+    return f"""tank impedance codes {codes[0]} to {codes[-1]}
+{corner.includes()}
+{circuit(codes[0], CONTROL_MID, enable="dc 0", kick=False)}
+idrive open_p open_n dc 0 ac 1
+.control
+{chr(10).join(body)}
 .endc
 .end
 """
@@ -129,18 +278,20 @@ def read_q(folder, name):
     return frequency[peak], frequency[peak] / (upper - lower)
 
 
-def startup_deck(corner, code, name):
+def startup_deck(corner, code, name, stop=120e-9):
     """The core's enable steps at 2 ns from rest. A seeded random current of
     1 uA rms in 50 ps steps across the tank, a little above the thermal
     noise of its 1 kohm over 10 GHz, stands for the device noise that
-    starts a real oscillator."""
+    starts a real oscillator. The envelope is all that is read, so 20
+    steps a cycle do."""
     return f"""oscillator start-up code {code}
 {corner.includes()}
 {circuit(code, CONTROL_MID, enable="pwl(0 0 2n 0 2.1n {vdd})", kick=False)}
 inoise open_p open_n dc 0 trrandom(2 50p 0 1u 0)
 .options method=trap
+.save v(open_p) v(open_n)
 .control
-tran 4p 120n 0 6p
+tran 10p {stop} 0 15p
 let tank = v(open_p) - v(open_n)
 wrdata {name}.tank tank
 .endc
@@ -157,3 +308,83 @@ def read_startup(folder, name, enable_at=2.1e-9):
         raise SimulationError(f"{name}: the tank did not start")
     above = np.nonzero(tank >= 0.9 * final)[0]
     return time[above[0]] - enable_at
+
+
+# ----------------------------------------------------------------------------
+# Band plan readings
+# ----------------------------------------------------------------------------
+
+def _curve(curve, name):
+    """Check a tuning curve given as {control: frequency}."""
+    if len(curve) < 2:
+        raise ValueError(f"{name}: at least two control points are needed")
+    controls = np.array(sorted(curve), dtype=float)
+    frequencies = np.array([curve[c] for c in sorted(curve)], dtype=float)
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise ValueError(f"{name}: NaN or infinite values")
+    if np.any(frequencies <= 0):
+        raise ValueError(f"{name}: frequencies must be positive")
+    return controls, frequencies
+
+
+def frequency_at(curve, control):
+    """Frequency at `control` by linear interpolation of {control: frequency};
+    outside the measured controls raises ValueError."""
+    controls, frequencies = _curve(curve, "curve")
+    if not controls[0] - 1e-9 <= control <= controls[-1] + 1e-9:
+        raise ValueError(f"control {control} outside {controls[0]} .. {controls[-1]}")
+    return float(np.interp(control, controls, frequencies))
+
+
+def local_gains(curve):
+    """Gain (Hz/V) of every interval between adjacent controls."""
+    controls, frequencies = _curve(curve, "curve")
+    return np.diff(frequencies) / np.diff(controls)
+
+
+def overlaps_pct(low, high):
+    """Overlap of each band with the next, in percent of the larger span.
+
+    low and high map each band code to its frequency at the two ends of the
+    control range."""
+    codes = sorted(low)
+    if sorted(high) != codes or len(codes) < 2:
+        raise ValueError("low and high must hold the same two or more codes")
+    result = []
+    for code, following in zip(codes, codes[1:]):
+        span = max(high[code] - low[code], high[following] - low[following])
+        if span <= 0:
+            raise ValueError(f"band {code} or {following} does not rise with control")
+        result.append(100 * (high[code] - low[following]) / span)
+    return result
+
+
+def pushing(frequency_low, frequency_high, vdd_low, vdd_high):
+    """Pushing in Hz/V between two supplies at fixed control."""
+    if not vdd_high != vdd_low:
+        raise ValueError("the two supplies must differ")
+    if not (np.isfinite(frequency_low) and np.isfinite(frequency_high)):
+        raise ValueError("frequencies must be finite")
+    return (frequency_high - frequency_low) / (vdd_high - vdd_low)
+
+
+def band_margin(curves, step, push, drift, search_error=SEARCH_ERROR,
+                mid_ratio=MID_RATIO, low=CONTROL_LOW, high=CONTROL_HIGH):
+    """What a band has left to hold lock after calibration, in Hz.
+
+    curves maps each supply end (V) to the band's {control: frequency}. The
+    band is searched at the mid preset, mid_ratio times the supply, so at
+    each supply the room to either end of the control range is
+    min(f(mid) - f(low), f(high) - f(mid)). From the least of these the
+    half band step, the search error, the DC pushing over the supply range
+    and the drift over temperature are taken (all in Hz, counted by size)."""
+    if len(curves) < 1:
+        raise ValueError("no supply given")
+    rooms = []
+    for vdd, curve in curves.items():
+        mid = mid_ratio * vdd
+        if not low < mid < high:
+            raise ValueError(f"mid preset {mid:.3f} V outside {low} .. {high} V")
+        f_mid = frequency_at(curve, mid)
+        rooms.append(min(f_mid - frequency_at(curve, low), frequency_at(curve, high) - f_mid))
+    return min(rooms) - abs(step) / 2 - abs(search_error) - abs(push) - abs(drift)

@@ -145,6 +145,16 @@ in on transistors together.
    426 ps at the typical corner, above the kit flip-flop's 0.3 ns reset to
    Q.
 
+3.7 Pump current noise
+   The first noise budget put 3.6 ps of the 3.7 ps at the typical corner
+   on the pump. The reference branches carry 1/16 of the pump current, so
+   their noise reaches vctrl sixteen times larger in current. Each output
+   gate line now has a 400 kohm and 80 pF filter (5 kHz), shorted by
+   switches in preset so that a new trim code still settles at once. With
+   the filter the model gave 1.16, 1.14 and 1.26 ps at typ, slow and fast
+   for that loop, and the pump bench's DC figures did not move (mismatch
+   0.98 % at typ).
+
 4. Divider
 ==========
 
@@ -198,3 +208,89 @@ in on transistors together.
 6.1 d_cosim output delay
    d_cosim's own output delay defaults to 1 ns. It is set to 200 ps, the
    register's clock-to-output time.
+
+7. Logic
+========
+
+7.1 Retry read the old slip count
+   Every retry after a near miss failed 8 ns after the second release,
+   because the slip count of the failed attempt was still read for two
+   cycles before the new offset was taken. The count now reads zero while
+   the loop is held.
+
+7.2 Snapshot decode at slow-corner delays
+   Taking the top cell bit and the Gray count from the marking edge alone
+   put 63 of 300 windows off by up to 8.7 counts at slow-corner cell
+   delays. When the three low bits read zero, those values now come from
+   the opposite edge of state0, one oscillator edge later.
+
+7.3 Icarus limits
+   Icarus cannot branch on a string in a case statement and has no array
+   parameters, so the model uses if-chains and the trim table is one flat
+   vector. Checking $isunknown on one concatenation of every output
+   reported unknowns where each bit was known, so each output is tested on
+   its own.
+
+7.4 Cold start too slow to bench
+   A cold start of the model took 4.8 s, most of it the oscillator's table
+   lookup on every half period. The frequency is now refreshed every eight
+   half periods, well inside the filter's last pole, which halved it.
+
+8. Noise budget
+===============
+
+8.1 Kick held on
+   A zero pulse width left the 5 mA kick of the sensitivity run on for the
+   whole run, so each kick showed as a frequency shift. Each kick is now
+   three equal 1 ps parts.
+
+8.2 No operating point for the running core
+   .noise could not find an operating point for the oscillating core. The
+   tail gate's noise comes from the core with its coil ends grounded, as
+   the coil is below 100 MHz.
+
+8.3 Early kicks
+   A pair of kicks at 6 ns read 60 % off its neighbours because the swing
+   was still settling. Kicks start at 10 ns, and the slope of the pairs'
+   common term against time is taken out.
+
+8.4 Delay pushing runs
+   With the pump and core in the netlist each delay transient took 3 to
+   5 CPU-minutes. The reference buffer, PFD and divider now have a netlist
+   of their own, and all three supplies take one CPU-minute. Like the loop
+   decks, they need rshunt, because the dynamic divider has no DC state.
+
+8.5 Spur inside the window's main lobe
+   The spur read -48 dBc at the second bin, inside the flat-top window's
+   main lobe. The search band starts at 100 kHz, and a band that starts
+   within six bins of DC is an error.
+
+9. Model bench
+==============
+
+9.1 One run a tuning point
+   A run from the operating point for each tuning point cost 2.5 s, about
+   5.4 CPU-minutes a corner. One run a band now steps the control every
+   2 ns after a 14 ns start.
+
+9.2 Stepped curve read low in gain
+   After a control step the varactor gates return to vbias_var through
+   21 kohm in about 20 ns, so a short step saw only part of the change
+   (8.65 against 9.87 MHz per 50 mV for code 7 at typ). Each reading is
+   placed by the gates' mean gate-to-control voltage, which brings the
+   curve within 0.3 to 0.8 MHz of settled runs.
+
+9.3 Start transient
+   Steps that began 8 ns after the kick saw the swing still settling and
+   read 2 to 3 MHz off. The steps start at 14 ns.
+
+9.4 Filter fit
+   The idle pump's output resistance (about 0.7 Mohm at 0.40 V) shows
+   below 100 kHz, so the filter fit missed by up to 18 %. It runs from
+   100 kHz to 30 MHz and stays within 1.5 %.
+
+9.5 Preset time constant
+   The preset slews and then settles with the R1 C1 tail. An exponential
+   fitted to the 1 mV settling time doubled the model's error at the
+   logic's wait, so the time constant is now set to reproduce the
+   simulated error at the end of the wait.

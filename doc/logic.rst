@@ -2,69 +2,221 @@
 dietapline logic
 =============================
 
-The logic runs on ref_clock (125 MHz). Only the MASH 1-1-1 modulator is
-built (rtl/mash111.sv); the sequencer, registers, band search, pump trim and
-lock detection below describe what the logic must do, and are listed as not
-built in signoff/pending.
+The logic is synthesisable SystemVerilog (rtl/) clocked by ref_clock
+(125 MHz). It holds the register block, the sequencer with band search, pump
+trim and lock wait, the lock detector and the MASH 1-1-1 modulator. Two more
+clock domains are small: the feedback domain holds the Gray counter of
+feedback edges and the reference watchdog, and both edges of state[0] clock
+the snapshot registers of the frequency counter. yosys (read_slang, synth)
+maps the whole of it to about 3100 generic cells and 490 flip-flops.
 
-1. Modulator
+1. Ports
+========
+
+The following table lists the ports of dietapline_logic.
+
+============== ========= ======================================================
+Port           Direction Function
+============== ========= ======================================================
+ref_clock      in        125 MHz reference after the reference buffer
+reset_n        in        asynchronous, active low
+bus_address    in        register address, 3 bits
+bus_write      in        write strobe, taken on the rising edge of ref_clock
+bus_write_data in        24 bits
+bus_read_data  out       24 bits, registered, one cycle after the address
+feedback       in        divider output
+state[3:0]     in        the divider's four cell outputs
+up, down       in        PFD outputs
+below, above   in        window comparator: vctrl below 0.40 V, above 0.75 V
+band[11:0]     out       tap code as a thermometer, taps 0 to code - 1 on
+trim[3:0]      out       pump current, code 8 is 200 uA, steps of about 9 %
+preset[1:0]    out       00 loop, 01 low (0.30 V), 10 mid, 11 high (0.90 V)
+modulus[4:0]   out       divider word, 16 in search, modulator output in loop
+enable         out       bias and oscillator on
+lock           out       lock status
+loss_of_lock   out       latched loss of lock, or the watchdog while the
+                         reference is stopped
+search_error   out       target outside the measured range of the bands
+============== ========= ======================================================
+
+2. Registers
 ============
 
-Three 20-bit accumulators with first-order error feedback, LSB dither from a
-15-bit LFSR, and an output register that updates on the falling edge of
-ref_clock, half a period from the PFD edge. The divider takes the word on the
-rising edge of feedback and counts it in the period that this edge starts,
-so every cell sees one word for a whole feedback cycle.
+The register map is given below. A write to FRACTION or INTEGER only stages
+the value. A write to COMMIT applies both together and restarts the sequence
+from the preset, or from the start step when the logic is idle after reset.
 
-The following table gives the modulator's ports.
+======= ========= ====== ================================================
+Address Name      Access Fields
+======= ========= ====== ================================================
+0       FRACTION  RW     [19:0] fractional word (reset 713032, 2.96 GHz)
+1       INTEGER   RW     [4:0] integer part (reset 23)
+2       COMMIT    W      any value
+3       CONTROL   RW     [0] auto-relock, [1] band override, [2] trim
+                         override, [7:4] band code, [11:8] trim code
+4       STATUS    R      [3:0] state, [7:4] band code, [11:8] trim,
+                         [12] lock, [13] loss of lock, [14] search error
+======= ========= ====== ================================================
 
-========== ========= ===================================================
-Port       Direction Function
-========== ========= ===================================================
-clock      in        ref_clock; the output updates on its falling edge
-reset_n    in        asynchronous, active low; output = int_part
-frac       in        20-bit fractional word
-int_part   in        23 or 24
-modulus    out       int_part + (-3 .. +4), 20 to 28
-========== ========= ===================================================
+The state field reads 0 idle, 1 start, 2 preset, 3 search, 4 gain, 5
+return, 6 lock wait, 7 locked, 8 search error, 9 failed after the retry and
+10 lost. Loss of lock and the search error clear only at a commit.
 
-2. Sequencer
-============
+3. Sequence
+===========
 
-After reset the sequencer idles until the first channel commit. A commit
-writes the integer part and the fractional word together and restarts the
-whole sequence from the preset, so that a retune from 2.90 to 3.04 GHz after
-lock runs a new band search instead of railing vctrl in the old band.
+After reset the logic idles with the oscillator off until the first commit.
+Each step waits a fixed number of reference cycles, set by a parameter of
+dietapline_logic. The table gives the defaults and the times of a cold start
+in the logic bench.
 
-The sequence is: bias and oscillator start, preset to mid, band search, gain
-measurement, trim, loop release and lock wait. When lock does not come
-within 8 us the neighbouring band is tried once, in the direction of the
-sampled up and down.
+================ ============ ====================== =========
+Step             Preset       Cycles                 Time
+================ ============ ====================== =========
+Start            mid          125 (START_CYCLES)     1.0 us
+Preset           mid          250 (PRESET_CYCLES)    2.0 us
+Band search      mid          up to 4 counts         4.9 us
+Gain measurement high, low    2 presets and 4 counts 8.6 us
+Return           mid          250                    2.0 us
+Lock wait        loop         lock after 128 quiet   1.2 us
+================ ============ ====================== =========
 
-3. Band search and trim
-=======================
+A count waits BAND_CYCLES (16) after a band change, or PRESET_CYCLES after a
+preset change, then opens a window of 128 cycles and reads it 4 cycles after
+it closes. PRESET_CYCLES covers the pump's measured preset settling of 1.0 to
+2.0 us. The lock flag rises about 19.7 us after the commit, and the output
+stays within 20 ppm about 1 us later.
 
-Band search holds the divider at 16 and vctrl at the mid preset and counts
-feedback edges over 256 reference cycles (7.8 MHz of oscillator frequency a
-count). It picks the band whose centre lies nearest the target, and raises
-its error flag only when the target lies outside the measured range of every
-band.
+3.1 Band search
+---------------
 
-A chosen band must keep the target inside the control range of 0.40 to
-0.75 V through the count error, supply pushing and temperature drift. Half
-of (band span minus band step) must therefore exceed the sum of one count,
-the pushing over the supply range and the drift from -40 to 105 C. Where it
-does not at the lowest gain, the final count is lengthened to 512 cycles.
+The divider is held at 16 and vctrl at the mid preset. A binary search over
+the 13 band codes keeps the highest band whose count does not exceed the
+target count (128 times the division ratio, rounded) and the lowest band
+whose count does. Of these two the band whose count lies nearer the target
+is chosen. The other is the neighbour kept for a retry. Where the target
+lies below band 0 or above band 12 at mid, the neighbour is band 1 or 11.
+With the band override set, the search is skipped: the override band is
+counted once at mid and the band above it (below it for band 12) is kept
+for the retry.
 
-The trim takes the band's gain from counts at the 0.30 and 0.90 V presets
-and picks the pump current from a 16-entry table. The loop model checks the
-trim against the band's local gain at both ends of the control range, not
-only against the two-point gain.
+3.2 Gain measurement and trim
+-----------------------------
 
-4. Lock detection
-=================
+Both bands are counted at the high preset and then at the low preset, so a
+retry needs no new counts. The search error is raised when the target lies
+below the lower low count or above the higher high count of the two bands,
+and the sequence stops there with the loop held.
 
-Lock is declared when up and down, sampled on the falling edge of
-ref_clock, are both low for 128 cycles. A reference-minus-feedback edge count
-that is never cleared raises loss of lock on any slip, and a watchdog in the
-feedback domain raises it when the reference stops.
+The trim takes the count rise over the half of the range that holds the
+target: mid minus low for a target at or below the mid count, high minus
+mid above it. The halves are 0.275 V and 0.325 V wide. The code is the
+number of table steps that 16 times the rise lies below. The steps sit at
+the geometric means between the rises that put gain times pump current
+exactly on 220 MHz/V times 200 uA. dietapline/logicmodel.py holds a bit
+exact replica (trim_for) for the loop model.
+
+3.3 Lock wait and retry
+-----------------------
+
+vctrl returns to mid before the loop is released, and the modulator leaves
+reset with the release. An attempt fails when lock has not come within
+LOCK_DEADLINE (375 cycles, 3.0 us, the loop's settling plus one lock window)
+or the slip count reaches 2 either way.
+One edge is allowed because the loop can move the feedback edge across the
+falling-edge sample during acquisition. A failed attempt retries once in the
+neighbouring band, with vctrl preset to mid again. The direction comes from
+the sign of the slip count, then from the window comparator, then towards
+the neighbour. After a second failure the state is failed.
+
+4. Frequency count
+==================
+
+A Gray counter on the rising edge of feedback counts divider periods. At 16
+the four cells form a ripple counter of oscillator cycles whose value is the
+count plus 8, so state[3] rises with feedback. Each window edge toggles a
+request. The first transition of state[0] that sees the request marks the
+oscillator edge that ends the window, and the registers on that edge take
+state[3:1] and the Gray count. At that moment state[2:1] hold the count
+before the marking edge, because the ripple of the edge before has reached
+them and that of the marking edge has not. The oscillator cycles counted up
+to the window edge are then 8 (2 R - s3) + low, where R is the Gray count,
+s3 the snapshot of state[3] and low the three bits from state[2:1] and the
+direction of the marking transition.
+
+state[3] and the Gray count may trail by one edge when low reads 0, that is
+when a multiple of 8 was crossed on the edge just before. For that case the
+registers on the opposite edge of state[0], one oscillator edge later,
+supply them instead. The scheme needs two cell delays under one oscillator
+period and three cell delays plus the feedback driver under two. At the slow
+corner (143 ps a cell, 338 ps a period) every window of the bench counts
+within one count of the truth.
+
+5. Lock and loss of lock
+========================
+
+Lock is asserted when, for 128 consecutive cycles, up and down sampled on
+the falling edge of ref_clock are both low, below and above are both low and
+the slip count has not changed. The slip count is reference edges minus
+feedback edges since the release, with the feedback count sampled on the
+falling edge of ref_clock. It reads 0 while the loop is held.
+
+Once locked, any change of the slip count latches loss of lock and drops
+lock. A watchdog in the feedback domain raises loss of lock after 64
+feedback edges without a reference edge. The pump then drives vctrl down, so
+feedback keeps running. The watchdog reaches the loss_of_lock port directly,
+since a stopped reference also stops the status register, and the status
+latches it once the reference returns. With auto-relock set, loss of lock
+restarts the sequence from the preset and clears the watchdog. Otherwise the
+loop stays released and the state is lost.
+
+6. Verification
+===============
+
+benches/logic.py runs the logic in Icarus around the real-number model in
+tb/model (oscillator from band and voltage tables with a temperature ramp
+and pushing, pump with trim, mismatch, bleed, preset and compliance, the
+third-order filter integrated at a fixed step, a PFD, and the divider with
+per-cell ripple). The tuning curves are synthetic S-shaped fits of 150 to
+300 MHz/V, in steps of 1.1 %, spanning 2.78 to 3.26 GHz between 0.40 and
+0.75 V, with a hot fit 30 to 44 MHz below the cold one. The divider runs at
+slow-corner delays in every case. The cases are listed below.
+
+========================= ===================================================
+Case                      Pass condition
+========================= ===================================================
+reset                     no unknown output in or after reset
+snapshot                  1000 windows at random phase within one count
+sweep                     3 targets 0.9 count apart across each of the 12
+                          band boundaries, on both fits: lock, nearest
+                          band, the target inside 0.40 to 0.75 V, trim as
+                          the replica
+channels                  2.90, 2.96 and 3.04 GHz lock without error
+retune                    2.90 to 3.04 GHz and back, each locking
+reference lost            loss of lock within 5 us, latched in status
+relock                    auto-relock restarts and locks again
+slip                      one slip after lock raises loss of lock
+override                  manual band and trim reach the outputs and lock
+impossible                2.70 and 3.40 GHz raise the search error
+near miss                 a band 2, 6 or 11 MHz short never locks, and the
+                          retry locks in the neighbour
+drift                     lock on the cold fit holds through the ramp to hot
+========================= ===================================================
+
+The bench prints failures and reset_unknowns, the sign-off figures
+logic.failures and logic.reset_unknowns, and names every failed check.
+
+The results of the last run are given below. They come from the model on
+the synthetic curves, not from a simulated or extracted circuit.
+
+============================================== ===================
+Figure                                         Value
+============================================== ===================
+failures, reset_unknowns                       0, 0
+snapshot, worst of 1000 windows                0.98 count
+output within 20 ppm, 2.90, 2.96, 3.04 GHz     21.1, 20.9, 18.9 us
+slowest of the 72 sweep cases                  21.7 us, no retry
+near miss, lock in the neighbour               24.9 to 25.3 us
+loss of lock after the reference stops         0.57 us
+vctrl after the ramp to the hot fit            0.77 V, lock held
+============================================== ===================

@@ -2,7 +2,6 @@
 # test_measure.py  Tests for edge, counter and lock error readings
 # ----------------------------------------------------------------------------
 
-import math
 import pathlib
 import re
 
@@ -13,10 +12,17 @@ from dietapline.measure import (
     count_edges,
     count_errors,
     crossings,
+    droop_pct,
+    integrate_psd,
+    jitter_rms,
     lock_error_pct,
     mash111_sequence,
     mean_frequency,
+    mismatch_pct,
     pair_edges,
+    pushing_slope,
+    spur_dbc,
+    worst_pushing,
 )
 
 REPO = pathlib.Path(__file__).resolve().parents[1]
@@ -286,3 +292,188 @@ def test_cosim_deck_expects_model_words():
     pinned = [int(word) for word in block.replace("+", " ").split()]
     expected = [INT_PART] * 3 + mash111_sequence(FRAC, INT_PART, 97).tolist()
     assert pinned == expected
+
+
+# ----------------------------------------------------------------------------
+# Spur from FFT
+# ----------------------------------------------------------------------------
+
+SPUR_TIME = np.arange(5000) * 8e-9          # 40 us at the reference rate
+
+
+def phase_tone(dbc, offset, phase=0.4):
+    """Phase record whose sideband at `offset` is `dbc` below the carrier."""
+    peak = 2 * 10 ** (dbc / 20)
+    return peak * np.sin(2 * np.pi * offset * SPUR_TIME + phase)
+
+
+@pytest.mark.parametrize("offset", [1.25e6, 1.3e6, 2.43e6])
+def test_spur_of_phase_tone_reads_its_level(offset):
+    level, found = spur_dbc(SPUR_TIME, phase_tone(-50, offset), 1e6, 3e6)
+    assert level == pytest.approx(-50, abs=0.2)
+    assert found == pytest.approx(offset, abs=2 / 40e-6)
+
+
+def test_spur_of_twice_the_amplitude_is_6db_up():
+    level, _ = spur_dbc(SPUR_TIME, phase_tone(-50, 1.3e6) * 2, 1e6, 3e6)
+    assert abs(level - (-50)) > 5.5
+    assert level == pytest.approx(-50 + 20 * np.log10(2), abs=0.2)
+
+
+def test_spur_from_control_voltage_uses_gain_over_offset():
+    # 1 mV at 2 MHz on 220 MHz/V: b = 0.11 rad, sideband 20 log(0.055)
+    control = 0.575 + 1e-3 * np.sin(2 * np.pi * 2e6 * SPUR_TIME)
+    level, found = spur_dbc(SPUR_TIME, control, 1e6, 3e6, gain=220e6)
+    assert level == pytest.approx(20 * np.log10(0.055), abs=0.2)
+    assert found == pytest.approx(2e6, abs=50e3)
+
+
+@pytest.mark.parametrize("first, second", [(-48, -55), (-55, -48)])
+def test_spur_picks_the_larger_tone_in_either_order(first, second):
+    record = phase_tone(first, 1.1e6) + phase_tone(second, 2.6e6, 1.1)
+    level, found = spur_dbc(SPUR_TIME, record, 1e6, 3e6)
+    assert level == pytest.approx(-48, abs=0.2)
+    assert found == pytest.approx(1.1e6 if first > second else 2.6e6, abs=50e3)
+
+
+def test_spur_outside_band_is_not_read():
+    record = phase_tone(-40, 5e6) + phase_tone(-60, 1.5e6)
+    level, _ = spur_dbc(SPUR_TIME, record, 1e6, 3e6)
+    assert level == pytest.approx(-60, abs=0.5)
+
+
+def test_spur_rejects_garbled_input():
+    record = phase_tone(-50, 1.3e6)
+    with pytest.raises(ValueError):
+        spur_dbc(SPUR_TIME[::-1], record, 1e6, 3e6)
+    with pytest.raises(ValueError):
+        spur_dbc(SPUR_TIME, record[:-1], 1e6, 3e6)
+    with pytest.raises(ValueError):
+        spur_dbc(SPUR_TIME, np.where(np.arange(5000) == 7, np.nan, record), 1e6, 3e6)
+    with pytest.raises(ValueError):
+        spur_dbc(SPUR_TIME, record, 3e6, 1e6)
+    with pytest.raises(ValueError):
+        spur_dbc(SPUR_TIME, record, 1e3, 2e3)
+    with pytest.raises(ValueError):
+        spur_dbc(SPUR_TIME, record, 1e6, 3e6, gain=-1.0)
+
+
+# ----------------------------------------------------------------------------
+# Jitter integral
+# ----------------------------------------------------------------------------
+
+def test_jitter_of_one_over_f_squared_matches_closed_form():
+    # S(f) = a / f^2 integrates to a (1 / f1 - 1 / f2)
+    frequency = np.logspace(3, 9, 43)
+    scale = 1e3
+    expected = np.sqrt(scale * (1 / 10e3 - 1 / 30e6)) / (2 * np.pi * 2.96e9)
+    assert jitter_rms(frequency, scale / frequency ** 2, 2.96e9) == pytest.approx(
+        expected, rel=1e-9)
+
+
+def test_integral_of_flat_and_one_over_f_segments():
+    frequency = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
+    assert integrate_psd(frequency, np.full(6, 2e-12), 1e4, 3e7) == pytest.approx(
+        2e-12 * (3e7 - 1e4), rel=1e-9)
+    assert integrate_psd(frequency, 1e-6 / frequency, 1e4, 1e6) == pytest.approx(
+        1e-6 * np.log(100), rel=1e-9)
+
+
+def test_jitter_doubles_with_four_times_the_psd():
+    frequency = np.logspace(3, 9, 61)
+    one = jitter_rms(frequency, 1e-10 / (1 + (frequency / 1e6) ** 2), 2.96e9)
+    two = jitter_rms(frequency, 4e-10 / (1 + (frequency / 1e6) ** 2), 2.96e9)
+    assert two / one == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    (np.logspace(5, 9, 41), np.full(41, 1e-12)),              # starts above 10 kHz
+    (np.logspace(3, 7, 41), np.full(41, 1e-12)),              # ends below 30 MHz
+    (np.logspace(3, 9, 41)[::-1], np.full(41, 1e-12)),        # decreasing
+    (np.logspace(3, 9, 41), np.full(40, 1e-12)),              # one value short
+    (np.logspace(3, 9, 41), np.where(np.arange(41) == 5, -1e-12, 1e-12)),
+    (np.logspace(3, 9, 41), np.where(np.arange(41) == 5, np.nan, 1e-12)),
+])
+def test_jitter_rejects_garbled_input(frequency, psd):
+    with pytest.raises(ValueError):
+        jitter_rms(frequency, psd, 2.96e9)
+
+
+# ----------------------------------------------------------------------------
+# Pushing
+# ----------------------------------------------------------------------------
+
+SUPPLY = np.array([1.14, 1.17, 1.20, 1.23, 1.26])
+
+
+@pytest.mark.parametrize("slope", [15e6, -15e6])
+def test_pushing_reads_a_known_slope_of_either_sign(slope):
+    frequency = 2.96e9 + slope * (SUPPLY - 1.2)
+    assert pushing_slope(SUPPLY, frequency) == pytest.approx(slope, rel=1e-6)
+
+
+def test_pushing_is_least_squares_over_scatter():
+    scatter = np.array([1.0, -2.0, 0.0, 2.0, -1.0]) * 1e5
+    frequency = 2.96e9 + 10e6 * (SUPPLY - 1.2) + scatter
+    # the scatter is orthogonal to the supply deviations, so it moves no slope
+    assert np.dot(scatter, SUPPLY - SUPPLY.mean()) == pytest.approx(0, abs=1e-3)
+    assert pushing_slope(SUPPLY, frequency) == pytest.approx(10e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("bands", [
+    {0: 8e6, 6: -20e6, 12: 12e6},
+    {12: 12e6, 6: -20e6, 0: 8e6},
+])
+def test_worst_pushing_in_either_order(bands):
+    curves = {band: (SUPPLY, 2.96e9 + slope * (SUPPLY - 1.2)) for band, slope in bands.items()}
+    band, slope = worst_pushing(curves)
+    assert band == 6
+    assert slope == pytest.approx(-20e6, rel=1e-6)
+
+
+def test_pushing_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        pushing_slope([1.2, 1.2, 1.2], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        pushing_slope(SUPPLY, SUPPLY[:-1])
+    with pytest.raises(ValueError):
+        pushing_slope(SUPPLY, [1.0, np.nan, 2.0, 3.0, 4.0])
+    with pytest.raises(ValueError):
+        worst_pushing({})
+
+
+# ----------------------------------------------------------------------------
+# Pump droop and mismatch
+# ----------------------------------------------------------------------------
+
+CONTROL = np.linspace(0.40, 0.75, 71)
+
+
+def test_droop_reads_the_worst_end():
+    # -2 % at 0.40 V is the worst; the step above 0.70 V stays within 1.6 %
+    current = 200e-6 * (1 + 0.02 * (CONTROL - 0.575) / 0.175 - 0.03 * (CONTROL > 0.7))
+    assert droop_pct(CONTROL, current, 0.575) == pytest.approx(2.0, rel=1e-6)
+    assert droop_pct(CONTROL, np.full(71, 200e-6), 0.575) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("up_high", [True, False])
+def test_mismatch_in_either_direction(up_high):
+    up = np.full(71, 203e-6)
+    down = np.full(71, 197e-6)
+    if not up_high:
+        up, down = down, up
+    assert mismatch_pct(up, down) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_pump_readings_reject_garbled_input():
+    current = np.full(71, 200e-6)
+    with pytest.raises(ValueError):
+        droop_pct(CONTROL[::-1], current, 0.575)
+    with pytest.raises(ValueError):
+        droop_pct(CONTROL, current, 0.9)
+    with pytest.raises(ValueError):
+        droop_pct(CONTROL, -current, 0.575)
+    with pytest.raises(ValueError):
+        mismatch_pct(current, current[:-1])
+    with pytest.raises(ValueError):
+        mismatch_pct(current, np.where(np.arange(71) == 3, np.nan, current))

@@ -31,30 +31,35 @@ renable_pin vdd_pin    enable_pin 50
 * ----------------------------------------------------------------------
 * Block under test, diode loads
 * ----------------------------------------------------------------------
-xbias enable vco cml div out pump vbias_var vpreset_low vpreset_mid vpreset_high vdd 0 bias
+xbias enable vco cml div out window pump vbias_var vpreset_low vpreset_mid vpreset_high
++ vwindow_low vwindow_high vdd 0 bias
 
 vmeas_vco  vco  load_vco  0
 vmeas_cml  cml  load_cml  0
 vmeas_div  div  load_div  0
 vmeas_out  out  load_out  0
 vmeas_pump pump load_pump 0
+vmeas_win  window load_win 0
 xload_vco  load_vco  load_vco  0 0 sg13_lv_nmos w=5u   l=1u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 xload_cml  load_cml  load_cml  0 0 sg13_lv_nmos w=5u   l=1u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 xload_div  load_div  load_div  0 0 sg13_lv_nmos w=5u   l=1u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 xload_out  load_out  load_out  0 0 sg13_lv_nmos w=5u   l=1u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 xload_pump load_pump load_pump 0 0 sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u
+xload_win  load_win  load_win  0 0 sg13_lv_nmos w=2u   l=2u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 * varactor gates and preset switches draw no DC
 cload_var  vbias_var    0 200f
 cload_low  vpreset_low  0 100f
 cload_mid  vpreset_mid  0 100f
 cload_high vpreset_high 0 100f
+cload_wlow  vwindow_low  0 30f
+cload_whigh vwindow_high 0 30f
 
 * ----------------------------------------------------------------------
 * Second copy with the pins forced
 * ----------------------------------------------------------------------
-xbias_pin enable_pin pin_vco pin_cml pin_div pin_out pin_pump pin_var pin_low pin_mid pin_high
-+ vdd_pin 0 bias
+xbias_pin enable_pin pin_vco pin_cml pin_div pin_out pin_win pin_pump pin_var pin_low pin_mid
++ pin_high pin_wlow pin_whigh vdd_pin 0 bias
 
 vpin       pin   0 0.35
 vforce_vco pin_vco  pin 0
@@ -75,10 +80,10 @@ let i_div  = i(vmeas_div)  * 1e6
 let i_out  = i(vmeas_out)  * 1e6
 let i_pump = i(vmeas_pump) * 1e6
 let i_supply = -i(vsupply) * 1e3
-let v_replica = v(vbias_var) - v(vpreset_mid)
 let ratio_low  = v(vpreset_low)  / v(vdd)
 let ratio_mid  = v(vpreset_mid)  / v(vdd)
 let ratio_high = v(vpreset_high) / v(vdd)
+let i_win = i(vmeas_win) * 1e6
 echo "ibias_vco_ua = $&i_vco"
 echo "ibias_cml_ua = $&i_cml"
 echo "ibias_div_ua = $&i_div"
@@ -87,13 +92,15 @@ echo "iref_ua = $&i_pump"
 echo "pin_vco_v = $&v(vco)"
 echo "pin_iref_v = $&v(pump)"
 echo "vbias_var_v = $&v(vbias_var)"
-echo "vbias_var_above_mid_v = $&v_replica"
 echo "vpreset_low_v = $&v(vpreset_low)"
 echo "vpreset_mid_v = $&v(vpreset_mid)"
 echo "vpreset_high_v = $&v(vpreset_high)"
 echo "vpreset_low_ratio = $&ratio_low"
 echo "vpreset_mid_ratio = $&ratio_mid"
 echo "vpreset_high_ratio = $&ratio_high"
+echo "ibias_window_ua = $&i_win"
+echo "vwindow_low_v = $&v(vwindow_low)"
+echo "vwindow_high_v = $&v(vwindow_high)"
 echo "supply_ma = $&i_supply"
 echo "startup_node_v = $&v(xbias.start)"
 
@@ -148,6 +155,13 @@ echo "iref_scaled_114_ua = $&norm_114"
 echo "iref_scaled_126_ua = $&norm_126"
 echo "ibias_vco_114_ua = $&ibias_114"
 echo "ibias_vco_126_ua = $&ibias_126"
+let s_var = v(vbias_var)
+let var_114 = s_var[0]
+let var_126 = s_var[2]
+let var_slope = (var_126 - var_114) / 0.12
+echo "vbias_var_114_v = $&var_114"
+echo "vbias_var_126_v = $&var_126"
+echo "vbias_var_per_supply = $&var_slope"
 
 * start-up from the supply ramp, then a power-down and a restart
 tran 5n 9u

@@ -54,7 +54,7 @@ cload_n   cml_n    0       15f           $ output buffer input
 * Divider and its loads
 * ----------------------------------------------------------------------------
 xdivider  cml_p cml_n modulus0 modulus1 modulus2 modulus3 modulus4
-+         feedback ibias_div vdd_div 0 divider
++         feedback state0 state1 state2 state3 ibias_div vdd_div 0 divider
 xpfd_ref  pfd_q1 pfd_qn1 feedback vdd vdd vdd 0 sg13g2_dfrbp_1
 xpfd_fb   pfd_q2 pfd_qn2 feedback vdd vdd vdd 0 sg13g2_dfrbp_1
 xcounter  counter feedback vdd 0 sg13g2_buf_1

@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py  Logic bench around the real-number loop model
+# ----------------------------------------------------------------------------
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dietapline import logicmodel as lm                           # noqa: E402
+from dietapline.spice import ROOT, SimulationError                # noqa: E402
+
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+
+# ----------------------------------------------------------------------------
+# Synthetic tuning curves
+# ----------------------------------------------------------------------------
+
+# S-shaped curves of 150 MHz/V at the ends rising to 300 MHz/V (band 0) or
+# 240 MHz/V (band 12) near 0.60 V, bands in geometric steps, band 0 at 0.40 V
+# on 2.78 GHz and band 12 at 0.75 V on 3.26 GHz, the schematic's band edges.
+LOWEST = 2.78e9
+HIGHEST = 3.26e9
+MID = lm.PRESETS[1]
+HOT_SHIFT = (30e6, 44e6)            # hot fit below cold at mid-control, band 0 and 12
+
+
+def curve_shape(code):
+    fine = np.linspace(0.30, 0.90, 601)
+    peak = 300e6 - 5e6 * code
+    slope = 150e6 + (peak - 150e6) * np.exp(-((fine - 0.60) / 0.17) ** 2)
+    rise = np.concatenate([[0.0], np.cumsum(0.5 * (slope[1:] + slope[:-1]) * np.diff(fine))])
+    rise -= np.interp(MID, fine, rise)
+    return np.interp(lm.VOLTAGES, fine, rise)
+
+
+def cold_tuning():
+    shapes = np.array([curve_shape(code) for code in range(lm.CODES)])
+    first = LOWEST - np.interp(0.40, lm.VOLTAGES, shapes[0])
+    top = HIGHEST - np.interp(0.75, lm.VOLTAGES, shapes[-1])
+    ratio = (top / first) ** (1 / (lm.CODES - 1))
+    centres = first * ratio ** np.arange(lm.CODES)
+    return shapes + centres[:, None]
+
+
+def hot_tuning(cold):
+    shift = np.linspace(*HOT_SHIFT, lm.CODES)
+    return cold - shift[:, None]
+
+
+def centres(table):
+    return np.array([np.interp(MID, lm.VOLTAGES, row) for row in table])
+
+
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+
+# Slow-corner divider delays (a four-cell ripple of 570 ps) throughout, so
+# every count of the bench also exercises the snapshot at its worst skew.
+MODEL = dict(
+    pump_current=2e-6 * lm.PUMP_UNITS,
+    bleed=0.15,
+    mismatch=0.05,
+    filter=(4720.0, 156.3e-12, 2.2e-12, 39.3e3, 0.87e-12),
+    preset_tau=0.4e-6,
+    divider_delay=630e-12,
+    cell_delay=142.5e-12,
+    pushing=15e6,
+    supply_offset=-0.06,
+    step=200e-12,
+)
+
+
+def write(name, cold, hot=None, temperature=(0.0, 0.0, 0.0, 0.0)):
+    path = FOLDER / f"{name}.par"
+    lm.write_parameters(path, cold, hot_tuning=hot, temperature=temperature, **MODEL)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+failed = []
+
+
+def fail(name, detail):
+    failed.append(name)
+    print(f"FAIL {name}: {detail}")
+
+
+def run(vvp, parameters, case, ratio, *arguments, seed=1, label=None):
+    """One case; a failed check is listed as label.check (label: the case)."""
+    label = label or case
+    integer, fraction = lm.ratio_words(ratio)
+    lines = lm.run_bench(vvp, parameters, case,
+                         [f"+integer={integer}", f"+fraction={fraction}", f"+seed={seed}",
+                          *arguments])
+    log = FOLDER / f"{label}_{Path(parameters).stem}_{ratio:.6f}_{seed}.log"
+    log.write_text("\n".join(lines) + "\n")
+    results, _, checks = lm.read_results(lines)
+    for name, passed, detail in checks:
+        if not passed:
+            fail(f"{label}.{name}", detail)
+    return results, lines
+
+
+def check_choice(label, results, prefix, ratio, table):
+    """Trim as the replica picks it, and the band whose centre is nearest."""
+    band = int(results[f"{prefix}_band"][0])
+    trim = int(results[f"{prefix}_trim"][0])
+    low, mid, high = (int(v) for v in results[f"{prefix}_counts"])
+    target = lm.target_count(ratio)
+    replica = lm.trim_for(low, mid, high, target)
+    if trim != replica:
+        fail(f"{label}_trim", f"trim {trim}, replica {replica} from {low} {mid} {high} {target}")
+    if results[f"{prefix}_retried"][0]:
+        return
+    distance = np.abs(centres(table) / lm.COUNT_HZ - ratio * lm.WINDOW)
+    nearest = int(np.argmin(distance))
+    if band != nearest and distance[band] - distance[nearest] > 2.0:
+        fail(f"{label}_nearest", f"band {band} chosen, band {nearest} is "
+             f"{distance[band] - distance[nearest]:.2f} counts nearer")
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    cold = cold_tuning()
+    hot = hot_tuning(cold)
+    steps = np.diff(centres(cold)) / centres(cold)[:-1]
+    print(f"tuning curves: synthetic S-shaped fits, not simulated; "
+          f"{LOWEST / 1e9:.3f} to {HIGHEST / 1e9:.3f} GHz from 0.40 to 0.75 V "
+          f"({cold[0][0] / 1e9:.3f} to {cold[-1][-1] / 1e9:.3f} GHz at the presets), steps "
+          f"{100 * steps.min():.2f} to {100 * steps.max():.2f} %, hot fit "
+          f"{HOT_SHIFT[0] / 1e6:.0f} to {HOT_SHIFT[1] / 1e6:.0f} MHz below cold")
+
+    cold_file = write("cold", cold)
+    hot_file = write("hot", hot)
+    vvp = lm.compile_bench(FOLDER)
+    snapshot = FOLDER / "snapshot_tb.vvp"
+    lm.compile_snapshot(snapshot)
+
+    # Reset
+    lines = lm.run_bench(vvp, cold_file, "reset")
+    figures = lm.parse_figures("\n".join(lines))
+    if "reset_unknowns" not in figures:
+        raise SimulationError("reset test printed no count")
+    for name, passed, detail in lm.read_results(lines)[2]:
+        if not passed:
+            fail(f"reset.{name}", detail)
+    reset_unknowns = int(figures["reset_unknowns"])
+
+    # Snapshot at slow-corner cell delays
+    figures = lm.run_snapshot(snapshot, cold_file, windows=1000, seed=7)
+    print(f"snapshot: worst error {figures['snapshot_worst_error']:.3f} counts "
+          f"over 1000 windows at a {MODEL['cell_delay'] * 1e12:.1f} ps cell delay")
+    if figures["snapshot_failures"] > 0:
+        fail("snapshot_within_one_count",
+             f"{figures['snapshot_failures']:.0f} of 1000 windows off by a count or more, "
+             f"worst {figures['snapshot_worst_error']:.2f}")
+
+    # Every overlap, 0.9 count apart across each decision boundary
+    seed = 100
+    retries = 0
+    slowest = 0.0
+    for label, table, parameters in (("cold", cold, cold_file), ("hot", hot, hot_file)):
+        middle = centres(table)
+        for code in range(lm.CODES - 1):
+            boundary = 0.5 * (middle[code] + middle[code + 1])
+            for offset in (-0.9, 0.0, 0.9):
+                ratio = (boundary + offset * lm.COUNT_HZ) / lm.REFERENCE
+                seed += 1
+                name = f"sweep_{label}_{code}_{code + 1}_{offset:+.1f}"
+                results, _ = run(vvp, parameters, "cold", ratio, seed=seed, label=name)
+                check_choice(name, results, "cold", ratio, table)
+                retries += int(results["cold_retried"][0])
+                slowest = max(slowest, results["cold_lock_us"][0])
+
+    # Range ends and the nominal channel
+    lock_times = {}
+    for ratio in (23.20, 23.68, 24.32):
+        name = f"channel_{ratio:.2f}"
+        results, _ = run(vvp, cold_file, "cold", ratio, seed=int(ratio * 100), label=name)
+        check_choice(name, results, "cold", ratio, cold)
+        lock_times[ratio] = results["cold_lock_us"][0]
+
+    # Retune from 2.90 to 3.04 GHz and back
+    integer, fraction = lm.ratio_words(24.32)
+    run(vvp, cold_file, "retune", 23.20, f"+other_integer={integer}",
+        f"+other_fraction={fraction}", seed=11)
+
+    # Reference lost after lock
+    run(vvp, cold_file, "reference_loss", 23.68, seed=12)
+
+    # Automatic relock once the reference returns, and loss of lock on a slip
+    run(vvp, cold_file, "relock", 23.20, seed=16)
+    run(vvp, cold_file, "slip", 23.68, seed=17)
+
+    # Manual band and trim
+    run(vvp, cold_file, "override", 23.20, "+band=2", "+trim=5", seed=18)
+
+    # Targets beyond every band
+    for ratio in (21.60, 27.20):
+        run(vvp, cold_file, "impossible", ratio, seed=13, label=f"impossible_{ratio:.2f}")
+
+    # A band that tops out short of the target
+    middle = centres(cold)
+    short_band = 5
+    target = middle[short_band] + 0.35 * (middle[short_band + 1] - middle[short_band])
+    for shortfall in (2e6, 6e6, 11e6):
+        table = cold.copy()
+        table[short_band] = np.minimum(table[short_band], target - shortfall)
+        parameters = write(f"short_{shortfall / 1e6:.0f}", table)
+        run(vvp, parameters, "near_miss", target / lm.REFERENCE, f"+short_band={short_band}",
+            seed=14, label=f"near_miss_{shortfall / 1e6:.0f}")
+
+    # Lock calibrated cold, held while the model warms to the hot fit
+    parameters = write("drift", cold, hot, temperature=(0.0, 1.0, 30e-6, 60e-6))
+    run(vvp, parameters, "drift", 23.68, "+hold_us=75", "+limit_us=28", seed=15)
+
+    print(f"sweep: {retries} of {2 * 3 * (lm.CODES - 1)} cases retried, "
+          f"slowest settled {slowest:.2f} us after the commit")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("lock times on the synthetic curves: " + ", ".join(
+        f"{lm.REFERENCE * ratio / 1e9:.2f} GHz {time:.2f} us" for ratio, time in lock_times.items()))
+    print(f"simulation CPU time: {(usage.ru_utime + usage.ru_stime) / 60:.2f} min")
+    if failed:
+        print("failed checks: " + " ".join(failed))
+    print(f"failures = {len(failed)}")
+    print(f"reset_unknowns = {reset_unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError, ValueError, KeyError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# test_loop.py  Aimed start, correction sign and model response
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from dietapline import loop, loopmodel
+from dietapline.spice import SimulationError
+
+FILTER = loopmodel.Filter(4.72e3, 156.3e-12, 2.2e-12, 39.3e3, 0.76e-12)
+PUMP = 200e-6
+GAIN = 200e6
+
+
+# ----------------------------------------------------------------------------
+# Aimed start
+# ----------------------------------------------------------------------------
+
+OSC_PERIOD = 1 / 2.9e9
+LAG = 0.15e-9
+ARRIVAL = 5.65e-9          # first word reaches the pins this long after the delay
+BUFFER_LAG = 0.27e-9       # reference buffer delay
+
+
+def oscillator_edges(stop):
+    return 0.3e-9 + OSC_PERIOD * np.arange(int(stop / OSC_PERIOD))
+
+
+def word_line(delay, stop):
+    """Word 0 until ARRIVAL after the delay, then the reset word 23."""
+    time = np.array([0.0, delay + ARRIVAL, delay + ARRIVAL + 1e-12, stop])
+    return time, np.array([0, 0, 23, 23])
+
+
+def divider(oscillator, delay, first_index, stop):
+    """Feedback edges of an ideal divider that counts 16 + (word & 15)
+    oscillator edges from each of its own edges."""
+    index = first_index
+    edges = []
+    while index < len(oscillator) and oscillator[index] + LAG < stop:
+        time = oscillator[index] + LAG
+        edges.append(time)
+        index += 23 if time > delay + ARRIVAL else 16
+    return np.array(edges)
+
+
+def test_aim_hits_the_target_for_a_run_at_another_delay():
+    delay = loop.EARLIEST_DELAY
+    oscillator = oscillator_edges(16e-9)
+    feedback = divider(oscillator, delay, 17, 16e-9)
+    word_time, word = word_line(delay, 16e-9)
+    for target in (0.9e-9, 1.8e-9, -1.5e-9):
+        chosen, predicted = loop.aim_delay(oscillator, feedback, word_time, word, delay,
+                                           target, BUFFER_LAG)
+        assert predicted == pytest.approx(target, abs=3e-12)
+        assert loop.EARLIEST_DELAY <= chosen < loop.EARLIEST_DELAY + loop.PERIOD
+        # an independent divider at the chosen delay, edges well past the run
+        long = oscillator_edges(60e-9)
+        truth = divider(long, chosen, 17, 60e-9)
+        pair = chosen + loop.RELEASE_EDGE * loop.PERIOD + BUFFER_LAG
+        error = truth[np.argmin(np.abs(truth - pair))] - pair
+        assert error == pytest.approx(predicted, abs=2e-12)
+
+
+def test_aim_fails_when_the_divider_model_misses_the_run():
+    delay = loop.EARLIEST_DELAY
+    oscillator = oscillator_edges(16e-9)
+    feedback = divider(oscillator, delay, 17, 16e-9)
+    feedback[-1] += 3 * OSC_PERIOD            # a slipped count
+    word_time, word = word_line(delay, 16e-9)
+    with pytest.raises(SimulationError):
+        loop.aim_delay(oscillator, feedback, word_time, word, delay, 1e-9)
+
+
+def test_reset_word_phase_is_the_sequence_phase_at_place_zero():
+    ref_time = np.linspace(0, 40e-9, 4001)
+    ref_value = 0.6 + 0.6 * np.cos(2 * np.pi * ref_time / loop.PERIOD)
+    # falling edges at 2, 10, 18 ns and on, reset over at 6 ns
+    feedback = np.array([9.5e-9, 17.5e-9, 25.5e-9])
+    words, _ = loop.sequence_phase(0)
+    _, phase = loop.modulator_phase(ref_time, ref_value, 6e-9, feedback,
+                                    words[:3], 1.2, 0)
+    assert phase[0] / loop.TARGET == pytest.approx(loop.reset_word_phase(), abs=1e-15)
+    assert phase[1] - phase[0] == pytest.approx(loop.INT_PART - loop.N_MEAN)
+    assert phase[2] - phase[1] == pytest.approx(words[1] - loop.N_MEAN)
+
+
+def test_detector_idle_after_matched_pairs():
+    ref = [1e-9, 9e-9]
+    feedback = [3e-9, 11e-9]
+    assert loop.detector_idle(ref, feedback, 17e-9)
+    # feedback first in every cycle is as clean
+    assert loop.detector_idle([3e-9, 11e-9], [1e-9, 9e-9], 17e-9)
+
+
+def test_detector_holds_down_after_an_extra_feedback_edge():
+    # feedback edges at 1, 6 and 12 ns against references at 3 and 10 ns:
+    # the one at 12 ns waits for the next reference, so the pair that the
+    # nearest edges suggest would be a down pulse of almost a period
+    assert not loop.detector_idle([3e-9, 10e-9], [1e-9, 6e-9, 12e-9], 17e-9)
+    assert not loop.detector_idle([1e-9, 6e-9, 12e-9], [3e-9, 10e-9], 17e-9)
+
+
+def test_detector_that_starts_with_down_set_pairs_one_edge_later():
+    ref = [1e-9, 9e-9]
+    feedback = [3e-9, 11e-9]
+    assert not loop.detector_idle(ref, feedback, 17e-9, start=(False, True))
+    assert not loop.detector_idle(ref, [0.2e-9] + feedback, 17e-9)
+    assert loop.detector_idle(ref, feedback, 17e-9)
+    # up set: the first reference edge is lost and the pairs still close
+    assert loop.detector_idle(ref, feedback, 17e-9, start=(True, False))
+
+
+def test_detector_rejects_edges_closer_than_its_reset():
+    assert not loop.detector_idle([1e-9, 9e-9], [1.2e-9, 11e-9], 17e-9)
+
+
+def test_divider_lag_rejects_scattered_edges():
+    oscillator = oscillator_edges(16e-9)
+    feedback = np.array([6.0e-9, 6.0e-9 + 16.5 * OSC_PERIOD, 6.0e-9 + 39 * OSC_PERIOD])
+    with pytest.raises(ValueError):
+        loop.divider_lag(oscillator, feedback)
+    with pytest.raises(ValueError):
+        loop.divider_lag(oscillator[:5], feedback)
+
+
+# ----------------------------------------------------------------------------
+# Correction sign
+# ----------------------------------------------------------------------------
+
+def correcting(offset, cycles=10):
+    """A loop that pulls an offset back by 6 % a cycle, with a modulator
+    phase of +-0.3 ns on the PFD error and charge following that error."""
+    residual = offset * 0.94 ** np.arange(cycles)
+    modulator = 0.3e-9 * np.sin(np.arange(cycles))
+    error = residual + modulator
+    charge = PUMP * error
+    return error, charge, residual
+
+
+@pytest.mark.parametrize("offset", [0.6e-9, -0.6e-9])
+def test_correct_sign_counts_no_error(offset):
+    assert loop.correction_sign_errors(*correcting(offset)) == 0
+
+
+@pytest.mark.parametrize("offset", [0.6e-9, -0.6e-9])
+def test_swapped_charge_counts_every_judged_cycle(offset):
+    error, charge, residual = correcting(offset)
+    judged = np.sum(np.abs(error) > loop.DEAD_BAND)
+    assert judged > 5
+    assert loop.correction_sign_errors(error, -charge, residual) == judged
+
+
+@pytest.mark.parametrize("offset", [0.6e-9, -0.6e-9])
+def test_phase_moving_away_counts_one(offset):
+    error, charge, _ = correcting(offset)
+    growing = offset * 1.05 ** np.arange(len(error))
+    assert loop.correction_sign_errors(error, charge, growing) == 1
+
+
+def test_cycles_inside_the_dead_band_are_not_judged():
+    error, charge, residual = correcting(0.6e-9)
+    error[3] = 0.05e-9
+    charge[3] = -1e-15
+    assert loop.correction_sign_errors(error, charge, residual) == 0
+
+
+def test_correction_sign_rejects_garbled_input():
+    error, charge, residual = correcting(0.6e-9)
+    with pytest.raises(ValueError):
+        loop.correction_sign_errors(error[:-1], charge, residual)
+    bad = charge.copy()
+    bad[2] = np.nan
+    with pytest.raises(ValueError):
+        loop.correction_sign_errors(error, bad, residual)
+    with pytest.raises(ValueError):
+        loop.correction_sign_errors(error, charge, residual * 0.1)   # 60 ps start
+    with pytest.raises(ValueError):
+        loop.correction_sign_errors(error[:3], charge[:3], residual[:3])
+
+
+def test_filter_charge_sums_each_capacitor():
+    time = np.array([0.0, 1e-9, 2e-9])
+    voltages = [np.array([0.5, 0.6, 0.7]), np.array([0.4, 0.4, 0.5]), np.array([0.3, 0.2, 0.2])]
+    charge = loop.filter_charge(time, voltages, (100e-12, 2e-12, 1e-12), np.array([0.0, 2e-9]))
+    assert charge[1] - charge[0] == pytest.approx(100e-12 * 0.2 + 2e-12 * 0.1 - 1e-12 * 0.1)
+    with pytest.raises(ValueError):
+        loop.filter_charge(time, voltages[:2], (100e-12, 2e-12, 1e-12), np.array([0.0]))
+
+
+# ----------------------------------------------------------------------------
+# Model response
+# ----------------------------------------------------------------------------
+
+def test_phase_step_matches_the_continuous_loop():
+    # 1.3 MHz crossover against a 125 MHz reference: the sampled pump is
+    # within a few percent of the step of the continuous loop
+    cycles = 300
+    sampled = loop.phase_response(FILTER, PUMP, GAIN, [0, 0, 0, 1e-9], cycles)
+    time = np.arange(cycles) * loop.PERIOD
+    continuous = 1e-9 * (1 - loopmodel.Loop(PUMP, GAIN, loop.N_MEAN, FILTER)
+                         .step_response(time))
+    assert np.max(np.abs(sampled - continuous)) < 0.04e-9
+    assert np.min(sampled) < -0.1e-9          # the known overshoot of this loop
+
+
+def test_phase_step_depends_on_gain():
+    slow = loop.phase_response(FILTER, PUMP, GAIN / 2, [0, 0, 0, 1e-9], 40)
+    fast = loop.phase_response(FILTER, PUMP, GAIN, [0, 0, 0, 1e-9], 40)
+    assert slow[10] > fast[10] + 0.1e-9
+
+
+def test_frequency_offset_moves_the_feedback_early():
+    # every capacitor 10 mV high and no phase error: no current flows in
+    # the first cycle, so the feedback gains K dv T / f on the reference
+    residual = loop.phase_response(FILTER, PUMP, GAIN, [0.01, 0.01, 0.01, 0.0], 3)
+    assert residual[0] == 0
+    assert residual[1] == pytest.approx(-GAIN * 0.01 * loop.PERIOD / loop.TARGET, rel=1e-9)
+
+
+def test_phase_response_rejects_bad_input():
+    with pytest.raises(ValueError):
+        loop.phase_response(FILTER, -PUMP, GAIN, [0, 0, 0, 1e-9], 10)
+    with pytest.raises(ValueError):
+        loop.phase_response(FILTER, PUMP, GAIN, [0, 0, 1e-9], 10)
+    with pytest.raises(ValueError):
+        loop.phase_response(FILTER, PUMP, GAIN, [0, 0, np.nan, 1e-9], 10)
+    with pytest.raises(ValueError):
+        loop.phase_response(loopmodel.Filter(4.7e3, 156e-12, 0.0, 39e3, 0.7e-12),
+                            PUMP, GAIN, [0, 0, 0, 1e-9], 10)
+
+
+def test_step_error_is_rms_over_the_step():
+    residual = 1e-9 * np.array([1.0, 0.5, 0.2, 0.0])
+    model = residual + 1e-9 * np.array([0.0, 0.1, -0.1, 0.1])
+    expected = 100 * np.sqrt(0.03 / 4)
+    assert loop.step_error_pct(residual, model) == pytest.approx(expected)
+    assert loop.step_error_pct(model, residual, start=1e-9) == pytest.approx(expected)
+    assert loop.step_error_pct(residual, 2 * residual) == pytest.approx(
+        100 * np.sqrt(np.mean(residual ** 2)) / 1e-9)
+
+
+def test_step_error_rejects_garbled_input():
+    residual = 1e-9 * np.array([1.0, 0.5, 0.2, 0.0])
+    with pytest.raises(ValueError):
+        loop.step_error_pct(residual, residual[:-1])
+    with pytest.raises(ValueError):
+        loop.step_error_pct(np.array([0.0, 1e-9]), np.array([0.0, 0.0]))
+    with pytest.raises(ValueError):
+        loop.step_error_pct(residual, np.array([1e-9, np.nan, 0.0, 0.0]))

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# test_oscillator.py  Tests for the band plan readings
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from dietapline import oscillator as osc
+
+MHZ = 1e6
+
+
+def line(f0, gain, controls=osc.CONTROL_STEPS):
+    """Tuning curve f0 + gain * (v - 0.40)."""
+    return {v: f0 + gain * (v - osc.CONTROL_LOW) for v in controls}
+
+
+# ---- interpolation and local gain --------------------------------------------
+
+def test_frequency_at_interpolates():
+    curve = line(2.9e9, 200 * MHZ)
+    assert osc.frequency_at(curve, 0.425) == pytest.approx(2.9e9 + 5 * MHZ)
+
+
+def test_frequency_at_outside_fails():
+    with pytest.raises(ValueError):
+        osc.frequency_at(line(2.9e9, 200 * MHZ), 0.80)
+
+
+def test_local_gains_follow_an_s_curve():
+    curve = {0.40: 2.90e9, 0.45: 2.905e9, 0.50: 2.92e9, 0.55: 2.925e9}
+    gains = osc.local_gains(curve)
+    assert gains == pytest.approx([100 * MHZ, 300 * MHZ, 100 * MHZ])
+
+
+def test_local_gains_garbled_fails():
+    with pytest.raises(ValueError):
+        osc.local_gains({0.40: 2.9e9, 0.45: float("nan")})
+    with pytest.raises(ValueError):
+        osc.local_gains({0.40: 2.9e9})
+
+
+# ---- overlap -----------------------------------------------------------------
+
+def test_overlap_takes_the_larger_span():
+    # band 0 spans 100 MHz, band 1 spans 50 MHz, 30 MHz shared
+    low = {0: 2.90e9, 1: 2.97e9}
+    high = {0: 3.00e9, 1: 3.02e9}
+    assert osc.overlaps_pct(low, high) == pytest.approx([30.0])
+    # same bands in the other order of spans
+    low = {0: 2.95e9, 1: 2.97e9}
+    high = {0: 3.00e9, 1: 3.07e9}
+    assert osc.overlaps_pct(low, high) == pytest.approx([30.0])
+
+
+def test_overlap_gap_is_negative():
+    low = {0: 2.90e9, 1: 3.01e9}
+    high = {0: 3.00e9, 1: 3.11e9}
+    assert osc.overlaps_pct(low, high) == pytest.approx([-10.0])
+
+
+def test_overlap_mismatched_codes_fail():
+    with pytest.raises(ValueError):
+        osc.overlaps_pct({0: 1.0, 1: 2.0}, {0: 3.0, 2: 4.0})
+
+
+# ---- pushing -----------------------------------------------------------------
+
+def test_pushing_sign_and_size():
+    assert osc.pushing(2.900e9, 2.9004e9, 1.14, 1.16) == pytest.approx(20 * MHZ)
+    assert osc.pushing(2.9004e9, 2.900e9, 1.14, 1.16) == pytest.approx(-20 * MHZ)
+    assert osc.pushing(2.900e9, 2.9004e9, 1.26, 1.24) == pytest.approx(-20 * MHZ)
+
+
+def test_pushing_needs_two_supplies():
+    with pytest.raises(ValueError):
+        osc.pushing(2.9e9, 2.9e9, 1.2, 1.2)
+    with pytest.raises(ValueError):
+        osc.pushing(float("nan"), 2.9e9, 1.14, 1.16)
+
+
+# ---- band margin ---------------------------------------------------------------
+
+def margin_case(gain_low_side, gain_high_side):
+    """Curves at both supply ends, kinked at the mid preset."""
+    curves = {}
+    for vdd in (1.14, 1.26):
+        mid = osc.MID_RATIO * vdd
+        f_mid = 2.95e9
+        curves[vdd] = {osc.CONTROL_LOW: f_mid - gain_low_side * (mid - osc.CONTROL_LOW),
+                       mid: f_mid,
+                       osc.CONTROL_HIGH: f_mid + gain_high_side * (osc.CONTROL_HIGH - mid)}
+    return curves
+
+
+def test_band_margin_known_answer():
+    curves = margin_case(200 * MHZ, 200 * MHZ)
+    # least room: 1.14 V, 0.479 * 1.14 - 0.40 = 0.14606 V at 200 MHz/V
+    room = 200 * MHZ * (osc.MID_RATIO * 1.14 - osc.CONTROL_LOW)
+    margin = osc.band_margin(curves, step=30 * MHZ, push=2 * MHZ, drift=5 * MHZ)
+    assert margin == pytest.approx(room - 15 * MHZ - 1 * MHZ - 2 * MHZ - 5 * MHZ)
+
+
+def test_band_margin_takes_the_shorter_side_both_ways():
+    low_short = osc.band_margin(margin_case(100 * MHZ, 300 * MHZ), 0, 0, 0, search_error=0)
+    high_short = osc.band_margin(margin_case(300 * MHZ, 100 * MHZ), 0, 0, 0, search_error=0)
+    assert low_short == pytest.approx(100 * MHZ * (osc.MID_RATIO * 1.14 - osc.CONTROL_LOW))
+    assert high_short == pytest.approx(100 * MHZ * (osc.CONTROL_HIGH - osc.MID_RATIO * 1.26))
+
+
+def test_band_margin_counts_drift_of_either_sign():
+    curves = margin_case(200 * MHZ, 200 * MHZ)
+    up = osc.band_margin(curves, 30 * MHZ, 2 * MHZ, 5 * MHZ)
+    down = osc.band_margin(curves, 30 * MHZ, -2 * MHZ, -5 * MHZ)
+    assert up == pytest.approx(down)
+
+
+def test_band_margin_garbled_fails():
+    curves = margin_case(200 * MHZ, 200 * MHZ)
+    curves[1.14][osc.CONTROL_LOW] = float("nan")
+    with pytest.raises(ValueError):
+        osc.band_margin(curves, 30 * MHZ, 0, 0)
+    with pytest.raises(ValueError):
+        osc.band_margin({}, 30 * MHZ, 0, 0)
+    # mid preset outside the curve
+    with pytest.raises(ValueError):
+        osc.band_margin({1.14: {0.40: 2.9e9, 0.45: 2.91e9}}, 30 * MHZ, 0, 0)
+
+
+# ---- decks --------------------------------------------------------------------
+
+class FakeCorner:
+    vdd = 1.2
+
+    def includes(self, temp=None):
+        return ".include header" + (f"\n.temp {temp}" if temp is not None else "")
+
+
+def test_batch_deck_alters_every_point():
+    deck = osc.batch_deck(FakeCorner(), [(0, 0.40, 1.14), (12, 0.75, 1.16)], "run", temp=-40)
+    assert ".temp -40" in deck
+    assert deck.count("\ntran ") == 2
+    assert "alter vcontrol dc=0.7500" in deck
+    assert "alter vsupply dc=1.1600" in deck
+    assert "alter vcode11 dc=1.1600" in deck
+    assert "wrdata run_1.tank" in deck
+
+
+def test_tran_deck_supply_override():
+    deck = osc.tran_deck(FakeCorner(), 3, 0.5, 16e-9, "x", vdd=1.25)
+    assert "vsupply vdd 0 dc 1.2500" in deck
+    assert "{vdd}" not in deck
+    assert "{vdd}" in osc.tran_deck(FakeCorner(), 3, 0.5, 16e-9, "x")
+
+
+def test_batch_deck_needs_points():
+    with pytest.raises(ValueError):
+        osc.batch_deck(FakeCorner(), [], "run")
+    with pytest.raises(ValueError):
+        osc.batch_deck(FakeCorner(), [(13, 0.5, 1.2)], "run")

@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 # ngspice runs side by side inside one bench; sign-off in CI uses one
 export DIETAPLINE_JOBS ?= 2
 
-.PHONY: test signoff vco model loop pump blocks $(BLOCKS) logic crossings plots clean
+.PHONY: test signoff vco model loop loop-long pump blocks $(BLOCKS) logic crossings plots clean
 
 # ---- the two main jobs --------------------------------------------------------
 
@@ -28,6 +28,14 @@ signoff:
 
 vco model loop pump:
 	signoff sim signoff/dietapline.toml $@ --corner $(CORNER)
+
+# ---- forty cycles of the whole loop on transistors, by hand ----------------------
+# Takes the fit and settled phase of the last make loop at the same corner.
+
+LOOP_RUN := build/signoff/dietapline.sim.loop/spec/loop/$(CORNER)
+
+loop-long:
+	$(PYTHON) benches/loop.py --long $(LOOP_RUN) | tee $(LOOP_RUN)/long.log
 
 # ---- block decks, each in its own folder -------------------------------------------
 # The decks name their corner in their first lines (typical as committed).

@@ -61,25 +61,29 @@ def centres(table):
 # Model parameters
 # ----------------------------------------------------------------------------
 
-# Slow-corner divider delays (a four-cell ripple of 570 ps) throughout, so
-# every count of the bench also exercises the snapshot at its worst skew.
+# Slow-corner divider delays (190 ps a cell, 875 ps to feedback) throughout,
+# so every count of the bench also exercises the snapshot at its worst skew.
 MODEL = dict(
-    pump_current=2e-6 * lm.PUMP_UNITS,
+    pump_current=lm.PUMP_UNIT * lm.PUMP_UNITS,
     bleed=0.15,
     mismatch=0.05,
     filter=(4720.0, 156.3e-12, 2.2e-12, 39.3e3, 0.87e-12),
-    preset_tau=0.4e-6,
-    divider_delay=630e-12,
-    cell_delay=142.5e-12,
+    preset_tau=0.5e-6,
+    divider_delay=875e-12,
+    cell_delay=190e-12,
     pushing=15e6,
     supply_offset=-0.06,
     step=200e-12,
 )
 
+# Snapshot delays beyond the slow corner's, for margin
+MARGIN_DELAYS = dict(cell_delay=260e-12, divider_delay=1150e-12)
 
-def write(name, cold, hot=None, temperature=(0.0, 0.0, 0.0, 0.0)):
+
+def write(name, cold, hot=None, temperature=(0.0, 0.0, 0.0, 0.0), **changes):
     path = FOLDER / f"{name}.par"
-    lm.write_parameters(path, cold, hot_tuning=hot, temperature=temperature, **MODEL)
+    lm.write_parameters(path, cold, hot_tuning=hot, temperature=temperature,
+                        **{**MODEL, **changes})
     return path
 
 
@@ -140,7 +144,8 @@ def main():
     steps = np.diff(centres(cold)) / centres(cold)[:-1]
     print(f"tuning curves: synthetic S-shaped fits, not simulated; "
           f"{LOWEST / 1e9:.3f} to {HIGHEST / 1e9:.3f} GHz from 0.40 to 0.75 V "
-          f"({cold[0][0] / 1e9:.3f} to {cold[-1][-1] / 1e9:.3f} GHz at the presets), steps "
+          f"({np.interp(lm.PRESETS[0], lm.VOLTAGES, cold[0]) / 1e9:.3f} to "
+          f"{np.interp(lm.PRESETS[2], lm.VOLTAGES, cold[-1]) / 1e9:.3f} GHz at the presets), steps "
           f"{100 * steps.min():.2f} to {100 * steps.max():.2f} %, hot fit "
           f"{HOT_SHIFT[0] / 1e6:.0f} to {HOT_SHIFT[1] / 1e6:.0f} MHz below cold")
 
@@ -160,14 +165,18 @@ def main():
             fail(f"reset.{name}", detail)
     reset_unknowns = int(figures["reset_unknowns"])
 
-    # Snapshot at slow-corner cell delays
-    figures = lm.run_snapshot(snapshot, cold_file, windows=1000, seed=7)
-    print(f"snapshot: worst error {figures['snapshot_worst_error']:.3f} counts "
-          f"over 1000 windows at a {MODEL['cell_delay'] * 1e12:.1f} ps cell delay")
-    if figures["snapshot_failures"] > 0:
-        fail("snapshot_within_one_count",
-             f"{figures['snapshot_failures']:.0f} of 1000 windows off by a count or more, "
-             f"worst {figures['snapshot_worst_error']:.2f}")
+    # Snapshot at slow-corner cell delays and beyond
+    margin_file = write("margin", cold, **MARGIN_DELAYS)
+    for label, parameters, delays in (("slow", cold_file, MODEL),
+                                      ("margin", margin_file, MARGIN_DELAYS)):
+        figures = lm.run_snapshot(snapshot, parameters, windows=1000, seed=7)
+        print(f"snapshot {label}: worst error {figures['snapshot_worst_error']:.3f} counts "
+              f"over 1000 windows at {delays['cell_delay'] * 1e12:.0f} ps a cell, "
+              f"{delays['divider_delay'] * 1e12:.0f} ps to feedback")
+        if figures["snapshot_failures"] > 0:
+            fail(f"snapshot_{label}_within_one_count",
+                 f"{figures['snapshot_failures']:.0f} of 1000 windows off by a count or "
+                 f"more, worst {figures['snapshot_worst_error']:.2f}")
 
     # Every overlap, 0.9 count apart across each decision boundary
     seed = 100

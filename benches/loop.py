@@ -30,6 +30,9 @@ LONG_START = -1.2e-9           # run started off lock
 ALIGN_TOLERANCE = 0.25e-9
 ALIGN_TRIES = 4
 AIM_STOP = 18e-9
+PRELOAD_WINDOW = 8e-9          # end of the aim run, where the preload is read
+PRELOAD_TOLERANCE = 1e6        # Hz, about 3 ps of phase a reference cycle
+PRELOAD_TRIES = 3
 SETTLE_WINDOW = 1e-6
 STEP_WINDOW = 1.5e-6           # twice R1 C1, where the response has died
 LOCK_CYCLES = 40
@@ -254,12 +257,49 @@ def settling(corner, fit, load, v_lock, model):
             "peak": residual[np.argmax(np.abs(residual[1:])) + 1]}
 
 
-def aim_run(corner, code, v_lock, name):
-    """Short transistor run without release, from which the start is aimed."""
+def aim_run(corner, code, preload, name):
+    """Short transistor run without release, from which the start is aimed,
+    and the oscillator's frequency and mean tuning voltage at its end."""
     start = loop.Start(delay=loop.EARLIEST_DELAY)
-    run_deck(loop.transistor_deck(corner, code, start, AIM_STOP, name, False, v_lock),
+    run_deck(loop.transistor_deck(corner, code, start, AIM_STOP, name, False, preload),
              corner.folder, name)
-    return start
+    tank = read_table(corner.folder / f"{name}.tank", ["tank"])
+    oscillator = measure.crossings(tank["time"], tank["tank"], 0.0, rising=True, minimum=12)
+    state = read_table(corner.folder / f"{name}.state", ["vtune", "supply", "vctrl", "c1"])
+    try:
+        return (loop.late_frequency(oscillator, PRELOAD_WINDOW),
+                loop.late_mean(state["time"], state["vtune"], PRELOAD_WINDOW))
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from error
+
+
+def preloaded_aim(corner, code, v_lock, gain, name):
+    """Preload at which the whole top's oscillator runs on the target before
+    release, and the name of the aim run made with it.
+
+    The fit comes from the oscillator bench, whose top sits a few MHz away
+    from the whole synthesizer's. Before release the preset holds vctrl at
+    mid and vtune sags toward it through R3, then returns to C1 after
+    release. Each aim run therefore reads the frequency at the mean vtune of
+    its last PRELOAD_WINDOW and moves the preload to where vtune would put
+    the oscillator on the target, until that move is worth less than
+    PRELOAD_TOLERANCE."""
+    preload = v_lock
+    for attempt in range(PRELOAD_TRIES):
+        run = f"{name}{attempt}"
+        frequency, vtune = aim_run(corner, code, preload, run)
+        try:
+            step = vtune + loop.preload_step(frequency, loop.TARGET, gain) - preload
+        except ValueError as error:
+            raise SimulationError(f"{run}: {error}") from error
+        offset = -step * gain
+        print(f"{run}: preload {preload:.4f} V, vtune {vtune:.4f} V, oscillator "
+              f"{(frequency - loop.TARGET) / 1e6:+.2f} MHz off the target")
+        if abs(offset) < PRELOAD_TOLERANCE:
+            return preload, offset, run
+        preload += step
+    raise SimulationError(f"{name}: oscillator still {offset / 1e6:+.2f} MHz off after "
+                          f"{PRELOAD_TRIES} aim runs")
 
 
 def aimed(corner, name, start, target):
@@ -276,16 +316,17 @@ def aimed(corner, name, start, target):
     return loop.Start(delay=delay), predicted
 
 
-def transistor_run(corner, code, v_lock, aim, name, target, cycles, settled, settle, model):
+def transistor_run(corner, code, preload, aim, name, target, cycles, settled, settle, model):
     """`cycles` reference cycles of the whole loop on transistors, from a
-    start aimed `target` off the settled phase."""
+    start aimed `target` off the settled phase. settle holds the tuning
+    gain and the voltage at which this oscillator runs on the target."""
     aim_error = settled + loop.reset_word_phase() + target
     start, predicted = aimed(corner, aim, loop.Start(delay=loop.EARLIEST_DELAY), aim_error)
     if abs(predicted - aim_error) > AIM_TOLERANCE:
         print(f"{name}: the nearest start that the PFD pairs cleanly lies "
               f"{(predicted - aim_error) * 1e9:+.2f} ns from the aim")
     stop = start.pair_edge + (cycles + 0.5) * loop.PERIOD
-    run_deck(loop.transistor_deck(corner, code, start, stop, name, True, v_lock),
+    run_deck(loop.transistor_deck(corner, code, start, stop, name, True, preload),
              corner.folder, name)
 
     folder = corner.folder
@@ -343,12 +384,16 @@ def main():
     workers = min(2, int(os.environ.get("DIETAPLINE_JOBS", "1")))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         settle_job = pool.submit(settling, corner, fit, load, v_lock, model)
-        aim_job = pool.submit(aim_run, corner, code, v_lock, "check_aim")
+        aim_job = pool.submit(preloaded_aim, corner, code, v_lock, gain_at(fit, v_lock),
+                              "check_aim")
         settle = settle_job.result()
-        aim_job.result()
+        preload, aim_offset, aim = aim_job.result()
 
-    check = transistor_run(corner, code, v_lock, "check_aim", "check", CHECK_OFFSET,
-                           loop.CHECK_CYCLES, settle["settled"], settle, model)
+    # the model takes the transistor run about the preload, where its
+    # oscillator is on the target
+    on_target = {"gain": settle["gain"], "voltage": settle["voltage"] + preload - v_lock}
+    check = transistor_run(corner, code, preload, aim, "check", CHECK_OFFSET,
+                           loop.CHECK_CYCLES, settle["settled"], on_target, model)
     if abs(check["start"]) > loop.PERIOD / 2:
         raise SimulationError(f"check run started {check['start'] * 1e9:.3f} ns off the "
                               "settled phase")
@@ -360,6 +405,7 @@ def main():
                                        loop_filter).margin()
     (corner.folder / "loop_state.json").write_text(json.dumps({
         "code": int(code), "fit": list(map(float, fit)), "v_lock": float(v_lock),
+        "preload": float(preload),
         "settled": float(settle["settled"]), "voltage": float(settle["voltage"]),
         "gain": float(settle["gain"]), "pump_current": float(pump_current),
         "filter": [loop_filter.r1, loop_filter.c1, loop_filter.c2, loop_filter.r3,
@@ -370,7 +416,8 @@ def main():
           f"first {LOCK_CYCLES} cycles; the {loop.LONG_CYCLES}-cycle run of the whole "
           "loop on transistors is make loop-long")
     print(f"count_errors, correction_sign_errors and power_mw are read from "
-          f"{loop.CHECK_CYCLES} cycles of the whole loop on transistors started in lock")
+          f"{loop.CHECK_CYCLES} cycles of the whole loop on transistors, started "
+          "check_start_error_ns off the settled phase")
     print("step_error_pct compares the linear model with the settling run over its "
           f"first {STEP_WINDOW * 1e6:.1f} us")
     print(f"ngspice CPU time of this corner: {cpu_minutes():.1f} min")
@@ -386,6 +433,8 @@ def main():
         "settle_peak_ns": settle["peak"] * 1e9,
         "settled_phase_ns": settle["settled"] * 1e9,
         "settle_vtune_v": settle["voltage"],
+        "check_preload_v": preload,
+        "check_aim_offset_mhz": aim_offset / 1e6,
         "lock_error_pct": settle["lock_pct"],
         "step_error_pct": settle["step_pct"],
         "check_start_error_ns": check["start"] * 1e9,
@@ -433,10 +482,10 @@ def long_run(folder):
     state = json.loads((folder / "loop_state.json").read_text())
     loop.compile_logic(corner.folder)
     model = (state["pump_current"], loopmodel.Filter(*state["filter"]))
-    settle = {"gain": state["gain"], "voltage": state["voltage"]}
-
-    aim_run(corner, state["code"], state["v_lock"], "long_aim")
-    run = transistor_run(corner, state["code"], state["v_lock"], "long_aim", "long",
+    preload, _, aim = preloaded_aim(corner, state["code"], state["v_lock"],
+                                    gain_at(state["fit"], state["v_lock"]), "long_aim")
+    settle = {"gain": state["gain"], "voltage": state["voltage"] + preload - state["v_lock"]}
+    run = transistor_run(corner, state["code"], preload, aim, "long",
                          LONG_START, loop.LONG_CYCLES, state["settled"], settle, model)
     if abs(run["start"]) < 1e-9:
         raise SimulationError(f"long run started only {run['start'] * 1e9:.3f} ns off")

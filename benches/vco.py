@@ -52,6 +52,7 @@ def main():
     gain = {code: (high[code] - low[code]) / (osc.CONTROL_HIGH - osc.CONTROL_LOW)
             for code in osc.CODES}
     local = [value for code in osc.CODES for value in osc.local_gains(curve[code])]
+    local_ratio = {code: osc.local_gain_ratio(curve[code]) for code in osc.CODES}
     overlap = osc.overlaps_pct(low, high)
     step = {code: mid[code + 1] - mid[code] for code in osc.CODES if code < osc.TAPS}
     step_pct = [100 * step[code] / mid[code] for code in step]
@@ -116,7 +117,7 @@ def main():
     for code in osc.CODES:
         print(f"band {code:2d}: {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz, "
               f"{gain[code] / 1e6:5.1f} MHz/V, pushing {push[code] / 1e6:6.1f} MHz/V, "
-              f"Q {tank_q[code]:.1f}")
+              f"local gain ratio {local_ratio[code]:.2f}, Q {tank_q[code]:.1f}")
     print(f"lowest-gain band {weakest}: drift {', '.join(f'{d / 1e6:.1f}' for d in drifts)} MHz "
           f"at {', '.join(f'{c:.3f}' for c in drift_controls)} V, DC pushing {dc_push / 1e6:.2f} MHz")
     print(f"band margin: room {room / 1e6:.2f} MHz, half step {max(neighbours) / 2e6:.2f} MHz, "
@@ -132,6 +133,7 @@ def main():
         "gain_max_mhz_per_v": max(gain.values()) / 1e6,
         "local_gain_min_mhz_per_v": min(local) / 1e6,
         "local_gain_max_mhz_per_v": max(local) / 1e6,
+        "local_gain_ratio_max": max(local_ratio.values()),
         "amplitude_min_v": min(amplitude),
         "tank_q_min": min(tank_q.values()),
         "startup_max_ns": max(startup.values()) * 1e9,

@@ -65,13 +65,16 @@ xmvco_p   vco_bus   vco_bus   vdd vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p  ad=1
 * ----------------------------------------------------------------------
 * Preset ladder
 * ----------------------------------------------------------------------
-xrladder0 vpreset_low  ladder_foot  vss rppd w=2u l=21.72u  ; 2850 ohm
-xrladder1 vwindow_low  vpreset_low  vss rppd w=2u l=7.552u  ; 1013 ohm, 1/3 of the supply
+* Each preset sits one 50 ohm tie below its window tap, which puts the
+* low and high presets near 0.40 and 0.75 V at 1.2 V, the ends of the
+* control range held in lock.
+xrladder0 vpreset_low  ladder_foot  vss rppd w=2u l=29.16u  ; 3814 ohm
+xrladder1 vwindow_low  vpreset_low  vss rppd w=4u l=0.5u    ; 50 ohm tie, 1/3 of the supply
 xrladder2 vpreset_mid  vwindow_low  vss rppd w=2u l=12.51u  ; 1655 ohm
 xrladder3 pump_ref     vpreset_mid  vss rppd w=2u l=0.89u   ; 149.5 ohm
-xrladder4 vwindow_high pump_ref     vss rppd w=2u l=11.89u  ; 1575 ohm, 5/8 of the supply
-xrladder5 vpreset_high vwindow_high vss rppd w=2u l=10.79u  ; 1433 ohm
-xrladder6 vdd          vpreset_high vss rppd w=2u l=22.21u  ; 2913 ohm
+xrladder4 vpreset_high pump_ref     vss rppd w=2u l=11.51u  ; 1526 ohm
+xrladder5 vwindow_high vpreset_high vss rppd w=4u l=0.5u    ; 50 ohm tie, 5/8 of the supply
+xrladder6 vdd          vwindow_high vss rppd w=2u l=33.27u  ; 4346 ohm
 xmladder_off ladder_foot enable vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; 60 ohm, counted in xrladder0
 
 * ----------------------------------------------------------------------

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import oscillator
 from .spice import ROOT, SimulationError
 
 REFERENCE = 125e6
@@ -16,14 +17,18 @@ WINDOW = 128                        # reference cycles a count
 COUNT_HZ = REFERENCE / WINDOW       # oscillator frequency a count, 976.5625 kHz
 CODES = 13
 VOLTAGES = np.round(np.arange(0.30, 0.90 + 1e-9, 0.05), 2)
-PRESETS = (0.30, 0.575, 0.90)
+
+# Presets as shares of the supply, and their voltages at 1.2 V
+SUPPLY = 1.2
+RATIOS = (oscillator.LOW_RATIO, oscillator.MID_RATIO, oscillator.HIGH_RATIO)
+PRESETS = tuple(round(ratio * SUPPLY, 4) for ratio in RATIOS)
 HALVES = (PRESETS[1] - PRESETS[0], PRESETS[2] - PRESETS[1])
 
 # Pump units of each trim code: coarse factors 5, 7, 10 and 14 times a fine
-# mirror of 10 to 13 units; code 8 (100 units) is 200 uA.
+# mirror of 10 to 13 units. Code 8 (100 units) gives 213 uA at typ.
 PUMP_UNITS = np.array([5, 7, 10, 14]).repeat(4) * np.tile([10, 11, 12, 13], 4)
-GAIN_CENTRE = 220e6
-UNIT_CENTRE = PUMP_UNITS[8]
+PUMP_UNIT = 2.13e-6
+PRODUCT_CENTRE = 220e6 * 200e-6     # gain times pump current, Hz/V x A
 
 RTL = [ROOT / "rtl" / name for name in
        ("mash111.sv", "frequency_counter.sv", "lock_detect.sv", "sequencer.sv",
@@ -35,8 +40,8 @@ BENCH = ROOT / "tb" / "logic_tb.sv"
 SNAPSHOT_BENCH = ROOT / "tb" / "snapshot_tb.sv"
 
 # Sequencer waits in reference cycles and the steps that the bench logs
-WAITS = {"START_CYCLES": 125, "PRESET_CYCLES": 250, "BAND_CYCLES": 16,
-         "LOCK_DEADLINE": 375}
+WAITS = {"START_CYCLES": 125, "PRESET_CYCLES": 250, "RETURN_CYCLES": 125,
+         "BAND_CYCLES": 16, "LOCK_DEADLINE": 375}
 STEPS = ("start", "preset", "search", "gain", "return", "lock_wait", "locked")
 
 
@@ -44,14 +49,18 @@ STEPS = ("start", "preset", "search", "gain", "return", "lock_wait", "locked")
 # Trim
 # ----------------------------------------------------------------------------
 
+def centre_gain(code):
+    """Oscillator gain (Hz/V) that puts a trim code exactly on the centre."""
+    return PRODUCT_CENTRE / (PUMP_UNIT * PUMP_UNITS[code])
+
+
 def trim_steps(half):
     """Thresholds of the RTL trim table for one half of the control range.
 
     Entry i is 16 times the count rise over `half` volts at which the code
     steps from i to i + 1, the geometric mean of the rises that put codes i
-    and i + 1 exactly on gain x current = 220 MHz/V x 200 uA."""
-    centre = GAIN_CENTRE / COUNT_HZ * half * UNIT_CENTRE
-    return [round(16 * centre / math.sqrt(PUMP_UNITS[i] * PUMP_UNITS[i + 1]))
+    and i + 1 exactly on the centre."""
+    return [round(16 * half / COUNT_HZ * math.sqrt(centre_gain(i) * centre_gain(i + 1)))
             for i in range(15)]
 
 
@@ -59,7 +68,7 @@ def trim_for(low, mid, high, target):
     """Trim code that the RTL picks from its counts, bit exact.
 
     low, mid and high are the chosen band's counts (oscillator cycles in 128
-    reference cycles) at the 0.30 V, mid and 0.90 V presets, and target is
+    reference cycles) at the low, mid and high presets, and target is
     the target's count, 128 times the division ratio rounded to an integer.
     The half of the range that holds the target gives the rise."""
     values = [low, mid, high, target]

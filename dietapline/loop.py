@@ -408,6 +408,52 @@ def predict_feedback(oscillator, period, lag, first, first_index, word_time, wor
     return np.array(predicted), closest
 
 
+def late_frequency(oscillator, window):
+    """Oscillator frequency over the last `window` of a run, from whole
+    periods between its rising edges.
+
+    Raises ValueError when the edges do not increase or fewer than 12 fall
+    in the window."""
+    oscillator = np.asarray(oscillator, dtype=float)
+    if oscillator.ndim != 1 or not np.all(np.isfinite(oscillator)):
+        raise ValueError("oscillator edges must be 1-D and finite")
+    if len(oscillator) < 12:
+        raise ValueError("12 oscillator edges are needed")
+    if np.any(np.diff(oscillator) <= 0):
+        raise ValueError("oscillator edges must increase")
+    late = oscillator[oscillator >= oscillator[-1] - window]
+    if len(late) < 12:
+        raise ValueError(f"only {len(late)} oscillator edges in the last "
+                         f"{window * 1e9:.1f} ns")
+    return (len(late) - 1) / (late[-1] - late[0])
+
+
+def late_mean(time, value, window):
+    """Time-weighted mean of `value` over the last `window` of a run.
+
+    Raises ValueError for unequal, garbled or too short inputs."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise ValueError("time and value must be 1-D, of one length, 2 or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if time[-1] - time[0] < window:
+        raise ValueError(f"the run is shorter than {window * 1e9:.1f} ns")
+    grid = np.linspace(time[-1] - window, time[-1], 4001)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / window)
+
+
+def preload_step(frequency, target, gain):
+    """Change of the preload voltage that moves an oscillator running at
+    `frequency` onto `target`, for a tuning gain in Hz/V."""
+    if not (np.isfinite(frequency) and np.isfinite(gain) and gain > 0):
+        raise ValueError("frequency must be finite and the gain positive")
+    return (target - frequency) / gain
+
+
 def detector_start(folder, name, vdd, at=0.5e-9):
     """Levels of up and down at `at`, before the first edge of a run. The
     kit flip-flops settle from the operating point into a state of their

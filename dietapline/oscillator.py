@@ -17,8 +17,12 @@ CONTROL_HIGH = 0.75
 CONTROL_MID = 0.575
 CONTROL_STEPS = tuple(round(CONTROL_LOW + 0.05 * k, 3) for k in range(8))
 
-# Mid preset as a share of the supply, as the bias deck measures the ladder
+# Presets as shares of the supply, as the bias deck measures the ladder.
+# Low and high sit near the ends of the control range at 1.2 V, so the
+# logic's gain count reads the half-range gains inside the lock range.
+LOW_RATIO = 0.3326
 MID_RATIO = 0.479
+HIGH_RATIO = 0.6228
 
 # Band search error, one count of about 0.98 MHz
 SEARCH_ERROR = 1.0e6
@@ -340,6 +344,14 @@ def local_gains(curve):
     """Gain (Hz/V) of every interval between adjacent controls."""
     controls, frequencies = _curve(curve, "curve")
     return np.diff(frequencies) / np.diff(controls)
+
+
+def local_gain_ratio(curve):
+    """Largest over smallest local gain of one tuning curve."""
+    gains = local_gains(curve)
+    if np.any(gains <= 0):
+        raise ValueError("the curve does not rise at every step")
+    return float(np.max(gains) / np.min(gains))
 
 
 def overlaps_pct(low, high):

@@ -65,6 +65,53 @@ are grouped by block, oscillator first.
    gain left. The least amplitude at the slow corner rose from 0.26 to
    0.32 V.
 
+1.10 Feeds in triode at the slow corner
+   At 1.14 V and 105 C the drain sat at the NMOS gate voltage (0.69 V) and
+   swung 0.35 V, leaving the feed 0.14 V at each peak. With the varactor
+   bias held, the amplitude moved 0.73 V/V and the frequency +104 to
+   +112 MHz/V. About 30 uA fed into the middle of each split gate tie now
+   puts the drain about 0.3 V below the gate, and the feeds carry 1.0 mA.
+
+1.11 Level shift at the gate
+   A shift current fed straight into the gate ran into triode at each gate
+   peak (1.03 V at the slow corner). The middle of the tie lies between two
+   swings of opposite phase and hardly moves, so it is fed there.
+
+1.12 Varactor bias followed the supply
+   vbias_var sat 0.445 V above vpreset_mid, which is 0.479 of the supply.
+   That put 90 to 115 MHz/V of DC pushing into the band margin. It is now a
+   replica on two diodes above vss, fed from a weak-inversion source
+   through a cascoded sink, and moves 0.075 V/V.
+
+1.13 Bias current followed the supply
+   Drain-induced barrier lowering in xmcore_n2 raised every output 1.25 %
+   for 20 mV of supply. A cascode there gave 0.2 %, but the barrier
+   lowering had been flattening the outputs over the corners (50, 53,
+   50 uA), and without it they spread to 38, 47 and 32 uA. Only the
+   oscillator's branch is cascoded (1.0 %).
+
+1.14 Gate charge of long feeds
+   1 um feeds pushed the slow corner by about 60 MHz/V with the amplitude
+   held, through their gate charge near the top of the swing. Shorter
+   feeds pushed less there, but their output resistance turned the supply
+   into amplitude and moved both the pushing and the drift at the typical
+   and fast corners, so 1 um was kept. Their 3 pF of gate slowed start-up
+   past 120 ns behind the 21 kohm filter, which is now 5 kohm.
+
+1.15 Removing feed capacitance moved the bands
+   Feeds of 0.18 um took about 50 fF off each drain and raised every band
+   by 3.7 %. That change was reverted.
+
+1.16 Band 0 carried the widest step
+   The step out of band 0, the lowest-gain band, was 1.43 % at typ and
+   1.62 % at fast, and half of it came off that band's margin. l0 went to
+   40 pH (the slow step fell to 0.48 %, under band_step) and then to 46 pH.
+
+1.17 Slow settling of the bench kick
+   The .ic kick forced a voltage across the coil's DC short and started the
+   drains 0.25 V apart, so the frequency still moved by 5 MHz after 16 ns.
+   A 0.7 pC differential current pulse settles within 2.5 ns.
+
 2. Loop runs
 ============
 
@@ -111,6 +158,44 @@ in on transistors together.
    now take the code lines straight from the logic (48 driver transistors
    fewer), and static register bits sit on the logic rails in the bench
    instead of tie cells (72 fewer).
+
+2.8 Settling run overshot by 35 %
+   The release held vctrl at the mid preset, 72 mV below the lock voltage,
+   which added a 14 MHz frequency step to the phase step. The model with
+   both steps gives +830 ps from -2481 ps at 344 ns, within 1.6 % rms of
+   the settling run over 1.5 us, against 12 % for the phase step alone, and
+   the 0.8 us tail is R1 C1. The phase margin (60.6 deg in the model) was
+   not the cause. C1 and vtune now start at the fitted lock voltage, so the
+   release is a phase step and the run peaks at about 15 %.
+
+2.9 Aimed start missed by 0.95 ns
+   The aim compared the feedback with the reference source edge and left
+   out the reset word's phase. The reference buffer adds 0.27 ns and that
+   phase is +0.68 ns. Both are in the aim, which then predicts the paired
+   edge within 10 ps.
+
+2.10 PFD paired one edge late
+   The divider's early 16-count intervals and flip-flops that start set
+   from the operating point made the PFD pair each feedback edge with the
+   next reference edge, and vctrl fell to 0.04 V. The aim now models the
+   detector from its measured state at start-up, and the behavioural
+   divider counts the reset word until the modulator's first word.
+
+2.11 Pump current read as empty
+   ngspice keeps each op's vectors in that op's own plot, so later ops read
+   nothing. Each op now prints its own current.
+
+2.12 Filter fit left 17.7 %
+   The pump's output resistance (about 0.7 Mohm) bends the impedance below
+   30 kHz. The fit uses 50 kHz to 20 MHz, where it is within 1.8 %.
+
+2.13 Forty transistor cycles in CI
+   The 40-cycle run of the whole transistor loop took 30 to 50 CPU-minutes
+   a corner with its alignment runs. KLU was 9 % faster than the default
+   solver on the same deck, with edges within 0.03 ps, and is kept. CI now
+   runs the two-run form: the settling run, and ten transistor cycles
+   started near lock. The long run stays as make loop-long (15.0 % lock
+   error and no count error at typ).
 
 3. Pump, PFD and reference buffer
 =================================
@@ -236,6 +321,28 @@ in on transistors together.
    lookup on every half period. The frequency is now refreshed every eight
    half periods, well inside the filter's last pole, which halved it.
 
+7.5 Snapshot at the slow corner's divider
+   At the slow corner the model's cold starts read band 9's high count as
+   3111 against 3099 from the tuning table, and the trim came out 10 where
+   the curves give 12 to 13. The decode took the top two cell bits from the
+   marking transition, which needs two cell delays under one oscillator
+   period, and the slow divider has 188 ps a cell against 330 ps. At those
+   delays 431 of 1000 windows of the snapshot testbench were off by up to
+   17 counts. Each edge domain of state0 now holds its first two
+   transitions after the request, and each bit is taken from the first
+   transition that no carry within its reach can have changed.
+
+7.6 Low preset below the tuning table
+   At the slow corner the 0.30 V preset sat at 0.285 V, below the model's
+   first table point, so the low count read about 2 MHz high. The presets
+   now sit at 0.40 and 0.75 V, inside the table at every corner.
+
+7.7 Retry path over 25 us
+   With the slow corner's preset time constant a retry settled 25.1 to
+   25.8 us after the commit, because each attempt waited 2 us for the
+   return to mid. The loop only needs vctrl near mid at release, so the
+   return waits 1 us. Retries now settle in 22.4 to 23.8 us.
+
 8. Noise budget
 ===============
 
@@ -294,3 +401,53 @@ in on transistors together.
    fitted to the 1 mV settling time doubled the model's error at the
    logic's wait, so the time constant is now set to reproduce the
    simulated error at the end of the wait.
+
+9.6 Least crossover at the top of the control range (open)
+   The row bandwidth_low misses at every corner, each time at 0.75 V,
+   where the varactor's curve flattens. Four attempts are recorded below,
+   each with the model bench's figures on the schematic.
+
+   1. As first built, with the gain counted at 0.30 and 0.90 V: crossover
+      1.17 to 2.19 MHz at typ, 0.72 to 2.34 at slow and 1.27 to 2.39 at
+      fast, with 43 deg of margin at slow.
+   2. Loop gain scaled (R1 at 1.5 units in a full run, 0.9 and 0.8 times
+      on the same block data): the spread stayed 2.0 to 2.2 times, so no
+      single scale fits 1.0 to 2.0 MHz.
+   3. Low and high presets moved to 0.40 and 0.75 V, so that the
+      half-range gains are counted inside the lock range, with the pump's
+      gate filter in place: 0.83 to 1.54 MHz at typ, 0.62 to 1.48 at slow
+      and 0.97 to 1.59 at fast, with at least 54 deg of margin. Only the
+      least crossover misses.
+   4. Two thirds of each varactor biased 80 mV above vbias_var: the worst
+      local gain ratio at typ fell from 1.83 to 1.40, but the drift at
+      mid-control became -21 MHz at slow and band_margin -10.8 MHz.
+      Reverted.
+
+   Within 0.40 to 0.75 V the local gain of a band falls to 40 to 60 % of
+   its peak at the top of the range (largest ratio 1.83, 2.36 and 1.73 at
+   typ, slow and fast). A trim from a half-range average cannot follow
+   that. Sweeps of the varactor bias show that raising the gates 60 to
+   100 mV would flatten the curve, which needs about 1.21 V at slow and
+   -40 C, above the 1.14 V supply. The fix needs a varactor bias with more
+   headroom, or a trim from the local gain at the predicted lock voltage.
+
+9.7 Supply pushing (open)
+   The row supply_dj misses at slow and fast. Three attempts are recorded
+   below, with the vco bench's worst band.
+
+   1. Feeds kept saturated by the gate-tie level shift (DR-17): pushing
+      went from -70 to +84 MHz/V at slow to 31, 87 and 31 MHz/V at typ,
+      slow and fast.
+   2. Feeds shortened from 1 to 0.13 um: slow band 8 fell from 60 to
+      3 MHz/V with the varactor bias held, but the feeds' output resistance
+      turned supply into amplitude and gave -60 MHz/V at typ. 1 um was
+      kept.
+   3. Bias core cascoded: the bias current's supply sensitivity fell from
+      1.25 to 0.2 % for 20 mV, but every block current spread to 38, 47 and
+      32 uA over the corners. Only the oscillator's branch is cascoded.
+
+   The model gives 1.70, 8.51 and 4.93 ps p-p at 10 MHz for typ, slow and
+   fast. At slow most of the pushing is the feeds' gate charge coupling
+   each drain to the feed gate near the top of the swing. Amplitude
+   control from a supply-independent reference, or cascoded feeds with
+   their own headroom, is the fix still to be tried.

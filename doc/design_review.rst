@@ -29,9 +29,11 @@ The table lists the twelve findings of the first review.
        a count, so band search can keep a band whose range misses the
        target and rail vctrl without an error.
      - fatal
-     - Count at modulus 16 over 256 cycles (7.8 MHz a count), pick the
-       band whose centre is nearest, retry the neighbour once.
-     - Logic bench, not built yet (listed in signoff/pending).
+     - Count at modulus 16 over 128 cycles with the divider's cell outputs
+       as four more bits (about 1 MHz a count), pick the band whose centre
+       is nearest, retry the neighbour once.
+     - Logic bench: 72 targets across every band overlap in steps under a
+       count, with random window phase, on a cold and a hot fit.
    * - DR-2
      - Pump current follows mobility and R1 follows the resistor corner,
        so the trimmed crossover leaves 1.0 to 2.0 MHz at the corners.
@@ -52,22 +54,24 @@ The table lists the twelve findings of the first review.
    * - DR-4
      - A tap switch tied to a 0.5 V tank gets 0.1 V of overdrive.
      - fatal
-     - Replaced by the fix of case R2-1: the coil centre is grounded, so
+     - Replaced by the fix of DR-13: the coil centre is grounded, so
        every tap sits at 0 V and a switch gets the full supply.
      - vco bench: amplitude, tank Q and start-up for every code.
    * - DR-5
      - Edge-count lock detect reports lock while the loop slips.
      - serious
-     - Lock from up and down both low for 128 cycles; a never-cleared
-       reference-minus-feedback count for loss of lock.
-     - Logic bench, not built yet.
+     - Lock from up and down both low for 128 cycles; a
+       reference-minus-feedback count, cleared only at loop release, for
+       loss of lock.
+     - Logic bench: a lost reference raises loss of lock, slips are
+       counted, near misses never lock.
    * - DR-6
      - Up-down mismatch folds MASH noise into the band.
      - serious
      - Bleed current of 15 % of the pump current, so every PFD pulse is
        an up pulse.
-     - Pump bench (bleed 14.97 to 15.05 %); jitter line in the model,
-       not built yet.
+     - Pump bench rows pump_mismatch and pump_bleed_low/high; the
+       folding line of the model's noise budget.
    * - DR-7
      - MASH wander of up to 0.68 ns makes a residual read from a 0.5 ns
        start error meaningless.
@@ -85,13 +89,14 @@ The table lists the twelve findings of the first review.
      - Crossover 1.2 to 1.4 MHz at the typical corner, third pole at
        4.5 MHz with the varactors' 0.42 pF on vtune counted, margin 57 deg
        there and 52.7 deg worst.
-     - Model noise budget, not built yet.
+     - Model row jitter, broken out by source at each corner.
    * - DR-9
      - A band calibrated cold reaches a rail when warm.
      - serious
      - Varactor bias is vpreset_mid plus the VGS of a replica of the
        varactor's length, so the C-V step tracks threshold.
-     - vco bench drift figure, not built yet (case R2-3).
+     - vco bench drift figure and row band_margin (DR-15); logic bench
+       case calibrated on the cold fit and ramped to the hot fit.
    * - DR-10
      - A settling run at 50 steps a 2.96 GHz cycle overruns the bench
        time-out.
@@ -111,13 +116,16 @@ The table lists the twelve findings of the first review.
      - minor
      - Budget recomputed; error only outside the measured range of all
        bands.
-     - Logic bench, not built yet.
+     - Logic bench: exactly 2.90 and 3.04 GHz lock with no error flag, a
+       target beyond every band raises it.
 
 3. Findings of the second review
 ================================
 
-The second reading worked four cases through the plan. Each was checked with
-the shortest run that shows it.
+The second reading came after the first loop landed and worked its cases
+through the plan and the first-cut netlists. DR-13 to DR-16 were each checked
+with the shortest run that shows it. DR-17 and DR-15's drift figures come from
+vco bench runs at the slow corner with the supply or temperature moved.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +136,7 @@ the shortest run that shows it.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - R2-1
+   * - DR-13
      - AC-coupled tap switches cannot short the coil: with coupling
        capacitors of five times the off-capacitance, turning on the
        outermost tap lowers the tank frequency by 2.2 %. The same switch
@@ -136,39 +144,95 @@ the shortest run that shows it.
        (benches/blocks/tap_coupling.sp, typical corner).
      - fatal
      - The coil centre is grounded and the switches tie straight to the
-       taps. The pair reaches the coil through 10 pF blocking
-       capacitors, each drain has its own PMOS source, and each gate is
-       AC-coupled to the opposite side of the coil and DC-tied to its own
-       drain, so the pair can neither latch nor run as a multivibrator.
+       taps. The pair reaches the coil through blocking capacitors, each
+       drain has its own PMOS source, and each gate is AC-coupled to the
+       opposite side of the coil and DC-tied to its own drain, so the pair
+       can neither latch nor run as a multivibrator.
      - Project row band_step: every code must raise the frequency by at
        least 0.5 % (vco bench).
-   * - R2-2
+   * - DR-14
      - A new channel written after lock never restarts band search, so
        a retune from 2.90 to 3.04 GHz rails vctrl.
      - serious
      - A commit write applies integer and fraction together and restarts
        the sequence from preset; the sequencer idles until the first
        commit.
-     - Logic bench with a 2.90 to 3.04 GHz retune, not built yet
-       (listed).
-   * - R2-3
-     - Half of (span minus step) must hold count error, pushing and
-       drift; at the lowest gain almost nothing is left for drift.
+     - Logic bench: retune from 2.90 to 3.04 GHz and back, each locking
+       (21.2, 18.2 and 20.3 us in the model).
+   * - DR-15
+     - Half of (span minus step) must hold the search error, pushing and
+       drift. At the slow corner and 1.14 V the frequency at 0.575 V fell
+       by 30 to 44 MHz from -40 to 105 C, against 35 to 46 MHz in the
+       upper half of a hot band.
      - serious
-     - Not yet done. The band plan now steps 1.14 % with spans of 65 to
-       83 MHz at the typical corner; the drift and pushing runs and the
-       margin figure are still to come.
-     - vco bench margin figure, not built yet (listed).
-   * - R2-4
+     - The varactor bias is a replica on two diodes above vss, whose
+       temperature slope cancels the drift at mid-control (1.7, -5.1 and
+       2.6 MHz from -40 to 105 C at typ, slow and fast). The band search
+       counts to about 1 MHz with the divider snapshot.
+     - Project row band_margin (vco bench, at least 0 at every
+       corner). The fast, 105 C, 1.14 V crossing misses it and is listed.
+   * - DR-16
      - A two-point gain hides a local slope that can break the
        bandwidth and margin rows inside a band.
      - serious
-     - Partly done. The model bench trims each band from its two-point
-       gain and then checks the crossover and margin at the local gain of
-       each half of the control range. At the slow corner the lower half
-       is 1.4 times steeper than the upper (231 against 168 MHz/V in band
-       0), which put the margin at 48 deg with the first filter. C2 was
-       cut to 2.2 pF and the third pole moved to 4.5 MHz, giving 52.7 deg
-       worst over every band and corner. Steps of 50 mV are still to come.
-     - model bench rows bandwidth_low, bandwidth_high and phase_margin;
-       the 50 mV sweep is listed.
+     - The low and high presets sit at 0.40 and 0.75 V, so the
+       logic's half-range gains are measured inside the lock range, and the
+       trim takes the half where the target falls. The local gain still
+       varies up to 2.4 times within a band at the slow corner, so the
+       least crossover at the top of the range misses 1.0 MHz (listed).
+     - Model rows bandwidth_low, bandwidth_high and phase_margin
+       over every code and 50 mV step with the logic's trim and count
+       errors of both signs; vco bench figure local_gain_ratio_max.
+   * - DR-17
+     - The feeds left saturation at each peak at the slow corner, so the
+       supply set the amplitude. Moving the supply from 1.14 to 1.16 V
+       moved the frequency by -70 to +84 MHz/V, about 9 ps p-p for a
+       10 mV, 10 MHz ripple.
+     - fatal
+     - A current into the middle of each split gate tie puts the
+       drain about 0.3 V below the gate, so the feeds stay saturated at
+       slow, 105 C and 1.14 V. The varactor bias no longer follows the
+       supply. Pushing is still 31, 87 and 31 MHz/V at typ, slow and fast
+       (worst band), above the 15 MHz/V budget, so supply_dj is listed.
+     - vco bench pushing of every band at both supply ends; model
+       row supply_dj with pushing simulated at each corner; feed sources
+       as their own line of the noise budget.
+   * - DR-18
+     - A band that tops out a few MHz short slips so rarely that lock
+       asserts between slips, and the neighbouring band is never tried.
+     - serious
+     - Lock needs 128 quiet cycles with the slip count unchanged and
+       the window comparator's below and above both low; a slip during the
+       lock wait retries in the direction of the count's sign.
+     - Logic bench: bands topping out 2, 6 and 11 MHz short never
+       lock there and lock in the neighbour.
+   * - DR-19
+     - At the slow corner the ripple through four cells outlasts an
+       oscillator period, so a snapshot of the cell outputs taken at the
+       window edge can read one or two counts wrong.
+     - serious
+     - Each edge domain of state0 holds its first two transitions
+       after the window edge, and each bit is taken from the first
+       transition that no carry within its reach can have changed.
+     - Logic bench snapshot over 1000 random window phases at
+       190 ps a cell and 875 ps to feedback, and at 260 ps and 1150 ps:
+       every count within one.
+   * - DR-20
+     - The first-cut preset takes 1 to 2 us to settle against 0.28 us
+       booked, and the retry path overran 25 us.
+     - serious
+     - The model bench measures the preset settling at each corner
+       and the logic's waits are sized from the slow corner. The return to
+       mid before release waits 1 us, and neighbouring bands' counts are
+       kept, so a retry needs no new counts.
+     - Model row lock_time (cold start around the real logic at
+       2.90, 2.96, 3.04 GHz and a target past the first band's reach, with
+       each step's time printed); logic bench retries at 22.4 to 23.8 us.
+   * - DR-21
+     - The 10 pF blocking capacitors were single 82 by 82 um MIM devices,
+       above the largest the kit allows (75 um a side).
+     - minor
+     - Each blocking capacitor is two 58 by 58 um devices in
+       parallel. Every other cap_cmim instance is at most 74 um a side.
+     - Reading of every cap_cmim instance in cells/; DRC once the block
+       is drawn.

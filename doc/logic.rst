@@ -8,7 +8,7 @@ trim and lock wait, the lock detector and the MASH 1-1-1 modulator. Two more
 clock domains are small: the feedback domain holds the Gray counter of
 feedback edges and the reference watchdog, and both edges of state[0] clock
 the snapshot registers of the frequency counter. yosys (read_slang, synth)
-maps the whole of it to about 3100 generic cells and 490 flip-flops.
+maps the whole of it to about 3100 generic cells and 510 flip-flops.
 
 1. Ports
 ========
@@ -29,8 +29,8 @@ state[3:0]     in        the divider's four cell outputs
 up, down       in        PFD outputs
 below, above   in        window comparator: vctrl below 0.40 V, above 0.75 V
 band[11:0]     out       tap code as a thermometer, taps 0 to code - 1 on
-trim[3:0]      out       pump current, code 8 is 200 uA, steps of about 9 %
-preset[1:0]    out       00 loop, 01 low (0.30 V), 10 mid, 11 high (0.90 V)
+trim[3:0]      out       pump current, code 8 is about 213 uA at typ
+preset[1:0]    out       00 loop, 01 low (0.40 V), 10 mid, 11 high (0.75 V)
 modulus[4:0]   out       divider word, 16 in search, modulator output in loop
 enable         out       bias and oscillator on
 lock           out       lock status
@@ -68,7 +68,7 @@ return, 6 lock wait, 7 locked, 8 search error, 9 failed after the retry and
 After reset the logic idles with the oscillator off until the first commit.
 Each step waits a fixed number of reference cycles, set by a parameter of
 dietapline_logic. The table gives the defaults and the times of a cold start
-in the logic bench.
+at 2.96 GHz in the logic bench.
 
 ================ ============ ====================== =========
 Step             Preset       Cycles                 Time
@@ -77,15 +77,28 @@ Start            mid          125 (START_CYCLES)     1.0 us
 Preset           mid          250 (PRESET_CYCLES)    2.0 us
 Band search      mid          up to 4 counts         4.9 us
 Gain measurement high, low    2 presets and 4 counts 8.6 us
-Return           mid          250                    2.0 us
-Lock wait        loop         lock after 128 quiet   1.2 us
+Return           mid          125 (RETURN_CYCLES)    1.0 us
+Lock wait        loop         lock after 128 quiet   1.3 us
 ================ ============ ====================== =========
 
 A count waits BAND_CYCLES (16) after a band change, or PRESET_CYCLES after a
 preset change, then opens a window of 128 cycles and reads it 4 cycles after
-it closes. PRESET_CYCLES covers the pump's measured preset settling of 1.0 to
-2.0 us. The lock flag rises about 19.7 us after the commit, and the output
-stays within 20 ppm about 1 us later.
+it closes. The lock flag rises about 18.8 us after the commit, and the
+output stays within 20 ppm about 1.6 us later.
+
+PRESET_CYCLES is set by the pump's settling at the slow corner, where the
+tail of R1 and C1 is slowest (about 0.9 us). Between the former 0.30 and
+0.90 V presets the pump's preset run left 1 to 5 mV after 2 us for steps of
+0.26 to 0.57 V, and 9 mV after the start from a discharged filter, which
+the start step's extra 1 us takes down to 3 mV. The steps between the 0.40
+and 0.75 V presets are 0.175 and 0.35 V, so the error left in a count is
+well under one count. The model bench prints the residual at the end of the
+wait (preset_error_at_wait_mv) at every corner.
+
+RETURN_CYCLES is shorter, because the loop only needs vctrl near mid when
+it is released. The few tens of millivolts that can be left there after
+1 us move the start frequency by a few MHz, which the loop takes out within
+the lock wait. The retry path passes through the return twice.
 
 3.1 Band search
 ---------------
@@ -110,22 +123,32 @@ and the sequence stops there with the loop held.
 
 The trim takes the count rise over the half of the range that holds the
 target: mid minus low for a target at or below the mid count, high minus
-mid above it. The halves are 0.275 V and 0.325 V wide. The code is the
-number of table steps that 16 times the rise lies below. The steps sit at
-the geometric means between the rises that put gain times pump current
-exactly on 220 MHz/V times 200 uA. dietapline/logicmodel.py holds a bit
+mid above it. At 1.2 V the halves run from 0.399 to 0.575 V and from 0.575
+to 0.747 V (0.1758 and 0.1724 V), inside the range that the loop holds in
+lock, so the gain of parts of the curve that are never locked on does not
+enter the trim. The code is the number of table steps that 16 times the
+rise lies below. The steps sit at the geometric means between the rises
+that put gain times pump current exactly on 220 MHz/V times 200 uA, with
+the pump at 2.13 uA a unit (code 8 at 213 uA, the typical corner). Code 8
+is then centred on 206.6 MHz/V, code 0 on 413 MHz/V and code 15 on
+114 MHz/V. At code 8 a half spans about 37 counts, so one count of error
+moves the measured gain by 2.7 %. dietapline/logicmodel.py holds a bit
 exact replica (trim_for) for the loop model.
+
+The presets and the pump reference are both fixed fractions of the supply
+(0.3325, 0.479 and 0.6227 for the presets), so the supply drops out of the
+trim. A low supply narrows the halves and the rises with them, and the
+trim picks more units, each smaller by the same factor.
 
 3.3 Lock wait and retry
 -----------------------
 
-vctrl returns to mid before the loop is released, and the modulator leaves
-reset with the release. An attempt fails when lock has not come within
-LOCK_DEADLINE (375 cycles, 3.0 us, the loop's settling plus one lock window)
-or the slip count reaches 2 either way.
-One edge is allowed because the loop can move the feedback edge across the
+vctrl returns to mid for RETURN_CYCLES before the loop is released, and the
+modulator leaves reset with the release. An attempt fails when lock has not
+come within LOCK_DEADLINE (375 cycles, 3.0 us, the loop's settling plus one
+lock window) or the slip count reaches 2 either way. One edge is allowed because the loop can move the feedback edge across the
 falling-edge sample during acquisition. A failed attempt retries once in the
-neighbouring band, with vctrl preset to mid again. The direction comes from
+neighbouring band, after another return to mid. The direction comes from
 the sign of the slip count, then from the window comparator, then towards
 the neighbour. After a second failure the state is failed.
 
@@ -133,24 +156,41 @@ the neighbour. After a second failure the state is failed.
 ==================
 
 A Gray counter on the rising edge of feedback counts divider periods. At 16
-the four cells form a ripple counter of oscillator cycles whose value is the
-count plus 8, so state[3] rises with feedback. Each window edge toggles a
-request. The first transition of state[0] that sees the request marks the
-oscillator edge that ends the window, and the registers on that edge take
-state[3:1] and the Gray count. At that moment state[2:1] hold the count
-before the marking edge, because the ripple of the edge before has reached
-them and that of the marking edge has not. The oscillator cycles counted up
-to the window edge are then 8 (2 R - s3) + low, where R is the Gray count,
-s3 the snapshot of state[3] and low the three bits from state[2:1] and the
-direction of the marking transition.
+the four cells form a ripple counter whose value v is the count plus 8, so
+feedback rises as v steps from 7 to 8. Each window edge toggles a request.
+The first transition of state[0] that sees the request marks the oscillator
+edge that ends the window. Registers on both edges of state[0] take
+state[3:1] and the Gray count at the first two transitions of their own
+edge after the request, so four transitions in a row are held, the marking
+one first. The position of the window edge is the Gray count times 16 plus
+the count in the cells after the edge before the marking one. The
+direction of the marking transition gives v[0].
 
-state[3] and the Gray count may trail by one edge when low reads 0, that is
-when a multiple of 8 was crossed on the edge just before. For that case the
-registers on the opposite edge of state[0], one oscillator edge later,
-supply them instead. The scheme needs two cell delays under one oscillator
-period and three cell delays plus the feedback driver under two. At the slow
-corner (143 ps a cell, 338 ps a period) every window of the bench counts
-within one count of the truth.
+Bit b of the ripple settles b + 1 cell delays after its oscillator edge, so
+a transition of state[0] shows bit b of an edge 1 to b edges back while one
+cell delay is under one oscillator period. A bit therefore reads true
+whenever none of the edges within its reach carried into it. The decode
+takes each bit from the first of the four transitions for which that holds,
+given the bits below it. The Gray count is taken the same way, with a reach
+of four edges.
+
+The table lists the transition (0 is the marking one) that each part is
+taken from.
+
+======== =========== =======================================
+Part     Transition  Later transition, and when it is used
+======== =========== =======================================
+v[0]     0           none, from the direction of transition
+v[1]     0           none
+v[2]     0           1 when v[1:0] is 0
+v[3]     0           2 when v[2:0] is 0 or 1
+Gray     0           3 when v is 8, 9 or 10
+======== =========== =======================================
+
+The decode holds while one cell delay is under one oscillator period
+(307 ps at 3.26 GHz) and the delay from the oscillator edge to the Gray
+count, less one cell delay, is under four periods. The slow corner's
+divider has 188 ps a cell and 873 ps to feedback.
 
 5. Lock and loss of lock
 ========================
@@ -179,14 +219,18 @@ and pushing, pump with trim, mismatch, bleed, preset and compliance, the
 third-order filter integrated at a fixed step, a PFD, and the divider with
 per-cell ripple). The tuning curves are synthetic S-shaped fits of 150 to
 300 MHz/V, in steps of 1.1 %, spanning 2.78 to 3.26 GHz between 0.40 and
-0.75 V, with a hot fit 30 to 44 MHz below the cold one. The divider runs at
-slow-corner delays in every case. The cases are listed below.
+0.75 V, with a hot fit 30 to 44 MHz below the cold one. The pump has
+2.13 uA a unit and the preset a time constant of 0.5 us. The divider runs
+at the slow corner's delays (190 ps a cell, 875 ps to feedback) in every
+case. The cases are listed below.
 
 ========================= ===================================================
 Case                      Pass condition
 ========================= ===================================================
 reset                     no unknown output in or after reset
-snapshot                  1000 windows at random phase within one count
+snapshot                  1000 windows at random phase within one count, at
+                          the slow corner's delays and at 260 ps a cell and
+                          1150 ps to feedback
 sweep                     3 targets 0.9 count apart across each of the 12
                           band boundaries, on both fits: lock, nearest
                           band, the target inside 0.40 to 0.75 V, trim as
@@ -213,10 +257,10 @@ the synthetic curves, not from a simulated or extracted circuit.
 Figure                                         Value
 ============================================== ===================
 failures, reset_unknowns                       0, 0
-snapshot, worst of 1000 windows                0.98 count
-output within 20 ppm, 2.90, 2.96, 3.04 GHz     21.1, 20.9, 18.9 us
-slowest of the 72 sweep cases                  21.7 us, no retry
-near miss, lock in the neighbour               24.9 to 25.3 us
-loss of lock after the reference stops         0.57 us
-vctrl after the ramp to the hot fit            0.77 V, lock held
+snapshot, worst of 1000 windows, both delays   0.99 count
+output within 20 ppm, 2.90, 2.96, 3.04 GHz     20.0, 20.4, 18.9 us
+slowest of the 72 sweep cases                  20.7 us, no retry
+near miss, lock in the neighbour               22.4 to 23.8 us
+loss of lock after the reference stops         0.55 us
+vctrl after the ramp to the hot fit            0.75 V, lock held
 ============================================== ===================

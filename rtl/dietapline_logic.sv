@@ -7,6 +7,7 @@
 module dietapline_logic #(
     parameter int START_CYCLES   = 125,
     parameter int PRESET_CYCLES  = 250,
+    parameter int RETURN_CYCLES  = 125,
     parameter int BAND_CYCLES    = 16,
     parameter int LOCK_DEADLINE  = 375,
     parameter int LOCK_WINDOW    = 128,
@@ -144,6 +145,7 @@ module dietapline_logic #(
     sequencer #(
         .START_CYCLES  (START_CYCLES),
         .PRESET_CYCLES (PRESET_CYCLES),
+        .RETURN_CYCLES (RETURN_CYCLES),
         .BAND_CYCLES   (BAND_CYCLES),
         .LOCK_DEADLINE (LOCK_DEADLINE)
     ) control (

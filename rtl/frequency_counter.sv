@@ -76,42 +76,57 @@ module frequency_counter (
     // ------------------------------------------------------------------------
 
     // The first transition of state[0] after a request marks the oscillator
-    // edge that ends the window. At that moment state[2:1] still hold the
-    // count before this edge, because the ripple of an earlier edge has
-    // reached them and that of this edge has not. state[3] and the Gray count
-    // may trail by one edge when the window ends just past a multiple of 8,
-    // so the domain that sees the request second takes them again one
-    // oscillator edge later.
-    logic       rise_seen, rise_first;
-    logic [2:0] rise_bits;
-    logic [8:0] rise_gray;
-    logic       fall_seen;
-    logic [2:0] fall_bits;
-    logic [8:0] fall_gray;
+    // edge that ends the window, and each domain takes the cell outputs and
+    // the Gray count at its first two transitions after the request. A bit
+    // higher in the ripple can still show an edge or two before the one it
+    // is read for, so each bit is read from the transition at which no
+    // recent edge can have changed it.
+    logic       rise_seen, rise_again, rise_first;
+    logic [2:0] rise_bits [2];
+    logic [8:0] rise_gray [2];
+    logic       fall_seen, fall_again;
+    logic [2:0] fall_bits [2];
+    logic [8:0] fall_gray [2];
 
     always_ff @(posedge state[0] or negedge reset_n) begin
         if (!reset_n) begin
-            rise_seen  <= 1'b0;
-            rise_first <= 1'b0;
-            rise_bits  <= '0;
-            rise_gray  <= '0;
+            rise_seen    <= 1'b0;
+            rise_again   <= 1'b0;
+            rise_first   <= 1'b0;
+            rise_bits[0] <= '0;
+            rise_bits[1] <= '0;
+            rise_gray[0] <= '0;
+            rise_gray[1] <= '0;
         end else if (rise_seen != request) begin
-            rise_seen  <= request;
-            rise_first <= (fall_seen != request);
-            rise_bits  <= state[3:1];
-            rise_gray  <= gray;
+            rise_seen    <= request;
+            rise_again   <= 1'b1;
+            rise_first   <= (fall_seen != request);
+            rise_bits[0] <= state[3:1];
+            rise_gray[0] <= gray;
+        end else if (rise_again) begin
+            rise_again   <= 1'b0;
+            rise_bits[1] <= state[3:1];
+            rise_gray[1] <= gray;
         end
     end
 
     always_ff @(negedge state[0] or negedge reset_n) begin
         if (!reset_n) begin
-            fall_seen  <= 1'b0;
-            fall_bits  <= '0;
-            fall_gray  <= '0;
+            fall_seen    <= 1'b0;
+            fall_again   <= 1'b0;
+            fall_bits[0] <= '0;
+            fall_bits[1] <= '0;
+            fall_gray[0] <= '0;
+            fall_gray[1] <= '0;
         end else if (fall_seen != request) begin
-            fall_seen  <= request;
-            fall_bits  <= state[3:1];
-            fall_gray  <= gray;
+            fall_seen    <= request;
+            fall_again   <= 1'b1;
+            fall_bits[0] <= state[3:1];
+            fall_gray[0] <= gray;
+        end else if (fall_again) begin
+            fall_again   <= 1'b0;
+            fall_bits[1] <= state[3:1];
+            fall_gray[1] <= gray;
         end
     end
 
@@ -119,20 +134,31 @@ module frequency_counter (
     // Position
     // ------------------------------------------------------------------------
 
-    // Read a few reference cycles after the request, when both domains have
-    // long settled. The count before the marking edge is 8 (2 R - s3) + low,
-    // with R the feedback rises and s3 the snapshot's top bit.
-    logic [2:0] low;
-    logic       use_second;
-    logic [2:0] taken_bits;
-    logic [8:0] taken_gray;
-    logic [9:0] eighths;
+    // Transitions 0 to 3 after the request, the marking one first
+    logic [2:0] bits [3];
+    logic [8:0] gray_marked, gray_late;
 
-    assign low        = rise_first ? {rise_bits[1:0], 1'b0} : {fall_bits[1:0], 1'b1};
-    assign use_second = (low == 3'd0);
-    assign taken_bits = (rise_first ^ use_second) ? rise_bits : fall_bits;
-    assign taken_gray = (rise_first ^ use_second) ? rise_gray : fall_gray;
-    assign eighths    = {gray_to_binary(taken_gray), 1'b0} - {9'd0, taken_bits[2]};
-    assign position   = {eighths, low};
+    assign bits[0]     = rise_first ? rise_bits[0] : fall_bits[0];
+    assign bits[1]     = rise_first ? fall_bits[0] : rise_bits[0];
+    assign bits[2]     = rise_first ? rise_bits[1] : fall_bits[1];
+    assign gray_marked = rise_first ? rise_gray[0] : fall_gray[0];
+    assign gray_late   = rise_first ? fall_gray[1] : rise_gray[1];
+
+    // Cell value v after the edge before the marking one, bit by bit. A
+    // transition shows bit b of an edge up to b edges back (one cell delay
+    // under one oscillator period) and the Gray count up to four edges back,
+    // so a bit is taken from a later transition when a carry into it lies
+    // within that reach.
+    logic [3:0] value;
+    logic [8:0] rises;
+
+    assign value[0] = ~rise_first;
+    assign value[1] = bits[0][0];
+    assign value[2] = (value[1:0] == 2'd0) ? bits[1][1] : bits[0][1];
+    assign value[3] = (value[2:0] <= 3'd1) ? bits[2][2] : bits[0][2];
+
+    // Feedback rises as v steps from 7 to 8
+    assign rises    = gray_to_binary((value >= 4'd8 && value <= 4'd10) ? gray_late : gray_marked);
+    assign position = {rises, ~value[3], value[2:0]};
 
 endmodule

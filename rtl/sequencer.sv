@@ -7,6 +7,7 @@
 module sequencer #(
     parameter int START_CYCLES  = 125,
     parameter int PRESET_CYCLES = 250,
+    parameter int RETURN_CYCLES = 125,
     parameter int BAND_CYCLES   = 16,
     parameter int LOCK_DEADLINE = 375,
     parameter int READ_CYCLES   = 4
@@ -66,16 +67,17 @@ module sequencer #(
     // ------------------------------------------------------------------------
 
     // Count rise over half the control range, times 16, at which the trim
-    // steps from code i to i + 1. Gain times pump current is then nearest to
-    // 220 MHz/V at 200 uA. The halves are 0.30 to 0.575 V and 0.575 to 0.90 V.
+    // steps from code i to i + 1, so that gain times pump current stays
+    // nearest 220 MHz/V times 200 uA. The halves run from the low preset
+    // (0.40 V) to mid (0.575 V) and from mid to the high preset (0.75 V).
     // Listed from code 14 down to code 0.
     localparam logic [179:0] LOW_STEPS = {
-        12'd567 , 12'd616 , 12'd675 , 12'd735 , 12'd794 , 12'd863 , 12'd945 , 12'd1039,
-        12'd1134, 12'd1233, 12'd1350, 12'd1470, 12'd1587, 12'd1726, 12'd1890
+        12'd340 , 12'd370 , 12'd405 , 12'd441 , 12'd476 , 12'd518 , 12'd567 , 12'd623 ,
+        12'd680 , 12'd739 , 12'd810 , 12'd882 , 12'd952 , 12'd1035, 12'd1134
     };
     localparam logic [179:0] HIGH_STEPS = {
-        12'd670 , 12'd728 , 12'd798 , 12'd868 , 12'd938 , 12'd1020, 12'd1117, 12'd1228,
-        12'd1340, 12'd1457, 12'd1596, 12'd1737, 12'd1876, 12'd2039, 12'd2234
+        12'd334 , 12'd363 , 12'd398 , 12'd433 , 12'd468 , 12'd508 , 12'd557 , 12'd612 ,
+        12'd668 , 12'd726 , 12'd796 , 12'd866 , 12'd935 , 12'd1017, 12'd1114
     };
 
     function automatic logic [3:0] trim_code(input logic [11:0] low_count,
@@ -385,7 +387,7 @@ module sequencer #(
                                     chosen_low   <= count;
                                     counts_known <= 1'b1;
                                     preset       <= PRESET_MID;
-                                    wait_timer   <= 10'(PRESET_CYCLES);
+                                    wait_timer   <= 10'(RETURN_CYCLES);
                                     current      <= RETURN;
                                 end
                             endcase
@@ -439,7 +441,7 @@ module sequencer #(
                                 other_mid_known <= 1'b1;
                                 // A band beyond the pair has no counts, so it keeps the trim
                                 counts_known    <= (retry_band == other);
-                                wait_timer      <= 10'(PRESET_CYCLES);
+                                wait_timer      <= 10'(RETURN_CYCLES);
                                 current         <= RETURN;
                             end else
                                 current <= FAILED;

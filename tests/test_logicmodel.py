@@ -10,9 +10,9 @@ import pytest
 from dietapline import logicmodel as lm
 from dietapline.spice import ROOT, SimulationError
 
-# Count rise over each half at exactly 220 MHz/V
-NOMINAL_LOW = 220e6 * lm.HALVES[0] / lm.COUNT_HZ       # 61.95
-NOMINAL_HIGH = 220e6 * lm.HALVES[1] / lm.COUNT_HZ      # 73.22
+# Count rise over each half at the gain that centres code 8 (206.6 MHz/V)
+NOMINAL_LOW = lm.centre_gain(8) * lm.HALVES[0] / lm.COUNT_HZ       # 36.97
+NOMINAL_HIGH = lm.centre_gain(8) * lm.HALVES[1] / lm.COUNT_HZ      # 37.06
 
 
 def counts(low_rise, high_rise, mid=3000):
@@ -168,10 +168,10 @@ def test_garbled_parameter_file_fails_the_run(tmp_path):
 
 
 def test_cold_start_locks_a_linear_band_plan(tmp_path):
-    # bands 30 MHz apart at 220 MHz/V, 2.96 GHz in band 6 at mid-control
+    # bands 30 MHz apart at the gain of code 8, 2.96 GHz in band 6 at mid-control
     volts = lm.VOLTAGES[None, :]
     codes = np.arange(lm.CODES)[:, None]
-    table = 2.96e9 + 30e6 * (codes - 6) + 220e6 * (volts - lm.PRESETS[1])
+    table = 2.96e9 + 30e6 * (codes - 6) + lm.centre_gain(8) * (volts - lm.PRESETS[1])
     path = tmp_path / "model.par"
     lm.write_parameters(path, **parameters(cold_tuning=table, hot_tuning=None, step=200e-12))
     result = lm.cold_start(tmp_path, path, 23.68)
@@ -183,3 +183,34 @@ def test_cold_start_locks_a_linear_band_plan(tmp_path):
     assert 15e-6 < result["lock_time"] < 25e-6
     assert result["flag_time"] < result["lock_time"]
     assert all(passed for _, passed, _ in result["checks"])
+
+
+# ----------------------------------------------------------------------------
+# Snapshot
+# ----------------------------------------------------------------------------
+
+def snapshot_counts(tmp_path, cell_delay, divider_delay):
+    vvp = lm.compile_snapshot(tmp_path / "snapshot_tb.vvp")
+    path = tmp_path / "model.par"
+    lm.write_parameters(path, **parameters(cell_delay=cell_delay, divider_delay=divider_delay))
+    return lm.run_snapshot(vvp, path, windows=200, seed=3)
+
+
+def test_snapshot_counts_at_slow_corner_delays(tmp_path):
+    # 190 ps a cell is over half the oscillator period
+    figures = snapshot_counts(tmp_path, 190e-12, 880e-12)
+    assert figures["snapshot_failures"] == 0
+    assert figures["snapshot_worst_error"] < 1.0
+
+
+def test_snapshot_fails_beyond_one_period_of_cell_delay(tmp_path):
+    # a cell slower than the oscillator period must show as count errors
+    figures = snapshot_counts(tmp_path, 400e-12, 1.7e-9)
+    assert figures["snapshot_failures"] > 0
+    assert figures["snapshot_worst_error"] >= 2.0
+
+
+def test_snapshot_rejects_a_missing_parameter_file(tmp_path):
+    vvp = lm.compile_snapshot(tmp_path / "snapshot_tb.vvp")
+    with pytest.raises(SimulationError):
+        lm.run_snapshot(vvp, tmp_path / "missing.par", windows=10)

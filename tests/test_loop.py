@@ -126,6 +126,64 @@ def test_divider_lag_rejects_scattered_edges():
 
 
 # ----------------------------------------------------------------------------
+# Preload from the aim run
+# ----------------------------------------------------------------------------
+
+def test_late_frequency_reads_the_end_of_a_chirp():
+    early = 1 / 2.95e9 * np.arange(60)
+    late = early[-1] + 1 / 2.97e9 * np.arange(1, 40)
+    edges = np.concatenate((early, late))
+    assert loop.late_frequency(edges, 8e-9) == pytest.approx(2.97e9, rel=1e-9)
+    assert loop.late_frequency(edges, 40e-9) < 2.965e9
+
+
+def test_late_frequency_rejects_few_or_garbled_edges():
+    edges = 1 / 2.96e9 * np.arange(40)
+    with pytest.raises(ValueError):
+        loop.late_frequency(edges, 2e-9)
+    with pytest.raises(ValueError):
+        loop.late_frequency(edges[:10], 8e-9)
+    with pytest.raises(ValueError):
+        loop.late_frequency(edges[::-1], 8e-9)
+    garbled = edges.copy()
+    garbled[20] = np.nan
+    with pytest.raises(ValueError):
+        loop.late_frequency(garbled, 8e-9)
+
+
+def test_late_mean_averages_the_last_window_only():
+    time = np.linspace(0, 20e-9, 2001)
+    ramp = 0.6 - 1e6 * time + 0.01 * np.sin(2 * np.pi * 3e9 * time)
+    assert loop.late_mean(time, ramp, 8e-9) == pytest.approx(0.584, abs=2e-4)
+    assert loop.late_mean(time, ramp, 20e-9) == pytest.approx(0.590, abs=2e-4)
+
+
+def test_late_mean_rejects_garbled_input():
+    time = np.linspace(0, 20e-9, 201)
+    with pytest.raises(ValueError):
+        loop.late_mean(time, np.ones(200), 8e-9)
+    with pytest.raises(ValueError):
+        loop.late_mean(time, np.ones(201), 30e-9)
+    with pytest.raises(ValueError):
+        loop.late_mean(time[::-1], np.ones(201), 8e-9)
+    garbled = np.ones(201)
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        loop.late_mean(time, garbled, 8e-9)
+
+
+@pytest.mark.parametrize("frequency, step", [(2.966e9, -0.02), (2.954e9, 0.02)])
+def test_preload_step_moves_toward_the_target(frequency, step):
+    assert loop.preload_step(frequency, 2.96e9, 300e6) == pytest.approx(step)
+
+
+def test_preload_step_rejects_bad_gain():
+    for gain in (0.0, -300e6, np.nan):
+        with pytest.raises(ValueError):
+            loop.preload_step(2.96e9, 2.96e9, gain)
+
+
+# ----------------------------------------------------------------------------
 # Correction sign
 # ----------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dietapline import loopmodel
+from dietapline import logicmodel, loopmodel
 from dietapline.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -175,7 +175,8 @@ def test_count_readings():
 
 
 def band_at_presets(gain):
-    return (2.96e9 - gain * 0.275, 2.96e9, 2.96e9 + gain * 0.325)
+    low, mid, high = logicmodel.PRESETS
+    return (2.96e9 - gain * (mid - low), 2.96e9, 2.96e9 + gain * (high - mid))
 
 
 def test_trim_picks_follow_gain():

@@ -40,6 +40,34 @@ def test_local_gains_garbled_fails():
         osc.local_gains({0.40: 2.9e9})
 
 
+def test_local_gain_ratio_known_answer():
+    curve = {0.40: 2.90e9, 0.45: 2.905e9, 0.50: 2.92e9, 0.55: 2.925e9}
+    assert osc.local_gain_ratio(curve) == pytest.approx(3.0)
+    assert osc.local_gain_ratio(line(2.9e9, 200 * MHZ)) == pytest.approx(1.0)
+
+
+def test_local_gain_ratio_either_order():
+    rising = {0.40: 2.90e9, 0.45: 2.905e9, 0.50: 2.915e9}
+    falling = {0.40: 2.90e9, 0.45: 2.91e9, 0.50: 2.915e9}
+    assert osc.local_gain_ratio(rising) == pytest.approx(2.0)
+    assert osc.local_gain_ratio(falling) == pytest.approx(2.0)
+
+
+def test_local_gain_ratio_flat_or_garbled_fails():
+    with pytest.raises(ValueError):
+        osc.local_gain_ratio({0.40: 2.90e9, 0.45: 2.90e9, 0.50: 2.91e9})
+    with pytest.raises(ValueError):
+        osc.local_gain_ratio({0.40: 2.90e9, 0.45: 2.89e9, 0.50: 2.91e9})
+    with pytest.raises(ValueError):
+        osc.local_gain_ratio({0.40: 2.90e9, 0.45: float("nan")})
+
+
+def test_presets_bracket_the_control_range():
+    assert osc.LOW_RATIO * 1.2 == pytest.approx(osc.CONTROL_LOW, abs=0.005)
+    assert osc.HIGH_RATIO * 1.2 == pytest.approx(osc.CONTROL_HIGH, abs=0.005)
+    assert osc.LOW_RATIO < osc.MID_RATIO < osc.HIGH_RATIO
+
+
 # ---- overlap -----------------------------------------------------------------
 
 def test_overlap_takes_the_larger_span():

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plots.py  Tuning curves and lock transient for the datasheet
+# plots.py  Datasheet plots from the sign-off run
 # ----------------------------------------------------------------------------
-# Reads the typical-corner runs of `make vco` and `make loop` and writes the
-# PNG files under doc/img, which are committed as generated.
+# Draws doc/img/*.png from the typical-corner folders of `signoff run
+# signoff/dietapline.toml` (build/signoff/dietapline/spec), the run that makes
+# the figures. The PNG files are generated and committed with this script.
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -14,60 +16,104 @@ import matplotlib.pyplot as plt                                   # noqa: E402
 import numpy as np                                                # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "signoff" / "dietapline" / "spec"
 IMAGES = ROOT / "doc" / "img"
+SOURCE_NAMES = {
+    "osc_tank": "tank", "osc_pair": "pair", "osc_feed": "feed sources",
+    "osc_flicker": "flicker up-conversion", "osc_tail_bias": "feed bias",
+    "mash": "MASH quantization", "pump": "pump", "pump_folding": "pump folding",
+    "R1": "R1", "R3": "R3", "reference": "reference buffer and PFD",
+    "divider": "divider and retiming",
+}
 
 
-def tuning(source):
-    table = np.genfromtxt(source, delimiter=",", names=True)
+def table(path):
+    if not path.is_file():
+        sys.exit(f"missing: {path} (run signoff run or signoff sim first)")
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    if data.size < 2:
+        sys.exit(f"{path} holds fewer than two rows")
+    return data
+
+
+def tuning(folder, caption):
+    data = table(folder / "tuning.csv")
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=110)
-    codes = np.unique(table["code"])
+    codes = np.unique(data["code"])
     for code in codes:
-        rows = table[table["code"] == code]
+        rows = data[data["code"] == code]
         order = np.argsort(rows["control_v"])
         axis.plot(rows["control_v"][order], rows["frequency_hz"][order] / 1e9,
-                  marker="o", markersize=3, label=f"{int(code)}",
+                  marker="o", markersize=2.5, label=f"{int(code)}",
                   color=plt.cm.viridis(code / codes.max()))
     axis.axhspan(2.90, 3.04, color="0.9", zorder=0)
     axis.set_xlabel("tuning voltage (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Band codes 0 to 12, schematic, typical corner")
+    axis.set_title(f"Band codes 0 to 12 at 50 mV steps, schematic, {caption}", fontsize=9)
     axis.legend(title="code", ncol=2, fontsize=7, loc="center left", bbox_to_anchor=(1, 0.5))
     figure.tight_layout()
     figure.savefig(IMAGES / "tuning_curves.png")
+    plt.close(figure)
 
 
-def lock(transistor, behavioural):
+def lock(folder, caption):
+    settle = table(folder / "settle_residual.csv")
+    transistor = table(folder / "lock_residual.csv")
+    start = settle["reference_edge_s"][0]
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=110)
-    for source, label, style in ((behavioural, "settling run (behavioural oscillator and divider)", "-"),
-                                 (transistor, "whole loop on transistors", "o-")):
-        table = np.genfromtxt(source, delimiter=",", names=True)
-        start = table["reference_edge_s"][0]
-        axis.plot((table["reference_edge_s"] - start) * 1e9, table["residual_s"] * 1e9,
-                  style, markersize=3, label=label)
+    axis.plot((settle["reference_edge_s"] - start) * 1e9, settle["residual_s"] * 1e9, "-",
+              label="settling run (behavioural oscillator and divider)")
+    if "model_s" in settle.dtype.names:
+        axis.plot((settle["reference_edge_s"] - start) * 1e9, settle["model_s"] * 1e9, "--",
+                  label="linear model from the same run's blocks")
+    start = transistor["reference_edge_s"][0]
+    axis.plot((transistor["reference_edge_s"] - start) * 1e9, transistor["residual_s"] * 1e9,
+              "o-", markersize=3, label="ten cycles of the whole loop on transistors")
     axis.axhline(0, color="0.5", linewidth=0.8)
-    axis.set_xlim(0, 600)
-    axis.set_xlabel("time after release (ns)")
+    axis.set_xlim(0, 1500)
+    axis.set_xlabel("time after the first compared edge (ns)")
     axis.set_ylabel("phase error, modulator phase removed (ns)")
-    axis.set_title("Release 2.5 ns off lock, 2.96 GHz fractional, typical corner")
-    axis.legend(fontsize=8)
+    axis.set_title(f"Phase step at 2.96 GHz fractional, schematic, {caption}", fontsize=9)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(IMAGES / "lock_transient.png")
+    plt.close(figure)
+
+
+def phase_noise(folder, caption):
+    data = table(folder / "phase_noise.csv")
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=110)
+    offset = data["offset_hz"]
+    axis.semilogx(offset, data["total_dbc_hz"], color="black", linewidth=2, label="total")
+    names = [name for name in data.dtype.names
+             if name.endswith("_dbc_hz") and name != "total_dbc_hz" and np.max(data[name]) >= -170]
+    for index, name in enumerate(names):
+        source = name.removesuffix("_dbc_hz")
+        axis.semilogx(offset, data[name], linewidth=1, color=plt.cm.tab20(index % 20),
+                      linestyle="-" if index < 10 else "--", label=SOURCE_NAMES.get(source, source))
+    axis.axvspan(10e3, 30e6, color="0.93", zorder=0)
+    axis.set_ylim(-170, -70)
+    axis.set_xlabel("offset from 2.96 GHz (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, model estimate, {caption}", fontsize=9)
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "phase_noise.png")
+    plt.close(figure)
 
 
 def main():
-    """Arguments: the folder of a typical vco run and of a typical loop run
-    (default: those of make vco and make loop)."""
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", type=Path, default=RUNS,
+                        help="spec folder of a sign-off run (bench/corner below it)")
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--caption", default="typical corner, signoff run",
+                        help="names the run in each plot's title")
+    options = parser.parse_args()
     IMAGES.mkdir(parents=True, exist_ok=True)
-    vco = Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS / "dietapline.sim.vco" / "spec" / "vco" / "typ"
-    loop = Path(sys.argv[2]) if len(sys.argv) > 2 else RUNS / "dietapline.sim.loop" / "spec" / "loop" / "typ"
-    vco = vco / "tuning.csv"
-    missing = [path for path in (vco, loop / "lock_residual.csv", loop / "settle_residual.csv")
-               if not path.is_file()]
-    if missing:
-        sys.exit("missing (run make vco loop first): " + " ".join(map(str, missing)))
-    tuning(vco)
-    lock(loop / "lock_residual.csv", loop / "settle_residual.csv")
+    tuning(options.runs / "vco" / options.corner, options.caption)
+    lock(options.runs / "loop" / options.corner, options.caption)
+    phase_noise(options.runs / "model" / options.corner, options.caption)
 
 
 if __name__ == "__main__":

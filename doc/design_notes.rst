@@ -112,6 +112,21 @@ are grouped by block, oscillator first.
    drains 0.25 V apart, so the frequency still moved by 5 MHz after 16 ns.
    A 0.7 pC differential current pulse settles within 2.5 ns.
 
+1.18 Staggered varactor bias lost the slow band margin
+   Two thirds of the varactor were biased 80 mV above vbias_var through
+   20 kohm on top of the replica stack. At typ the worst local gain ratio
+   fell from 1.83 to 1.40, but at slow the drift at mid-control became
+   -21 MHz and band_margin -10.8 MHz. The step was a resistor drop on the
+   core current and moved with temperature (36 mV at -40 C, 116 mV at
+   105 C), and the bias's supply slope at slow rose from 0.09 to 0.24 V/V.
+   The change was reverted.
+
+1.19 A split below vbias_var does not flatten the curve
+   With every section's gate at or below vbias_var, splitting made the
+   local gain ratio worse (2.0 to 2.4 at slow), and the coupling capacitor
+   ratio alone did not change the shape. Only raising the gates moves the
+   C-V step up into the control range.
+
 2. Loop runs
 ============
 
@@ -196,6 +211,30 @@ in on transistors together.
    runs the two-run form: the settling run, and ten transistor cycles
    started near lock. The long run stays as make loop-long (15.0 % lock
    error and no count error at typ).
+
+2.14 Slow check corrected the wrong way
+   At slow the ten transistor cycles started 0.37 ns early and ended
+   0.40 ns early, against 0.18 ns from the model, while the oscillator fell
+   from 2.9675 to 2.956 GHz. The preload came from the oscillator bench's
+   fit, and the whole top ran 5 to 6.5 MHz above it, which outran the
+   correction. The preload is now taken from aim runs of the whole top, and
+   the residual follows the model within 3.7 %.
+
+2.15 Tuning voltage sags before release
+   Moving the preload by the aim run's frequency error alone took three
+   runs, because the preset holds vctrl at mid and vtune drifts towards it
+   through R3 by about 0.6 mV/ns before release. The frequency is read
+   against the mean vtune of the aim run's last 8 ns, and the preload
+   converges in two runs at slow.
+
+2.16 Check starts 2.1 ns off the aim
+   The nearest start that the PFD pairs cleanly lies about 2.1 ns before
+   the aim at every corner. The divider's output is high at the operating
+   point, so the down flop starts set and counts as one feedback edge, and
+   only a feedback edge ahead of its reference can then be paired. The
+   check starts 2.45 to 2.66 ns from the settled phase, and the correction
+   sign is still judged on ten cycles. A clear of the PFD at power-up would
+   let it start at the aim.
 
 3. Pump, PFD and reference buffer
 =================================

@@ -93,8 +93,9 @@ The table lists the twelve findings of the first review.
    * - DR-9
      - A band calibrated cold reaches a rail when warm.
      - serious
-     - Varactor bias is vpreset_mid plus the VGS of a replica of the
-       varactor's length, so the C-V step tracks threshold.
+     - Varactor bias from a replica of the varactor's length stacked on
+       two diodes above vss, so the C-V step tracks threshold and the drift
+       at mid-control cancels (DR-15).
      - vco bench drift figure and row band_margin (DR-15); logic bench
        case calibrated on the cold fit and ramped to the hot fit.
    * - DR-10

@@ -10,8 +10,11 @@ divider around 23.68, and a type-II charge-pump loop with a third-order
 passive filter closes at about 1.3 MHz.
 
 Circuits are hand-written ngspice subcircuits (cells/), logic is
-SystemVerilog (rtl/), benches are ngspice decks driven by Python (benches/),
-and the measurement code and loop model are Python (dietapline/).
+synthesisable SystemVerilog (rtl/) with a real-number model of the analog
+loop (tb/model/), benches are ngspice decks driven by Python (benches/), and
+the measurement code, noise budget and linear loop model are Python
+(dietapline/). The documents in doc/ so far cover the logic and its
+registers, the design review, the design notes and the corner crossings.
 
 ## 1. Block diagram
 
@@ -25,36 +28,79 @@ and the measurement code and loop model are Python (dietapline/).
                                  [logic: MASH 1-1-1, registers]          |     code (band)
                                                                   [output_buffer] -> lo_p, lo_n
                   [bias] -> every analog block (currents, pump reference, presets, varactor bias)
+                  [window_comparator] vctrl below 0.40 V / above 0.75 V -> logic
 ```
 
 The coil's centre is grounded, so the tap switches see the full supply on
 their gates. The cross-coupled NMOS pair reaches the coil through 10 pF
-blocking capacitors, each drain has its own PMOS source, and each gate is
-AC-coupled to the opposite side of the coil and DC-tied to its own drain.
+blocking capacitors, each drain has its own PMOS feed, and each gate is
+AC-coupled to the opposite side of the coil and DC-tied to its own drain
+through a split resistor whose middle takes a small current, so the drain
+sits below the gate and the feeds stay saturated. The logic searches the
+band by counting the divider at modulus 16 with a snapshot of its cell
+outputs (about 1 MHz a count), trims the pump from the gain of the half of
+the control range where the target falls, and detects lock and slips.
 
 ## 2. Results
 
-The table below gives where every row of the specification stands. Figures
-come from `signoff run signoff/dietapline.toml` on the schematic (no block is
-drawn yet, so nothing is from an extracted layout), except where the run
-column says otherwise. "Pending" rows are listed, with their reasons, in
-signoff/pending.
+The table below gives where every row of the specification stands. Every
+figure comes from one run of `signoff run signoff/dietapline.toml` in a
+clean clone through .ci/run (commit 5706412), on the schematic: no block is
+drawn yet, so nothing is from an extracted layout. Model figures are
+estimates from block simulations at the same corner. Rows that miss, and
+parts not built yet, are listed with their reasons in signoff/pending.
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| band_low | at most 2.90 GHz | 2.776 | 2.680 | 2.852 | vco bench, schematic (extracted pending) |
-| band_high | at least 3.04 GHz | 3.261 | 3.147 | 3.358 | vco bench, schematic (extracted pending) |
-| band_overlap | at least 20 % | 46 | 57 | 34 | vco bench, schematic (extracted pending) |
-| lock_typical | at most 50 % | LOCK_TYP | | | loop bench, transistors |
-| power | at most 90 mW | POWER_TYP | | | loop bench, transistors |
-| settle | at most 20 ppm | SETTLE_TYP | | | loop bench, behavioural oscillator and divider |
-| bandwidth, phase margin | 1.0 to 2.0 MHz, 50 deg | MODEL_ROWS | | | model bench, linear model from block runs |
-| jitter, supply jitter, spurs, lock time, agreement | | pending | | | not built yet |
-| logic bench, reset test, flow | | pending | | | not built yet |
+| band_low | at most 2.90 GHz | 2.752 | 2.677 | 2.829 | vco bench, schematic |
+| band_high | at least 3.04 GHz | 3.225 | 3.125 | 3.327 | vco bench, schematic |
+| band_overlap | at least 20 % | 53.4 | 52.0 | 54.0 | vco bench, schematic |
+| jitter | at most 1.5 ps rms | 1.25 | 1.34 | 1.40 | model bench, estimate from .noise and the impulse sensitivity function |
+| jitter_stretch | at most 1.2 ps rms (stretch) | 1.25 | 1.34 | 1.40 | model bench, as jitter |
+| ref_spur | at most -42 dBc (slow) | pending |  |  | pending: comes with the drawn tap array |
+| frac_spur | at most -45 dBc (stretch) | -62.1 | -63.8 | -60.4 | model bench |
+| supply_dj | at most 4 ps p-p | 1.70 | 8.51 | 4.93 | model bench, pushing simulated at the corner on the schematic |
+| bandwidth_low | at least 1.0 MHz | 0.83 | 0.62 | 0.97 | model bench, every code and 50 mV step, logic's trim |
+| bandwidth_high | at most 2.0 MHz | 1.54 | 1.48 | 1.59 | model bench, as bandwidth_low |
+| phase_margin | at least 50 deg | 55.6 | 54.0 | 55.4 | model bench, as bandwidth_low |
+| lock_time | at most 25 us | 20.0 | 21.0 | 19.9 | model bench, SystemVerilog model around the real logic, block runs at the corner |
+| lock_typical | at most 50 % (typ) | 14.2 |  |  | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) |
+| lock_corners | at most 50 % | 14.2 | 13.7 | 16.2 | loop bench, as lock_typical |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole loop on transistors |
+| settle | at most 20 ppm | 4.5 | 10.6 | 2.1 | loop bench, settling run |
+| agreement | at most 20 % | 1.7 | 1.8 | 2.7 | loop bench, model against the settling run on a phase step |
+| power | at most 90 mW (typ) | 7.77 |  |  | loop bench, ten cycles of the whole loop on transistors |
+| logic_bench | at most 0 failures | 0 |  |  | logic bench, Icarus, model on synthetic curves |
+| logic_reset | at most 0 unknowns | 0 |  |  | logic bench, Icarus reset test |
+| route | 0 violations | pending |  |  | pending: the flow is not built yet |
+| setup_slack | at least 0 ns | pending |  |  | pending: the flow is not built yet |
+| hold_slack | at least 0 ns | pending |  |  | pending: the flow is not built yet |
 
-The project adds one row of its own: band_step holds every band code to at
-least a 0.5 % rise in frequency over the one below, so that a tap switch
-always shortens the line (0.84 % least at the typical corner).
+The project adds rows of its own, given below from the same run. band_step
+holds every band code to a rise in frequency over the one below, so that a
+tap switch always shortens the line. band_margin is the room that the
+lowest-gain band leaves at the mid preset for search error, pushing and
+drift. The pump rows hold its currents matched over the lock range, and
+lock_correction checks that ten cycles of the whole loop on transistors
+pull the phase back.
+
+| Row | Limit | typ | slow | fast | Run, source |
+|---|---|---|---|---|---|
+| band_step | at least 0.5 % | 0.94 | 0.71 | 0.93 | vco bench |
+| band_margin | at least 0 MHz | 5.9 | 0.9 | 2.3 | vco bench |
+| pump_mismatch | at most 3 % | 0.98 | 1.09 | 0.95 | pump bench |
+| pump_droop | at most 3 % | 0.89 | 0.95 | 0.81 | pump bench |
+| pump_bleed_low | at least 12 % | 14.98 | 14.97 | 14.98 | pump bench |
+| pump_bleed_high | at most 18 % | 15.02 | 15.00 | 15.02 | pump bench |
+| lock_correction | at most 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+
+The vco bench also prints local_gain_ratio_max, the largest ratio of local
+gains at 50 mV steps within one band (1.83, 2.36 and 1.73 at typ, slow and
+fast), which is why the least crossover misses. The jitter figure is broken
+out by source in the model bench's output and plotted in
+doc/img/phase_noise.png. The whole loop on transistors for forty cycles
+(`make loop-long`, outside CI) gave a lock error of 15.0 % at typ with no
+count error.
 
 ## 3. Use
 
@@ -71,19 +117,25 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs the Python packages, runs both commands and prints
 signoff/pending.
 
-While designing, `make vco`, `make model` and `make loop` run one bench at
-one corner (`CORNER=slow`), `make blocks` runs every block deck under
-benches/blocks in its own folder, `make logic` runs the modulator's
-testbench, and `make plots` redraws doc/img from the last typical runs.
+While designing, `make vco`, `make model`, `make loop` and `make pump` run
+one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles
+of the whole loop on transistors from the last `make loop`, `make blocks`
+runs every block deck under benches/blocks in its own folder, `make logic`
+runs the modulator's testbench and the logic bench, `make crossings` runs
+the block decks and the oscillator bench at the corner crossings, and
+`make plots` redraws doc/img from the typical corner of the last `signoff
+run`.
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a file; divider.sp and top.sp are parents that the benches include |
-| benches | vco.py, model.py and loop.py (the sign-off benches), blocks/ (block decks) |
-| dietapline | measurement code, oscillator and loop decks, linear loop model |
-| rtl, tb | MASH 1-1-1 modulator, its d_cosim harness and its testbench |
+| benches | vco.py, model.py, loop.py, pump.py and logic.py (the sign-off benches), blocks/ (block decks) |
+| dietapline | measurement code, oscillator and loop decks, noise budget, linear loop model, the logic model's interface |
+| rtl | sequencer, frequency counter, lock detect, register block and MASH 1-1-1 modulator, with the modulator's d_cosim harness |
+| tb | the real-number loop model (tb/model) and the logic testbenches |
 | signoff | sign-off configuration, the locked limits, the pending list |
-| doc | design review, design notes, plots (generated by tools/plots.py) |
-| tests | pytest cases on synthetic signals |
+| doc | logic, design review, design notes, corner crossings, plots (generated by tools/plots.py) |
+| tools | plots.py (doc/img), crossings.py (block decks at the corner crossings) |
+| tests | pytest cases on synthetic signals; faults/ holds the planted test bugs |

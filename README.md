@@ -114,8 +114,10 @@ signoff run signoff/dietapline.toml        # every bench at typ, slow and fast
 `signoff` is a tool that the project needs; it is installed on the machine,
 not in this repository. Only SIGNOFF PASS on its last line is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
-`.ci/run` installs the Python packages, runs both commands and prints
-signoff/pending.
+`.ci/run` installs the Python packages, runs both commands, prints the
+sign-off's wall and CPU time and then signoff/pending. Its sign-off of
+commit 5706412 took 41 minutes on 8 cores and 124 CPU-minutes, three planted
+faults included.
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

@@ -100,7 +100,8 @@ fast), which is why the least crossover misses. The jitter figure is broken
 out by source in the model bench's output and plotted in
 doc/img/phase_noise.png. The whole loop on transistors for forty cycles
 (`make loop-long`, outside CI) gave a lock error of 15.0 % at typ with no
-count error.
+count error in one run by hand, made before the presets moved to 0.40 and
+0.75 V and not repeated since.
 
 ## 3. Use
 

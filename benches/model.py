@@ -136,12 +136,7 @@ def settled_curve(bias, frequency, gate_bias, controls, slack=0.01):
     more than `slack` volts beyond the readings raises ValueError."""
     from scipy.interpolate import PchipInterpolator
 
-    bias = np.asarray(bias, dtype=float)
-    frequency = np.asarray(frequency, dtype=float)
-    if bias.shape != frequency.shape or bias.ndim != 1 or len(bias) < 4:
-        raise ValueError("bias and frequency must be 1-D, of one length, 4 or more")
-    if not (np.all(np.isfinite(bias)) and np.all(np.isfinite(frequency))):
-        raise ValueError("readings hold NaN or infinite values")
+    bias, frequency = measure.paired("bias", bias, "frequency", frequency, least=4)
     order = np.argsort(bias)
     bias, frequency = bias[order], frequency[order]
     if np.any(np.diff(bias) <= 0) or np.any(np.diff(frequency) >= 0):
@@ -343,12 +338,7 @@ def settle_times(time, value, starts, stop, tolerance):
 
     Raises ValueError when a phase's last tenth is not within tolerance,
     when a phase is empty, or when the samples are garbled."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 4:
-        raise ValueError("time and value must be 1-D and of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("samples hold NaN or infinite values")
+    time, value = measure.paired("time", time, "value", value, least=4)
     if np.any(np.diff(time) < 0):
         raise ValueError("time must not decrease")
     bounds = list(starts) + [stop]

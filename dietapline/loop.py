@@ -432,12 +432,7 @@ def late_mean(time, value, window):
     """Time-weighted mean of `value` over the last `window` of a run.
 
     Raises ValueError for unequal, garbled or too short inputs."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise ValueError("time and value must be 1-D, of one length, 2 or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("NaN or infinite values")
+    time, value = measure.paired("time", time, "value", value)
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must increase")
     if time[-1] - time[0] < window:
@@ -629,12 +624,7 @@ def step_error_pct(residual, model, start=None):
 
     Raises ValueError for unequal, empty or garbled inputs or a step under
     1 ps."""
-    residual = np.asarray(residual, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if residual.ndim != 1 or residual.shape != model.shape or len(residual) < 2:
-        raise ValueError("residual and model must be 1-D, of one length, 2 or more")
-    if not (np.all(np.isfinite(residual)) and np.all(np.isfinite(model))):
-        raise ValueError("NaN or infinite values")
+    residual, model = measure.paired("residual", residual, "model", model)
     start = residual[0] if start is None else start
     if not abs(start) >= measure.MIN_START_ERROR:
         raise ValueError(f"step {start:.3e} s is below 1 ps")

@@ -33,6 +33,18 @@ def _moduli(moduli, needed):
     return moduli[:needed]
 
 
+def paired(first_name, first, second_name, second, least=2):
+    """Two 1-D records of one length, finite, `least` samples or more."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or len(first) < least:
+        raise ValueError(f"{first_name} and {second_name} must be 1-D, "
+                         f"of one length, {least} or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(f"{first_name} or {second_name} holds NaN or infinite values")
+    return first, second
+
+
 # ----------------------------------------------------------------------------
 # Crossings and counting
 # ----------------------------------------------------------------------------

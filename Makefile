@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 # ngspice runs side by side inside one bench; sign-off in CI uses one
 export DIETAPLINE_JOBS ?= 2
 
-.PHONY: test signoff vco model loop loop-long pump blocks $(BLOCKS) logic crossings plots clean
+.PHONY: test signoff vco model loop loop-long pump blocks $(BLOCKS) logic crossings plots gds area clean
 
 # ---- the two main jobs --------------------------------------------------------
 
@@ -66,6 +66,16 @@ crossings:
 	$(PYTHON) tools/crossings.py
 	signoff sim signoff/dietapline.toml vco --corner slow --at temp=-40 | tee build/crossings/vco_slow_cold.log
 	signoff sim signoff/dietapline.toml vco --corner fast --at temp=105 --at vdd=1.14 | tee build/crossings/vco_fast_hot_low.log
+
+# ---- drawn tap array ----------------------------------------------------------------
+
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/tap_array.py
+
+area: gds
+	$(PYTHON_EXE) tools/area.py
 
 # ---- plots from the last typical runs --------------------------------------------
 

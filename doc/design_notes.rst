@@ -490,3 +490,38 @@ in on transistors together.
    each drain to the feed gate near the top of the swing. Amplitude
    control from a supply-independent reference, or cascoded feeds with
    their own headroom, is the fix still to be tried.
+
+10. Tap array layout
+--------------------
+
+10.1 Floor plan
+   layout/tap_array.py draws the array from the kit's PCells in a
+   66.0 by 205.8 um cell (13,583 um2). The twelve switches are stacked on
+   the vertical axis, switch 0 nearest the coil centre's side, with their
+   source and drain stripes strapped in Metal1 and gathered on Metal2
+   spines to tap_p<k> at the left edge and tap_n<k> at the right. The code
+   lines come up on Metal3 from the bottom edge. Above the switches sit the
+   band trim MIM, the two coupling MIMs, the varactors and the rppd bias
+   resistors, the n half a mirror image of the p half. open_p and open_n
+   are on TopMetal1 at the two side edges.
+
+10.2 DRC and LVS
+   A signoff run of DRC and LVS outside CI, on the first GDS the script
+   wrote, found 80 violations of the least metal area on Metal2, Metal3
+   and Metal4 (rules M2.d, M3.d, M4.d) and an LVS match against the
+   schematic less its two estimated wire loads (19 devices, 42 ports).
+   The violations were the via stacks' landing pads, 0.29 um a side
+   (0.084 um2 against 0.144 um2). With 0.4 um pads the same run found no
+   DRC violation and the LVS match held (DR-22).
+
+10.3 Extraction, first look
+   `signoff extract` on that layout keeps the varactors' rfmode=1 and
+   splits every switch into its 40 fingers. The wiring capacitance is 10.3
+   and 14.0 fF on open_p and open_n, 71.7 and 75.6 fF on tap_p0 and tap_n0,
+   and 67.2 and 71.3 fF on tap_p11 and tap_n11. The tap wiring is about a
+   quarter of a switch's 0.26 pF off-capacitance, so the band plan will
+   move down once the extracted array is simulated, and the 4 to 5 fF
+   difference between the halves of every tap pair (the strap rows are not
+   mirrored, and open_n carries the trim's Metal5 plate) must be taken out
+   before the band rows are judged on the extraction. None of the benches
+   simulates the extracted array yet.

@@ -237,3 +237,11 @@ vco bench runs at the slow corner with the supply or temperature moved.
        parallel. Every other cap_cmim instance is at most 74 um a side.
      - Reading of every cap_cmim instance in cells/; DRC once the block
        is drawn.
+   * - DR-22
+     - The first drawn tap array failed the least metal area on Metal2
+       to Metal4 (80 violations): its via stacks landed on 0.29 um pads.
+     - minor
+     - Every intermediate landing pad of a via stack is 0.4 um a side
+       (0.16 um2 against 0.144 um2).
+     - DRC of the drawn array in a signoff run outside CI: no
+       violation, LVS match.

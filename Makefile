@@ -70,6 +70,7 @@ crossings:
 # ---- drawn tap array ----------------------------------------------------------------
 
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE  ?= $(error PYTHON_EXE must name a Python with the klayout module)
 
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/tap_array.py

@@ -40,8 +40,4 @@ xvarn   vctrl vargate_n vctrl vss sg13_lv_nmos w=96u l=0.2u ng=48 rfmode=1 as=18
 * ---- band trim --------------------------------------------------------------
 xtrim   open_p open_n cap_cmim w=14.4u l=14.4u                     $ 0.31 pF, centres the band plan
 
-* ---- wire loads -------------------------------------------------------------
-cw_open_p open_p vss 8f                                           $ 80 um to the core
-cw_open_n open_n vss 8f
-
 .ends tap_array

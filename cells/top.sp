@@ -51,6 +51,8 @@ cw_vtune     vtune     vss 20f                                  $ 200 um filter 
 cw_cml_p     cml_p     vss 5f                                   $ 50 um to divider and output
 cw_cml_n     cml_n     vss 5f
 cw_vbias_var vbias_var vss 20f                                  $ 200 um bias to varactors
+cw_open_p    open_p    vss 8f                                   $ 80 um tap array to core
+cw_open_n    open_n    vss 8f
 cw_window_lo vwindow_low  vss 10f                               $ 100 um bias to window comparator
 cw_window_hi vwindow_high vss 10f
 

@@ -104,11 +104,13 @@ count error in one run by hand, made before the presets moved to 0.40 and
 0.75 V and not repeated since.
 
 The tap array is drawn (layout/tap_array.py, `make gds`), 66.0 by 205.8 um
-(13,583 um2, tap_array.area_um2 from a signoff run of DRC and LVS outside
-CI, which found no DRC violation and an LVS match against the array's
-schematic less its two estimated wire loads). It is not yet in a sign-off
-configuration, so every figure above still comes from the schematic. The
-whole IP comes to about 0.40 mm2 without the coil, by `make area`
+(13,583 um2, tap_array.area_um2). Its own configuration,
+signoff/tap_array.toml, checks DRC (no violation) and LVS (a match) and
+catches the layout fault (one switch gate left off its code line). Its row
+tap_step, the least band step of the extracted array on the coil model, has
+no bench yet and is pending. The synthesizer's benches do not yet simulate
+the extracted array, so every figure above still comes from the schematic.
+The whole IP comes to about 0.40 mm2 without the coil, by `make area`
 (tools/area.py): the drawn array, the other analog blocks from their
 devices (MIM plates as drawn, every other device at the ratio of drawn to
 device area that the array shows, 3.5), and the logic's synthesized cell
@@ -117,20 +119,22 @@ area at 60 % utilisation (87,000 um2). The pump (0.14 mm2) and the filter
 
 ## 3. Use
 
-Two commands run everything on a machine of this kind:
+Four commands run everything on a machine of this kind:
 
 ```
 python3 -m pytest -q tests                 # the measurement code's tests
+make gds                                   # the drawn tap array, build/gds
+signoff run signoff/tap_array.toml         # DRC, LVS and the layout fault
 signoff run signoff/dietapline.toml        # every bench at typ, slow and fast
 ```
 
 `signoff` is a tool that the project needs; it is installed on the machine,
 not in this repository. Only SIGNOFF PASS on its last line is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
-`.ci/run` installs the Python packages, runs both commands, prints the
+`.ci/run` installs the Python packages, runs these commands, prints the
 sign-off's wall and CPU time and then signoff/pending. Its sign-off of
-commit 5706412 took 41 minutes on 8 cores and 124 CPU-minutes, three planted
-faults included.
+commit decc8ac took 33 minutes on 8 cores and 105 CPU-minutes, three planted
+faults included, before the tap array's configuration was added.
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 # ngspice runs side by side inside one bench; sign-off in CI uses one
 export DIETAPLINE_JOBS ?= 2
 
-.PHONY: test signoff vco model loop loop-long pump blocks $(BLOCKS) logic crossings plots gds area clean
+.PHONY: test signoff vco model loop loop-long pump blocks $(BLOCKS) logic crossings plots gds area layout-plot clean
 
 # ---- the two main jobs --------------------------------------------------------
 
@@ -77,6 +77,9 @@ gds:
 
 area: gds
 	$(PYTHON_EXE) tools/area.py
+
+layout-plot: gds
+	$(PYTHON_EXE) tools/layout_plot.py
 
 # ---- plots from the last typical runs --------------------------------------------
 

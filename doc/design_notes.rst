@@ -512,7 +512,11 @@ in on transistors together.
    schematic less its two estimated wire loads (19 devices, 42 ports).
    The violations were the via stacks' landing pads, 0.29 um a side
    (0.084 um2 against 0.144 um2). With 0.4 um pads the same run found no
-   DRC violation and the LVS match held (DR-22).
+   DRC violation and the LVS match held (DR-22). signoff/tap_array.toml
+   now runs both on every landing, with the two wire loads of the open
+   ends moved out of the array's subcircuit into the levels above it. Its
+   layout fault leaves the via from code line 5 to switch 5's gate bar out,
+   and LVS fails on it.
 
 10.3 Extraction, first look
    `signoff extract` on that layout keeps the varactors' rfmode=1 and

@@ -133,9 +133,9 @@ signoff run signoff/dietapline.toml        # every bench at typ, slow and fast
 not in this repository. Only SIGNOFF PASS on its last line is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs the Python packages, runs these commands, prints the
-sign-off's wall and CPU time and then signoff/pending. Its sign-off of
-commit decc8ac took 33 minutes on 8 cores and 105 CPU-minutes, three planted
-faults included, before the tap array's configuration was added.
+sign-off's wall and CPU time and then signoff/pending. Its run of
+commit b07e743 took 33 minutes of sign-off on 8 cores and 105 CPU-minutes,
+both configurations and all four planted faults included.
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

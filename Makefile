@@ -81,6 +81,13 @@ area: gds
 layout-plot: gds
 	$(PYTHON_EXE) tools/layout_plot.py
 
+# Magic's netlist first (the own-netlist entry emptied), then each
+# varactor's fingers joined into one RF device for signoff/tap_array.toml
+.PHONY: extracted
+extracted: gds
+	signoff extract -D rf_netlist= signoff/tap_array.toml tap_array
+	$(PYTHON) layout/extracted.py
+
 # ---- plots from the last typical runs --------------------------------------------
 
 plots:

@@ -38,6 +38,9 @@ xvarp   vctrl vargate_p vctrl vss sg13_lv_nmos w=96u l=0.2u ng=48 rfmode=1 as=18
 xvarn   vctrl vargate_n vctrl vss sg13_lv_nmos w=96u l=0.2u ng=48 rfmode=1 as=18.84p ad=18.24p ps=118.8u pd=114.2u
 
 * ---- band trim --------------------------------------------------------------
-xtrim   open_p open_n cap_cmim w=14.4u l=14.4u                     $ 0.31 pF, centres the band plan
+* Two halves in anti-parallel, so that each open end carries one bottom
+* plate. Together they hold the 0.31 pF of one 14.4 um MIM.
+xtrim_p open_p open_n cap_cmim w=10.17u l=10.17u                   $ centres the band plan
+xtrim_n open_n open_p cap_cmim w=10.17u l=10.17u
 
 .ends tap_array

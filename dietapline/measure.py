@@ -399,3 +399,46 @@ def worst_pushing(curves):
     slopes = {band: pushing_slope(*points) for band, points in curves.items()}
     band = max(slopes, key=lambda key: abs(slopes[key]))
     return band, slopes[band]
+
+
+# ----------------------------------------------------------------------------
+# Periodic ripple
+# ----------------------------------------------------------------------------
+
+def periodic_tones(time, samples, period, harmonics=2, points=256):
+    """Peak amplitude of the first `harmonics` multiples of 1/period, and
+    the linear drift (units/s), over the last whole periods of a record.
+
+    The drift is the slope of the per-period means, where the periodic part
+    averages out exactly, and is removed before a rectangular DFT whose
+    bins fall on the harmonics. Raises ValueError for garbled samples or
+    fewer than two whole periods."""
+    time, samples = paired("time", time, "samples", samples)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if not 1 <= harmonics < points // 2:
+        raise ValueError(f"harmonics must lie in 1 .. {points // 2 - 1}")
+    cycles = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    if cycles < 2:
+        raise ValueError("the record holds fewer than two whole periods")
+
+    start = time[-1] - cycles * period
+    grid = start + period * np.arange(cycles * points) / points
+    values = np.interp(grid, time, samples)
+    centres = grid.reshape(cycles, points).mean(axis=1)
+    means = values.reshape(cycles, points).mean(axis=1)
+    drift = float(np.polyfit(centres, means, 1)[0])
+
+    spectrum = np.fft.rfft(values - drift * (grid - start)) / len(values)
+    amplitudes = [2.0 * float(np.abs(spectrum[k * cycles])) for k in range(1, harmonics + 1)]
+    return amplitudes, drift
+
+
+def tone_dbc(amplitude, offset, gain):
+    """Sideband in dBc of a control tone of peak `amplitude` (V) at
+    `offset` (Hz) on an oscillator of `gain` (Hz/V), narrow-band FM."""
+    if not (amplitude > 0 and offset > 0 and gain > 0):
+        raise ValueError("amplitude, offset and gain must be positive")
+    return 20.0 * np.log10(gain * amplitude / (2.0 * offset))

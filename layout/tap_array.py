@@ -3,12 +3,13 @@
 # tap_array.py  Drawn tap switch array, varactors and band trim
 # ----------------------------------------------------------------------------
 # Run with the kit's KLayout Python: KLAYOUT_PATH must point at
-# libs.tech/klayout of the IHP kit. Writes build/gds/tap_array.gds.
+# libs.tech/klayout of the IHP kit (make gds). Writes build/gds/tap_array.gds.
 #
 # The p half lies at negative x and the n half is its mirror image about
-# x = 0. Switch k sits on the axis in row k, counted upwards from the coil
-# centre's side, with tap_p<k> at the left edge and tap_n<k> at the right.
-# The coil's open ends meet open_p and open_n on TopMetal1 above the taps.
+# x = 0, so every tap pair sees the same wiring. Switch k sits on the axis
+# in row k, counted upwards from the coil centre's side, with tap_p<k> at
+# the left edge and tap_n<k> at the right. The coil's open ends meet open_p
+# and open_n on TopMetal1 above the taps.
 
 import os
 import sys
@@ -45,7 +46,7 @@ PIN = 2
 
 TAPS = 12
 EDGE = 33.0               # half width of the cell
-ROW_PITCH = 12.0
+ROW_PITCH = 11.06         # least pitch the gate bar's poly allows
 FIRST_ROW = 3.0           # active bottom of switch 0
 STRAP_ROWS = ("p", "n", "p", "n")
 STRAP_GAP = 0.8
@@ -57,7 +58,8 @@ CODE_PITCH = 1.6
 CODE_WIDTH = 0.5
 VARACTOR_GAP = 2.0        # from the axis to each varactor
 COUPLING = 23.0
-TRIM = 14.4
+TRIM = 10.17              # each of the two trim halves
+TRIM_GAP = 1.5            # from the axis to each trim half
 MIM_ENCLOSURE = 0.6       # Metal5 plate beyond MIM
 RESISTOR_X = 32.2         # outer edge of each bias resistor body
 
@@ -143,7 +145,10 @@ def gate_bar(left, right, edge, upward):
 # ----------------------------------------------------------------------------
 # Odd diffusion stripes (20) go to tap_p and even ones (21, both ends
 # included) to tap_n, as the schematic's ad and as give them. The straps
-# alternate p and n in y so that either side has the same strap area.
+# alternate p and n in y so that either side has the same strap area. The
+# top strap (n) faces its own gate pad and the bottom strap (p) the gate pad
+# of the switch below at the same spacing, so both halves couple equally to
+# an AC ground. Switch 0 gets a vss pad in that place.
 
 switch = pcell("nmos", w="400u", l="0.13u", ng="40")
 active = db.Region(switch.begin_shapes_rec(layout.layer(*ACTIV))).bbox().to_dtype(layout.dbu)
@@ -187,32 +192,47 @@ for tap in range(TAPS):
     # Gate bar, code line from the bottom edge
     low, high = gate_bar(gate_left, gate_right, y0 + height, upward=True)
     cuts(VIA1, gate_left, low, gate_right, high, 0.19, 0.22, 0.055)
-    box(METAL2, gate_left, low - 0.05, gate_right, high + 0.05)
+    box(METAL2, gate_left, low, gate_right, high + 0.10)
     x = codes[tap]
     box(VIA2, x - 0.095, (low + high) / 2 - 0.095, x + 0.095, (low + high) / 2 + 0.095)
     box(METAL3, x - CODE_WIDTH / 2, 0, x + CODE_WIDTH / 2, high + 0.05)
     pin(METAL3, f"code{tap}", x - CODE_WIDTH / 2, 0, x + CODE_WIDTH / 2, 0.5)
 
 switch_top = FIRST_ROW + (TAPS - 1) * ROW_PITCH + height + 0.70
+pad_gap = ROW_PITCH - height - 0.73
 
 # ----------------------------------------------------------------------------
 # Band trim and coupling capacitors
 # ----------------------------------------------------------------------------
-# open_p holds the trim's top plate and open_n its Metal5 plate, which
-# reaches open_n's TopMetal1 through TopVia1 beside the trim.
+# The trim is two halves in anti-parallel, so open_p and open_n carry one
+# Metal5 plate each. The left half's plate (open_n) runs under the pair to
+# open_n's TopMetal1 on the right, the right half's (open_p) over the pair
+# to the left.
 
-trim_y = switch_top + 1.5
-mim_y = trim_y + TRIM + 2 * MIM_ENCLOSURE + 1.0
+trim_y = switch_top + 2.7
+mim_y = trim_y + TRIM + 3.6
 mim_x = 2.1
+trim = pcell("cmim", w=f"{TRIM}u", l=f"{TRIM}u")
 coupling = pcell("cmim", w=f"{COUPLING}u", l=f"{COUPLING}u")
-place(pcell("cmim", w=f"{TRIM}u", l=f"{TRIM}u"), -TRIM / 2, trim_y)
+place(trim, -TRIM_GAP - TRIM, trim_y)
+place(trim, TRIM_GAP + TRIM, trim_y, mirror=True)
 place(coupling, -mim_x - COUPLING, mim_y)
 place(coupling, mim_x + COUPLING, mim_y, mirror=True)
 
-box(TOPMETAL1, -6.8, trim_y + TRIM - 1.0, -3.0, mim_y + 1.0)
-box(METAL5, TRIM / 2, trim_y + 4.0, 11.4, trim_y + 10.0)
-cuts(TOPVIA1, 9.4, trim_y + 4.0, 11.4, trim_y + 10.0, 0.42, 0.42, 0.1)
-box(TOPMETAL1, 9.0, trim_y + 3.6, 11.8, mim_y + 1.0)
+middle = trim_y + TRIM / 2
+outer = TRIM_GAP + TRIM + MIM_ENCLOSURE + 0.7
+for sign in (-1, 1):
+    box(TOPMETAL1, sign * 3.0, trim_y + TRIM - 1.0, sign * 6.8, mim_y + 1.0)
+
+    # Metal5 from this half's plate round the pair to the far side
+    far = -sign
+    edge = trim_y - MIM_ENCLOSURE if sign < 0 else trim_y + TRIM + MIM_ENCLOSURE
+    level = edge + sign * 1.1
+    box(METAL5, sign * 5.0, edge, sign * 8.0, level + sign * 0.5)
+    box(METAL5, sign * 5.0, level - 0.5, far * (outer + 2.0), level + 0.5)
+    box(METAL5, far * outer, level, far * (outer + 2.0), middle - sign * 2.0)
+    cuts(TOPVIA1, far * outer, middle - 2.0, far * (outer + 2.0), middle + 2.0, 0.42, 0.42, 0.1)
+    box(TOPMETAL1, far * (TRIM_GAP + 1.0), middle - 2.4, far * (outer + 2.4), middle + 2.4)
 
 opening = mim_y + COUPLING / 2
 box(TOPMETAL1, -EDGE, opening - 1.5, -mim_x - 1.0, opening + 1.5)
@@ -264,6 +284,9 @@ for sign in (-1, 1):
     box(METAL1, sign * (TIE_X + 0.08), switch_top - 0.5, sign * (TIE_X + 0.92), tie_top - 0.5)
     box(METAL1, sign * (TIE_X + 0.08), 0.3, sign * (TIE_X + 0.92), tie_bottom + 0.5)
 box(METAL1, -TIE_X - 0.92, 0.3, TIE_X + 0.92, 1.0)
+box(METAL1, gate_left, 0.3, gate_right, FIRST_ROW - pad_gap)
+cuts(VIA1, gate_left, FIRST_ROW - pad_gap - 0.4, gate_right, FIRST_ROW - pad_gap, 0.19, 0.22, 0.1)
+box(METAL2, gate_left, FIRST_ROW - pad_gap - 0.4, gate_right, FIRST_ROW - pad_gap)
 pin(METAL1, "vss", -2.0, 0.3, 2.0, 1.0)
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech"
+MARKERS = {40, 51, 52, 63}          # Substrate, HeatTrans, HeatRes, TEXT
 
 
 def main():
@@ -31,11 +32,24 @@ def main():
     view.load_layout(str(gds), True)
     view.load_layer_props(str(KIT / "sg13g2.lyp"))
     view.max_hier()
-    view.zoom_fit()
+
+    # The PCells' marker layers carry device names: hidden, so that only the
+    # port labels remain
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        if node.source_layer in MARKERS:
+            node.visible = False
+            view.set_layer_properties(layers, node)
+        layers.next()
+
+    # margin for the labels at the side edges
+    cell = view.cellview(0).cell
+    view.zoom_box(cell.dbbox().enlarged(14.0, 4.0))
 
     # The cell is tall and narrow, so the picture is too.
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 420, 1240)
+    view.save_image(str(png), 480, 1240)
     print(f"wrote {png.relative_to(ROOT) if png.is_relative_to(ROOT) else png}")
     return 0
 

@@ -529,3 +529,107 @@ in on transistors together.
    mirrored, and open_n carries the trim's Metal5 plate) must be taken out
    before the band rows are judged on the extraction. None of the benches
    simulates the extracted array yet.
+
+10.4 Unequal halves
+   The 4 to 5 fF between the halves of each tap pair came from two
+   places: the strap rows of each switch were not mirrored, and the single
+   band trim MIM put its Metal5 plate on open_n alone. The trim is now two
+   half-area MIMs in anti-parallel (10.17 um a side, the same 0.31 pF),
+   so each open end carries one plate; the top strap of each switch faces
+   its own gate pad and the bottom strap the pad of the switch below at
+   the same spacing, with a vss pad under switch 0. The row pitch fell to
+   11.06 um, the least that the gate bar's poly allows, and the cell to
+   66.0 by 193.8 um (12,793 um2). The extraction now gives 74.2 and
+   75.4 fF on tap_p0 and tap_n0, 69.7 and 71.1 fF on tap_p11 and tap_n11,
+   and 17.8 and 17.3 fF on open_p and open_n: the pairs differ by 1.2 to
+   1.4 fF, under 2 %.
+
+10.5 Extracted fingers
+   The reading in 10.3 that the varactors stay whole was wrong: Magic
+   writes every finger as a device of its own, the 48 of each varactor
+   (each with rfmode=1) as well as the 40 of each switch. The kit's RF
+   model scales its gate and substrate networks with the finger count, so
+   one-finger varactors carry up to 20 % more capacitance than the 48-finger
+   device drawn; and 482 transistors in place of 14 made the oscillator
+   bench's first batch of runs take over five minutes at typ where the
+   whole bench took six on the schematic. layout/extracted.py joins the
+   fingers of each transistor back into one device with its widths and
+   junctions summed (a finger drawn the other way round gives its source
+   figures to the drain side) and keeps every wiring capacitor. `make
+   extracted` runs it after `signoff extract`, and both configurations
+   name its output as the array's extraction, which signoff matches
+   against the schematic before it is simulated. Each joined switch has
+   the schematic's junction areas (79 and 76 um2).
+
+10.6 The array's own band steps
+   The taps bench (benches/tap_steps.sp) drives the extracted array on the
+   coil model alone at 0.575 V and steps the thermometer code from 0 to
+   12. In signoff's run of signoff/tap_array.toml the peaks lie at 3.125
+   to 3.731 GHz at typ (the schematic gives 3.250 to 3.766 GHz), and the
+   least step is 1.18, 1.10 and 1.18 % at typ, slow and fast, against
+   0.5 % at least: every tap raises the frequency.
+
+10.7 Band plan on the extracted array
+   With the array's extraction in the vco bench (signoff sim, one corner a
+   run) the plan moved down by 1.3 % at its bottom and 0.7 % at its top:
+   2.716 to 3.202 GHz at typ, 2.643 to 3.101 at slow and 2.789 to 3.300 at
+   fast, with a least overlap of 36 % and a least step of 0.83 %. The
+   wiring loads the open taps most, so band 0 (all switches off) moves
+   most, and its gain fell to 141 MHz/V at slow. band_margin went from
+   5.9, 0.9 and 2.3 MHz on the schematic to -4.6, -9.5 and -5.3 MHz; at
+   slow the room of 17.6 MHz has to hold 11.0 MHz of half step, 1.0 of
+   search error, 4.0 of DC pushing and 11.1 of drift.
+
+   The plan still covers 2.90 to 3.04 GHz with 61 MHz to spare at the top
+   (slow) and 111 MHz at the bottom (fast), so it was not re-centred. Three
+   attempts to win back band_margin, each a vco bench run at slow on the
+   extracted array (signoff sim):
+
+   1. Trim halves of 9.0 um (0.25 pF in all): at slow the plan rose to
+      2.813 to 3.319 GHz and band 0's gain to 159 MHz/V, but the pushing
+      rose to 147 MHz/V and the drift to -15.9 MHz, and band_margin fell
+      to -18.5 MHz.
+   2. Trim halves of 7.8 um: the vco bench at slow stopped without a
+      reading (no edge crossing in one run), and the direction had
+      already lost margin; not pursued.
+   3. Coupling MIMs of 25.7 um (1.0 pF, from 0.8 pF), trim as drawn, in a
+      copy of the array drawn and extracted the same way: at slow band 0's
+      gain rose to 147 MHz/V, the pushing fell to 96 MHz/V and band_margin
+      rose to -7.1 MHz, with the plan at 2.637 to 3.096 GHz. Reverted: it wins
+      2.4 of the 9.5 MHz missing and takes 5 MHz off the top of the plan.
+
+   Less trim raises every band and with it the pushing and drift that
+   band_margin must hold, and more varactor coupling gains too little, so
+   the array stays as drawn. band_margin is
+   pending with the figures above; the fix it needs is the one that
+   supply_dj needs (9.7), an oscillator with less pushing and drift.
+
+10.8 Reference spur bench
+   benches/refspur.py measures the spur in lock at 3.000 GHz (ratio 24,
+   so the modulator holds still) at the slow corner with its 8 mismatch
+   samples. It runs the logic's band search on the oscillator (extracted
+   array, coil, core and bias), reads the trim that the logic would pick,
+   and measures the lock voltage and the local gain from runs 20 mV either
+   side. It then runs the reference buffer, PFD, pump, filter and window
+   comparator with the tank at rest on vtune, a feedback edge from a kit
+   buffer at a set delay after the reference, and searches that delay
+   until C1 holds still. The spur is read from the 125 MHz tone of vtune
+   (measure.periodic_tones, a DFT over whole periods with the drift taken
+   out) and the measured gain.
+
+   The first version searched with two 6-cycle runs and then 20-cycle
+   runs, and at slow one sample did not balance in 5 runs: the drift falls
+   faster than linearly with the delay, and short and long runs of the
+   same delay read different drifts. The search now uses 6-cycle runs
+   only (up to 8) and ends below 5 ps of residual; one 14-cycle run at
+   that delay gives the ripple over its last 10 cycles. In two samples
+   that run drifted where the short run had balanced (-80 and -85 ps of
+   equivalent delay, 4 % of the up pulse): the varactor gates settle
+   through 21 kohm over some 20 ns. The spur of those two samples is
+   -62.2 and -64.4 dBc, beside -62.1 to -63.5 dBc for the rest.
+
+   signoff sim at slow with 8 samples: -64.4 to -62.1 dBc against -42 dBc
+   at most, gain 177 to 213 MHz/V, band 10 with trim 8 to 12, a 125 MHz
+   ripple of 0.75 to 1.10 mV on vtune. One sample takes 0.6 CPU-minutes of
+   oscillator runs and 1.6 to 2.1 of pump runs, 19.5 CPU-minutes for the
+   eight.

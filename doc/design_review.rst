@@ -245,3 +245,31 @@ vco bench runs at the slow corner with the supply or temperature moved.
        (0.16 um2 against 0.144 um2).
      - DRC of the drawn array in a signoff run outside CI: no
        violation, LVS match.
+   * - DR-23
+     - The first extraction of the drawn array gave 4 to 5 fF more on
+       each tap_n than on its tap_p, a differential offset in every band.
+     - minor
+     - The band trim is two half-area MIMs in anti-parallel, so each
+       open end carries one Metal5 plate, and each switch's outer strap
+       rows face gate pads at equal spacing.
+     - Extraction of the drawn array: the pairs differ by 1.2 to 1.4 fF.
+   * - DR-24
+     - Magic writes each finger of a transistor as its own device. The
+       RF varactor's model then shows up to 20 % more capacitance than the
+       48-finger device drawn, and 482 transistors slow every oscillator
+       run several times over.
+     - serious
+     - layout/extracted.py joins the fingers of each transistor into one
+       device with summed widths and junctions, and keeps every wiring
+       capacitor. Both configurations name its output as the array's
+       extraction.
+     - signoff's match of that netlist against the schematic in every
+       run; tests/test_extracted.py on a cut-down extraction.
+   * - DR-25
+     - On the extracted array, band 0's gain falls to 141 MHz/V at slow
+       and band_margin to -9.5 MHz.
+     - serious
+     - Open. Less trim raises the plan but adds pushing and drift
+       (-18.5 MHz). The oscillator's pushing and drift must come down
+       first.
+     - vco bench on the extracted array; the row stays pending.

@@ -45,30 +45,31 @@ the control range where the target falls, and detects lock and slips.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
-clean clone through .ci/run (commit 5706412), on the schematic: no block is
-drawn yet, so nothing is from an extracted layout. Model figures are
-estimates from block simulations at the same corner. Rows that miss, and
-parts not built yet, are listed with their reasons in signoff/pending.
+clean clone through .ci/run (commit 5f3ff46), with the tap array as its
+extracted layout (capacitance only) and every other block as its schematic.
+Model figures are estimates from block simulations at the same corner. Rows
+that miss, and parts not built yet, are listed with their reasons in
+signoff/pending.
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| band_low | at most 2.90 GHz | 2.752 | 2.677 | 2.829 | vco bench, schematic |
-| band_high | at least 3.04 GHz | 3.225 | 3.125 | 3.327 | vco bench, schematic |
-| band_overlap | at least 20 % | 53.4 | 52.0 | 54.0 | vco bench, schematic |
-| jitter | at most 1.5 ps rms | 1.25 | 1.34 | 1.40 | model bench, estimate from .noise and the impulse sensitivity function |
-| jitter_stretch | at most 1.2 ps rms (stretch) | 1.25 | 1.34 | 1.40 | model bench, as jitter |
-| ref_spur | at most -42 dBc (slow) | pending |  |  | pending: comes with the drawn tap array |
-| frac_spur | at most -45 dBc (stretch) | -62.1 | -63.8 | -60.4 | model bench |
-| supply_dj | at most 4 ps p-p | 1.70 | 8.51 | 4.93 | model bench, pushing simulated at the corner on the schematic |
-| bandwidth_low | at least 1.0 MHz | 0.83 | 0.62 | 0.97 | model bench, every code and 50 mV step, logic's trim |
-| bandwidth_high | at most 2.0 MHz | 1.54 | 1.48 | 1.59 | model bench, as bandwidth_low |
-| phase_margin | at least 50 deg | 55.6 | 54.0 | 55.4 | model bench, as bandwidth_low |
-| lock_time | at most 25 us | 20.0 | 21.0 | 19.9 | model bench, SystemVerilog model around the real logic, block runs at the corner |
-| lock_typical | at most 50 % (typ) | 14.2 |  |  | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) |
-| lock_corners | at most 50 % | 14.2 | 13.7 | 16.2 | loop bench, as lock_typical |
+| band_low | at most 2.90 GHz | 2.716 | 2.643 | 2.789 | vco bench, extracted array |
+| band_high | at least 3.04 GHz | 3.202 | 3.101 | 3.300 | vco bench, extracted array |
+| band_overlap | at least 20 % | 40.0 | 35.9 | 39.3 | vco bench, extracted array |
+| jitter | at most 1.5 ps rms | 1.14 | 1.12 | 1.40 | model bench, estimate from .noise and the impulse sensitivity function |
+| jitter_stretch | at most 1.2 ps rms (stretch) | 1.14 | 1.12 | 1.40 | model bench, as jitter |
+| ref_spur | at most -42 dBc (slow) |  | -62.1 |  | refspur bench, worst of 8 mismatch samples (-64.4 to -62.1), extracted array's gain |
+| frac_spur | at most -45 dBc (stretch) | -62.0 | -64.2 | -59.9 | model bench |
+| supply_dj | at most 4 ps p-p | 3.16 | 7.29 | 6.50 | model bench, pushing simulated at the corner |
+| bandwidth_low | at least 1.0 MHz | 0.80 | 0.62 | 1.01 | model bench, every code and 50 mV step, logic's trim |
+| bandwidth_high | at most 2.0 MHz | 1.62 | 1.56 | 1.67 | model bench, as bandwidth_low |
+| phase_margin | at least 50 deg | 56.7 | 54.0 | 56.5 | model bench, as bandwidth_low |
+| lock_time | at most 25 us | 20.1 | 21.1 | 20.1 | model bench, SystemVerilog model around the real logic, block runs at the corner |
+| lock_typical | at most 50 % (typ) | 10.7 |  |  | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) |
+| lock_corners | at most 50 % | 10.7 | 12.4 | 15.3 | loop bench, as lock_typical |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole loop on transistors |
-| settle | at most 20 ppm | 4.5 | 10.6 | 2.1 | loop bench, settling run |
-| agreement | at most 20 % | 1.7 | 1.8 | 2.7 | loop bench, model against the settling run on a phase step |
+| settle | at most 20 ppm | 4.4 | 13.0 | 5.4 | loop bench, settling run |
+| agreement | at most 20 % | 2.0 | 2.9 | 2.8 | loop bench, model against the settling run on a phase step |
 | power | at most 90 mW (typ) | 7.77 |  |  | loop bench, ten cycles of the whole loop on transistors |
 | logic_bench | at most 0 failures | 0 |  |  | logic bench, Icarus, model on synthetic curves |
 | logic_reset | at most 0 unknowns | 0 |  |  | logic bench, Icarus reset test |
@@ -86,8 +87,8 @@ pull the phase back.
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| band_step | at least 0.5 % | 0.94 | 0.71 | 0.93 | vco bench |
-| band_margin | at least 0 MHz | 5.9 | 0.9 | 2.3 | vco bench |
+| band_step | at least 0.5 % | 0.99 | 0.83 | 0.94 | vco bench |
+| band_margin | at least 0 MHz | -4.6 | -9.5 | -5.3 | vco bench |
 | pump_mismatch | at most 3 % | 0.98 | 1.09 | 0.95 | pump bench |
 | pump_droop | at most 3 % | 0.89 | 0.95 | 0.81 | pump bench |
 | pump_bleed_low | at least 12 % | 14.98 | 14.97 | 14.98 | pump bench |
@@ -95,7 +96,7 @@ pull the phase back.
 | lock_correction | at most 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
 
 The vco bench also prints local_gain_ratio_max, the largest ratio of local
-gains at 50 mV steps within one band (1.83, 2.36 and 1.73 at typ, slow and
+gains at 50 mV steps within one band (1.74, 2.28 and 1.63 at typ, slow and
 fast), which is why the least crossover misses. The jitter figure is broken
 out by source in the model bench's output and plotted in
 doc/img/phase_noise.png. The whole loop on transistors for forty cycles
@@ -103,18 +104,21 @@ doc/img/phase_noise.png. The whole loop on transistors for forty cycles
 count error in one run by hand, made before the presets moved to 0.40 and
 0.75 V and not repeated since.
 
-The tap array is drawn (layout/tap_array.py, `make gds`), 66.0 by 205.8 um
-(13,583 um2, tap_array.area_um2). Its own configuration,
-signoff/tap_array.toml, checks DRC (no violation) and LVS (a match) and
-catches the layout fault (one switch gate left off its code line). Its row
-tap_step, the least band step of the extracted array on the coil model, has
-no bench yet and is pending. The synthesizer's benches do not yet simulate
-the extracted array, so every figure above still comes from the schematic.
+The tap array is drawn (layout/tap_array.py, `make gds`), 66.0 by 193.8 um
+(12,793 um2, tap_array.area_um2 from signoff). Its own configuration,
+signoff/tap_array.toml, checks DRC (no violation) and LVS (a match), catches
+the layout fault (one switch gate left off its code line) and holds its row
+tap_step: the least band step of the extracted array on the coil model is
+1.18, 1.10 and 1.18 % at typ, slow and fast (at least 0.5 %). `make
+extracted` joins the fingers that Magic writes apart back into whole
+devices, and every bench of the synthesizer that holds the array simulates
+that extraction, so the band, loop and model figures above come from the
+extracted array with the other blocks as schematics.
 doc/img/tap_array_layout.png shows the layout (`make layout-plot`).
-The whole IP comes to about 0.40 mm2 without the coil, by `make area`
+The whole IP comes to about 0.39 mm2 without the coil, by `make area`
 (tools/area.py): the drawn array, the other analog blocks from their
 devices (MIM plates as drawn, every other device at the ratio of drawn to
-device area that the array shows, 3.5), and the logic's synthesized cell
+device area that the array shows, 3.3), and the logic's synthesized cell
 area at 60 % utilisation (87,000 um2). The pump (0.14 mm2) and the filter
 (0.11 mm2) take most of it, in their MIM capacitors.
 

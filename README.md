@@ -124,7 +124,7 @@ area at 60 % utilisation (87,000 um2). The pump (0.14 mm2) and the filter
 
 ## 3. Use
 
-Four commands run everything on a machine of this kind:
+Five commands run everything on a machine of this kind:
 
 ```
 python3 -m pytest -q tests                 # the measurement code's tests

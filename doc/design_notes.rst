@@ -469,6 +469,9 @@ in on transistors together.
    100 mV would flatten the curve, which needs about 1.21 V at slow and
    -40 C, above the 1.14 V supply. The fix needs a varactor bias with more
    headroom, or a trim from the local gain at the predicted lock voltage.
+   With the extracted tap array (CI run of commit 5f3ff46) the least
+   crossover is 0.80, 0.62 and 1.01 MHz at typ, slow and fast, so the row
+   still misses at typ and slow.
 
 9.7 Supply pushing (open)
    The row supply_dj misses at slow and fast. Three attempts are recorded
@@ -489,7 +492,10 @@ in on transistors together.
    fast. At slow most of the pushing is the feeds' gate charge coupling
    each drain to the feed gate near the top of the swing. Amplitude
    control from a supply-independent reference, or cascoded feeds with
-   their own headroom, is the fix still to be tried.
+   their own headroom, is the fix still to be tried. With the extracted
+   tap array (CI run of commit 5f3ff46) the model gives 3.16, 7.29 and
+   6.50 ps p-p at typ, slow and fast, with pushing of up to 102 MHz/V at
+   slow.
 
 10. Tap array layout
 --------------------
@@ -564,9 +570,9 @@ in on transistors together.
 10.6 The array's own band steps
    The taps bench (benches/tap_steps.sp) drives the extracted array on the
    coil model alone at 0.575 V and steps the thermometer code from 0 to
-   12. In signoff's run of signoff/tap_array.toml the peaks lie at 3.125
-   to 3.731 GHz at typ (the schematic gives 3.250 to 3.766 GHz), and the
-   least step is 1.18, 1.10 and 1.18 % at typ, slow and fast, against
+   12. In the CI run of commit 5f3ff46 the peaks lie at 3.176 to
+   3.731 GHz at typ (the schematic gives 3.250 to 3.766 GHz), and the
+   least step is 1.18, 0.93 and 1.18 % at typ, slow and fast, against
    0.5 % at least: every tap raises the frequency.
 
 10.7 Band plan on the extracted array

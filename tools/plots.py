@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # plots.py  Datasheet plots from the sign-off run
 # ----------------------------------------------------------------------------
-# Draws doc/img/*.png from the typical-corner folders of `signoff run
-# signoff/dietapline.toml` (build/signoff/dietapline/spec), the run that makes
-# the figures. The PNG files are generated and committed with this script.
+# Draws doc/img/*.png from the folders of `signoff run signoff/dietapline.toml`
+# (build/signoff/dietapline/spec), the run that makes the figures: one corner
+# for most plots, every corner for the supply jitter. The PNG files are
+# generated and committed with this script.
 
 import argparse
 import sys
@@ -25,6 +26,9 @@ SOURCE_NAMES = {
     "R1": "R1", "R3": "R3", "reference": "reference buffer and PFD",
     "divider": "divider and retiming",
 }
+CORNERS = {"typ": "typical corner", "slow": "slow corner", "fast": "fast corner"}
+SUPPLY_LIMIT_PS = 4.0
+SUPPLY_LIMIT_HZ = 10e6
 
 
 def table(path):
@@ -49,7 +53,8 @@ def tuning(folder, caption):
     axis.axhspan(2.90, 3.04, color="0.9", zorder=0)
     axis.set_xlabel("tuning voltage (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Band codes 0 to 12 at 50 mV steps, schematic, {caption}", fontsize=9)
+    axis.set_title(f"Band codes 0 to 12 at 50 mV steps, extracted tap array, {caption}",
+                   fontsize=9)
     axis.legend(title="code", ncol=2, fontsize=7, loc="center left", bbox_to_anchor=(1, 0.5))
     figure.tight_layout()
     figure.savefig(IMAGES / "tuning_curves.png")
@@ -73,7 +78,8 @@ def lock(folder, caption):
     axis.set_xlim(0, 1500)
     axis.set_xlabel("time after the first compared edge (ns)")
     axis.set_ylabel("phase error, modulator phase removed (ns)")
-    axis.set_title(f"Phase step at 2.96 GHz fractional, schematic, {caption}", fontsize=9)
+    axis.set_title(f"Phase step at 2.96 GHz fractional, extracted tap array, {caption}",
+                   fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(IMAGES / "lock_transient.png")
@@ -102,18 +108,49 @@ def phase_noise(folder, caption):
     plt.close(figure)
 
 
+def supply_jitter(folder, run):
+    curves = {corner: table(folder / corner / "supply_dj.csv") for corner in CORNERS}
+    worst = max(curves, key=lambda corner: np.max(curves[corner]["total_ps"]))
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=110)
+    for index, (corner, data) in enumerate(curves.items()):
+        color = plt.cm.tab10(index)
+        label = f"{corner}, worst" if corner == worst else corner
+        axis.loglog(data["ripple_hz"], data["total_ps"], color=color,
+                    linewidth=2.2 if corner == worst else 1.2, label=f"{label}, total")
+        axis.loglog(data["ripple_hz"], data["oscillator_ps"], color=color, linestyle="--",
+                    linewidth=0.8, label=f"{corner}, oscillator pushing")
+    peak = int(np.argmax(curves[worst]["total_ps"]))
+    axis.plot(curves[worst]["ripple_hz"][peak], curves[worst]["total_ps"][peak], "v",
+              color="black", markersize=7,
+              label=f"worst, {curves[worst]['total_ps'][peak]:.1f} ps at "
+                    f"{curves[worst]['ripple_hz'][peak] / 1e6:.2f} MHz ({worst})")
+    axis.plot(SUPPLY_LIMIT_HZ, SUPPLY_LIMIT_PS, "x", color="red", markersize=8,
+              markeredgewidth=2, label="limit at 10 MHz, 4 ps p-p")
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("output jitter (ps p-p)")
+    axis.set_title(f"Supply ripple of 10 mV peak on the oscillator supply, model, {run}",
+                   fontsize=9)
+    axis.grid(True, which="major", color="0.85", linewidth=0.6)
+    axis.legend(fontsize=6, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "supply_jitter.png")
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, default=RUNS,
                         help="spec folder of a sign-off run (bench/corner below it)")
-    parser.add_argument("--corner", default="typ")
-    parser.add_argument("--caption", default="typical corner, signoff run",
+    parser.add_argument("--corner", default="typ", choices=list(CORNERS))
+    parser.add_argument("--run", default="signoff run",
                         help="names the run in each plot's title")
     options = parser.parse_args()
+    caption = f"{CORNERS[options.corner]}, {options.run}"
     IMAGES.mkdir(parents=True, exist_ok=True)
-    tuning(options.runs / "vco" / options.corner, options.caption)
-    lock(options.runs / "loop" / options.corner, options.caption)
-    phase_noise(options.runs / "model" / options.corner, options.caption)
+    tuning(options.runs / "vco" / options.corner, caption)
+    lock(options.runs / "loop" / options.corner, caption)
+    phase_noise(options.runs / "model" / options.corner, caption)
+    supply_jitter(options.runs / "model", options.run)
 
 
 if __name__ == "__main__":

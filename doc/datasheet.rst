@@ -1,0 +1,551 @@
+=============================
+dietapline datasheet
+=============================
+
+1. Description
+==============
+
+dietapline is a fractional-N LO synthesizer IP for IHP SG13G2. It makes
+2.90 to 3.04 GHz from a 125 MHz reference on one 1.2 V supply, for the
+transceiver of a mixed-signal SoC. The oscillator's resonator is a compact
+tunable transmission line (CTTL): a tapped coil whose tap switches, near its
+grounded centre, shorten the line to step the band, with a MOS varactor for
+fine tuning. A cross-coupled NMOS pair sustains the oscillation. A MASH
+1-1-1 modulator drives a 16-to-31 divider (a CML first cell and three TSPC
+cells) around 23.68, and a type-II charge-pump loop with a third-order
+passive filter closes at about 1.3 MHz. The logic runs on the reference
+clock. It searches the band by counting the divider, trims the pump
+current to the gain of the chosen band, and detects lock and loss of lock.
+
+The analog blocks are ngspice subcircuits wired in the top cell, and the
+logic (dietapline_logic) is synthesisable SystemVerilog. The block diagram
+is given below.
+
+::
+
+   ref_in -> [ref_buffer] -> ref_clock --+--> [pfd] --up/down--> [charge_pump] --> vctrl
+                                         |      ^                  ^ trim, preset     |
+                                         |      | feedback         |            [loop_filter]
+                                         |   [divider] <-- [cml_buffer] <--+          | vtune
+                                         |      ^ modulus (retimed)        |          v
+                                         v      |                 [vco_core]=[coil]=[tap_array]
+                                   [logic: MASH 1-1-1, registers]          |     code (band)
+                                                                    [output_buffer] -> lo_p, lo_n
+                    [bias] -> every analog block (currents, pump reference, presets, varactor bias)
+                    [window_comparator] vctrl below 0.40 V / above 0.75 V -> logic
+
+The coil's centre is grounded, so the tap switches see the full supply on
+their gates. The pair reaches the coil through blocking capacitors, and
+each drain has its own PMOS feed. The coil is a model with no drawn form
+and lies outside the IP's area.
+
+2. Ports and registers
+======================
+
+2.1 Analog ports
+----------------
+
+The ports of the analog top cell (top) are listed below. Only ref_in,
+lo_p, lo_n, vdd and vss leave the IP. The logic drives or reads every port
+from ref_clock down.
+
+==================== ========= ==================================================================
+Port                 Direction Function
+==================== ========= ==================================================================
+ref_in               in        125 MHz reference, CMOS levels, into the inverter reference buffer
+lo_p, lo_n           out       LO output, 2.90 to 3.04 GHz, from the CML-to-CMOS output buffer
+vdd, vss             supply    1.2 V supply and ground of every analog block
+ref_clock            out       buffered reference, to the PFD and the logic
+feedback             out       divider output, to the PFD and the logic
+up, down             out       PFD outputs, to the pump and the lock detector
+state0 to state3     out       the divider's four cell outputs, for the frequency count
+below, above         out       window comparator, vctrl below 0.40 V or above 0.75 V
+modulus0 to modulus4 in        divider word, retimed in the divider
+code0 to code11      in        tap code as a thermometer (the logic's band[11:0])
+trim0 to trim3       in        pump current trim
+preset0, preset1     in        vctrl preset select
+enable               in        bias and oscillator on
+==================== ========= ==================================================================
+
+2.2 Logic ports
+---------------
+
+The ports of dietapline_logic are listed below. The bus, reset and status
+ports face the SoC, and the rest connect to the analog ports of the same
+name in section 2.1.
+
+============== ========= ====================================================================
+Port           Direction Function
+============== ========= ====================================================================
+ref_clock      in        125 MHz reference after the reference buffer
+reset_n        in        asynchronous, active low
+bus_address    in        register address, 3 bits
+bus_write      in        write strobe, taken on the rising edge of ref_clock
+bus_write_data in        24 bits
+bus_read_data  out       24 bits, registered, one cycle after the address
+feedback       in        divider output
+state[3:0]     in        the divider's four cell outputs
+up, down       in        PFD outputs
+below, above   in        window comparator flags
+band[11:0]     out       tap code as a thermometer, taps 0 to code - 1 on
+trim[3:0]      out       pump current, code 8 is about 213 uA at typ
+preset[1:0]    out       00 loop, 01 low (0.40 V), 10 mid, 11 high (0.75 V)
+modulus[4:0]   out       divider word, 16 in search, modulator output in loop
+enable         out       bias and oscillator on
+lock           out       lock status
+loss_of_lock   out       latched loss of lock, or the watchdog while the reference is stopped
+search_error   out       target outside the measured range of the bands
+============== ========= ====================================================================
+
+2.3 Registers
+-------------
+
+The register map is given below. A write to FRACTION or INTEGER only stages
+the value, and a write to COMMIT applies both and restarts the sequence.
+The output frequency is 125 MHz times INTEGER plus FRACTION over 2^20.
+
+======= ======== ====== ==========================================================================================
+Address Name     Access Fields
+======= ======== ====== ==========================================================================================
+0       FRACTION RW     [19:0] fractional word (reset 713032, 2.96 GHz)
+1       INTEGER  RW     [4:0] integer part (reset 23)
+2       COMMIT   W      any value
+3       CONTROL  RW     [0] auto-relock, [1] band override, [2] trim override, [7:4] band code, [11:8] trim code
+4       STATUS   R      [3:0] state, [7:4] band code, [11:8] trim, [12] lock, [13] loss of lock, [14] search error
+======= ======== ====== ==========================================================================================
+
+The sequence, the state codes and the lock detector are described in the
+logic document (dietapline logic, sections 2 to 5).
+
+3. Operating conditions
+=======================
+
+The operating range of the IP is given below.
+
+==================================== ===== ===== ===== ====
+Parameter                            Min   Typ   Max   Unit
+==================================== ===== ===== ===== ====
+Supply (vdd)                         1.14  1.20  1.26  V
+Junction temperature                 -40   27    105   C
+Reference frequency                        125         MHz
+Output frequency                     2.90  2.96  3.04  GHz
+Division ratio                       23.20 23.68 24.32
+Control voltage held in lock (vtune) 0.40  0.575 0.75  V
+==================================== ===== ===== ===== ====
+
+Every figure of section 4 is taken at the three sign-off corners below.
+coil_q is the quality factor of the tapped coil model, which is not a kit
+device.
+
+====== === ========================== ====== =========== ======
+Corner MOS Resistors, capacitors, HBT Supply Temperature coil_q
+====== === ========================== ====== =========== ======
+typ    tt  typical                    1.20 V 27 C        11
+slow   ss  wcs                        1.14 V 105 C       10
+fast   ff  bcs                        1.26 V -40 C       12
+====== === ========================== ====== =========== ======
+
+4. Electrical characteristics
+=============================
+
+Every figure in this datasheet comes from one run, called the CI run
+below: .ci/run on a clean clone of commit 5f3ff46, which runs `signoff run`
+on signoff/tap_array.toml and signoff/dietapline.toml. In that run the tap
+array is its extracted layout (capacitance only, with each transistor's
+fingers joined) and every other analog block is its schematic. The source
+column says "extracted tap array, other blocks schematic" for figures of
+the vco, loop and refspur benches, "model" for figures of the model bench
+(whose block runs hold the same extracted array and schematics), and
+"schematic" for the pump bench, which holds no tap array. Signoff's own
+table labels the rows that use the extracted array "met on the schematic"
+because the other blocks are schematics. The margin is the distance of
+the worst corner from the limit, negative where the limit is missed.
+
+4.1 Rows of the specification
+-----------------------------
+
+The rows of the specification are listed below with the CI run's figures.
+Rows held at one corner only have figures at that corner.
+
+============== ================== ============== ===== ===== ========= =============== =========================================== ================
+Row            Limit              typ            slow  fast  Margin    Bench           Source                                      Status
+============== ================== ============== ===== ===== ========= =============== =========================================== ================
+band_low       at most 2.90 GHz   2.716          2.643 2.789 0.111 GHz vco             extracted tap array, other blocks schematic met
+band_high      at least 3.04 GHz  3.202          3.101 3.300 0.061 GHz vco             extracted tap array, other blocks schematic met
+band_overlap   at least 20 %      40.0           35.9  39.3  15.9 %    vco             extracted tap array, other blocks schematic met
+jitter         at most 1.5 ps rms 1.14           1.12  1.40  0.10 ps   model           model                                       met
+jitter_stretch at most 1.2 ps rms 1.14           1.12  1.40  -0.20 ps  model           model                                       missed (stretch)
+ref_spur       at most -42 dBc                   -62.1       20.1 dB   refspur         extracted tap array, other blocks schematic met
+frac_spur      at most -45 dBc    -62.0          -64.2 -59.9 14.9 dB   model           model                                       met (stretch)
+supply_dj      at most 4 ps p-p   3.16           7.29  6.50  -3.29 ps  model           model                                       missed, pending
+bandwidth_low  at least 1.0 MHz   0.80           0.62  1.01  -0.38 MHz model           model                                       missed, pending
+bandwidth_high at most 2.0 MHz    1.62           1.56  1.67  0.33 MHz  model           model                                       met
+phase_margin   at least 50 deg    56.7           54.0  56.5  4.0 deg   model           model                                       met
+lock_time      at most 25 us      20.1           21.1  20.1  3.9 us    model           model                                       met
+lock_typical   at most 50 %       10.7                       39.3 %    loop            extracted tap array, other blocks schematic met
+lock_corners   at most 50 %       10.7           12.4  15.3  34.7 %    loop            extracted tap array, other blocks schematic met
+lock_count     at most 0          0              0     0     0         loop            extracted tap array, other blocks schematic met
+settle         at most 20 ppm     4.4            13.0  5.4   7.0 ppm   loop            extracted tap array, other blocks schematic met
+agreement      at most 20 %       1.97           2.87  2.76  17.1 %    loop            extracted tap array, other blocks schematic met
+power          at most 90 mW      7.77                       82.2 mW   loop            extracted tap array, other blocks schematic met
+logic_bench    at most 0 failures 0                          0         logic           RTL around the model (Icarus)               met
+logic_reset    at most 0 unknowns 0                          0         logic           RTL (Icarus)                                met
+route          0 violations       see section 12                       flow, not built                                             pending, not run
+setup_slack    at least 0 ns      see section 12                       flow, not built                                             pending, not run
+hold_slack     at least 0 ns      see section 12                       flow, not built                                             pending, not run
+============== ================== ============== ===== ===== ========= =============== =========================================== ================
+
+The rows are defined as follows where the name does not say it. band_low
+and band_high are read at the ends of the control range held in lock
+(0.40 and 0.75 V). The jitter is integrated from 10 kHz to 30 MHz at
+2.96 GHz fractional. ref_spur is held at the slow corner alone and is the
+worst of 8 fixed-seed mismatch samples (section 9). supply_dj is the
+output jitter for a 10 mV peak, 10 MHz sine on the oscillator supply. The
+bandwidth rows are the least and greatest crossover over every tap code
+and 50 mV step after the logic's pump trim. lock_time is a cold start to
+20 ppm held for 1 us, band search and trim included, worst of 2.90, 2.96
+and 3.04 GHz. lock_typical, lock_corners, settle and agreement come from
+the loop bench's settling run (transistor bias, reference buffer, PFD,
+pump and filter, with a behavioural oscillator and divider fitted at the
+corner). lock_count and power come from ten reference cycles of the whole
+loop on transistors. The flow rows hold the logic through the kit's stock
+OpenROAD flow, which is not built yet.
+
+4.2 Rows of the project
+-----------------------
+
+The project holds the rows below in addition, from the same run. The
+tap_step row belongs to the tap array's own configuration and is simulated
+on the extracted array with the coil model alone.
+
+=============== ============== ===== ===== ===== ======== ===== =========================================== ===============
+Row             Limit          typ   slow  fast  Margin   Bench Source                                      Status
+=============== ============== ===== ===== ===== ======== ===== =========================================== ===============
+band_step       at least 0.5 % 0.99  0.83  0.94  0.33 %   vco   extracted tap array, other blocks schematic met
+band_margin     at least 0 MHz -4.6  -9.5  -5.3  -9.5 MHz vco   extracted tap array, other blocks schematic missed, pending
+pump_mismatch   at most 3 %    0.98  1.09  0.95  1.91 %   pump  schematic                                   met
+pump_droop      at most 3 %    0.89  0.95  0.81  2.05 %   pump  schematic                                   met
+pump_bleed_low  at least 12 %  14.98 14.97 14.98 2.97 %   pump  schematic                                   met
+pump_bleed_high at most 18 %   15.02 15.00 15.02 2.98 %   pump  schematic                                   met
+lock_correction at most 0      0     0     0     0        loop  extracted tap array, other blocks schematic met
+tap_step        at least 0.5 % 1.18  0.93  1.18  0.43 %   taps  extracted tap array                         met
+=============== ============== ===== ===== ===== ======== ===== =========================================== ===============
+
+band_step is the least frequency step from one band code to the next at
+0.575 V. band_margin is the room that the lowest-gain band leaves at the
+mid preset for half its band step, 1 MHz of search error, DC pushing over
+the supply range and drift over the temperature range. The pump rows are
+taken over 0.40 to 0.75 V and every trim code. lock_correction counts the
+cycles of the transistor run whose pump charge has the wrong sign.
+
+4.3 Rows that miss
+------------------
+
+Three rows miss and stand in the pending list with their best figures,
+which are the CI run's. No limit has been changed for them.
+
+============= ============================= =============================================================================================== ============================
+Row           Best figure (typ, slow, fast) Cause                                                                                           Design notes
+============= ============================= =============================================================================================== ============================
+supply_dj     3.16, 7.29, 6.50 ps p-p       oscillator pushing of up to 102 MHz/V at slow, from the feeds' gate charge                      section 9.7, three attempts
+bandwidth_low 0.80, 0.62, 1.01 MHz          the local gain falls to 40 to 60 % of its peak at 0.75 V, which a half-range trim cannot follow section 9.6, four attempts
+band_margin   -4.6, -9.5, -5.3 MHz          the tap wiring lowers band 0's gain to 141 MHz/V at slow                                        section 10.7, three attempts
+============= ============================= =============================================================================================== ============================
+
+The stretch row jitter_stretch misses at fast (1.40 ps rms) and gates
+nothing. The flow rows are not measured (section 12).
+
+5. Tuning curves
+================
+
+The tuning curves of the 13 band codes at the typical corner are plotted
+below, from the vco bench of the CI run (extracted tap array, other blocks
+schematic). The grey band is the output range.
+
+.. figure:: img/tuning_curves.png
+   :width: 90 %
+
+   Frequency against tuning voltage, band codes 0 to 12, typical corner,
+   CI run of 5f3ff46.
+
+The vco bench's other figures are given below for the three corners, from
+the same run and source. The local gain is read between points 50 mV apart,
+and its ratio is the largest of the greatest to the least within one band.
+
+======================================= ============ ============ ============
+Figure                                  typ          slow         fast
+======================================= ============ ============ ============
+Band gain, least to greatest (MHz/V)    152 to 211   141 to 187   164 to 231
+Local gain, least to greatest (MHz/V)   112 to 228   86 to 220    130 to 250
+Local gain ratio, largest               1.74         2.28         1.63
+Band step, least to greatest (%)        0.99 to 1.30 0.83 to 1.32 0.94 to 1.35
+Pushing, largest over the bands (MHz/V) 43           102          31
+Start-up time, longest (ns)             86           79           83
+======================================= ============ ============ ============
+
+bandwidth_low misses because of the local gain ratio. The trim is taken
+from the average gain of half the control range, and the crossover at
+0.75 V falls with the local gain there.
+
+6. Lock transient
+=================
+
+The response to a phase step at 2.96 GHz fractional at the typical corner
+is plotted below, from the loop bench of the CI run (extracted tap array,
+other blocks schematic). The settling run and the linear model built from
+the same run's block figures differ by 1.97 % (agreement). The ten
+cycles of the whole loop on transistors start 2.67 ns off the settled
+phase and move back towards it every cycle.
+
+.. figure:: img/lock_transient.png
+   :width: 90 %
+
+   Phase error after a phase step, typical corner, CI run of 5f3ff46.
+
+A cold start on the model around the real logic goes through the start,
+preset, band search, gain measurement, return and lock wait steps of the
+logic. The time until the output stays within 20 ppm is given below for
+the three channels of the lock_time row (model bench, model).
+
+======== ===== ===== ===== ====
+Channel  typ   slow  fast  Unit
+======== ===== ===== ===== ====
+2.90 GHz 20.14 19.28 19.95 us
+2.96 GHz 19.76 19.78 19.68 us
+3.04 GHz 19.57 21.13 20.06 us
+======== ===== ===== ===== ====
+
+7. Phase noise and jitter budget
+================================
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run. The phase noise and jitter are therefore estimates of the
+model bench. Each source's noise comes from .noise runs of its block (for
+the oscillator with its impulse sensitivity function) and is shaped by the
+linear loop of the highest trimmed crossover at 2.96 GHz. The phase noise
+by source at the typical corner is plotted below (model, CI run).
+
+.. figure:: img/phase_noise.png
+   :width: 90 %
+
+   Phase noise at 2.96 GHz by source, typical corner, model estimate, CI
+   run of 5f3ff46.
+
+The jitter budget is given below, integrated from 10 kHz to 30 MHz, with
+each group's figure at the three corners (model, CI run). Groups add as
+root sum of squares.
+
+======================== ====== ===== ===== ===== ======
+Group                    Budget typ   slow  fast  Unit
+======================== ====== ===== ===== ===== ======
+Oscillator               0.30   0.322 0.484 0.321 ps rms
+MASH quantization        0.75   0.902 0.691 1.204 ps rms
+Pump                     0.40   0.541 0.645 0.603 ps rms
+Filter (R1, R3)          0.35   0.285 0.362 0.218 ps rms
+Reference buffer and PFD 0.25   0.022 0.036 0.015 ps rms
+Divider and retiming     0.20   0.019 0.020 0.017 ps rms
+Total                    1.50   1.136 1.122 1.401 ps rms
+======================== ====== ===== ===== ===== ======
+
+The oscillator and the pump exceed their budgets at every corner, the
+modulator at typ and fast, and the filter at slow. Within the oscillator
+the feeds' bias is the largest part (0.23 to 0.41 ps). The total stays within the limit
+because the reference buffer, PFD and divider take under a fifth of
+theirs.
+
+8. Supply-induced jitter
+========================
+
+The model bench sweeps a 10 mV peak sine on the oscillator supply from
+100 kHz to 100 MHz. The oscillator's pushing at the band and control
+voltage that lock 2.96 GHz is simulated at each corner (-19.1, 56.8 and
+-47.8 MHz/V at typ, slow and fast), and its phase reaches the output
+through the loop's high-pass. The difference of delay pushing between the
+reference and feedback sides reaches it through the loop's low-pass. The
+two are added in magnitude. The slow corner is the worst at every ripple
+frequency. The jitter is plotted below for the three corners (model, CI
+run), with the slow corner's peak and the limit at 10 MHz marked.
+
+.. figure:: img/supply_jitter.png
+   :width: 90 %
+
+   Output jitter for 10 mV peak supply ripple, three corners, model, CI
+   run of 5f3ff46.
+
+The table gives the total at a few ripple frequencies (model, CI run), and
+the oscillator's part at the slow corner.
+
+======== ==== ==== ==== ===================== ======
+Ripple   typ  slow fast slow, oscillator part Unit
+======== ==== ==== ==== ===================== ======
+100 kHz  19.9 35.9 20.5 17.6                  ps p-p
+1 MHz    29.5 61.3 42.9 40.8                  ps p-p
+1.58 MHz 28.6 62.7 40.8 42.7                  ps p-p
+3.16 MHz 18.1 38.2 27.8 27.8                  ps p-p
+10 MHz   3.16 7.29 6.50 6.39                  ps p-p
+31.6 MHz 0.71 1.98 1.69 1.93                  ps p-p
+100 MHz  0.21 0.61 0.52 0.61                  ps p-p
+======== ==== ==== ==== ===================== ======
+
+The largest figure is 62.7 ps p-p at 1.58 MHz at the slow corner (29.5 ps
+at typ and 42.9 ps at fast, both at 1 MHz). Below the loop bandwidth the
+delay pushing of the reference and divider sides is a quarter to a half
+of the total at 100 kHz. The oscillator's pushing gives 69 to 88 % of it
+at 10 MHz and nearly all of it above 30 MHz. The row
+supply_dj, held at 10 MHz, misses at slow and fast (section 4.3).
+
+9. Reference and fractional spurs
+=================================
+
+The refspur bench locks 3.000 GHz (ratio 24, so the modulator holds still)
+at the slow corner with 8 fixed-seed mismatch samples. It runs the logic's
+band search and trim on the oscillator, then the reference buffer, PFD,
+pump, filter and window comparator in lock with the tank at rest, and reads
+the 125 MHz tone on vtune with the measured local gain. The samples are
+listed below (extracted tap array, other blocks schematic, CI run).
+
+====== ========== ===================== =============================== ==== ==== ============ =========
+Sample Spur (dBc) Second harmonic (dBc) From the varactor voltage (dBc) Band Trim Gain (MHz/V) vtune (V)
+====== ========== ===================== =============================== ==== ==== ============ =========
+1      -62.5      -81.6                 -63.4                           10   8    204          0.539
+2      -62.1      -81.2                 -63.0                           10   9    201          0.534
+3      -64.4      -83.2                 -65.3                           10   8    199          0.543
+4      -63.5      -82.7                 -64.5                           10   8    205          0.519
+5      -63.3      -82.3                 -64.2                           10   8    212          0.536
+6      -63.0      -82.0                 -64.0                           10   8    205          0.527
+7      -62.2      -80.9                 -62.9                           10   12   177          0.596
+8      -62.9      -81.9                 -63.8                           10   8    212          0.530
+====== ========== ===================== =============================== ==== ==== ============ =========
+
+The worst sample gives -62.1 dBc, 20.1 dB inside the limit of -42 dBc.
+The fractional spur comes from the model bench at 2.96 GHz: -62.0, -64.2
+and -59.9 dBc at typ, slow and fast (model, CI run), against the stretch
+limit of -45 dBc.
+
+10. Power
+=========
+
+The loop bench reads the supply current of the analog blocks over the
+last eight cycles of the ten-cycle run of the whole loop on transistors,
+started near lock at 2.96 GHz. All analog blocks share the one vdd source in that
+bench, so the power is given as a total. No split by block is printed. The
+logic and the kit buffers that stand between it and the analog pins run
+from their own supply and are not included. The figures are given below
+(extracted tap array, other blocks schematic, CI run).
+
+====== ===== ===== ====
+Corner Power Limit Unit
+====== ===== ===== ====
+typ    7.77  90    mW
+slow   7.11        mW
+fast   8.61        mW
+====== ===== ===== ====
+
+The specification holds power at the typical corner alone, so the slow
+and fast figures are for information.
+
+11. Area
+========
+
+The area is an estimate from tools/area.py (`make area`). It was run
+outside CI, on sources of cells, rtl, layout and tools unchanged from
+commit 5f3ff46 and the GDS that `make gds` writes from them. The tap array
+is taken from its drawn layout. Every other analog block is summed from
+its devices, with MIM capacitors at their plate and border and every other
+device at the ratio of drawn to device area that the array shows (3.29).
+The logic is its synthesized cell area on the kit's typical library
+divided by a utilisation of 0.6. The coil is not included. The areas are
+given below.
+
+================= ========== ===============================
+Block             Area (um2) Source
+================= ========== ===============================
+tap_array         12,793     drawn layout, 66.0 by 193.8 um
+charge_pump       141,671    devices, MIMs as drawn
+loop_filter       110,626    devices, MIMs as drawn
+logic             87,086     synthesized cell area / 0.6
+vco_core          17,819     devices
+bias              13,903     devices
+output_buffer     2,499      devices
+divider           2,093      devices
+ref_buffer        2,004      devices
+cml_buffer        803        devices
+window_comparator 454        devices
+pfd               393        devices
+Total             392,142    about 0.39 mm2 without the coil
+================= ========== ===============================
+
+The pump and the filter take most of the area, in their MIM capacitors.
+
+12. Logic implementation
+========================
+
+The stock OpenROAD flow on the logic has not been run yet, so the table
+below holds the limits alone and its results will be entered when the
+flow is built.
+
+================================= ============= =========== =========== =======
+Figure                            Limit         Slow corner Fast corner Run
+================================= ============= =========== =========== =======
+Violations after detailed routing 0             not run     not run     not run
+Worst setup slack, 5 % derate     at least 0 ns not run     not run     not run
+Worst hold slack, 5 % derate      at least 0 ns not run     not run     not run
+Core area, utilisation                          not run     not run     not run
+================================= ============= =========== =========== =======
+
+13. Corner crossings
+====================
+
+Each block's shortest bench was also run once, outside CI, at the
+crossings of the specification's ranges that the sign-off corners do not
+pair (slow transistors cold, fast transistors hot at low supply, and
+passives against transistors), all on the schematic. The results are in
+the corner crossings document (dietapline corner crossings, sections 2 and
+3), and the cases that fail are listed below. Both stand in the pending
+list.
+
+===================================== ====================== ==================================================
+Case                                  Crossing               Result
+===================================== ====================== ==================================================
+Divider with the bias block's current ss, wcs, -40 C, 1.14 V stops dividing (77 errors in 31 cycles) at 31.5 uA
+Divider with the bias block's current ss, bcs, 105 C, 1.14 V miscounts 22 of 81 cycles
+band_margin                           ff, bcs, 105 C, 1.14 V -28.0 MHz, with vbias_var at 0.71 V
+===================================== ====================== ==================================================
+
+The bias block's beta multiplier does not hold the CML cells' swing over
+those crossings, and a tail current set by a supply fraction across rppd
+is the fix. The varactor bias needs more headroom and a smaller
+temperature slope. No other block stops working or misses a row at a
+crossing.
+
+14. Layout
+==========
+
+The tap array is drawn by layout/tap_array.py from the kit's PCells,
+66.0 by 193.8 um (12,793 um2). The twelve switches are stacked on the
+vertical axis with switch 0 nearest the coil centre's side, and the band
+trim MIMs, the coupling MIMs, the varactors and their bias resistors sit
+above them. The layout is plotted below (`make layout-plot`).
+
+.. figure:: img/tap_array_layout.png
+   :width: 60 %
+
+   The drawn tap array.
+
+The checks of the tap array's own configuration in the CI run are given
+below (extracted layout).
+
+===================================================== ================================================================================
+Check                                                 Result
+===================================================== ================================================================================
+DRC                                                   no violation (density rules are not run on this cell, antenna rules are not run)
+LVS                                                   match, 20 devices and 42 ports
+Extraction                                            1276 fF and 2 resistors of wiring
+tap_step                                              least step 1.18, 0.93 and 1.18 % at typ, slow and fast (at least 0.5 %)
+Layout fault (one switch gate left off its code line) caught by LVS, port code5 lacks one gate
+===================================================== ================================================================================
+
+Magic writes every finger of a transistor as a device of its own. `make
+extracted` joins the fingers of each switch and varactor back into one
+device, and every bench of section 4 that holds the array simulates that
+netlist.

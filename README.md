@@ -13,8 +13,9 @@ Circuits are hand-written ngspice subcircuits (cells/), logic is
 synthesisable SystemVerilog (rtl/) with a real-number model of the analog
 loop (tb/model/), benches are ngspice decks driven by Python (benches/), and
 the measurement code, noise budget and linear loop model are Python
-(dietapline/). The documents in doc/ so far cover the logic and its
-registers, the design review, the design notes and the corner crossings.
+(dietapline/). doc/datasheet.rst is the datasheet; the other documents in
+doc/ cover the logic and its registers, the design review, the design notes
+and the corner crossings.
 
 ## 1. Block diagram
 
@@ -42,6 +43,9 @@ outputs (about 1 MHz a count), trims the pump from the gain of the half of
 the control range where the target falls, and detects lock and slips.
 
 ## 2. Results
+
+The datasheet, doc/datasheet.rst, gives these figures with their plots,
+the supply-induced jitter sweep, the spurs, power, area and layout.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
@@ -109,7 +113,7 @@ The tap array is drawn (layout/tap_array.py, `make gds`), 66.0 by 193.8 um
 signoff/tap_array.toml, checks DRC (no violation) and LVS (a match), catches
 the layout fault (one switch gate left off its code line) and holds its row
 tap_step: the least band step of the extracted array on the coil model is
-1.18, 1.10 and 1.18 % at typ, slow and fast (at least 0.5 %). `make
+1.18, 0.93 and 1.18 % at typ, slow and fast (at least 0.5 %). `make
 extracted` joins the fingers that Magic writes apart back into whole
 devices, and every bench of the synthesizer that holds the array simulates
 that extraction, so the band, loop and model figures above come from the
@@ -149,8 +153,8 @@ of the whole loop on transistors from the last `make loop`, `make blocks`
 runs every block deck under benches/blocks in its own folder, `make logic`
 runs the modulator's testbench and the logic bench, `make crossings` runs
 the block decks and the oscillator bench at the corner crossings, and
-`make plots` redraws doc/img from the typical corner of the last `signoff
-run`.
+`make plots` redraws doc/img from the last `signoff run` (the typical
+corner, and all three for the supply jitter).
 
 ## 4. Files
 

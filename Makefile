@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 # ngspice runs side by side inside one bench; sign-off in CI uses one
 export DIETAPLINE_JOBS ?= 2
 
-.PHONY: test signoff vco model loop loop-long pump blocks $(BLOCKS) logic crossings plots gds area layout-plot clean
+.PHONY: test signoff vco model loop loop-long pump blocks $(BLOCKS) logic logic-netlist flow crossings plots gds area layout-plot clean
 
 # ---- the two main jobs --------------------------------------------------------
 
@@ -56,6 +56,16 @@ logic:
 	iverilog -g2012 -Wall -o build/logic/mash111_tb.vvp rtl/mash111.sv tb/mash111_tb.sv
 	vvp -n build/logic/mash111_tb.vvp
 	$(PYTHON) benches/logic.py
+
+# The same checks on a gate-level netlist, for example the flow's 1_2_yosys.v
+NETLIST ?= $(error NETLIST must name a gate-level netlist of dietapline_logic)
+
+logic-netlist:
+	$(PYTHON) benches/logic.py --netlist $(NETLIST)
+
+# The stock OpenROAD flow from scratch into build/flow, then slack and DRC
+flow:
+	bash flow/run.sh
 
 # ---- crossings, outside CI ------------------------------------------------------------
 # Every block deck at slow and cold, fast and hot at low supply, and with the

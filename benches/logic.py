@@ -3,6 +3,7 @@
 # logic.py  Logic bench around the real-number loop model
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import resource
 import sys
@@ -116,14 +117,18 @@ def run(vvp, parameters, case, ratio, *arguments, seed=1, label=None):
 
 
 def check_choice(label, results, prefix, ratio, table):
-    """Trim as the replica picks it, and the band whose centre is nearest."""
+    """Trim as the replica picks it, and the band whose centre is nearest.
+
+    A netlist run prints no counts, so its trim goes unchecked."""
     band = int(results[f"{prefix}_band"][0])
     trim = int(results[f"{prefix}_trim"][0])
-    low, mid, high = (int(v) for v in results[f"{prefix}_counts"])
-    target = lm.target_count(ratio)
-    replica = lm.trim_for(low, mid, high, target)
-    if trim != replica:
-        fail(f"{label}_trim", f"trim {trim}, replica {replica} from {low} {mid} {high} {target}")
+    if f"{prefix}_counts" in results:
+        low, mid, high = (int(v) for v in results[f"{prefix}_counts"])
+        target = lm.target_count(ratio)
+        replica = lm.trim_for(low, mid, high, target)
+        if trim != replica:
+            fail(f"{label}_trim",
+                 f"trim {trim}, replica {replica} from {low} {mid} {high} {target}")
     if results[f"{prefix}_retried"][0]:
         return
     distance = np.abs(centres(table) / lm.COUNT_HZ - ratio * lm.WINDOW)
@@ -249,8 +254,122 @@ def main():
     print(f"reset_unknowns = {reset_unknowns}")
 
 
+# ----------------------------------------------------------------------------
+# Gate-level netlist
+# ----------------------------------------------------------------------------
+
+# Boundaries of the sweep that run on the netlist, each at all three offsets.
+# The rest are left out for CPU time, about 7 s a case against 3 s on the RTL.
+NETLIST_SWEEP = (("cold", 0), ("cold", 3), ("cold", 6), ("cold", 11), ("hot", 5), ("hot", 11))
+
+
+def netlist_main(netlist):
+    global FOLDER
+    folder = FOLDER / "netlist"
+    folder.mkdir(parents=True, exist_ok=True)
+    cold = cold_tuning()
+    hot = hot_tuning(cold)
+    vvp, cells = lm.compile_netlist_bench(folder, netlist)
+    print(f"netlist: {netlist}, {sum(cells.values())} kit cells of {len(cells)} kinds, "
+          f"sequencer waits at the RTL defaults (the only ones a netlist carries)")
+    for reason in (
+            "snapshot: left out, its bench drives the frequency counter alone, which the "
+            "flat netlist does not hold as a module",
+            "trim replica: left out, the chosen counts are internal and the netlist keeps no "
+            "internal names",
+            f"sweep: {2 * 3 * (lm.CODES - 1) - 3 * len(NETLIST_SWEEP)} of "
+            f"{2 * 3 * (lm.CODES - 1)} cases left out for CPU time, boundaries run: "
+            + ", ".join(f"{label} {code}-{code + 1}" for label, code in NETLIST_SWEEP)):
+        print(reason)
+
+    FOLDER = folder
+    cold_file = write("cold", cold)
+    hot_file = write("hot", hot)
+    cases = 0
+
+    # Reset
+    lines = lm.run_bench(vvp, cold_file, "reset")
+    (folder / "reset.log").write_text("\n".join(lines) + "\n")
+    figures = lm.parse_figures("\n".join(lines))
+    if "reset_unknowns" not in figures:
+        raise SimulationError("reset test printed no count")
+    for name, passed, detail in lm.read_results(lines)[2]:
+        if not passed:
+            fail(f"reset.{name}", detail)
+    reset_unknowns = int(figures["reset_unknowns"])
+    cases += 1
+
+    # Sweep boundaries, with the seeds of the RTL run
+    tables = {"cold": (cold, cold_file), "hot": (hot, hot_file)}
+    for label, code in NETLIST_SWEEP:
+        table, parameters = tables[label]
+        middle = centres(table)
+        boundary = 0.5 * (middle[code] + middle[code + 1])
+        for index, offset in enumerate((-0.9, 0.0, 0.9)):
+            seed = 101 + 3 * (code + (lm.CODES - 1) * (label == "hot")) + index
+            ratio = (boundary + offset * lm.COUNT_HZ) / lm.REFERENCE
+            name = f"sweep_{label}_{code}_{code + 1}_{offset:+.1f}"
+            results, _ = run(vvp, parameters, "cold", ratio, seed=seed, label=name)
+            check_choice(name, results, "cold", ratio, table)
+            cases += 1
+
+    # Range ends and the nominal channel
+    for ratio in (23.20, 23.68, 24.32):
+        name = f"channel_{ratio:.2f}"
+        results, _ = run(vvp, cold_file, "cold", ratio, seed=int(ratio * 100), label=name)
+        check_choice(name, results, "cold", ratio, cold)
+        cases += 1
+
+    # Retune, reference loss, relock, slip, override
+    integer, fraction = lm.ratio_words(24.32)
+    run(vvp, cold_file, "retune", 23.20, f"+other_integer={integer}",
+        f"+other_fraction={fraction}", seed=11)
+    run(vvp, cold_file, "reference_loss", 23.68, seed=12)
+    run(vvp, cold_file, "relock", 23.20, seed=16)
+    run(vvp, cold_file, "slip", 23.68, seed=17)
+    run(vvp, cold_file, "override", 23.20, "+band=2", "+trim=5", seed=18)
+    cases += 5
+
+    # Targets beyond every band
+    for ratio in (21.60, 27.20):
+        run(vvp, cold_file, "impossible", ratio, seed=13, label=f"impossible_{ratio:.2f}")
+        cases += 1
+
+    # A band that tops out short of the target
+    middle = centres(cold)
+    short_band = 5
+    target = middle[short_band] + 0.35 * (middle[short_band + 1] - middle[short_band])
+    for shortfall in (2e6, 6e6, 11e6):
+        table = cold.copy()
+        table[short_band] = np.minimum(table[short_band], target - shortfall)
+        parameters = write(f"short_{shortfall / 1e6:.0f}", table)
+        run(vvp, parameters, "near_miss", target / lm.REFERENCE, f"+short_band={short_band}",
+            seed=14, label=f"near_miss_{shortfall / 1e6:.0f}")
+        cases += 1
+
+    # Drift
+    parameters = write("drift", cold, hot, temperature=(0.0, 1.0, 30e-6, 60e-6))
+    run(vvp, parameters, "drift", 23.68, "+hold_us=75", "+limit_us=28", seed=15)
+    cases += 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"netlist simulation CPU time: {(usage.ru_utime + usage.ru_stime) / 60:.2f} min")
+    if failed:
+        print("failed checks on the netlist: " + " ".join(failed))
+    print(f"netlist_cases = {cases}")
+    print(f"netlist_failures = {len(failed)}")
+    print(f"netlist_reset_unknowns = {reset_unknowns}")
+    return 1 if failed or reset_unknowns else 0
+
+
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="logic bench around the loop model")
+    parser.add_argument("--netlist", type=Path, metavar="PATH",
+                        help="gate-level netlist of dietapline_logic to run in place of the RTL")
+    options = parser.parse_args()
     try:
+        if options.netlist:
+            sys.exit(netlist_main(options.netlist))
         main()
     except (SimulationError, OSError, ValueError, KeyError) as error:
         print(f"logic bench: {error}", file=sys.stderr)

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +40,10 @@ MODEL = [ROOT / "tb" / "model" / name for name in
           "pump_filter_model.sv", "loop_model.sv")]
 BENCH = ROOT / "tb" / "logic_tb.sv"
 SNAPSHOT_BENCH = ROOT / "tb" / "snapshot_tb.sv"
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" \
+    / "sg13g2_stdcell" / "verilog"
+CELL_PREFIX = "sg13g2_"
+TYPICAL_LIBERTY = CELL_MODELS.parent / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # Sequencer waits in reference cycles and the steps that the bench logs
 WAITS = {"START_CYCLES": 125, "PRESET_CYCLES": 250, "RETURN_CYCLES": 125,
@@ -210,6 +216,93 @@ def run_bench(vvp, parameters, case, arguments=(), timeout=600):
         tail = "\n".join(text.strip().splitlines()[-5:])
         raise SimulationError(f"vvp {case} failed: {tail}")
     return text.splitlines()
+
+
+# ----------------------------------------------------------------------------
+# Gate-level netlist
+# ----------------------------------------------------------------------------
+
+INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(",
+                      re.MULTILINE)
+KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "always",
+            "initial", "function", "task"}
+
+
+def netlist_cells(text, top="dietapline_logic"):
+    """Cell counts of the top module of a gate-level netlist, by cell name.
+
+    Raises ValueError when the module is missing or unterminated, carries
+    parameters, or instantiates anything but kit cells and modules of the
+    same netlist."""
+    start = re.search(rf"^\s*module\s+{top}\s*[(;#]", text, re.MULTILINE)
+    if not start:
+        raise ValueError(f"no module {top} in the netlist")
+    end = re.search(r"^\s*endmodule\b", text[start.end():], re.MULTILINE)
+    if not end:
+        raise ValueError(f"module {top} has no endmodule")
+    body = text[start.end():start.end() + end.start()]
+    if re.search(r"\bparameter\b|#\s*\(", text[start.start():start.end() + end.start()]):
+        raise ValueError(f"module {top} has parameters, not a gate-level netlist")
+    cells = Counter(name for name, _ in INSTANCE.findall(body) if name not in KEYWORDS)
+    modules = set(re.findall(r"^\s*module\s+(\S+?)\s*[(;#]", text, re.MULTILINE))
+    foreign = sorted(name for name in cells
+                     if not name.startswith(CELL_PREFIX) and name not in modules)
+    if foreign:
+        raise ValueError("cells outside the kit library: " + " ".join(foreign[:5]))
+    if not cells:
+        raise ValueError(f"module {top} instantiates no cells")
+    return cells
+
+
+def compile_netlist_bench(folder, netlist, waits=None, name="logic_netlist_tb.vvp"):
+    """Compile a gate-level netlist of dietapline_logic, the kit's cell
+    models, the model and the bench into folder/name.
+
+    A netlist has no parameters, so waits must equal the RTL defaults."""
+    if any(WAITS.get(key) != int(value) for key, value in (waits or {}).items()):
+        raise ValueError("a netlist runs only with the RTL default waits")
+    netlist = Path(netlist)
+    cells = netlist_cells(netlist.read_text())
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / name
+    libraries = [CELL_MODELS / "sg13g2_udp.v", CELL_MODELS / "sg13g2_stdcell.v"]
+    for library in libraries:
+        if not library.exists():
+            raise SimulationError(f"cell models not found: {library}")
+    command = ["iverilog", "-g2012", "-DNETLIST", "-o", str(output)]
+    command += [str(p) for p in libraries + [netlist] + MODEL + [BENCH]]
+    result = subprocess.run(command, capture_output=True, text=True)
+    # Icarus declines the cells' edge paths with ifnone and goes on without
+    # them, which loses nothing here because the bench runs without delays.
+    errors = [line for line in result.stderr.splitlines()
+              if "ifnone with an edge-sensitive path" not in line]
+    if result.returncode != 0 or not output.exists():
+        raise SimulationError("iverilog: " + ("\n".join(errors[-5:]) or "no output"))
+    (folder / "compile.log").write_text(result.stderr)
+    return output, cells
+
+
+def synthesize(folder, name="dietapline_logic_netlist.v"):
+    """Synthesize the RTL into a flat netlist on the typical library with yosys,
+    for tests and development; the flow makes the signed-off one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / name
+    script = "\n".join([
+        "read_slang " + " ".join(str(p) for p in RTL) + " --top dietapline_logic",
+        "synth -top dietapline_logic -flatten",
+        f"dfflibmap -liberty {TYPICAL_LIBERTY}",
+        f"abc -liberty {TYPICAL_LIBERTY}",
+        "opt_clean -purge",
+        f"write_verilog -noattr {output}",
+    ])
+    (folder / "synth.ys").write_text(script + "\n")
+    result = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"),
+                             str(folder / "synth.ys")], capture_output=True, text=True)
+    if result.returncode != 0 or not output.exists():
+        raise SimulationError("yosys: " + (result.stderr.strip()[-300:] or "no netlist"))
+    return output
 
 
 def compile_snapshot(output):

@@ -97,3 +97,53 @@ The window comparator's trip points follow the supply (0.386 to 0.425 V
 and 0.713 to 0.787 V), because the window taps are fractions of it. The
 lock range that the pump holds is given in volts, so at 1.14 V the window
 is 5 % narrower than the range and at 1.26 V it is shifted up by 5 %.
+
+4. Attempts on the cases that fail
+==================================
+
+The runs below were made outside CI in copies of the project. Divider
+figures come from the divider deck on the schematic at the crossing, and
+band_margin from the vco bench with the extracted tap array and the other
+blocks as schematics.
+
+The divider fails only when the CML buffer and the first cell both take the
+bias block's current, as they do in the IP, because the buffer's swing and
+the cell's current fall together. The runs are given below.
+
+======================================= ============== ================
+Run                                     Buffer / cell  Count errors
+======================================= ============== ================
+slow_cold, cell at the bias current     50 / 31.5 uA   0 of 81
+slow_cold, buffer at the bias current   31.5 / 50 uA   0 of 82
+slow_cold, both at the bias current     31.5 / 31.5 uA 77, stops
+slow_cold, both at twice iref           43.4 / 43.4 uA 0 of 81
+ss_bcs, both at twice iref              52.2 / 52.2 uA 37 of 80
+======================================= ============== ================
+
+Twice the pump reference stands in for a tail current set by a supply
+fraction across rppd. It cures slow_cold but not ss_bcs, which also
+miscounts with an ideal 50 uA (35 errors). At ss, 105 C with bcs resistors
+the cell is limited by speed or swing, not by its current, so the next
+attempt must change the cell's sizing or its load. No tail cell has been
+drawn or run at the sign-off corners.
+
+For the varactor bias, one attempt replaced the weak-inversion diode at the
+bottom of the replica stack (xmvar_copy2) by an rppd drop (w 0.5 um, l
+80 um) on the same 4 uA. The results at fast_hot_low are given below.
+
+============================== ======== =========
+Figure                         As built Attempt
+============================== ======== =========
+vbias_var (V)                  0.713    0.849
+band_margin (MHz)              -39.1    -52.3
+least local gain (MHz/V)       30.6     84.0
+least overlap (%)              -7.9     28.3
+drift at the mid preset (MHz)  -15.9    -40.1
+vbias_var supply slope (V/V)   0.075    0.167
+============================== ======== =========
+
+The higher bias restores the gain and closes the gap between bands, but it
+loses the temperature slope that offsets the tank's drift and doubles the
+supply slope, so band_margin fell. Without drift the margin is -23.2 MHz as
+built and -12.2 MHz with the attempt, so the varactor bias alone cannot
+make this crossing pass; it also needs more room or a smaller band step.

@@ -150,7 +150,9 @@ fast   ff  bcs                        1.26 V -40 C       12
 
 Every figure in this datasheet comes from one run, called the CI run
 below: .ci/run on a clean clone of commit 5f3ff46, which runs `signoff run`
-on signoff/tap_array.toml and signoff/dietapline.toml. In that run the tap
+on signoff/tap_array.toml and signoff/dietapline.toml. The flow's rows
+(route, setup_slack, hold_slack) come from a later run of the flow bench
+alone, given in section 12. In that run the tap
 array is its extracted layout (capacitance only, with each transistor's
 fingers joined) and every other analog block is its schematic. The source
 column says "extracted tap array, other blocks schematic" for figures of
@@ -190,9 +192,9 @@ agreement      at most 20 %       1.97           2.87  2.76  17.1 %    loop     
 power          at most 90 mW      7.77                       82.2 mW   loop            extracted tap array, other blocks schematic met
 logic_bench    at most 0 failures 0                          0         logic           RTL around the model (Icarus)               met
 logic_reset    at most 0 unknowns 0                          0         logic           RTL (Icarus)                                met
-route          0 violations       see section 12                       flow, not built                                             pending, not run
-setup_slack    at least 0 ns      see section 12                       flow, not built                                             pending, not run
-hold_slack     at least 0 ns      see section 12                       flow, not built                                             pending, not run
+route          0 violations       0                          0         flow            routed logic, slow and fast Liberty         met
+setup_slack    at least 0 ns      -0.943                     -0.943 ns flow            routed logic, slow and fast Liberty         pending
+hold_slack     at least 0 ns      0.090                      0.090 ns  flow            routed logic, slow and fast Liberty         met
 ============== ================== ============== ===== ===== ========= =============== =========================================== ================
 
 The rows are defined as follows where the name does not say it. band_low
@@ -480,18 +482,29 @@ The pump and the filter take most of the area, in their MIM capacitors.
 12. Logic implementation
 ========================
 
-The stock OpenROAD flow on the logic has not been run yet, so the table
-below holds the limits alone and its results will be entered when the
-flow is built.
+The logic goes through the kit's stock OpenROAD flow (flow/run.sh) with the
+slow and fast Liberty corners and a 5 % derate, ref_clock at 8 ns, the
+feedback domain at 5.26 ns and state[0] at 0.613 ns. The results below come
+from a signoff sim run of the flow bench at commit 0e4290d with the flow
+files added, outside CI; the routed layout is extracted again at each
+corner for the slack.
 
 ================================= ============= =========== =========== =======
-Figure                            Limit         Slow corner Fast corner Run
+Figure                            Limit         Slow corner Fast corner Status
 ================================= ============= =========== =========== =======
-Violations after detailed routing 0             not run     not run     not run
-Worst setup slack, 5 % derate     at least 0 ns not run     not run     not run
-Worst hold slack, 5 % derate      at least 0 ns not run     not run     not run
-Core area, utilisation                          not run     not run     not run
+Violations after detailed routing 0             0           0           met
+Worst setup slack, 5 % derate     at least 0 ns -0.943 ns   -0.176 ns   pending
+Worst hold slack, 5 % derate      at least 0 ns 0.134 ns    0.090 ns    met
+Core utilisation                                35 %        35 %        set
 ================================= ============= =========== =========== =======
+
+Setup misses in the state[0] snapshot domain, where a kit flip-flop's
+clock-to-output and setup time at the slow corner leave about 0.15 ns of the
+0.613 ns period, and on a half-period path from the register block into the
+modulator. The design notes (section 11.2) give the paths and the RTL fix.
+The logic bench's reset test and 33 of its cases also run on the
+synthesized netlist (4,433 cells) with the kit's cell models, zero delay,
+with no failure and no unknown output after reset.
 
 13. Corner crossings
 ====================

@@ -639,3 +639,83 @@ in on transistors together.
    ripple of 0.75 to 1.10 mV on vtune. One sample takes 0.6 CPU-minutes of
    oscillator runs and 1.6 to 2.1 of pump runs, 19.5 CPU-minutes for the
    eight.
+
+11. Logic implementation
+------------------------
+
+11.1 Flow
+   flow/run.sh runs the stock OpenROAD flow on the ihp-sg13g2 platform
+   (flow/config.mk, flow/constraint.sdc) from a clean build/flow with the
+   slow and fast Liberty corners, 35 % utilisation, a 5 % derate (early
+   0.95, late 1.05) and the kit settings for the clock tree, tracks and
+   fill. ref_clock is timed at 8 ns, feedback at 5.26 ns (modulus 16 at
+   3.04 GHz) and state[0] at 0.613 ns (1.63 GHz). Every crossing between
+   the three domains carries a set_max_delay bound from the decode's reach
+   and a hold false path. The script then reads the route's violation count
+   and, one corner a session, extracts the routed design again and reports
+   the worst setup and hold slack.
+
+   The flow's own 6_final.spef cannot be read back: the state[0] tree's
+   buffers and nets carry brackets in their names, and 90 nets came out
+   without parasitics, in the flow's final report as well. slack.tcl
+   renames those objects in its own session and extracts again, with no
+   net left unannotated. A first version read slack through a call that
+   returns seconds and printed -0.0000 ns for a real -0.94 ns; it now
+   parses report_worst_slack.
+
+11.2 Setup slack (open)
+   Run 1 (the only attempt made): no routing violation, hold +0.134 ns at
+   slow and +0.090 ns at fast, setup -0.943 ns at slow and -0.176 ns at
+   fast. The worst paths lie in the state[0] domain (fall_seen to
+   fall_bits[2] at slow, fall_seen to rise_first over half a cycle at
+   fast) and on the bounded Gray-count crossing (request to fall_gray[4]).
+   At slow a kit flip-flop takes 0.26 ns from clock to output and needs
+   0.20 ns of setup, which leaves about 0.15 ns of the 0.613 ns period for
+   logic, and the snapshot registers' shared enable drives about 30 loads
+   through a mux. In the ref_clock domain the path from fraction[0] to the
+   modulator's first carry register misses by 0.59 ns at slow, because it
+   runs from a rising edge to the modulator's falling edge in 4 ns. The
+   fix lies in the RTL: snapshot registers without an enable, a shorter
+   fall_seen to rise_first path, and the modulator's words registered on
+   its own edge. The flow took 27.7 CPU-minutes, 21 of them in detailed
+   routing, which starts from about 1,700 violations.
+
+11.3 Logic bench on the netlist
+   benches/logic.py --netlist runs the bench on the flow's synthesized
+   netlist (1_2_yosys.v, 4,433 cells) with the kit's cell models in Icarus,
+   zero delay, so it checks function and not timing. The netlist keeps no
+   parameters and no inner names, so only the default waits run, and the
+   bench reads the sequencer's state from the status register (one
+   reference cycle late), the band from the tap code and a retry from a
+   lock wait followed by a return. It runs the reset test and 33 cases
+   (18 of the 72 sweep cases at the band boundaries, the three channels,
+   retune, reference loss, relock, slip, override, both impossible targets,
+   three near misses and drift) in 2.6 CPU-minutes, and prints the cases
+   left out with their reason: the other 54 sweep cases for CPU time, the
+   snapshot test (it drives the frequency counter alone, which the flat
+   netlist does not hold) and the trim replica check (its counts are
+   internal). In the first netlist run a 4-bit count of the tap code came
+   out signed (band 12 read as -4); the cast is now unsigned. Against a
+   full RTL run, band, trim, lock times and flags match in 31 of 32 cases;
+   the relock time differs by the probe's 8 ns lag.
+
+11.4 Planted faults
+   Four faults are planted in CI, each a patch to a copy of the project:
+   the pump's cascode bias (pump_mismatch), the loop filter's R1 wiring
+   (phase_margin, a row of the model), half the logic's trim step
+   (logic_bench), and a tap switch's gate via left out of the drawn array
+   (LVS in the tap array's configuration). The CI run of 5f3ff46 caught all
+   four. The filter fault reruns the model bench at every corner, about 40
+   of that run's CPU-minutes.
+
+11.5 CI time
+   The CI run of 5f3ff46 took 234 CPU-minutes of sign-off, 66 minutes on 8
+   cores, against a budget of about 150. The logic bench alone took 6.0
+   CPU-minutes there, where the same bench took 3.1 in the runs of earlier
+   commits, so about half of the rise is the host. The rest is the
+   extracted array in the vco, model and loop benches, the reference spur
+   bench (19.5 CPU-minutes for its eight samples) and now the flow. The
+   settling run was not shortened: the frequency error read from that
+   run's residual over the microsecond before cycle 360 is 20 ppm at slow,
+   against 13 ppm before cycle 440, so a shorter run would leave settle at
+   its limit.

@@ -36,6 +36,11 @@ module logic_tb #(
     logic        enable, enable_late, lock, loss_of_lock, search_error;
     real         start_delay;
 
+    // A gate-level netlist has no parameters and was synthesized with the
+    // RTL defaults, so only those can run against it.
+`ifdef NETLIST
+    dietapline_logic dut (
+`else
     dietapline_logic #(
         .START_CYCLES  (START_CYCLES),
         .PRESET_CYCLES (PRESET_CYCLES),
@@ -43,6 +48,7 @@ module logic_tb #(
         .BAND_CYCLES   (BAND_CYCLES),
         .LOCK_DEADLINE (LOCK_DEADLINE)
     ) dut (
+`endif
         .ref_clock      (ref_clock),
         .reset_n        (reset_n),
         .bus_address    (bus_address),
@@ -84,6 +90,43 @@ module logic_tb #(
         .below     (below),
         .above     (above)
     );
+
+    // ------------------------------------------------------------------------
+    // Sequencer probes
+    // ------------------------------------------------------------------------
+
+    // The netlist keeps no internal names. Its state comes from the status
+    // register, which the bus addresses between transactions, so it shows one
+    // reference cycle late. The band is read from the taps, and a retry is a
+    // return that follows the lock wait.
+`ifdef NETLIST
+    `define SEQUENCER_STATE state_seen
+    `define SEQUENCER_BAND  $unsigned(4'($countones(band)))
+    `define RETRIED         retried_seen
+
+    localparam logic [2:0] STATUS_ADDRESS = 3'd4;
+
+    logic [2:0] address_taken;
+    logic [3:0] state_seen   = 4'd0;
+    logic       retried_seen = 1'b0;
+
+    always @(posedge ref_clock) begin
+        address_taken = bus_address;
+        #1;
+        if (address_taken == STATUS_ADDRESS) begin
+            if (state_seen == 4'd6 && bus_read_data[3:0] == 4'd5)
+                retried_seen = 1'b1;
+            else if (bus_read_data[3:0] == 4'd1 || bus_read_data[3:0] == 4'd2
+                     || bus_read_data[3:0] == 4'd10)
+                retried_seen = 1'b0;
+            state_seen = bus_read_data[3:0];
+        end
+    end
+`else
+    `define SEQUENCER_STATE dut.control.current
+    `define SEQUENCER_BAND  dut.control.band
+    `define RETRIED         dut.control.retried
+`endif
 
     // ------------------------------------------------------------------------
     // Reference
@@ -131,6 +174,9 @@ module logic_tb #(
         bus_write      = 1'b1;
         @(negedge ref_clock);
         bus_write      = 1'b0;
+`ifdef NETLIST
+        bus_address    = STATUS_ADDRESS;
+`endif
     endtask
 
     task automatic read_register(input logic [2:0] address, output logic [23:0] data);
@@ -138,6 +184,9 @@ module logic_tb #(
         bus_address = address;
         @(negedge ref_clock);
         data = bus_read_data;
+`ifdef NETLIST
+        bus_address = STATUS_ADDRESS;
+`endif
     endtask
 
     real target;
@@ -196,13 +245,13 @@ module logic_tb #(
                                 "lock_wait", "locked", "error", "failed", "lost"};
     int    lock_count_in_band [13];
 
-    always @(dut.control.current)
-        $display("step %s %.4f", state_names[dut.control.current], now_us());
+    always @(`SEQUENCER_STATE)
+        $display("step %s %.4f", state_names[`SEQUENCER_STATE], now_us());
 
     real lock_rise = 0.0;
 
     always @(posedge lock) begin
-        lock_count_in_band[dut.control.band]++;
+        lock_count_in_band[`SEQUENCER_BAND]++;
         lock_rise = now_us();
     end
 
@@ -237,18 +286,20 @@ module logic_tb #(
         start  = now_us();
         locked = 1'b0;
         while (now_us() - start < limit_us && !lock && !search_error
-               && dut.control.current != 4'd9)
+               && `SEQUENCER_STATE != 4'd9)
             @(posedge ref_clock);
         locked = lock;
         if (locked)
             #(after_us * 1e6);
         lock_time = (frequency_bad - commit_time) * 1e6;
-        voltage   = voltage_for(dut.control.band, target);
-        $display("result %s_band %0d", name, dut.control.band);
+        voltage   = voltage_for(`SEQUENCER_BAND, target);
+        $display("result %s_band %0d", name, `SEQUENCER_BAND);
         $display("result %s_trim %0d", name, trim);
+`ifndef NETLIST
         $display("result %s_counts %0d %0d %0d", name, dut.control.chosen_low,
                  dut.control.chosen_mid, dut.control.chosen_high);
-        $display("result %s_retried %0d", name, dut.control.retried);
+`endif
+        $display("result %s_retried %0d", name, `RETRIED);
         $display("result %s_flag_us %.4f", name, locked ? lock_rise : -1.0);
         $display("result %s_lock_us %.4f", name, locked ? lock_time : -1.0);
         $display("result %s_vctrl %.4f", name, model.vctrl);
@@ -257,11 +308,11 @@ module logic_tb #(
 
     task automatic expect_lock(input string name, input bit locked);
         real voltage;
-        voltage = voltage_for(dut.control.band, target);
-        check({name, "_lock"}, locked, $sformatf("no lock, state %0d", dut.control.current));
+        voltage = voltage_for(`SEQUENCER_BAND, target);
+        check({name, "_lock"}, locked, $sformatf("no lock, state %0d", `SEQUENCER_STATE));
         check({name, "_no_error"}, !search_error, "search error raised");
         check({name, "_band_holds"}, voltage >= 0.40 && voltage <= 0.75,
-              $sformatf("band %0d meets the target at %.3f V", dut.control.band, voltage));
+              $sformatf("band %0d meets the target at %.3f V", `SEQUENCER_BAND, voltage));
         check({name, "_settled"}, locked && (frequency_bad - commit_time) * 1e6 < 40.0,
               $sformatf("output settled %.2f us after commit",
                         (frequency_bad - commit_time) * 1e6));
@@ -362,9 +413,9 @@ module logic_tb #(
             acquire("retune_first", limit_us, 3.0, locked);
             expect_lock("retune_first", locked);
             commit_channel(other_integer, other_fraction);
-            check("retune_restart", !lock && dut.control.current == 4'd2,
+            check("retune_restart", !lock && `SEQUENCER_STATE == 4'd2,
                   $sformatf("lock %b, state %0d after the commit", lock,
-                            dut.control.current));
+                            `SEQUENCER_STATE));
             acquire("retune_up", limit_us, 3.0, locked);
             expect_lock("retune_up", locked);
             commit_channel(integer_part, fraction);
@@ -398,11 +449,11 @@ module logic_tb #(
             #(3e6);
             reference_running = 1'b1;
             stop = now_us();
-            while (!dut.control.current[3] && dut.control.current != 4'd2
+            while (!`SEQUENCER_STATE[3] && `SEQUENCER_STATE != 4'd2
                    && now_us() - stop < 2.0)
                 @(posedge ref_clock);
-            check("relock_restarted", dut.control.current == 4'd2,
-                  $sformatf("state %0d after the reference returned", dut.control.current));
+            check("relock_restarted", `SEQUENCER_STATE == 4'd2,
+                  $sformatf("state %0d after the reference returned", `SEQUENCER_STATE));
             commit_time = $realtime * 1e-12;
             frequency_bad = commit_time;
             acquire("relock", limit_us, 1.0, locked);
@@ -418,9 +469,9 @@ module logic_tb #(
             // Hold one feedback edge back by a whole division period
             model.divider.count = model.divider.count - model.divider.length;
             repeat (40) @(posedge ref_clock);
-            check("slip_loss_raised", loss_of_lock && !lock && dut.control.current == 4'd10,
+            check("slip_loss_raised", loss_of_lock && !lock && `SEQUENCER_STATE == 4'd10,
                   $sformatf("loss %b, lock %b, state %0d after a slip", loss_of_lock, lock,
-                            dut.control.current));
+                            `SEQUENCER_STATE));
 
         end else if (name == "override") begin
             int band_value, trim_value;
@@ -443,9 +494,9 @@ module logic_tb #(
             check("near_miss_no_lock_in_short_band", lock_count_in_band[short_band] == 0,
                   $sformatf("lock asserted %0d times in band %0d",
                             lock_count_in_band[short_band], short_band));
-            check("near_miss_neighbour_tried", dut.control.retried
-                  && dut.control.band != short_band,
-                  $sformatf("retried %0d, band %0d", dut.control.retried, dut.control.band));
+            check("near_miss_neighbour_tried", `RETRIED
+                  && `SEQUENCER_BAND != short_band,
+                  $sformatf("retried %0d, band %0d", `RETRIED, `SEQUENCER_BAND));
             expect_lock("near_miss", locked);
         end else if (name == "drift") begin
             real hold_us;

@@ -77,9 +77,9 @@ signoff/pending.
 | power | at most 90 mW (typ) | 7.77 |  |  | loop bench, ten cycles of the whole loop on transistors |
 | logic_bench | at most 0 failures | 0 |  |  | logic bench, Icarus, model on synthetic curves |
 | logic_reset | at most 0 unknowns | 0 |  |  | logic bench, Icarus reset test |
-| route | 0 violations | pending |  |  | pending: the flow is not built yet |
-| setup_slack | at least 0 ns | pending |  |  | pending: the flow is not built yet |
-| hold_slack | at least 0 ns | pending |  |  | pending: the flow is not built yet |
+| route | 0 violations | 0 |  |  | flow bench, stock OpenROAD flow at slow and fast (signoff sim of the flow bench at 0e4290d and later, outside CI) |
+| setup_slack | at least 0 ns | -0.943 |  |  | flow bench, worst of slow (-0.943) and fast (-0.176) with a 5 % derate; pending |
+| hold_slack | at least 0 ns | 0.090 |  |  | flow bench, worst of slow (0.134) and fast (0.090) with a 5 % derate |
 
 The project adds rows of its own, given below from the same run. band_step
 holds every band code to a rise in frequency over the one below, so that a
@@ -98,6 +98,8 @@ pull the phase back.
 | pump_bleed_low | at least 12 % | 14.98 | 14.97 | 14.98 | pump bench |
 | pump_bleed_high | at most 18 % | 15.02 | 15.00 | 15.02 | pump bench |
 | lock_correction | at most 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
+| netlist_bench | at most 0 failures | 0 |  |  | flow bench, 33 cases of the logic bench on the synthesized netlist (zero delay) |
+| netlist_reset | at most 0 unknowns | 0 |  |  | flow bench, reset test on the synthesized netlist |
 
 The vco bench also prints local_gain_ratio_max, the largest ratio of local
 gains at 50 mV steps within one band (1.74, 2.28 and 1.63 at typ, slow and

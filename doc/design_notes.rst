@@ -680,6 +680,14 @@ in on transistors together.
    its own edge. The flow took 27.7 CPU-minutes, 21 of them in detailed
    routing, which starts from about 1,700 violations.
 
+   Writing the constraints found two gaps in the logic. reference_lost,
+   set in the feedback domain, reaches bus_read_data[13] through
+   loss_of_lock with no synchroniser; the SDC bounds it as a crossing, and
+   the RTL needs a two-stage synchroniser into ref_clock. The bounds on
+   state[3:1] limit each path's own delay but not its skew against the
+   state[0] tree's latency, on which the snapshot decode's margin depends.
+   Both stand in the pending list.
+
 11.3 Logic bench on the netlist
    benches/logic.py --netlist runs the bench on the flow's synthesized
    netlist (1_2_yosys.v, 4,433 cells) with the kit's cell models in Icarus,

@@ -727,3 +727,21 @@ in on transistors together.
    run's residual over the microsecond before cycle 360 is 20 ppm at slow,
    against 13 ppm before cycle 440, so a shorter run would leave settle at
    its limit.
+
+11.6 Release runs
+   `signoff run --release` was run once on each configuration, on a clean
+   clone of commit f773770 (before the flow bench) with two cores. Their
+   last lines:
+
+   - tap_array: ``SIGNOFF PASS tap_array: 6 passed; not applicable: lef,
+     rebuilt, goals``.
+   - dietapline: ``FAIL spec 17 of 28 items passed``, ``PASS faults 3 of 3
+     items passed``, and ``SIGNOFF FAIL dietapline (not signed off): 2
+     passed; failed: spec; not applicable: logic, liberty, arcs,
+     reference, rebuilt, goals``. Under the release bars every pending row
+     fails: supply_dj, bandwidth_low and band_margin, and route,
+     setup_slack and hold_slack, which had no flow bench in that commit.
+     Its figures equal those of the CI run of 5f3ff46.
+
+   No release can be cut while rows stay pending without an out_of_reach
+   record in the limits.

@@ -741,7 +741,10 @@ in on transistors together.
      reference, rebuilt, goals``. Under the release bars every pending row
      fails: supply_dj, bandwidth_low and band_margin, and route,
      setup_slack and hold_slack, which had no flow bench in that commit.
-     Its figures equal those of the CI run of 5f3ff46.
+     The loop bench at fast gave no value (lock_corners, lock_count,
+     settle, agreement, lock_correction): it ran at the lowest priority
+     beside a CI run and hit that commit's 40-minute limit, now 60. The
+     other figures equal those of the CI run of 5f3ff46.
 
    No release can be cut while rows stay pending without an out_of_reach
    record in the limits.

@@ -145,9 +145,10 @@ not in this repository. Only SIGNOFF PASS on its last line is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs the Python packages, runs these commands, prints the
 sign-off's wall and CPU time and then signoff/pending. Its run of
-commit 5f3ff46 took 66 minutes of sign-off on 8 cores and 234 CPU-minutes,
-both configurations and all four planted faults included; the loop bench
-alone took 91 CPU-minutes over the three corners.
+commit 03d8d8d took 68 minutes of sign-off on 8 cores and 274 CPU-minutes,
+both configurations, the flow and all four planted faults included, well
+over the budget of about 150 (ci_time in signoff/pending); the loop bench
+alone took about 91 CPU-minutes over the three corners.
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

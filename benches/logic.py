@@ -142,6 +142,47 @@ def check_choice(label, results, prefix, ratio, table):
 # Cases
 # ----------------------------------------------------------------------------
 
+def scenario_cases(vvp, cold_file, cold, hot):
+    """Retune, reference loss, relock, slip, override, both impossible
+    targets, the near misses and drift; returns the number of runs."""
+    # Retune from 2.90 to 3.04 GHz and back
+    integer, fraction = lm.ratio_words(24.32)
+    run(vvp, cold_file, "retune", 23.20, f"+other_integer={integer}",
+        f"+other_fraction={fraction}", seed=11)
+
+    # Reference lost after lock
+    run(vvp, cold_file, "reference_loss", 23.68, seed=12)
+
+    # Automatic relock once the reference returns, and loss of lock on a slip
+    run(vvp, cold_file, "relock", 23.20, seed=16)
+    run(vvp, cold_file, "slip", 23.68, seed=17)
+
+    # Manual band and trim
+    run(vvp, cold_file, "override", 23.20, "+band=2", "+trim=5", seed=18)
+
+    # Targets beyond every band
+    impossible = (21.60, 27.20)
+    for ratio in impossible:
+        run(vvp, cold_file, "impossible", ratio, seed=13, label=f"impossible_{ratio:.2f}")
+
+    # A band that tops out short of the target
+    middle = centres(cold)
+    short_band = 5
+    target = middle[short_band] + 0.35 * (middle[short_band + 1] - middle[short_band])
+    shortfalls = (2e6, 6e6, 11e6)
+    for shortfall in shortfalls:
+        table = cold.copy()
+        table[short_band] = np.minimum(table[short_band], target - shortfall)
+        parameters = write(f"short_{shortfall / 1e6:.0f}", table)
+        run(vvp, parameters, "near_miss", target / lm.REFERENCE, f"+short_band={short_band}",
+            seed=14, label=f"near_miss_{shortfall / 1e6:.0f}")
+
+    # Lock calibrated cold, held while the model warms to the hot fit
+    parameters = write("drift", cold, hot, temperature=(0.0, 1.0, 30e-6, 60e-6))
+    run(vvp, parameters, "drift", 23.68, "+hold_us=75", "+limit_us=28", seed=15)
+    return 5 + len(impossible) + len(shortfalls) + 1
+
+
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     cold = cold_tuning()
@@ -208,39 +249,7 @@ def main():
         check_choice(name, results, "cold", ratio, cold)
         lock_times[ratio] = results["cold_lock_us"][0]
 
-    # Retune from 2.90 to 3.04 GHz and back
-    integer, fraction = lm.ratio_words(24.32)
-    run(vvp, cold_file, "retune", 23.20, f"+other_integer={integer}",
-        f"+other_fraction={fraction}", seed=11)
-
-    # Reference lost after lock
-    run(vvp, cold_file, "reference_loss", 23.68, seed=12)
-
-    # Automatic relock once the reference returns, and loss of lock on a slip
-    run(vvp, cold_file, "relock", 23.20, seed=16)
-    run(vvp, cold_file, "slip", 23.68, seed=17)
-
-    # Manual band and trim
-    run(vvp, cold_file, "override", 23.20, "+band=2", "+trim=5", seed=18)
-
-    # Targets beyond every band
-    for ratio in (21.60, 27.20):
-        run(vvp, cold_file, "impossible", ratio, seed=13, label=f"impossible_{ratio:.2f}")
-
-    # A band that tops out short of the target
-    middle = centres(cold)
-    short_band = 5
-    target = middle[short_band] + 0.35 * (middle[short_band + 1] - middle[short_band])
-    for shortfall in (2e6, 6e6, 11e6):
-        table = cold.copy()
-        table[short_band] = np.minimum(table[short_band], target - shortfall)
-        parameters = write(f"short_{shortfall / 1e6:.0f}", table)
-        run(vvp, parameters, "near_miss", target / lm.REFERENCE, f"+short_band={short_band}",
-            seed=14, label=f"near_miss_{shortfall / 1e6:.0f}")
-
-    # Lock calibrated cold, held while the model warms to the hot fit
-    parameters = write("drift", cold, hot, temperature=(0.0, 1.0, 30e-6, 60e-6))
-    run(vvp, parameters, "drift", 23.68, "+hold_us=75", "+limit_us=28", seed=15)
+    scenario_cases(vvp, cold_file, cold, hot)
 
     print(f"sweep: {retries} of {2 * 3 * (lm.CODES - 1)} cases retried, "
           f"slowest settled {slowest:.2f} us after the commit")
@@ -320,37 +329,7 @@ def netlist_main(netlist):
         check_choice(name, results, "cold", ratio, cold)
         cases += 1
 
-    # Retune, reference loss, relock, slip, override
-    integer, fraction = lm.ratio_words(24.32)
-    run(vvp, cold_file, "retune", 23.20, f"+other_integer={integer}",
-        f"+other_fraction={fraction}", seed=11)
-    run(vvp, cold_file, "reference_loss", 23.68, seed=12)
-    run(vvp, cold_file, "relock", 23.20, seed=16)
-    run(vvp, cold_file, "slip", 23.68, seed=17)
-    run(vvp, cold_file, "override", 23.20, "+band=2", "+trim=5", seed=18)
-    cases += 5
-
-    # Targets beyond every band
-    for ratio in (21.60, 27.20):
-        run(vvp, cold_file, "impossible", ratio, seed=13, label=f"impossible_{ratio:.2f}")
-        cases += 1
-
-    # A band that tops out short of the target
-    middle = centres(cold)
-    short_band = 5
-    target = middle[short_band] + 0.35 * (middle[short_band + 1] - middle[short_band])
-    for shortfall in (2e6, 6e6, 11e6):
-        table = cold.copy()
-        table[short_band] = np.minimum(table[short_band], target - shortfall)
-        parameters = write(f"short_{shortfall / 1e6:.0f}", table)
-        run(vvp, parameters, "near_miss", target / lm.REFERENCE, f"+short_band={short_band}",
-            seed=14, label=f"near_miss_{shortfall / 1e6:.0f}")
-        cases += 1
-
-    # Drift
-    parameters = write("drift", cold, hot, temperature=(0.0, 1.0, 30e-6, 60e-6))
-    run(vvp, parameters, "drift", 23.68, "+hold_us=75", "+limit_us=28", seed=15)
-    cases += 1
+    cases += scenario_cases(vvp, cold_file, cold, hot)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"netlist simulation CPU time: {(usage.ru_utime + usage.ru_stime) / 60:.2f} min")

@@ -147,3 +147,95 @@ loses the temperature slope that offsets the tank's drift and doubles the
 supply slope, so band_margin fell. Without drift the margin is -23.2 MHz as
 built and -12.2 MHz with the attempt, so the varactor bias alone cannot
 make this crossing pass; it also needs more room or a smaller band step.
+
+Two more attempts changed the circuit that sets the varactor's gate bias.
+The vco bench was run at fast_hot_low and at slow_cold (`signoff sim
+--at`, one crossing a run, 2.3 to 3.1 minutes each on two cores) in copies
+of the project outside CI. The as-built circuit was run the same way on the
+extracted and on the schematic array, so that each attempt is compared on
+its own array.
+
+A small-signal sweep of one varactor with its source and drain at 0.575 V
+puts the middle of its C-V step at a gate voltage of 1.112 V at slow_cold
+and 0.950 V at fast_hot_low. The replica stack moves 0.41 V between the
+same two crossings, because each of its three gate-source drops follows
+the MOS corner and the temperature. The replica device alone follows the
+step over process within 10 mV.
+
+In the second attempt the two diodes under the replica (xmvar_copy1 and
+xmvar_copy2) were replaced by one diode-connected npn13G2 (Nx = 10), whose
+base-emitter voltage (0.65 V at typ, -1.35 mV/K) does not depend on the
+MOS corner. vbias_var now falls 2.0 mV/K at ff, against 1.5 mV/K as built.
+The varactor and the extracted array are unchanged. At slow_cold the stack
+still needs more than the supply and clips within 5 mV of it.
+
+In the third attempt each varactor is a sg13_lv_pmos with rfmode=1 of the
+same size (w 96 um, l 0.2 um, 48 fingers) in its own n-well, with source,
+drain and well on vtune. Its gate is biased from a PMOS replica (w 1 um, l
+0.2 um) whose source and well sit on a long NMOS diode (w 1 um, l 10 um)
+fed by the cascoded 4 uA, with about 2 uA drawn through the replica from
+ngate. The diode runs above its zero-temperature-coefficient point, so
+vbias_var rises 1.4 mV/K at ff while the step moves 0.55 mV/K. The gain is
+negative, so in that copy the vco bench takes the band ends, the overlaps,
+the lowest-gain band and band_margin in frequency order and by the
+magnitude of the gain. The drawn array holds NMOS varactors, so this
+attempt ran on the schematic tap array with the project's estimated wire
+loads (8 fF on each open end).
+
+The figures of every run are given below. Gain is the least local gain,
+and drift is f(105 C) minus f(-40 C) at the mid preset on the lowest-gain
+band, which is band 0 in every run. Slope is the supply slope of vbias_var
+from 1.14 to 1.26 V in the bias deck at the crossing.
+
+============================ ========= ========= ====== ======= ======= ====== ===== ==============
+Run                          Array     vbias_var Margin Gain    Overlap Drift  Slope Band
+                                       (V)       (MHz)  (MHz/V) (%)     (MHz)  (V/V) (GHz)
+============================ ========= ========= ====== ======= ======= ====== ===== ==============
+fast_hot_low, as built       extracted 0.713     -39.1  30.6    -7.9    -15.9  0.075 2.785 to 3.260
+fast_hot_low, rppd drop      extracted 0.849     -52.3  84.0    28.3    -40.1  0.167 not recorded
+fast_hot_low, HBT offset     extracted 0.820     -20.1  73.8    23.7    +3.7   0.029 2.768 to 3.252
+slow_cold, as built          extracted 1.120     -10.8  159.4   53.4    -11.1  0.640 2.652 to 3.109
+slow_cold, HBT offset        extracted 1.137     -7.6   141.9   53.2    -4.1   0.783 2.650 to 3.105
+fast_hot_low, as built       schematic 0.713     -28.0  38.2    20.6    -8.5   0.075 2.833 to 3.291
+fast_hot_low, PMOS varactor  schematic 0.329     -26.9  132.3   47.9    -16.0  0.083 2.797 to 3.279
+slow_cold, as built          schematic 1.120     0.55   171.9   60.6    -5.1   0.640 2.677 to 3.141
+slow_cold, PMOS varactor     schematic 0.122     -7.9   120.4   56.5    -16.0  0.055 2.692 to 3.150
+============================ ========= ========= ====== ======= ======= ====== ===== ==============
+
+band_margin is the room that the lowest-gain band leaves on either side
+of the mid preset, less the half step, the search error, the DC pushing
+over the supply range and the drift. Its terms (MHz) are given below.
+
+============================ ========= ===== ========= ====== ========== =====
+Run                          Array     Room  Half step Search DC pushing Drift
+============================ ========= ===== ========= ====== ========== =====
+fast_hot_low, as built       extracted 10.4  17.3      1.0    15.3       15.9
+fast_hot_low, HBT offset     extracted 15.4  16.6      1.0    14.2       3.7
+slow_cold, as built          extracted 27.3  11.4      1.0    14.7       11.1
+slow_cold, HBT offset        extracted 26.1  11.1      1.0    17.4       4.1
+fast_hot_low, as built       schematic 12.6  14.7      1.0    16.4       8.5
+fast_hot_low, PMOS varactor  schematic 24.1  14.2      1.0    19.8       16.0
+slow_cold, as built          schematic 33.9  9.6       1.0    17.7       5.1
+slow_cold, PMOS varactor     schematic 23.0  9.8       1.0    4.1        16.0
+============================ ========= ===== ========= ====== ========== =====
+
+The HBT offset halves the shortfall at fast_hot_low and gains 3 MHz at
+slow_cold on the extracted array. Band 0 at fast_hot_low still tunes only
+129 MHz/V, so its room is below the half step before any pushing or drift
+is counted. At slow_cold the clipped bias follows the supply harder and
+adds 2.7 MHz of DC pushing.
+
+The PMOS varactor keeps every band overlapping its neighbour by 47.9 % or
+more at both crossings and takes the clipped bias out of the slow_cold
+pushing (4.1 MHz against 17.7 MHz). At fast_hot_low its room leaves
+8.8 MHz after the half step and the search error, but the core's pushing
+(up to 290 MHz/V) and 16 MHz of drift take more than that. Cancelling the
+drift needs a steeper bias slope, which moves the step further over
+temperature, and the local gain ratio already reaches 3.1 at slow_cold
+(bands 11 and 12).
+
+With the present core, whose DC pushing at fast and 105 C is 14 to 20 MHz
+with either varactor, none of the three attempts makes this crossing pass.
+The 8.8 MHz that the PMOS varactor leaves must hold both pushing and drift,
+so the next step is that varactor on a core with less pushing (design
+notes, 9.7) and with a steeper bias slope.

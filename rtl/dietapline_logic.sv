@@ -108,7 +108,7 @@ module dietapline_logic #(
     logic              quiet, window_below, window_above, reference_lost;
     logic signed [8:0] slips;
     logic [3:0]        band_code, trim_auto, state_code;
-    logic              status_loss;
+    logic              status_loss, reference_lost_sync;
 
     frequency_counter counter (
         .ref_clock      (ref_clock),
@@ -160,6 +160,7 @@ module dietapline_logic #(
         .quiet                (quiet),
         .slips                (slips),
         .reference_lost       (reference_lost),
+        .reference_lost_sync  (reference_lost_sync),
         .below                (window_below),
         .above                (window_above),
         .arm                  (arm),
@@ -180,16 +181,31 @@ module dietapline_logic #(
     // Modulator and divider word
     // ------------------------------------------------------------------------
 
-    logic       mash_reset_n;
-    logic [4:0] mash_modulus;
+    logic        mash_reset_n;
+    logic [19:0] mash_fraction;
+    logic [4:0]  mash_integer;
+    logic [4:0]  mash_modulus;
 
     assign mash_reset_n = reset_n & loop_running;
+
+    // The modulator runs on the falling edge, so its words are taken on that
+    // edge too and its adders get a whole period. A commit is applied long
+    // before the loop release, so the sequence it produces is unchanged.
+    always_ff @(negedge ref_clock or negedge reset_n) begin
+        if (!reset_n) begin
+            mash_fraction <= 20'd713032;
+            mash_integer  <= 5'd23;
+        end else begin
+            mash_fraction <= fraction;
+            mash_integer  <= integer_part;
+        end
+    end
 
     mash111 modulator (
         .clock    (ref_clock),
         .reset_n  (mash_reset_n),
-        .frac     (fraction),
-        .int_part (integer_part),
+        .frac     (mash_fraction),
+        .int_part (mash_integer),
         .modulus  (mash_modulus)
     );
 
@@ -205,9 +221,13 @@ module dietapline_logic #(
     // Analog controls and read-back
     // ------------------------------------------------------------------------
 
-    // The watchdog flag comes straight from the feedback domain, because a
-    // stopped reference leaves the status register without a clock.
+    // The watchdog flag also goes straight to the port, because a stopped
+    // reference leaves the status register without a clock. The read-back
+    // takes it through the sequencer's two-stage synchroniser.
+    logic status_lost;
+
     assign loss_of_lock = status_loss | reference_lost;
+    assign status_lost  = status_loss | reference_lost_sync;
     assign band         = 12'((13'd1 << (band_override_enable ? band_override : band_code)) - 13'd1);
     assign trim         = trim_override_enable ? trim_override : trim_auto;
 
@@ -221,7 +241,7 @@ module dietapline_logic #(
                 CONTROL_ADDRESS:  bus_read_data <= {12'd0, trim_override, band_override,
                                                     1'b0, trim_override_enable,
                                                     band_override_enable, auto_relock};
-                STATUS_ADDRESS:   bus_read_data <= {9'd0, search_error, loss_of_lock, lock,
+                STATUS_ADDRESS:   bus_read_data <= {9'd0, search_error, status_lost, lock,
                                                     trim, band_override_enable ? band_override : band_code,
                                                     state_code};
                 default:          bus_read_data <= '0;

@@ -31,11 +31,25 @@ module frequency_counter (
 
     assign gray_next_binary = gray_to_binary(gray) + 9'd1;
 
+    (* keep *)
     always_ff @(posedge feedback or negedge reset_n) begin
         if (!reset_n)
             gray <= '0;
         else
             gray <= gray_next_binary ^ (gray_next_binary >> 1);
+    end
+
+    // A copy of the count drives only the snapshot samples, which must take it
+    // within 0.5 ns of the feedback edge at the slow corner. keep on both
+    // registers stops synthesis from merging them.
+    logic [8:0] gray_copy;
+
+    (* keep *)
+    always_ff @(posedge feedback or negedge reset_n) begin
+        if (!reset_n)
+            gray_copy <= '0;
+        else
+            gray_copy <= gray_next_binary ^ (gray_next_binary >> 1);
     end
 
     // Sampled on the falling reference edge, half a period from the feedback
@@ -62,71 +76,174 @@ module frequency_counter (
     // Window edge request
     // ------------------------------------------------------------------------
 
-    logic request;
+    // Held low for one reference cycle after each arm. Its release starts the
+    // snapshot, so every window edge lies one cycle after its arm.
+    logic arm_reset_n;
 
     always_ff @(posedge ref_clock or negedge reset_n) begin
         if (!reset_n)
-            request <= 1'b0;
-        else if (arm)
-            request <= ~request;
+            arm_reset_n <= 1'b0;
+        else
+            arm_reset_n <= ~arm;
     end
 
     // ------------------------------------------------------------------------
-    // Snapshot on both edges of the first cell
+    // Samples on both edges of the first cell
     // ------------------------------------------------------------------------
 
-    // The first transition of state[0] after a request marks the oscillator
-    // edge that ends the window, and each domain takes the cell outputs and
-    // the Gray count at its first two transitions after the request. A bit
-    // higher in the ripple can still show an edge or two before the one it
-    // is read for, so each bit is read from the transition at which no
-    // recent edge can have changed it.
-    logic       rise_seen, rise_again, rise_first;
-    logic [2:0] rise_bits [2];
-    logic [8:0] rise_gray [2];
-    logic       fall_seen, fall_again;
-    logic [2:0] fall_bits [2];
-    logic [8:0] fall_gray [2];
+    // At 1.63 GHz a kit flip-flop at the slow corner leaves no room for a
+    // gate in front of it, so every register clocked by state[0] takes a
+    // port, a register or a constant straight to its D input.
+    logic [11:0] rise_sample, fall_sample;
 
     always_ff @(posedge state[0] or negedge reset_n) begin
-        if (!reset_n) begin
-            rise_seen    <= 1'b0;
-            rise_again   <= 1'b0;
-            rise_first   <= 1'b0;
-            rise_bits[0] <= '0;
-            rise_bits[1] <= '0;
-            rise_gray[0] <= '0;
-            rise_gray[1] <= '0;
-        end else if (rise_seen != request) begin
-            rise_seen    <= request;
-            rise_again   <= 1'b1;
-            rise_first   <= (fall_seen != request);
-            rise_bits[0] <= state[3:1];
-            rise_gray[0] <= gray;
-        end else if (rise_again) begin
-            rise_again   <= 1'b0;
-            rise_bits[1] <= state[3:1];
-            rise_gray[1] <= gray;
-        end
+        if (!reset_n)
+            rise_sample <= '0;
+        else
+            rise_sample <= {gray_copy, state[3:1]};
     end
 
     always_ff @(negedge state[0] or negedge reset_n) begin
-        if (!reset_n) begin
-            fall_seen    <= 1'b0;
-            fall_again   <= 1'b0;
-            fall_bits[0] <= '0;
-            fall_bits[1] <= '0;
-            fall_gray[0] <= '0;
-            fall_gray[1] <= '0;
-        end else if (fall_seen != request) begin
-            fall_seen    <= request;
-            fall_again   <= 1'b1;
-            fall_bits[0] <= state[3:1];
-            fall_gray[0] <= gray;
-        end else if (fall_again) begin
-            fall_again   <= 1'b0;
-            fall_bits[1] <= state[3:1];
-            fall_gray[1] <= gray;
+        if (!reset_n)
+            fall_sample <= '0;
+        else
+            fall_sample <= {gray_copy, state[3:1]};
+    end
+
+    // ------------------------------------------------------------------------
+    // Capture edges
+    // ------------------------------------------------------------------------
+
+    // Each edge domain shifts a one in from the release of arm_reset_n, which
+    // clears only the first register, and the zeros it shifts in clear the
+    // rest within four transitions. The first two registers synchronise the
+    // release. The first and second edges clock the capture registers below
+    // and drive nothing else, so the second edges take their input from a
+    // third arm register. Each edge is kept in two copies of six loads, and
+    // keep stops synthesis from merging them.
+    logic [2:0] rise_arm, fall_arm;
+    logic [1:0] rise_first_edge, rise_second_edge;
+    logic [1:0] fall_first_edge, fall_second_edge;
+
+    always_ff @(posedge state[0] or negedge arm_reset_n) begin
+        if (!arm_reset_n)
+            rise_arm[0] <= 1'b0;
+        else
+            rise_arm[0] <= 1'b1;
+    end
+
+    always_ff @(negedge state[0] or negedge arm_reset_n) begin
+        if (!arm_reset_n)
+            fall_arm[0] <= 1'b0;
+        else
+            fall_arm[0] <= 1'b1;
+    end
+
+    always_ff @(posedge state[0] or negedge reset_n) begin
+        if (!reset_n)
+            rise_arm[1] <= 1'b0;
+        else
+            rise_arm[1] <= rise_arm[0];
+    end
+
+    (* keep *)
+    always_ff @(posedge state[0] or negedge reset_n) begin
+        if (!reset_n)
+            rise_arm[2] <= 1'b0;
+        else
+            rise_arm[2] <= rise_arm[1];
+    end
+
+    always_ff @(negedge state[0] or negedge reset_n) begin
+        if (!reset_n)
+            fall_arm[1] <= 1'b0;
+        else
+            fall_arm[1] <= fall_arm[0];
+    end
+
+    (* keep *)
+    always_ff @(negedge state[0] or negedge reset_n) begin
+        if (!reset_n)
+            fall_arm[2] <= 1'b0;
+        else
+            fall_arm[2] <= fall_arm[1];
+    end
+
+    for (genvar copy = 0; copy < 2; copy++) begin : edges
+        (* keep *)
+        always_ff @(posedge state[0] or negedge reset_n) begin
+            if (!reset_n)
+                rise_first_edge[copy] <= 1'b0;
+            else
+                rise_first_edge[copy] <= rise_arm[1];
+        end
+
+        (* keep *)
+        always_ff @(posedge state[0] or negedge reset_n) begin
+            if (!reset_n)
+                rise_second_edge[copy] <= 1'b0;
+            else
+                rise_second_edge[copy] <= rise_arm[2];
+        end
+
+        (* keep *)
+        always_ff @(negedge state[0] or negedge reset_n) begin
+            if (!reset_n)
+                fall_first_edge[copy] <= 1'b0;
+            else
+                fall_first_edge[copy] <= fall_arm[1];
+        end
+
+        (* keep *)
+        always_ff @(negedge state[0] or negedge reset_n) begin
+            if (!reset_n)
+                fall_second_edge[copy] <= 1'b0;
+            else
+                fall_second_edge[copy] <= fall_arm[2];
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Capture
+    // ------------------------------------------------------------------------
+
+    // A capture edge of the rise chain takes the falling sample of the
+    // transition just before it, which has been stable for half a period,
+    // and the fall chain takes the rising one. The two chains' samples are
+    // then four consecutive transitions.
+    logic [11:0] rise_held [2];
+    logic [11:0] fall_held [2];
+
+    for (genvar copy = 0; copy < 2; copy++) begin : capture
+        localparam int LOW  = 6 * copy;
+        localparam int HIGH = 6 * copy + 5;
+
+        always_ff @(posedge rise_first_edge[copy] or negedge reset_n) begin
+            if (!reset_n)
+                rise_held[0][HIGH:LOW] <= '0;
+            else
+                rise_held[0][HIGH:LOW] <= fall_sample[HIGH:LOW];
+        end
+
+        always_ff @(posedge rise_second_edge[copy] or negedge reset_n) begin
+            if (!reset_n)
+                rise_held[1][HIGH:LOW] <= '0;
+            else
+                rise_held[1][HIGH:LOW] <= fall_sample[HIGH:LOW];
+        end
+
+        always_ff @(posedge fall_first_edge[copy] or negedge reset_n) begin
+            if (!reset_n)
+                fall_held[0][HIGH:LOW] <= '0;
+            else
+                fall_held[0][HIGH:LOW] <= rise_sample[HIGH:LOW];
+        end
+
+        always_ff @(posedge fall_second_edge[copy] or negedge reset_n) begin
+            if (!reset_n)
+                fall_held[1][HIGH:LOW] <= '0;
+            else
+                fall_held[1][HIGH:LOW] <= rise_sample[HIGH:LOW];
         end
     end
 
@@ -134,15 +251,20 @@ module frequency_counter (
     // Position
     // ------------------------------------------------------------------------
 
-    // Transitions 0 to 3 after the request, the marking one first
+    // The four held transitions are consecutive, and the first of them marks
+    // the window edge. The rise chain's come first when its falling samples
+    // show state[1] different from the fall chain's rising samples: bit 1
+    // toggles at a falling transition, and a rising one never changes it.
+    logic       fall_first;
     logic [2:0] bits [3];
     logic [8:0] gray_marked, gray_late;
 
-    assign bits[0]     = rise_first ? rise_bits[0] : fall_bits[0];
-    assign bits[1]     = rise_first ? fall_bits[0] : rise_bits[0];
-    assign bits[2]     = rise_first ? rise_bits[1] : fall_bits[1];
-    assign gray_marked = rise_first ? rise_gray[0] : fall_gray[0];
-    assign gray_late   = rise_first ? fall_gray[1] : rise_gray[1];
+    assign fall_first  = (rise_held[0][0] != fall_held[0][0]);
+    assign bits[0]     = fall_first ? rise_held[0][2:0]  : fall_held[0][2:0];
+    assign bits[1]     = fall_first ? fall_held[0][2:0]  : rise_held[0][2:0];
+    assign bits[2]     = fall_first ? rise_held[1][2:0]  : fall_held[1][2:0];
+    assign gray_marked = fall_first ? rise_held[0][11:3] : fall_held[0][11:3];
+    assign gray_late   = fall_first ? fall_held[1][11:3] : rise_held[1][11:3];
 
     // Cell value v after the edge before the marking one, bit by bit. A
     // transition shows bit b of an edge up to b edges back (one cell delay
@@ -152,7 +274,7 @@ module frequency_counter (
     logic [3:0] value;
     logic [8:0] rises;
 
-    assign value[0] = ~rise_first;
+    assign value[0] = fall_first;
     assign value[1] = bits[0][0];
     assign value[2] = (value[1:0] == 2'd0) ? bits[1][1] : bits[0][1];
     assign value[3] = (value[2:0] <= 3'd1) ? bits[2][2] : bits[0][2];

@@ -23,6 +23,7 @@ module sequencer #(
     input  logic              quiet,
     input  logic signed [8:0] slips,
     input  logic              reference_lost,
+    output logic              reference_lost_sync,
     input  logic              below,
     input  logic              above,
     output logic              arm,
@@ -242,6 +243,8 @@ module sequencer #(
         else
             lost_sync <= {lost_sync[0], reference_lost};
     end
+
+    assign reference_lost_sync = lost_sync[1];
 
     always_ff @(posedge ref_clock or negedge reset_n) begin
         if (!reset_n) begin

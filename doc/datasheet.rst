@@ -211,7 +211,7 @@ the loop bench's settling run (transistor bias, reference buffer, PFD,
 pump and filter, with a behavioural oscillator and divider fitted at the
 corner). lock_count and power come from ten reference cycles of the whole
 loop on transistors. The flow rows hold the logic through the kit's stock
-OpenROAD flow, which is not built yet.
+OpenROAD flow (section 12).
 
 4.2 Rows of the project
 -----------------------
@@ -255,7 +255,7 @@ band_margin   -4.6, -9.5, -5.3 MHz          the tap wiring lowers band 0's gain 
 ============= ============================= =============================================================================================== ============================
 
 The stretch row jitter_stretch misses at fast (1.40 ps rms) and gates
-nothing. The flow rows are not measured (section 12).
+nothing. setup_slack is given in section 12.
 
 5. Tuning curves
 ================

@@ -108,7 +108,9 @@ blocks as schematics.
 
 The divider fails only when the CML buffer and the first cell both take the
 bias block's current, as they do in the IP, because the buffer's swing and
-the cell's current fall together. The runs are given below.
+the cell's current fall together. The runs are given below. They were made
+outside CI in a copy of the project on the schematic, with the two bias
+currents set in the divider deck.
 
 ======================================= ============== ================
 Run                                     Buffer / cell  Count errors
@@ -118,14 +120,45 @@ slow_cold, buffer at the bias current   31.5 / 50 uA   0 of 82
 slow_cold, both at the bias current     31.5 / 31.5 uA 77, stops
 slow_cold, both at twice iref           43.4 / 43.4 uA 0 of 81
 ss_bcs, both at twice iref              52.2 / 52.2 uA 37 of 80
+typ, toggle pair 1.5 um                 50.0 / 50.0 uA 0 of 82
+slow_cold, toggle pair 1.5 um           43.4 / 43.4 uA 0 of 82
+fast_hot_low, toggle pair 1.5 um        52.4 / 52.4 uA 0 of 82
+ss_bcs, toggle pair 1.5 um              52.2 / 52.2 uA 0 of 82
+ff_wcs, toggle pair 1.5 um              48.2 / 48.2 uA 0 of 82
+ss_bcs, toggle pair 1.5 um              50 / 50 uA     0 of 82
+slow_cold, toggle pair 1.5 um           31.5 / 31.5 uA 77, 37 checked
 ======================================= ============== ================
 
 Twice the pump reference stands in for a tail current set by a supply
 fraction across rppd. It cures slow_cold but not ss_bcs, which also
-miscounts with an ideal 50 uA (35 errors). At ss, 105 C with bcs resistors
-the cell is limited by speed or swing, not by its current, so the next
-attempt must change the cell's sizing or its load. No tail cell has been
-drawn or run at the sign-off corners.
+miscounts with an ideal 50 uA (35 errors).
+
+The waveforms at ss_bcs show that the cell is limited neither by swing nor
+by speed. Every wrong interval has an odd word, and 33 of the 37 are one
+input cycle too long, so the first cell divides by 4 where it must divide
+by 3. Every even word counts right. The latch nodes swing 0.43 V (0.52 V
+at the slow sign-off corner), and the CML to CMOS converter still switches
+state0 145 ps after the latch output crosses. The fault is in the swallow
+slot, where the swallow branch (xmas and its two switches) and the toggle
+device xmat_n both pull on the master of flop A. At the end of that track
+phase the master held 20 mV, against 50 mV at the slow sign-off corner.
+The hold latch, whose gain falls with the bcs load, did not regenerate so
+small a start within the half period, and the cell stayed near balance for
+three half periods before it resolved.
+
+The attempt on the cell halves the toggle pair of that master (xmat_p and
+xmat_n, from 3 um in two fingers to 1.5 um in one), which makes the swallow
+device six times the toggle side and takes drain capacitance off both
+master nodes. At the same instant the master then holds 140 mV, and the
+divider counts without error at every crossing with both tails at twice
+the pump reference, and at ss_bcs also with the ideal 50 uA. With both
+tails at the bias block's 31.5 uA it still fails at slow_cold (the first
+37 intervals are all wrong), so the tail at twice the pump reference is
+still needed. The widest spread of the interval around a whole number of
+input cycles is 0.18 cycle at ss_bcs and 0.07 cycle at slow_cold. With the
+same change the deck as it stands, with its ideal 50 uA, counts 0 of 82
+wrong at the three sign-off corners. The change is in that copy only, and
+no tail cell that gives twice the pump reference has been drawn.
 
 For the varactor bias, one attempt replaced the weak-inversion diode at the
 bottom of the replica stack (xmvar_copy2) by an rppd drop (w 0.5 um, l

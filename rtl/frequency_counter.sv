@@ -92,9 +92,17 @@ module frequency_counter (
     // ------------------------------------------------------------------------
 
     // At 1.63 GHz a kit flip-flop at the slow corner leaves no room for a
-    // gate in front of it, so every register clocked by state[0] takes a
-    // port, a register or a constant straight to its D input.
+    // gate between two registers, so every register clocked by state[0]
+    // takes a port, a register or a constant straight to its D input. The
+    // falling sample of bit 1 is the one exception: it passes an AND with
+    // reset_n, which delays it by one gate. Bit 1 toggles 190 ps after a
+    // falling transition at slow, and the falling samples' clock arrives
+    // about 0.39 ns after the port through the tree and its inverter, so
+    // without that gate the sample can take the new value.
     logic [11:0] rise_sample, fall_sample;
+    logic        bit1_delayed;
+
+    assign bit1_delayed = state[1] & reset_n;
 
     always_ff @(posedge state[0] or negedge reset_n) begin
         if (!reset_n)
@@ -107,7 +115,7 @@ module frequency_counter (
         if (!reset_n)
             fall_sample <= '0;
         else
-            fall_sample <= {gray_copy, state[3:1]};
+            fall_sample <= {gray_copy, state[3:2], bit1_delayed};
     end
 
     // ------------------------------------------------------------------------

@@ -42,14 +42,14 @@ PY
 
 # ---- slack, one corner a session -------------------------------------------------
 
-declare -A setup hold
+declare -A setup hold skew_setup skew_hold release pulses
 for corner in slow fast; do
     case $corner in
         slow) lib=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib ;;
         fast) lib=$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
     esac
     report=$work/slack_$corner.log
-    FLOW_ODB=$results/6_final.odb FLOW_LIB=$lib FLOW_SDC=$root/flow/constraint.sdc \
+    FLOW_ODB=$results/6_final.odb FLOW_LIB=$lib FLOW_SDC=$root/flow/constraint.sdc FLOW_CORNER=$corner \
         FLOW_RCX_RULES=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules \
         FLOW_SPEF=$work/slack_$corner.spef \
         openroad -no_init -no_splash -exit "$root/flow/slack.tcl" > "$report" 2>&1 \
@@ -63,6 +63,18 @@ for corner in slow fast; do
     [[ ${setup[$corner]} =~ ^-?[0-9]+\.[0-9]+$ && ${hold[$corner]} =~ ^-?[0-9]+\.[0-9]+$ ]] \
         || fail "no slack in $report"
     echo "$corner: setup ${setup[$corner]} ns, hold ${hold[$corner]} ns ($report)"
+
+    # Snapshot margin against the state[0] tree, and the arm release skew
+    skew_setup[$corner]=$(sed -n 's/^snapshot skew slack max \(-\?[0-9.]\+\)$/\1/p' "$report")
+    skew_hold[$corner]=$(sed -n 's/^snapshot skew slack min \(-\?[0-9.]\+\)$/\1/p' "$report")
+    release[$corner]=$(sed -n 's/^arm release skew \(-\?[0-9.]\+\)$/\1/p' "$report")
+    [[ ${skew_setup[$corner]} =~ ^-?[0-9]+\.[0-9]+$ && ${skew_hold[$corner]} =~ ^-?[0-9]+\.[0-9]+$ \
+       && ${release[$corner]} =~ ^-?[0-9]+\.[0-9]+$ ]] || fail "no snapshot skew in $report"
+    echo "$corner: snapshot skew slack ${skew_setup[$corner]} ns setup, ${skew_hold[$corner]} ns hold, arm release ${release[$corner]} ns apart"
+
+    # state[0] runs close to the flip-flops' least pulse width at slow
+    pulses[$corner]=$(grep -cE '\((low|high)\) .*\(VIOLATED\)$' "$report" || true)
+    echo "$corner: ${pulses[$corner]} pulse width violations"
 done
 
 worst() {
@@ -73,6 +85,15 @@ echo "netlist: $results/1_2_yosys.v $results/6_final.v"
 echo "route_violations = $violations"
 echo "setup_slack_ns = $(worst "${setup[slow]}" "${setup[fast]}")"
 echo "hold_slack_ns = $(worst "${hold[slow]}" "${hold[fast]}")"
+echo "snapshot_skew_slack_ns = $(worst "${skew_setup[slow]}" "${skew_setup[fast]}" "${skew_hold[slow]}" "${skew_hold[fast]}")"
+echo "arm_release_skew_ns = $(python3 -c 'import sys; print(f"{max(abs(float(v)) for v in sys.argv[1:]):.4f}")' "${release[slow]}" "${release[fast]}")"
+
+echo "pulse_width_violations = $(( ${pulses[slow]} + ${pulses[fast]} ))"
+
+# The two edge domains must see the arm release at adjacent transitions
+python3 -c 'import sys; sys.exit(max(abs(float(v)) for v in sys.argv[1:]) > 0.1)' "${release[slow]}" "${release[fast]}" \
+    || fail "the arm release reaches the two edge domains more than 0.1 ns apart"
+(( ${pulses[slow]} + ${pulses[fast]} == 0 )) || fail "pulse width violations, see $work/slack_slow.log and slack_fast.log"
 
 # ---- logic bench and reset test on the synthesized netlist ----------------------
 

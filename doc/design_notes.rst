@@ -663,30 +663,107 @@ in on transistors together.
    returns seconds and printed -0.0000 ns for a real -0.94 ns; it now
    parses report_worst_slack.
 
-11.2 Setup slack (open)
-   Run 1 (the only attempt made): no routing violation, hold +0.134 ns at
-   slow and +0.090 ns at fast, setup -0.943 ns at slow and -0.176 ns at
-   fast. The worst paths lie in the state[0] domain (fall_seen to
-   fall_bits[2] at slow, fall_seen to rise_first over half a cycle at
-   fast) and on the bounded Gray-count crossing (request to fall_gray[4]).
-   At slow a kit flip-flop takes 0.26 ns from clock to output and needs
-   0.20 ns of setup, which leaves about 0.15 ns of the 0.613 ns period for
-   logic, and the snapshot registers' shared enable drives about 30 loads
-   through a mux. In the ref_clock domain the path from fraction[0] to the
-   modulator's first carry register misses by 0.59 ns at slow, because it
-   runs from a rising edge to the modulator's falling edge in 4 ns. The
-   fix lies in the RTL: snapshot registers without an enable, a shorter
-   fall_seen to rise_first path, and the modulator's words registered on
-   its own edge. The flow took 27.7 CPU-minutes, 21 of them in detailed
-   routing, which starts from about 1,700 violations.
+11.2 Setup slack
+   Run 1 (commit 03d8d8d): no routing violation, hold +0.134 ns at slow
+   and +0.090 ns at fast, setup -0.943 ns at slow and -0.176 ns at fast.
+   The worst paths lay in the state[0] domain (fall_seen to fall_bits[2] at
+   slow, fall_seen to rise_first over half a cycle at fast), on the bounded
+   Gray-count crossing (request to fall_gray[4]) and from fraction[0] to
+   the modulator's first carry register, which ran from a rising edge to
+   the modulator's falling edge in 4 ns. The flow took 27.7 CPU-minutes, 21
+   of them in detailed routing, which started from about 1,700 violations.
 
-   Writing the constraints found two gaps in the logic. reference_lost,
-   set in the feedback domain, reaches bus_read_data[13] through
-   loss_of_lock with no synchroniser; the SDC bounds it as a crossing, and
-   the RTL needs a two-stage synchroniser into ref_clock. The bounds on
-   state[3:1] limit each path's own delay but not its skew against the
-   state[0] tree's latency, on which the snapshot decode's margin depends.
-   Both stand in the pending list.
+   The slow Liberty leaves no room for a gate in the state[0] domain. A
+   kit flip-flop (sg13g2_dfrbpq_1) takes 0.33 ns from clock to output with
+   the derate at a light load and needs 0.18 to 0.20 ns of setup. In
+   OpenSTA with the slow Liberty, ideal clocks and the 5 % derate, a path
+   from a flip-flop through one sg13g2_mux2_1 to a flip-flop misses
+   0.613 ns by 0.17 ns, and one through two sg13g2_nand2_1 by 0.12 ns. A
+   path between the two edges of state[0] needs about 0.51 ns against
+   0.306 ns. The kit's clock gates (sg13g2_lgcp_1, sg13g2_slgcp_1) need a
+   high pulse of 0.36 ns on CLK at slow, against 0.306 ns, so the snapshot
+   cannot be frozen by gating state[0] either. The snapshot was rebuilt
+   with no gate between any two registers on state[0] (the logic document,
+   section 4): samples on both edges at every transition, a one shifted
+   through a short chain from the release of a one-cycle arm reset, and
+   capture registers clocked by the chain, which take the other edge's
+   sample. The direction of the marking transition now comes from the
+   held samples of state[1], so no path runs between the two edges. The
+   modulator takes its fraction and integer words on its own falling edge.
+   The logic bench passes unchanged (0 failures, 0 reset unknowns, worst
+   snapshot error 0.97 count at both divider delays).
+
+   The table lists the flow runs of the rebuilt logic. Each ran from
+   scratch with flow/run.sh and the logic bench on the synthesized
+   netlist, which gave 0 failures and 0 reset unknowns every time.
+
+   === ============ ============ ============ ============ =========
+   Run Setup slow   Setup fast   Hold slow    Hold fast    Flow time
+   === ============ ============ ============ ============ =========
+   2   -0.057 ns    +0.126 ns    -0.283 ns    -0.003 ns    12.8 min
+   3   +0.003 ns    +0.212 ns    -0.028 ns    +0.002 ns    15.4 min
+   4   +0.003 ns    +0.212 ns    -0.028 ns    +0.002 ns    15.7 min
+   5   +0.004 ns    +0.211 ns    -0.028 ns    +0.003 ns    15.7 min
+   6   +0.004 ns    +0.211 ns    -0.028 ns    +0.003 ns    16.7 min
+   7   -0.021 ns    +0.157 ns    +0.066 ns    +0.044 ns    13.4 min
+   8   +0.013 ns    +0.186 ns    -0.002 ns    +0.008 ns    13.0 min
+   9   +0.022 ns    +0.212 ns    +0.071 ns    +0.042 ns    12.5 min
+   === ============ ============ ============ ============ =========
+
+   Every run was routed with no violation. The flow times are CPU-minutes
+   from build/flow/flow_time.txt.
+
+   In run 2 the tree builder gave each capture clock its own buffered
+   tree, which put the capture edge 1.21 ns after its state[0] edge at
+   slow, past the next sample, and hold failed there by 0.28 ns. The
+   second capture register also took its input from the first one's
+   clock net (-0.06 ns). Run 2 also timed the slow cells against the fast
+   divider, which no die can combine, and missed hold on the state[1]
+   samples by 0.13 ns. In run 3 the capture clocks are defined only once
+   the tree is built, so that each stays a single net of six loads from
+   its register, the second capture registers take their input from a
+   third arm register, and a separate copy of the Gray count drives the
+   samples. Each corner of slack.tcl now takes its own divider. Setup
+   closed at both corners, the slimmest path being the Gray count into
+   the samples against its 0.5 ns bound (+0.003 ns at slow). Hold missed
+   by 0.028 ns at slow on state[1] into its falling sample, where the
+   state[0] tree reaches the register 0.37 ns after the port and the
+   divider's bit 1 with its input buffer arrives 0.29 ns after it.
+
+   Run 4 gave the flow's repair the slow divider at both corners and
+   ended with the same figures as run 3. Its log showed that the repair
+   had stalled on the capture registers at -0.29 ns of setup and hold,
+   where slack.tcl found +0.10 and +0.04 ns. With both corners in one
+   session OpenSTA took the source latency of the generated capture clocks
+   from the fast corner (0.14 ns from clock to output of the clocking
+   register, against 0.33 ns at slow). In run 5 the capture clocks are
+   defined only in a session that times one corner, which slack.tcl is.
+   The repair then reached the state[1] sample but left it at -0.043 ns in
+   its own estimate, and the routed design kept the 0.028 ns miss. Run 6
+   raised the flow's hold margin from 0.05 to 0.10 ns. The repair added
+   46 hold buffers instead of 29 and still stopped at the same path and
+   figure, so the margin went back to 0.05 ns. In run 7 both samples of
+   state[1] passed an AND with reset_n, one gate of delay. Hold then held
+   at both corners, but the rising sample, whose clock has no inverter and
+   comes 0.07 ns earlier, missed setup by 0.021 ns at slow. Bit 1 never
+   changes at a rising transition, so only the falling sample needs the
+   gate. In run 8 only the falling sample has it. Setup held at both
+   corners, and the last miss was hold on the rising sample of state[1] by
+   0.002 ns at slow. That check came from input delays on both edges of
+   state0, which made bit 1 change after a rising transition too. A carry
+   leaves bit 0 only when state[0] falls, so the bits of the ripple change
+   only after falling transitions, and from run 9 the input delays count
+   from the falling edge alone. Run 9 met setup and hold at both corners,
+   with the Gray count into the samples as the slimmest setup path at slow.
+
+   Detailed routing took 12.5 of the 15.7 CPU-minutes of run 5. It started
+   from 1,425 violations and needed 16 passes, the last 12 of them on one
+   or two. A copy of run 5 with the placement density lowered from 0.60 to
+   0.50, the utilisation and every check unchanged, was run once outside
+   build/flow on one thread. Routing started from 1,355 violations and was
+   clean after 5 passes and 7.8 CPU-minutes, 10.6 for the whole flow. Its
+   slack at slow was +0.001 ns for setup and -0.039 ns for hold, worse than
+   run 5 at the same state[1] sample, so the density stays at 0.60.
 
 11.3 Logic bench on the netlist
    benches/logic.py --netlist runs the bench on the flow's synthesized
@@ -748,3 +825,44 @@ in on transistors together.
 
    No release can be cut while rows stay pending without an out_of_reach
    record in the limits.
+
+11.7 Status crossing and snapshot skew
+   reference_lost reached bus_read_data[13] through loss_of_lock with no
+   synchroniser. The status bit now takes it through the sequencer's
+   two-stage synchroniser (lost_sync), and only the loss_of_lock port
+   still takes it directly, because a stopped reference leaves the status
+   register without a clock. The SDC bounds the flag into lost_sync and
+   into the port.
+
+   The bounds on state[3:1] used to limit each path's own delay and
+   ignored the latency of the state[0] tree. They are now input delays on
+   the falling edge of state0 from the divider's own delays, so the routed
+   slack at the six samples of state[3:1] is the decode's margin against
+   the tree. slack.tcl prints it as the snapshot skew slack
+   and run.sh prints the worst of both corners (snapshot_skew_slack_ns).
+   The divider's delays came from the divider deck of the model bench run
+   alone at slow and at fast on a scratch copy of the project, outside CI.
+   The following table gives the delay from the state[0] transition to
+   each bit. The slow run reproduced the 188 ps a cell of the model bench.
+
+   ===== ======= =======
+   Bit   Slow    Fast
+   ===== ======= =======
+   1     190 ps  103 ps
+   2     394 ps  209 ps
+   3     556 ps  284 ps
+   ===== ======= =======
+
+   The two edge domains of the snapshot must take the release of the arm
+   reset at adjacent transitions. slack.tcl measures the release at the
+   first register of each domain against its clock, and run.sh fails when
+   the two lie more than 0.1 ns apart (arm_release_skew_ns). In runs 2 to
+   9 they lay at most 0.041 ns apart at slow and 0.022 ns at fast. In run
+   9 the snapshot skew slack was +0.101 ns for setup and +0.071 ns for hold
+   at slow, and +0.212 and +0.042 ns at fast.
+
+   slack.tcl now also lists minimum pulse width violations, and run.sh
+   fails on any (pulse_width_violations). In run 2 one falling-edge
+   register of the snapshot saw a low pulse of 0.31 ns against 0.32 ns at
+   slow, from the slew of its clock inverter. Runs 3 to 9 listed none.
+

@@ -7,8 +7,11 @@ The logic is synthesisable SystemVerilog (rtl/) clocked by ref_clock
 trim and lock wait, the lock detector and the MASH 1-1-1 modulator. Two more
 clock domains are small: the feedback domain holds the Gray counter of
 feedback edges and the reference watchdog, and both edges of state[0] clock
-the snapshot registers of the frequency counter. yosys (read_slang, synth)
-maps the whole of it to about 3100 generic cells and 510 flip-flops.
+the snapshot registers of the frequency counter. The modulator and the
+divider word change on the falling edge of ref_clock, half a period from the
+PFD edge, and the modulator takes its fraction and integer words on that
+edge too. yosys (read_slang, synth) maps the whole of it to about 3100
+generic cells and 570 flip-flops.
 
 1. Ports
 ========
@@ -157,14 +160,30 @@ the neighbour. After a second failure the state is failed.
 
 A Gray counter on the rising edge of feedback counts divider periods. At 16
 the four cells form a ripple counter whose value v is the count plus 8, so
-feedback rises as v steps from 7 to 8. Each window edge toggles a request.
-The first transition of state[0] that sees the request marks the oscillator
-edge that ends the window. Registers on both edges of state[0] take
-state[3:1] and the Gray count at the first two transitions of their own
-edge after the request, so four transitions in a row are held, the marking
-one first. The position of the window edge is the Gray count times 16 plus
-the count in the cells after the edge before the marking one. The
-direction of the marking transition gives v[0].
+feedback rises as v steps from 7 to 8. Registers on both edges of state[0]
+sample state[3:1] and the Gray count at every transition. Each window edge
+holds the arm reset low for one reference cycle. From its release a one
+shifts through four registers in each edge domain, and the rising outputs
+of the last two clock capture registers, which take the other domain's
+sample of the transition just before. The four captures are consecutive
+transitions, and the first of them, the fourth transition after the
+release, marks the oscillator edge that ends the window. The position of
+the window edge is the Gray count times 16 plus the count in the cells
+after the edge before the marking one. The direction of the marking
+transition gives v[0]. It is a falling one when state[1] differs between
+the first captures of the two domains, because bit 1 toggles only at a
+falling transition.
+
+At 1.63 GHz a kit flip-flop at the slow corner needs about 0.33 ns from
+clock to output and 0.18 to 0.20 ns of setup, which leaves no room for a
+gate in the 0.613 ns period. Every register clocked by state[0] therefore
+takes a port, another register or a constant straight to its input. The
+one exception is the falling sample of state[1], which passes an AND with
+reset_n. Bit 1 toggles right after a falling transition, and the gate keeps
+the new value from reaching the sample before its clock, which comes
+through the tree and an inverter. The capture registers are clocked once
+for each window edge, and they take samples that have been stable for half
+a period.
 
 Bit b of the ripple settles b + 1 cell delays after its oscillator edge, so
 a transition of state[0] shows bit b of an edge 1 to b edges back while one
@@ -190,7 +209,9 @@ Gray     0           3 when v is 8, 9 or 10
 The decode holds while one cell delay is under one oscillator period
 (307 ps at 3.26 GHz) and the delay from the oscillator edge to the Gray
 count, less one cell delay, is under four periods. The slow corner's
-divider has 188 ps a cell and 873 ps to feedback.
+divider has 188 ps a cell and 873 ps to feedback. On the routed logic the
+samples of state[3:1] must also hold against the latency of the state[0]
+tree, which the flow checks from the divider's delays at both corners.
 
 5. Lock and loss of lock
 ========================
@@ -205,8 +226,9 @@ Once locked, any change of the slip count latches loss of lock and drops
 lock. A watchdog in the feedback domain raises loss of lock after 64
 feedback edges without a reference edge. The pump then drives vctrl down, so
 feedback keeps running. The watchdog reaches the loss_of_lock port directly,
-since a stopped reference also stops the status register, and the status
-latches it once the reference returns. With auto-relock set, loss of lock
+since a stopped reference also stops the status register. The status bit
+and the sequencer take it through a two-stage synchroniser into ref_clock,
+and the status latches it once the reference returns. With auto-relock set, loss of lock
 restarts the sequence from the preset and clears the watchdog. Otherwise the
 loop stays released and the state is lost.
 

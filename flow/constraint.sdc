@@ -127,8 +127,9 @@ if {[info exists ::timing_corner]} {
 }
 
 # The release of the arm reset starts the snapshot, so its delay only moves
-# both window edges alike. The two edge domains must see it less than one
-# transition apart, which slack.tcl checks.
+# both window edges alike, and 2 ns keeps the captures well before the read
+# three reference cycles later. The two edge domains must see it less than
+# one transition apart, which slack.tcl checks.
 set_max_delay -ignore_clock_latency 2.000 -from [get_cells counter.arm_reset_n*] -to $arm_first
 set_false_path -hold -from [get_cells counter.arm_reset_n*] -to $arm_first
 

@@ -793,6 +793,10 @@ in on transistors together.
    four. The filter fault reruns the model bench at every corner, about 40
    of that run's CPU-minutes.
 
+   The logic fault still applies to the rebuilt snapshot (git apply
+   --check on a scratch clone of the final RTL), and the logic bench
+   reported 61 failures on the patched copy.
+
 11.5 CI time
    The CI run of 5f3ff46 took 234 CPU-minutes of sign-off, 66 minutes on 8
    cores, against a budget of about 150. The logic bench alone took 6.0

@@ -163,9 +163,9 @@ the four cells form a ripple counter whose value v is the count plus 8, so
 feedback rises as v steps from 7 to 8. Registers on both edges of state[0]
 sample state[3:1] and the Gray count at every transition. Each window edge
 holds the arm reset low for one reference cycle. From its release a one
-shifts through four registers in each edge domain, and the rising outputs
-of the last two clock capture registers, which take the other domain's
-sample of the transition just before. The four captures are consecutive
+shifts along a chain of registers in each edge domain, and the rising
+outputs of its third and fourth stages clock capture registers, which take
+the other domain's sample of the transition just before. The four captures are consecutive
 transitions, and the first of them, the fourth transition after the
 release, marks the oscillator edge that ends the window. The position of
 the window edge is the Gray count times 16 plus the count in the cells

@@ -754,7 +754,10 @@ in on transistors together.
    leaves bit 0 only when state[0] falls, so the bits of the ripple change
    only after falling transitions, and from run 9 the input delays count
    from the falling edge alone. Run 9 met setup and hold at both corners,
-   with the Gray count into the samples as the slimmest setup path at slow.
+   with the Gray count into the samples as the slimmest setup path at slow. The
+   flow bench run by `signoff sim signoff/dietapline.toml flow` on commit
+   21e1b8f gave the same figures to the picosecond, with every flow row met
+   and 14.2 CPU-minutes of flow.
 
    Detailed routing took 12.5 of the 15.7 CPU-minutes of run 5. It started
    from 1,425 violations and needed 16 passes, the last 12 of them on one

@@ -193,8 +193,8 @@ power          at most 90 mW      7.77                       82.2 mW   loop     
 logic_bench    at most 0 failures 0                          0         logic           RTL around the model (Icarus)               met
 logic_reset    at most 0 unknowns 0                          0         logic           RTL (Icarus)                                met
 route          0 violations       0                          0         flow            routed logic, slow and fast Liberty         met
-setup_slack    at least 0 ns      -0.943                     -0.943 ns flow            routed logic, slow and fast Liberty         pending
-hold_slack     at least 0 ns      0.090                      0.090 ns  flow            routed logic, slow and fast Liberty         met
+setup_slack    at least 0 ns      0.022                      0.022 ns  flow            routed logic, slow and fast Liberty         met
+hold_slack     at least 0 ns      0.042                      0.042 ns  flow            routed logic, slow and fast Liberty         met
 ============== ================== ============== ===== ===== ========= =============== =========================================== ================
 
 The rows are defined as follows where the name does not say it. band_low
@@ -255,7 +255,7 @@ band_margin   -4.6, -9.5, -5.3 MHz          the tap wiring lowers band 0's gain 
 ============= ============================= =============================================================================================== ============================
 
 The stretch row jitter_stretch misses at fast (1.40 ps rms) and gates
-nothing. setup_slack is given in section 12.
+nothing. The flow rows are given in section 12.
 
 5. Tuning curves
 ================
@@ -485,26 +485,36 @@ The pump and the filter take most of the area, in their MIM capacitors.
 The logic goes through the kit's stock OpenROAD flow (flow/run.sh) with the
 slow and fast Liberty corners and a 5 % derate, ref_clock at 8 ns, the
 feedback domain at 5.26 ns and state[0] at 0.613 ns. The results below come
-from a signoff sim run of the flow bench at commit 0e4290d with the flow
-files added, outside CI; the routed layout is extracted again at each
-corner for the slack.
+from a signoff sim run of the flow bench at commit 21e1b8f, outside CI. The
+routed layout is extracted again at each corner for the slack, and each
+corner times the divider's bits against the state[0] tree with that
+corner's divider delays.
 
-================================= ============= =========== =========== =======
-Figure                            Limit         Slow corner Fast corner Status
-================================= ============= =========== =========== =======
-Violations after detailed routing 0             0           0           met
-Worst setup slack, 5 % derate     at least 0 ns -0.943 ns   -0.176 ns   pending
-Worst hold slack, 5 % derate      at least 0 ns 0.134 ns    0.090 ns    met
-Core utilisation                                35 %        35 %        set
-================================= ============= =========== =========== =======
+================================= ============== =========== =========== ======
+Figure                            Limit          Slow corner Fast corner Status
+================================= ============== =========== =========== ======
+Violations after detailed routing 0              0           0           met
+Worst setup slack, 5 % derate     at least 0 ns  +0.022 ns   +0.212 ns   met
+Worst hold slack, 5 % derate      at least 0 ns  +0.071 ns   +0.042 ns   met
+Snapshot skew slack, setup        at least 0 ns  +0.101 ns   +0.212 ns   met
+Snapshot skew slack, hold         at least 0 ns  +0.071 ns   +0.042 ns   met
+Arm release skew                  at most 0.1 ns 0.041 ns    0.022 ns    met
+Minimum pulse width violations    0              0           0           met
+Core utilisation                                 35 %        35 %        set
+================================= ============== =========== =========== ======
 
-Setup misses in the state[0] snapshot domain, where a kit flip-flop's
-clock-to-output and setup time at the slow corner leave about 0.15 ns of the
-0.613 ns period, and on a half-period path from the register block into the
-modulator. The design notes (section 11.2) give the paths and the RTL fix.
-The logic bench's reset test and 33 of its cases also run on the
-synthesized netlist (4,433 cells) with the kit's cell models, zero delay,
-with no failure and no unknown output after reset.
+A kit flip-flop at the slow corner leaves no room for a gate between
+registers at 0.613 ns, and the kit's clock gates need a longer pulse than
+half that period. Every register on state[0] therefore samples its input
+directly, and capture registers clocked from a short shift chain hold the
+samples of each window edge (dietapline logic, section 4). The slimmest
+setup path is the Gray count into the samples against its 0.5 ns bound.
+The modulator takes its fraction and integer words on its own falling edge,
+and the status read-back takes the watchdog flag through a two-stage
+synchroniser. The design notes (sections 11.2 and 11.7) give the nine flow
+runs that led here. The logic bench's reset test and 33 of its cases also
+run on the synthesized netlist (4,439 cells) with the kit's cell models,
+zero delay, with no failure and no unknown output after reset.
 
 13. Corner crossings
 ====================

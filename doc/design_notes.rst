@@ -812,6 +812,17 @@ in on transistors together.
    against 13 ppm before cycle 440, so a shorter run would leave settle at
    its limit.
 
+   The CPU time differs by up to a factor of two between hosts of this
+   kind, so it was measured again on the host of this change. A whole
+   sign-off of commit f794ced in a clean clone (both configurations, five
+   cores, at lower priority, outside .ci/run) took 148.7 CPU-minutes and 50
+   minutes wall, 148.3 of them for the synthesizer with its three faults
+   (21 minutes wall for the faults). Its figures equal the worst-corner
+   figures of the CI run of 5f3ff46. That commit still held the first
+   flow settings. The rebuilt logic routes in about 14 CPU-minutes of flow
+   against 27.7 (section 11.2), which brings the sign-off to about 135
+   CPU-minutes on this host.
+
 11.6 Release runs
    `signoff run --release` was run once on each configuration, on a clean
    clone of commit f773770 (before the flow bench) with two cores. Their

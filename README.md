@@ -77,9 +77,9 @@ signoff/pending.
 | power | at most 90 mW (typ) | 7.77 |  |  | loop bench, ten cycles of the whole loop on transistors |
 | logic_bench | at most 0 failures | 0 |  |  | logic bench, Icarus, model on synthetic curves |
 | logic_reset | at most 0 unknowns | 0 |  |  | logic bench, Icarus reset test |
-| route | 0 violations | 0 |  |  | flow bench, stock OpenROAD flow at slow and fast (signoff sim of the flow bench at 0e4290d and later, outside CI) |
-| setup_slack | at least 0 ns | -0.943 |  |  | flow bench, worst of slow (-0.943) and fast (-0.176) with a 5 % derate; pending |
-| hold_slack | at least 0 ns | 0.090 |  |  | flow bench, worst of slow (0.134) and fast (0.090) with a 5 % derate |
+| route | 0 violations | 0 |  |  | flow bench, stock OpenROAD flow at slow and fast (signoff sim of the flow bench at 21e1b8f, outside CI) |
+| setup_slack | at least 0 ns | 0.022 |  |  | flow bench, worst of slow (0.022) and fast (0.212) with a 5 % derate |
+| hold_slack | at least 0 ns | 0.042 |  |  | flow bench, worst of slow (0.071) and fast (0.042) with a 5 % derate |
 
 The project adds rows of its own, given below from the same run. band_step
 holds every band code to a rise in frequency over the one below, so that a
@@ -144,11 +144,11 @@ signoff run signoff/dietapline.toml        # every bench at typ, slow and fast
 not in this repository. Only SIGNOFF PASS on its last line is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs the Python packages, runs these commands, prints the
-sign-off's wall and CPU time and then signoff/pending. Its run of
-commit 03d8d8d took 68 minutes of sign-off on 8 cores and 274 CPU-minutes,
-both configurations, the flow and all four planted faults included, well
-over the budget of about 150 (ci_time in signoff/pending); the loop bench
-alone took about 91 CPU-minutes over the three corners.
+sign-off's wall and CPU time and then signoff/pending. A whole sign-off
+of commit f794ced in a clean clone on a host of this kind took 149
+CPU-minutes and 50 minutes wall on five cores, both configurations and all
+four planted faults included, before the rebuilt logic cut the flow from
+28 to about 14 CPU-minutes. The budget is about 150.
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

@@ -149,10 +149,10 @@ fast   ff  bcs                        1.26 V -40 C       12
 =============================
 
 Every figure in this datasheet comes from one run, called the CI run
-below: .ci/run on a clean clone of commit 5f3ff46, which runs `signoff run`
-on signoff/tap_array.toml and signoff/dietapline.toml. The flow's rows
-(route, setup_slack, hold_slack) come from a later run of the flow bench
-alone, given in section 12. In that run the tap
+below: .ci/run on a clean clone of commit da52ffa, which runs `signoff run`
+on signoff/tap_array.toml and signoff/dietapline.toml. Section 12 gives
+the flow's own figures from a run of the flow bench alone at commit
+21e1b8f, whose rows equal those of the CI run. In the CI run the tap
 array is its extracted layout (capacitance only, with each transistor's
 fingers joined) and every other analog block is its schematic. The source
 column says "extracted tap array, other blocks schematic" for figures of
@@ -183,7 +183,7 @@ supply_dj      at most 4 ps p-p   3.16           7.29  6.50  -3.29 ps  model    
 bandwidth_low  at least 1.0 MHz   0.80           0.62  1.01  -0.38 MHz model           model                                       missed, pending
 bandwidth_high at most 2.0 MHz    1.62           1.56  1.67  0.33 MHz  model           model                                       met
 phase_margin   at least 50 deg    56.7           54.0  56.5  4.0 deg   model           model                                       met
-lock_time      at most 25 us      20.1           21.1  20.1  3.9 us    model           model                                       met
+lock_time      at most 25 us      20.1           21.1  19.9  3.9 us    model           model                                       met
 lock_typical   at most 50 %       10.7                       39.3 %    loop            extracted tap array, other blocks schematic met
 lock_corners   at most 50 %       10.7           12.4  15.3  34.7 %    loop            extracted tap array, other blocks schematic met
 lock_count     at most 0          0              0     0     0         loop            extracted tap array, other blocks schematic met
@@ -193,7 +193,7 @@ power          at most 90 mW      7.77                       82.2 mW   loop     
 logic_bench    at most 0 failures 0                          0         logic           RTL around the model (Icarus)               met
 logic_reset    at most 0 unknowns 0                          0         logic           RTL (Icarus)                                met
 route          0 violations       0                          0         flow            routed logic, slow and fast Liberty         met
-setup_slack    at least 0 ns      0.022                      0.022 ns  flow            routed logic, slow and fast Liberty         met
+setup_slack    at least 0 ns      0.0215                     0.0215 ns flow            routed logic, slow and fast Liberty         met
 hold_slack     at least 0 ns      0.042                      0.042 ns  flow            routed logic, slow and fast Liberty         met
 ============== ================== ============== ===== ===== ========= =============== =========================================== ================
 
@@ -268,7 +268,7 @@ schematic). The grey band is the output range.
    :width: 90 %
 
    Frequency against tuning voltage, band codes 0 to 12, typical corner,
-   CI run of 5f3ff46.
+   CI run of da52ffa.
 
 The vco bench's other figures are given below for the three corners, from
 the same run and source. The local gain is read between points 50 mV apart,
@@ -302,7 +302,7 @@ phase and move back towards it every cycle.
 .. figure:: img/lock_transient.png
    :width: 90 %
 
-   Phase error after a phase step, typical corner, CI run of 5f3ff46.
+   Phase error after a phase step, typical corner, CI run of da52ffa.
 
 A cold start on the model around the real logic goes through the start,
 preset, band search, gain measurement, return and lock wait steps of the
@@ -312,9 +312,9 @@ the three channels of the lock_time row (model bench, model).
 ======== ===== ===== ===== ====
 Channel  typ   slow  fast  Unit
 ======== ===== ===== ===== ====
-2.90 GHz 20.14 19.28 19.95 us
+2.90 GHz 20.10 19.28 19.95 us
 2.96 GHz 19.76 19.78 19.68 us
-3.04 GHz 19.57 21.13 20.06 us
+3.04 GHz 19.57 21.11 19.44 us
 ======== ===== ===== ===== ====
 
 7. Phase noise and jitter budget
@@ -331,7 +331,7 @@ by source at the typical corner is plotted below (model, CI run).
    :width: 90 %
 
    Phase noise at 2.96 GHz by source, typical corner, model estimate, CI
-   run of 5f3ff46.
+   run of da52ffa.
 
 The jitter budget is given below, integrated from 10 kHz to 30 MHz, with
 each group's figure at the three corners (model, CI run). Groups add as
@@ -372,7 +372,7 @@ run), with the slow corner's peak and the limit at 10 MHz marked.
    :width: 90 %
 
    Output jitter for 10 mV peak supply ripple, three corners, model, CI
-   run of 5f3ff46.
+   run of da52ffa.
 
 The table gives the total at a few ripple frequencies (model, CI run), and
 the oscillator's part at the slow corner.
@@ -451,7 +451,7 @@ and fast figures are for information.
 
 The area is an estimate from tools/area.py (`make area`). It was run
 outside CI, on sources of cells, rtl, layout and tools unchanged from
-commit 5f3ff46 and the GDS that `make gds` writes from them. The tap array
+commit da52ffa and the GDS that `make gds` writes from them. The tap array
 is taken from its drawn layout. Every other analog block is summed from
 its devices, with MIM capacitors at their plate and border and every other
 device at the ratio of drawn to device area that the array shows (3.29).
@@ -465,7 +465,7 @@ Block             Area (um2) Source
 tap_array         12,793     drawn layout, 66.0 by 193.8 um
 charge_pump       141,671    devices, MIMs as drawn
 loop_filter       110,626    devices, MIMs as drawn
-logic             87,086     synthesized cell area / 0.6
+logic             91,642     synthesized cell area / 0.6
 vco_core          17,819     devices
 bias              13,903     devices
 output_buffer     2,499      devices
@@ -474,7 +474,7 @@ ref_buffer        2,004      devices
 cml_buffer        803        devices
 window_comparator 454        devices
 pfd               393        devices
-Total             392,142    about 0.39 mm2 without the coil
+Total             396,698    about 0.40 mm2 without the coil
 ================= ========== ===============================
 
 The pump and the filter take most of the area, in their MIM capacitors.
@@ -535,11 +535,15 @@ Divider with the bias block's current ss, bcs, 105 C, 1.14 V miscounts 22 of 81 
 band_margin                           ff, bcs, 105 C, 1.14 V -28.0 MHz, with vbias_var at 0.71 V
 ===================================== ====================== ==================================================
 
-The bias block's beta multiplier does not hold the CML cells' swing over
-those crossings, and a tail current set by a supply fraction across rppd
-is the fix. The varactor bias needs more headroom and a smaller
-temperature slope. No other block stops working or misses a row at a
-crossing.
+At slow and cold the bias block's beta multiplier does not give the CML
+cells enough current, and a tail current of twice the pump reference cured
+it in a copy of the project. At ss, bcs and 105 C the first cell lost an
+input cycle in its swallow slot, which a toggle pair of half the width
+cured in the same copy, with no count error at any crossing. At fast, hot
+and low supply the best of three attempts on the varactor bias left
+band_margin at -20.1 MHz on the extracted array, because the core's DC
+pushing and drift exceed the room that the varactor leaves. No other
+block stops working or misses a row at a crossing.
 
 14. Layout
 ==========

@@ -820,8 +820,19 @@ in on transistors together.
    (21 minutes wall for the faults). Its figures equal the worst-corner
    figures of the CI run of 5f3ff46. That commit still held the first
    flow settings. The rebuilt logic routes in about 14 CPU-minutes of flow
-   against 27.7 (section 11.2), which brings the sign-off to about 135
-   CPU-minutes on this host.
+   against 27.7 (section 11.2).
+
+   The CI run of da52ffa on the same host, with the rebuilt logic and the
+   default of eight cores, took 165 CPU-minutes of every child of .ci/run
+   and 43 minutes of sign-off wall: 14.3 CPU-minutes of flow, 29 minutes
+   wall for the rows and 14 for the faults. That is more than the run of
+   f794ced on five cores, although the flow took half as long. The two runs
+   were not compared bench by bench, so where the rest went is not known.
+   The run stays over the budget of about 150.
+   Two attempts are on record: the flow (27.7 to 14.3 CPU-minutes) and the
+   settling run, which cannot be shortened (above). What is left is the
+   filter fault, which reruns the whole model bench at every corner for
+   one row, and the loop bench's alignment runs.
 
 11.6 Release runs
    `signoff run --release` was run once on each configuration, on a clean

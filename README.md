@@ -49,7 +49,7 @@ the supply-induced jitter sweep, the spurs, power, area and layout.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
-clean clone through .ci/run (commit 5f3ff46), with the tap array as its
+clean clone through .ci/run (commit da52ffa), with the tap array as its
 extracted layout (capacitance only) and every other block as its schematic.
 Model figures are estimates from block simulations at the same corner. Rows
 that miss, and parts not built yet, are listed with their reasons in
@@ -68,7 +68,7 @@ signoff/pending.
 | bandwidth_low | at least 1.0 MHz | 0.80 | 0.62 | 1.01 | model bench, every code and 50 mV step, logic's trim |
 | bandwidth_high | at most 2.0 MHz | 1.62 | 1.56 | 1.67 | model bench, as bandwidth_low |
 | phase_margin | at least 50 deg | 56.7 | 54.0 | 56.5 | model bench, as bandwidth_low |
-| lock_time | at most 25 us | 20.1 | 21.1 | 20.1 | model bench, SystemVerilog model around the real logic, block runs at the corner |
+| lock_time | at most 25 us | 20.1 | 21.1 | 19.9 | model bench, SystemVerilog model around the real logic, block runs at the corner |
 | lock_typical | at most 50 % (typ) | 10.7 |  |  | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) |
 | lock_corners | at most 50 % | 10.7 | 12.4 | 15.3 | loop bench, as lock_typical |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole loop on transistors |
@@ -77,9 +77,9 @@ signoff/pending.
 | power | at most 90 mW (typ) | 7.77 |  |  | loop bench, ten cycles of the whole loop on transistors |
 | logic_bench | at most 0 failures | 0 |  |  | logic bench, Icarus, model on synthetic curves |
 | logic_reset | at most 0 unknowns | 0 |  |  | logic bench, Icarus reset test |
-| route | 0 violations | 0 |  |  | flow bench, stock OpenROAD flow at slow and fast (signoff sim of the flow bench at 21e1b8f, outside CI) |
-| setup_slack | at least 0 ns | 0.022 |  |  | flow bench, worst of slow (0.022) and fast (0.212) with a 5 % derate |
-| hold_slack | at least 0 ns | 0.042 |  |  | flow bench, worst of slow (0.071) and fast (0.042) with a 5 % derate |
+| route | 0 violations | 0 |  |  | flow bench, stock OpenROAD flow at slow and fast |
+| setup_slack | at least 0 ns | 0.0215 |  |  | flow bench, worst of slow (0.0215) and fast (0.212) with a 5 % derate |
+| hold_slack | at least 0 ns | 0.0419 |  |  | flow bench, worst of slow (0.071) and fast (0.0419) with a 5 % derate |
 
 The project adds rows of its own, given below from the same run. band_step
 holds every band code to a rise in frequency over the one below, so that a
@@ -121,11 +121,11 @@ devices, and every bench of the synthesizer that holds the array simulates
 that extraction, so the band, loop and model figures above come from the
 extracted array with the other blocks as schematics.
 doc/img/tap_array_layout.png shows the layout (`make layout-plot`).
-The whole IP comes to about 0.39 mm2 without the coil, by `make area`
+The whole IP comes to about 0.40 mm2 without the coil, by `make area`
 (tools/area.py): the drawn array, the other analog blocks from their
 devices (MIM plates as drawn, every other device at the ratio of drawn to
 device area that the array shows, 3.3), and the logic's synthesized cell
-area at 60 % utilisation (87,000 um2). The pump (0.14 mm2) and the filter
+area at 60 % utilisation (92,000 um2). The pump (0.14 mm2) and the filter
 (0.11 mm2) take most of it, in their MIM capacitors.
 
 ## 3. Use
@@ -144,11 +144,10 @@ signoff run signoff/dietapline.toml        # every bench at typ, slow and fast
 not in this repository. Only SIGNOFF PASS on its last line is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs the Python packages, runs these commands, prints the
-sign-off's wall and CPU time and then signoff/pending. A whole sign-off
-of commit f794ced in a clean clone on a host of this kind took 149
-CPU-minutes and 50 minutes wall on five cores, both configurations and all
-four planted faults included, before the rebuilt logic cut the flow from
-28 to about 14 CPU-minutes. The budget is about 150.
+sign-off's wall and CPU time and then signoff/pending. Its run of
+commit da52ffa took 43 minutes of sign-off on 8 cores and 165 CPU-minutes,
+both configurations, the flow and all four planted faults included, over
+the budget of about 150 (ci_time in signoff/pending).
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

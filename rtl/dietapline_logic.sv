@@ -44,6 +44,10 @@ module dietapline_logic #(
     localparam logic [2:0] CONTROL_ADDRESS  = 3'd3;
     localparam logic [2:0] STATUS_ADDRESS   = 3'd4;
 
+    // Channel after reset (2.96 GHz)
+    localparam logic [19:0] RESET_FRACTION = 20'd713032;
+    localparam logic [4:0]  RESET_INTEGER  = 5'd23;
+
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
@@ -57,10 +61,10 @@ module dietapline_logic #(
 
     always_ff @(posedge ref_clock or negedge reset_n) begin
         if (!reset_n) begin
-            fraction_staged      <= 20'd713032;
-            integer_staged       <= 5'd23;
-            fraction             <= 20'd713032;
-            integer_part         <= 5'd23;
+            fraction_staged      <= RESET_FRACTION;
+            integer_staged       <= RESET_INTEGER;
+            fraction             <= RESET_FRACTION;
+            integer_part         <= RESET_INTEGER;
             commit               <= 1'b0;
             auto_relock          <= 1'b0;
             band_override_enable <= 1'b0;
@@ -193,8 +197,8 @@ module dietapline_logic #(
     // before the loop release, so the sequence it produces is unchanged.
     always_ff @(negedge ref_clock or negedge reset_n) begin
         if (!reset_n) begin
-            mash_fraction <= 20'd713032;
-            mash_integer  <= 5'd23;
+            mash_fraction <= RESET_FRACTION;
+            mash_integer  <= RESET_INTEGER;
         end else begin
             mash_fraction <= fraction;
             mash_integer  <= integer_part;

@@ -828,7 +828,10 @@ in on transistors together.
    wall for the rows and 14 for the faults. That is more than the run of
    f794ced on five cores, although the flow took half as long. The two runs
    were not compared bench by bench, so where the rest went is not known.
-   The run stays over the budget of about 150.
+   The run stays over the budget of about 150. The CI run of 857c31c,
+   whose synthesized logic and figures equal those of da52ffa, took 151.6
+   CPU-minutes and 41.7 minutes of sign-off wall on the same host, so the
+   same work varies by about 8 % from run to run here.
    Two attempts are on record: the flow (27.7 to 14.3 CPU-minutes) and the
    settling run, which cannot be shortened (above). What is left is the
    filter fault, which reruns the whole model bench at every corner for

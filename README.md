@@ -144,10 +144,11 @@ signoff run signoff/dietapline.toml        # every bench at typ, slow and fast
 not in this repository. Only SIGNOFF PASS on its last line is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs the Python packages, runs these commands, prints the
-sign-off's wall and CPU time and then signoff/pending. Its run of
-commit da52ffa took 43 minutes of sign-off on 8 cores and 165 CPU-minutes,
-both configurations, the flow and all four planted faults included, over
-the budget of about 150 (ci_time in signoff/pending).
+sign-off's wall and CPU time and then signoff/pending. Its runs of
+commits da52ffa and 857c31c, the same work, took 43 and 42 minutes of
+sign-off on 8 cores and 165 and 152 CPU-minutes, both configurations, the
+flow and all four planted faults included, over the budget of about 150
+(ci_time in signoff/pending).
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

@@ -442,3 +442,51 @@ def tone_dbc(amplitude, offset, gain):
     if not (amplitude > 0 and offset > 0 and gain > 0):
         raise ValueError("amplitude, offset and gain must be positive")
     return 20.0 * np.log10(gain * amplitude / (2.0 * offset))
+
+
+# ----------------------------------------------------------------------------
+# Frequency deviation
+# ----------------------------------------------------------------------------
+
+def cycle_frequencies(time, value, minimum=8):
+    """Frequency of every whole cycle of a carrier centred on zero.
+
+    Each cycle runs from one rising zero crossing to the next. Returns the
+    cycle's middle time and its frequency (1 / period). Raises ValueError
+    for garbled samples or fewer than `minimum` whole cycles."""
+    edges = crossings(time, value, 0.0, rising=True, minimum=minimum + 1)
+    return 0.5 * (edges[:-1] + edges[1:]), 1.0 / np.diff(edges)
+
+
+def tone_amplitudes(time, samples, tones, condition=1e3):
+    """Complex amplitude of each tone in a record sampled at any times.
+
+    The record is fitted by least squares to an offset, a linear drift and
+    a_k sin(2 pi f_k t) + b_k cos(2 pi f_k t) for each tone f_k (Hz, time
+    in seconds from zero). Tone k is returned as a_k + j b_k, whose
+    magnitude is the peak deviation and whose angle is the lead over a sine
+    of zero phase, so the ratio of two such amplitudes is a transfer with
+    its phase. Raises ValueError for garbled samples, a tone that is not
+    positive, or tones that the record cannot tell apart from each other or
+    from the drift (too short a record)."""
+    time, samples = paired("time", time, "samples", samples)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    tones = np.atleast_1d(np.asarray(tones, dtype=float))
+    if tones.ndim != 1 or len(tones) == 0 or not np.all(np.isfinite(tones)):
+        raise ValueError("tones must be a non-empty list of frequencies")
+    if np.any(tones <= 0) or len(set(tones)) != len(tones):
+        raise ValueError("tones must be positive and distinct")
+    if len(time) < 2 * len(tones) + 4:
+        raise ValueError(f"{len(time)} samples cannot hold {len(tones)} tones")
+
+    centre = 0.5 * (time[0] + time[-1])
+    columns = [np.ones_like(time), (time - centre) / (time[-1] - time[0])]
+    for tone in tones:
+        columns += [np.sin(2 * np.pi * tone * time), np.cos(2 * np.pi * tone * time)]
+    matrix = np.column_stack(columns)
+    if np.linalg.cond(matrix) > condition:
+        raise ValueError("the record is too short to tell the tones apart")
+    solution = np.linalg.lstsq(matrix, samples, rcond=None)[0]
+    return {float(tone): complex(solution[2 + 2 * k], solution[3 + 2 * k])
+            for k, tone in enumerate(tones)}

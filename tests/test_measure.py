@@ -12,6 +12,7 @@ from dietapline.measure import (
     count_edges,
     count_errors,
     crossings,
+    cycle_frequencies,
     droop_pct,
     integrate_psd,
     jitter_rms,
@@ -22,6 +23,7 @@ from dietapline.measure import (
     pair_edges,
     pushing_slope,
     spur_dbc,
+    tone_amplitudes,
     worst_pushing,
 )
 
@@ -477,3 +479,73 @@ def test_pump_readings_reject_garbled_input():
         mismatch_pct(current, current[:-1])
     with pytest.raises(ValueError):
         mismatch_pct(current, np.where(np.arange(71) == 3, np.nan, current))
+
+
+# ----------------------------------------------------------------------------
+# Frequency deviation
+# ----------------------------------------------------------------------------
+
+CARRIER = 2.96e9
+
+
+def fm_carrier(deviations, duration=0.4e-6, samples_per_cycle=50, carrier=CARRIER):
+    """A unit sine whose frequency is carrier + sum of d sin(2 pi f t + p)
+    for each (f, d, p) in deviations."""
+    time = np.arange(0.0, duration, 1.0 / (carrier * samples_per_cycle))
+    phase = carrier * time
+    for tone, deviation, lead in deviations:
+        phase += deviation / (2 * np.pi * tone) * (np.cos(lead) - np.cos(2 * np.pi * tone * time + lead))
+    return time, np.sin(2 * np.pi * phase + 0.4)
+
+
+@pytest.mark.parametrize("deviation", [1.2e6, -1.2e6])
+def test_deviation_of_one_tone_of_either_sign(deviation):
+    time, value = fm_carrier([(10e6, deviation, 0.0)])
+    middle, frequency = cycle_frequencies(time, value)
+    assert np.median(np.diff(middle)) == pytest.approx(1 / CARRIER, rel=1e-3)
+    amplitude = tone_amplitudes(middle, frequency, [10e6])[10e6]
+    assert amplitude.real == pytest.approx(deviation, rel=0.01)
+    assert abs(amplitude.imag) < 0.01 * abs(deviation)
+
+
+def test_deviation_keeps_the_tone_phase():
+    time, value = fm_carrier([(10e6, 0.5e6, np.pi / 3)])
+    amplitude = tone_amplitudes(*cycle_frequencies(time, value), [10e6])[10e6]
+    assert abs(amplitude) == pytest.approx(0.5e6, rel=0.01)
+    assert np.angle(amplitude) == pytest.approx(np.pi / 3, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(3e6, 25e6), (25e6, 3e6)])
+def test_two_tones_in_either_order(order):
+    sizes = {3e6: 2.0e6, 25e6: -0.4e6}
+    time, value = fm_carrier([(tone, sizes[tone], 0.0) for tone in order], duration=1e-6)
+    amplitudes = tone_amplitudes(*cycle_frequencies(time, value), list(order))
+    for tone in order:
+        assert amplitudes[tone].real == pytest.approx(sizes[tone], rel=0.01)
+    assert max(amplitudes, key=lambda tone: abs(amplitudes[tone])) == 3e6
+
+
+def test_deviation_rides_on_a_drift():
+    time, value = fm_carrier([(10e6, 1e6, 0.0)])
+    middle, frequency = cycle_frequencies(time, value)
+    drifting = frequency + 2e6 * middle / middle[-1]
+    amplitude = tone_amplitudes(middle, drifting, [10e6])[10e6]
+    assert amplitude.real == pytest.approx(1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("how", ["nan", "reversed", "short", "flat"])
+def test_deviation_rejects_garbled_input(how):
+    time, value = fm_carrier([(10e6, 1e6, 0.0)])
+    middle, frequency = cycle_frequencies(time, value)
+    with pytest.raises(ValueError):
+        if how == "nan":
+            frequency[10] = np.nan
+            tone_amplitudes(middle, frequency, [10e6])
+        elif how == "reversed":
+            tone_amplitudes(middle[::-1], frequency, [10e6])
+        elif how == "short":
+            # 40 ns cannot tell 10 and 11 MHz apart
+            keep = middle < 40e-9
+            tone_amplitudes(middle[keep], frequency[keep], [10e6, 11e6])
+        else:
+            cycle_frequencies(time, np.zeros_like(time))

@@ -31,8 +31,10 @@ xcoil    open_p open_n
 +        vss coil
 xtaps    tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11
 +        tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11
-+        code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++        line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11
 +        open_p open_n vtune vbias_var vdd vss tap_array
+xlines   code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++        line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 vss code_filter
 xcore    open_p open_n ibias_vco enable vdd vss vco_core
 
 * ---- buffers and divider --------------------------------------------------------

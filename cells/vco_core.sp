@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* vco_core.sp   NMOS cross-coupled pair with split PMOS tail
+* vco_core.sp   NMOS cross-coupled pair with cascoded PMOS feeds
 * ----------------------------------------------------------------------------
 * The coil is DC grounded, so the pair reaches it through blocking capacitors
 * and each drain gets its own PMOS source. Each NMOS gate is AC-coupled to the
@@ -11,36 +11,69 @@
 
 .subckt vco_core open_p open_n ibias enable vdd vss
 
-* ---- bias mirror -------------------------------------------------------------
-xnref   ibias ibias vss   vss sg13_lv_nmos w=16u l=4u   ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 50 uA in, long for matching
-xnmir   pmir  ibias nsw   vss sg13_lv_nmos w=16u l=4u   ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ long, because its drain follows the supply
-xnsw    nsw   enable vss  vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ off when disabled
-xpdio   pmir  pmir  vdd   vdd sg13_lv_pmos w=8u  l=1u   ng=4  as=1.56p ad=1.56p ps=9.12u pd=9.12u    $ 1/20 of a tail half
-xpoff   pmir  enable vdd  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ parks the tail gate at vdd
+* ---- input mirror ------------------------------------------------------------
+xnref   ibias   ibias  vss   vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 50 uA in, long for matching
+xnmir   mirror  ibias  nsw   vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 50 uA to the feed replica
+xnsw    nsw     enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xncmir  cascode_raw ibias ncsw vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 12.5 uA to the cascode bias
+xncsw   ncsw    enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- tail gate filter ------------------------------------------------------
-* 5 kohm against 0.6 pF and the feeds' 3 pF of gate put the corner near
-* 9 MHz. A larger resistor slowed the tail on enable past 100 ns.
-xrtail  pmir  ptail vss rppd w=0.5u l=9.4u
-xctail  ptail vdd cap_cmim w=20u l=20u
+* ---- feed replica ------------------------------------------------------------
+* One twentieth of a feed under one twentieth of its cascode. The replica's
+* gate is taken below its cascode, so the source runs at the feeds' drain
+* voltage and the copy holds over the supply range.
+xpref   ref_mid mirror       vdd     vdd sg13_lv_pmos w=16u l=0.5u  ng=4 as=3.12p ad=3.12p ps=18.24u pd=18.24u
+xpcref  mirror  cascode_gate ref_mid vdd sg13_lv_pmos w=6u  l=0.13u ng=2 as=1.17p ad=1.17p ps=6.84u  pd=6.84u
+xpoff   mirror  enable       vdd     vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ parks the feeds off
 
-* ---- split tail ------------------------------------------------------------
-* Near the top of the swing the feeds' gate charge couples each drain to
-* ptail, which rides on the supply. This is most of the pushing left at the
-* slow corner. Shorter feeds push less but have less output resistance,
-* which turns the supply into amplitude and, through the varactors, into
-* frequency at the typical and fast corners.
-xptp    drain_p ptail vdd vdd sg13_lv_pmos w=160u l=1u ng=40 as=31.2p ad=31.2p ps=182.4u pd=182.4u  $ 1.0 mA, long for output resistance
-xptn    drain_n ptail vdd vdd sg13_lv_pmos w=160u l=1u ng=40 as=31.2p ad=31.2p ps=182.4u pd=182.4u
+* ---- cascode bias --------------------------------------------------------------
+* A copy of the cascode at its density under 18 kohm puts the feed sources'
+* drains 0.22 V below the supply at every corner. A plain diode tracked the
+* cascode's gate voltage too loosely and left the feeds at the edge of
+* saturation at fast.
+xrcgen  vdd         cascode_top vss rppd w=0.5u l=34u
+xpcgen  cascode_raw cascode_raw cascode_top cascode_top sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpcoff  cascode_raw enable      vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- gate level shift ------------------------------------------------------
+* ---- gate filters ----------------------------------------------------------------
+* Both gates sit on capacitors to the supply behind 160 kohm, a corner near
+* 100 kHz, so the mirror's noise and the bias current's ripple reach the
+* feeds only inside the loop band, where the loop removes them.
+xrfeed  mirror      feed_gate    vss rppd w=0.5u l=300u
+xcfeed1 feed_gate   vdd          cap_cmim w=58u l=58u
+xcfeed2 feed_gate   vdd          cap_cmim w=58u l=58u
+xrcasc  cascode_raw cascode_gate vss rppd w=0.5u l=300u
+xccasc  cascode_gate vdd         cap_cmim w=58u l=58u
+
+* ---- start-up bypass ---------------------------------------------------------------
+* The filters would take about 8 us to settle from the parked supply level.
+* For about 0.45 us after enable the switches short both resistors, then the
+* delayed enable turns them off.
+xrdelay enable      delayed      vss rppd w=0.5u l=500u                  $ 260 kohm
+xcdelay delayed     vss          cap_cmim w=41u l=41u                    $ 2.5 pF, switches off 0.45 us after enable
+xpinv1  delayed_b   delayed      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xninv1  delayed_b   delayed      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpinv2  bypass_b    delayed_b    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xninv2  bypass_b    delayed_b    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpbyf   mirror      bypass_b     feed_gate    vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.56p ad=2.72p ps=9.12u pd=17.36u
+xpbyc   cascode_raw bypass_b     cascode_gate vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.56p ad=2.72p ps=9.12u pd=17.36u
+
+* ---- cascoded feeds ------------------------------------------------------------------
+* A short, wide source keeps its saturation over the whole swing, and the
+* thin cascode puts only its own small drain on the tank. The cascode's
+* well sits on its source, so no junction to the supply hangs on the drain.
+xpfp    mid_p   feed_gate    vdd   vdd   sg13_lv_pmos w=320u l=0.5u  ng=80 as=62.4p ad=62.4p ps=364.8u pd=364.8u  $ 1.0 mA
+xpfn    mid_n   feed_gate    vdd   vdd   sg13_lv_pmos w=320u l=0.5u  ng=80 as=62.4p ad=62.4p ps=364.8u pd=364.8u
+xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=120u l=0.13u ng=30 as=23.4p ad=23.4p ps=136.8u pd=136.8u
+xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=120u l=0.13u ng=30 as=23.4p ad=23.4p ps=136.8u pd=136.8u
+
+* ---- gate level shift ----------------------------------------------------------------
 * 30 uA into the middle of each gate tie puts the drain about 0.3 V below
 * the gate, so the feeds keep their headroom at the top of the swing. The
 * middle of the tie sits between two swings of opposite phase and hardly
-* moves, which keeps these sources saturated. Fed at the gate itself they
-* ran into triode at each peak at the slow corner.
-xpshp   tie_p   ptail vdd vdd sg13_lv_pmos w=4.8u l=1u ng=2 as=0.91p ad=0.82p ps=6.76u pd=5.88u
-xpshn   tie_n   ptail vdd vdd sg13_lv_pmos w=4.8u l=1u ng=2 as=0.91p ad=0.82p ps=6.76u pd=5.88u
+* moves, which keeps these sources saturated.
+xpshp   tie_p   feed_gate vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=2 as=1.87p ad=1.87p ps=10.94u pd=10.94u
+xpshn   tie_n   feed_gate vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=2 as=1.87p ad=1.87p ps=10.94u pd=10.94u
 
 * ---- cross-coupled pair ----------------------------------------------------
 xpairp  drain_p gate_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ gm 3x the start-up need
@@ -65,5 +98,6 @@ cw_drain_p drain_p vss 5f                                                       
 cw_drain_n drain_n vss 5f
 cw_cblk_p  open_p  vss 100f                                                           $ bottom plate of the 10 pF
 cw_cblk_n  open_n  vss 100f
+cw_feed    feed_gate vss 10f                                                          $ 100 um to both feeds
 
 .ends vco_core

@@ -45,9 +45,9 @@ GRID = np.logspace(3, 8, 251)
 
 # Nodes and devices of the oscillator core that the noise deck reaches
 DRAIN = "xcore.drain_p"
-TAIL_GATE = "xcore.ptail"
+TAIL_GATE = "xcore.feed_gate"
 PAIR = "n.xcore.xpairp.nsg13_lv_nmos"
-FEED = "n.xcore.xptp.nsg13_lv_pmos"
+FEED = "n.xcore.xpfp.nsg13_lv_pmos"
 
 # Impulse sensitivity run
 KICK_CHARGE = 5e-15                 # about 1 % of the tank's swing charge
@@ -325,7 +325,7 @@ def path_deck(corner, carrier, trim, name):
     for state, (up, down) in PUMP_STATES.items():
         analyses.append((f"alter vup dc = {supply * up}\nalter vdown dc = {supply * down}",
                          "v(vctrl) itest dec 10 1k 100meg", f"pump_{state}", "inoise_spectrum"))
-    analyses += [("", "v(xcore.ptail) itest dec 10 1k 100meg", "tail", "onoise_spectrum"),
+    analyses += [("", "v(xcore.feed_gate) itest dec 10 1k 100meg", "tail", "onoise_spectrum"),
                  ("", "v(xref.stage1) vref dec 10 1k 100g", "reference", "onoise_spectrum"),
                  ("", "v(cml_p, cml_n) vtank_p dec 10 1k 100g", "buffer", "onoise_spectrum")]
     lines = []

@@ -72,19 +72,23 @@ def bias_block(enable, loads):
 
 def resonator(code, tune, vdd=None):
     """Coil and tap array, the band code from ideal levels (the logic's
-    static register) at the supply `vdd` (None: the corner's), the varactors
+    static register) at the supply `vdd` (None: the corner's) through the
+    code lines' filters, the varactors
     on node `tune`. The open ends carry the estimated wire loads to the core,
     80 um each, which the tap array's subcircuit leaves out."""
     taps = " ".join(f"tap_p{k}" for k in range(TAPS)) + " " + \
         " ".join(f"tap_n{k}" for k in range(TAPS))
     codes = " ".join(f"code{k}" for k in range(TAPS))
+    inputs = " ".join(f"code_in{k}" for k in range(TAPS))
     lines = [f"xcoil open_p open_n {taps} 0 coil",
              f"xtaps {taps}",
              f"+ {codes} open_p open_n {tune} vbias_var vdd 0 tap_array",
+             f"xcodes {inputs}",
+             f"+ {codes} 0 code_filter",
              "cw_open_p open_p 0 8f",
              "cw_open_n open_n 0 8f"]
     for tap, level in enumerate(thermometer(code)):
-        lines.append(f"vcode{tap} code{tap} 0 dc {supply_value(vdd) if level else 0}")
+        lines.append(f"vcode{tap} code_in{tap} 0 dc {supply_value(vdd) if level else 0}")
     return "\n".join(lines)
 
 

@@ -21,8 +21,24 @@ export DIETAPLINE_JOBS ?= 2
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/dietapline.toml
+# The drawn array first (DRC, LVS, its own row), then the synthesizer. Only
+# SIGNOFF PASS or OPEN (every failure on signoff/pending) lets the target pass.
+# Each bench runs its ngspice processes one at a time; signoff runs the benches
+# and corners side by side.
+signoff: export DIETAPLINE_JOBS := 1
+signoff: extracted
+	mkdir -p build
+	status=0; \
+	for config in tap_array dietapline; do \
+	    signoff run signoff/$$config.toml | tee build/signoff_$$config.log || status=$$?; \
+	done; \
+	echo; echo "---- verdicts ----"; \
+	for config in tap_array dietapline; do \
+	    verdict=$$(tail -n 1 build/signoff_$$config.log); \
+	    echo "$$config: $$verdict"; \
+	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	exit $$status
 
 # ---- one bench at one corner, while designing -----------------------------------
 

@@ -23,49 +23,57 @@ xncsw   ncsw    enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.6
 * gate is taken below its cascode, so the source runs at the feeds' drain
 * voltage and the copy holds over the supply range.
 xpref   ref_mid mirror       vdd     vdd sg13_lv_pmos w=16u l=0.5u  ng=4 as=3.12p ad=3.12p ps=18.24u pd=18.24u
-xpcref  mirror  cascode_gate ref_mid vdd sg13_lv_pmos w=6u  l=0.13u ng=2 as=1.17p ad=1.17p ps=6.84u  pd=6.84u
+xpcref  mirror  cascode_gate ref_mid ref_mid sg13_lv_pmos w=3u l=0.13u ng=2 as=0.59p ad=0.59p ps=3.42u pd=3.42u
 xpoff   mirror  enable       vdd     vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ parks the feeds off
 
 * ---- cascode bias --------------------------------------------------------------
 * A copy of the cascode at its density under 18 kohm puts the feed sources'
 * drains 0.22 V below the supply at every corner. A plain diode tracked the
 * cascode's gate voltage too loosely and left the feeds at the edge of
-* saturation at fast.
+* saturation at fast. Disabled, the cascode gate is parked at ground, so it
+* has only 0.3 V to rise on enable.
 xrcgen  vdd         cascode_top vss rppd w=0.5u l=34u
-xpcgen  cascode_raw cascode_raw cascode_top cascode_top sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xpcoff  cascode_raw enable      vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpcgen  cascode_raw cascode_raw cascode_top cascode_top sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xncoff  cascode_raw enable_b    vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpeninv enable_b    enable      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xneninv enable_b    enable      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- gate filters ----------------------------------------------------------------
-* Both gates sit on capacitors to the supply behind 160 kohm, a corner near
-* 100 kHz, so the mirror's noise and the bias current's ripple reach the
-* feeds only inside the loop band, where the loop removes them.
+* Each gate sits on a capacitor to the supply behind about 160 and 310 kohm,
+* corners near 170 and 220 kHz with the feeds' 3.6 pF of gate, so the
+* mirror's noise and the bias current's ripple reach the feeds only well
+* inside the loop band. The capacitors are kept small, because the mirror's
+* 50 uA must slew them on enable.
 xrfeed  mirror      feed_gate    vss rppd w=0.5u l=300u
-xcfeed1 feed_gate   vdd          cap_cmim w=58u l=58u
-xcfeed2 feed_gate   vdd          cap_cmim w=58u l=58u
-xrcasc  cascode_raw cascode_gate vss rppd w=0.5u l=300u
-xccasc  cascode_gate vdd         cap_cmim w=58u l=58u
+xcfeed  feed_gate   vdd          cap_cmim w=36.5u l=36.5u                $ 2 pF
+xrcasc  cascode_raw cascode_gate vss rppd w=0.5u l=600u
+xccasc  cascode_gate vdd         cap_cmim w=36.5u l=36.5u                $ 2 pF
 
 * ---- start-up bypass ---------------------------------------------------------------
-* The filters would take about 8 us to settle from the parked supply level.
-* For about 0.45 us after enable the switches short both resistors, then the
+* For about 0.45 us after enable the switches short both resistors, so the
+* gates settle in about 0.3 us rather than several microseconds, then the
 * delayed enable turns them off.
 xrdelay enable      delayed      vss rppd w=0.5u l=500u                  $ 260 kohm
-xcdelay delayed     vss          cap_cmim w=41u l=41u                    $ 2.5 pF, switches off 0.45 us after enable
+xcdelay delayed     vss          cap_cmim w=41u l=41u                    $ 2.5 pF
 xpinv1  delayed_b   delayed      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xninv1  delayed_b   delayed      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpinv2  bypass_b    delayed_b    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xninv2  bypass_b    delayed_b    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpbyf   mirror      bypass_b     feed_gate    vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.56p ad=2.72p ps=9.12u pd=17.36u
-xpbyc   cascode_raw bypass_b     cascode_gate vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.56p ad=2.72p ps=9.12u pd=17.36u
+xpbyf   mirror      bypass_b     feed_gate    vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.56p ad=2.72p ps=9.12u pd=17.36u  $ a gate halfway up the supply
+xnbyf   mirror      delayed_b    feed_gate    vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.56p ad=2.72p ps=9.12u pd=17.36u  $ needs both switches
+xnbyc   cascode_raw delayed_b    cascode_gate vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- cascoded feeds ------------------------------------------------------------------
 * A short, wide source keeps its saturation over the whole swing, and the
-* thin cascode puts only its own small drain on the tank. The cascode's
-* well sits on its source, so no junction to the supply hangs on the drain.
+* thin cascode puts only its own small drain on the tank. Its gate rides on
+* the supply, so the ripple moves the cascode's drain capacitances against
+* the tank (+39 MHz/V at 10 MHz on band 12 at slow with 120 um); holding the
+* gate to ground instead puts the ripple across the source (-50 to -87 MHz/V),
+* so the cascode is kept as narrow as its headroom allows.
 xpfp    mid_p   feed_gate    vdd   vdd   sg13_lv_pmos w=320u l=0.5u  ng=80 as=62.4p ad=62.4p ps=364.8u pd=364.8u  $ 1.0 mA
 xpfn    mid_n   feed_gate    vdd   vdd   sg13_lv_pmos w=320u l=0.5u  ng=80 as=62.4p ad=62.4p ps=364.8u pd=364.8u
-xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=120u l=0.13u ng=30 as=23.4p ad=23.4p ps=136.8u pd=136.8u
-xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=120u l=0.13u ng=30 as=23.4p ad=23.4p ps=136.8u pd=136.8u
+xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=60u l=0.13u ng=15 as=11.7p ad=11.7p ps=68.4u pd=68.4u  $ 0.18 V left at the swing's top at slow
+xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=60u l=0.13u ng=15 as=11.7p ad=11.7p ps=68.4u pd=68.4u
 
 * ---- gate level shift ----------------------------------------------------------------
 * 30 uA into the middle of each gate tie puts the drain about 0.3 V below

@@ -130,25 +130,23 @@ area at 60 % utilisation (92,000 um2). The pump (0.14 mm2) and the filter
 
 ## 3. Use
 
-Five commands run everything on a machine of this kind:
+Two commands run everything on a machine of this kind:
 
 ```
-python3 -m pytest -q tests                 # the measurement code's tests
-make gds                                   # the drawn tap array, build/gds
-make extracted                             # its extraction with whole devices, build/extracted
-signoff run signoff/tap_array.toml         # DRC, LVS and the layout fault
-signoff run signoff/dietapline.toml        # every bench at typ, slow and fast
+make signoff      # the tap array's GDS and extraction, then both sign-off configurations
+make test         # the tests of the measurement code, model and benches' arithmetic
 ```
 
-`signoff` is a tool that the project needs; it is installed on the machine,
-not in this repository. Only SIGNOFF PASS on its last line is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list.
-`.ci/run` installs the Python packages, runs these commands, prints the
-sign-off's wall and CPU time and then signoff/pending. Its runs of
-commits da52ffa and 857c31c, the same work, took 43 and 42 minutes of
-sign-off on 8 cores and 165 and 152 CPU-minutes, both configurations, the
-flow and all four planted faults included, over the budget of about 150
-(ci_time in signoff/pending).
+`make signoff` draws the tap array (`make gds`), extracts it with whole
+varactors (`make extracted`), and runs `signoff run` on
+signoff/tap_array.toml (DRC, LVS, the array's own row and the layout fault)
+and on signoff/dietapline.toml (every bench at typ, slow and fast, the logic,
+the flow and the planted faults). `signoff` is a tool that the project
+needs; it is installed on the machine, not in this repository. Only SIGNOFF
+PASS on its last line is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list, and the target passes on either. `.ci/run`
+installs the Python packages, runs `make test` and `make signoff`, and prints
+the sign-off's wall and CPU time and then signoff/pending.
 
 While designing, `make vco`, `make model`, `make loop` and `make pump` run
 one bench at one corner (`CORNER=slow`), `make loop-long` runs forty cycles

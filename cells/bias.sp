@@ -20,11 +20,16 @@ xmoff_iref  iref_gate enable   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p
 * ----------------------------------------------------------------------
 * Beta-multiplier core
 * ----------------------------------------------------------------------
+* xmcore_n2's drain followed the supply, and its drain conductance moved
+* every output by 5.5 % over 1.14 to 1.26 V. Its cascode leaves 2 %. PMOS
+* mirrors four times longer would take off 0.6 % more, but tripled the
+* start-up time.
 xmcore_p1 ngate pgate vdd         vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  ; mirrors the core into xmcore_n1
 xmcore_p2 pgate pgate vdd         vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u  ; 5 uA, long for supply rejection
 xmcore_n1 ngate ngate vss         vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; W/L 1, moderate inversion at 5 uA
-xmcore_n2 pgate ngate core_source vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; four units of xmcore_n1, K = 4
-xrcore core_source vss vss rppd w=1u l=80u  ; sets 50 uA outputs at typ
+xmcore_c  pgate casc_bias core_drain  vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=10.76u pd=19.36u  ; holds xmcore_n2's drain off the supply
+xmcore_n2 core_drain ngate core_source vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; four units of xmcore_n1, K = 4
+xrcore core_source vss vss rppd w=1u l=72u  ; sets 50 uA outputs at typ
 
 
 * ----------------------------------------------------------------------

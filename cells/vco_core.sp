@@ -19,7 +19,7 @@ xncmir  cascode_raw ibias ncsw vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p
 xncsw   ncsw    enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- feed replica ------------------------------------------------------------
-* One twentieth of a feed under one twentieth of its cascode. The replica's
+* One 21st of a feed under about one 21st of its cascode. The replica's
 * gate is taken below its cascode, so the source runs at the feeds' drain
 * voltage and the copy holds over the supply range.
 xpref   ref_mid mirror       vdd     vdd sg13_lv_pmos w=16u l=0.5u  ng=4 as=3.12p ad=3.12p ps=18.24u pd=18.24u
@@ -70,10 +70,10 @@ xnbyc   cascode_raw delayed_b    cascode_gate vss sg13_lv_nmos w=4u l=0.13u ng=1
 * the tank (+39 MHz/V at 10 MHz on band 12 at slow with 120 um); holding the
 * gate to ground instead puts the ripple across the source (-50 to -87 MHz/V),
 * so the cascode is kept as narrow as its headroom allows.
-xpfp    mid_p   feed_gate    vdd   vdd   sg13_lv_pmos w=320u l=0.5u  ng=80 as=62.4p ad=62.4p ps=364.8u pd=364.8u  $ 1.0 mA
-xpfn    mid_n   feed_gate    vdd   vdd   sg13_lv_pmos w=320u l=0.5u  ng=80 as=62.4p ad=62.4p ps=364.8u pd=364.8u
-xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=60u l=0.13u ng=15 as=11.7p ad=11.7p ps=68.4u pd=68.4u  $ 0.18 V left at the swing's top at slow
-xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=60u l=0.13u ng=15 as=11.7p ad=11.7p ps=68.4u pd=68.4u
+xpfp    mid_p   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u  $ 1.06 mA, 0.30 V of least swing at slow
+xpfn    mid_n   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u
+xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=64u l=0.13u ng=16 as=12.5p ad=12.5p ps=73.0u pd=73.0u  $ 0.18 V left at the swing's top at slow
+xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=64u l=0.13u ng=16 as=12.5p ad=12.5p ps=73.0u pd=73.0u
 
 * ---- gate level shift ----------------------------------------------------------------
 * 30 uA into the middle of each gate tie puts the drain about 0.3 V below

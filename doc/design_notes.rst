@@ -898,3 +898,64 @@ in on transistors together.
    register of the snapshot saw a low pulse of 0.31 ns against 0.32 ns at
    slow, from the slew of its clock inverter. Runs 3 to 9 listed none.
 
+
+12. Supply-immune oscillator core
+=================================
+
+The feeds were rebuilt as short, wide sources under thin cascodes from a
+cascoded replica, with both gates filtered to the supply (DR-26). The runs
+below are transients of the oscillator bench circuit (bias block, coil,
+extracted tap array, code filters, core and CML buffer) made outside CI
+while the core was sized, with a 10 mV, 10 MHz sine on the supply and on
+the code sources, and the deviation read cycle by cycle from the tank's
+zero crossings.
+
+12.1 Cascode bias from a plain diode
+   The first cascode gate came from a long PMOS diode on 12.5 uA. It
+   tracked the cascode's own gate voltage so loosely that the feed
+   sources had 0.32 V of drain voltage at slow and 0.11 V at fast, where
+   they reached the edge of saturation. A copy of the cascode at its own
+   density under 18 kohm now sets the sources' drains 0.22 V below the
+   supply at every corner (0.20 to 0.24 V at slow, 0.14 to 0.18 V at fast
+   over the swing), and the cascode keeps at least 0.18 V at the top of
+   the swing at slow.
+
+12.2 Cascode capacitance against the tank
+   With 120 um cascodes and their gates on the supply, band 12 at slow
+   moved by +37 MHz/V at 10 MHz where the static step read -7. Holding
+   the bias block, the CML buffer, the code lines or the array's supply
+   pin ideal changed this by at most 1.2 MHz/V, so the core itself was the
+   path. With the gate on the supply the ripple moves the cascode's drain
+   capacitances against the fixed tank. Holding the cascode gate to ground
+   instead put the ripple across the sources (-35 MHz/V, and -50 at
+   0.75 V), and a 640 by 1 um source made it -91. A divider that holds
+   the gate halfway gave -4.7 MHz/V at slow but -49 at typ and -87 at
+   fast. Halving the cascode to 60 um took band 12 at slow from +39 to
+   +22 MHz/V at 0.75 V, with -11 at fast and -2 at typ, and was kept (64 um
+   with the larger feeds of 12.5).
+
+12.3 Start-up through filtered gates
+   The first filters (10 pF on the feed gate, 5 pF on the cascode gate,
+   both parked at the supply) had to be slewed by the mirror's 50 uA and
+   the cascode branch's 12.5 uA, and the tank did not start within the
+   120 ns of the vco bench's start-up run at slow or at fast. The filter
+   capacitors are now 2 pF each (with the feeds' 3.6 pF of gate), the
+   cascode gate is parked at ground and rises only 0.3 V, and the bypass is
+   a pair of switches on the feed gate, since a single PMOS has little
+   drive halfway up the supply. The tank starts in 55 to 67 ns, and an
+   0.6 us run at slow and at fast showed no frequency step when the bypass
+   opens (0.59 and 0.40 us after enable).
+
+12.4 Least swing at slow
+   With 320 um feeds the least amplitude at slow was 0.299 V against
+   0.30 V. The feeds are 340 um (1.06 mA each), which gave 0.313 V.
+
+12.5 Bias current on the supply
+   The bias block moved every output current by 5.5 % over 1.14 to
+   1.26 V, and at fast the static pushing of band 0 was -47 MHz/V, of which
+   the bias block gave -49 (about -18 through the varactor bias, the rest
+   through the core's current). With the bias on an ideal supply it read
+   +1.8. The drain of the beta multiplier's degenerated device followed the
+   supply, and a cascode on it leaves 2 % (vbias_var 0.035 V/V). PMOS
+   mirrors four times longer took off another 0.6 % but tripled the bias
+   start-up time (0.93 to 2.7 us), so they were not kept.

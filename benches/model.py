@@ -693,9 +693,13 @@ def main():
     trim = logicmodel.trim_for(*(int(round(v / COUNT_HZ)) for v in curves[code](
         [presets["low"], presets["mid"], presets["high"]])),
         logicmodel.target_count(CENTRE / REFERENCE))
+    # The static pushing serves only the SystemVerilog model's parameters
+    # (cold_starts) and the figure pushing_mhz_per_v. supply_dj takes the
+    # pushing at 10 MHz from the supply tone of the noise runs, because the
+    # bias filters pass part of the ripple (DR-27).
     push = pushing(corner, code, control)
     print(f"2.96 GHz: band {code} at {control:.3f} V, trim {trim}, "
-          f"pushing {push / 1e6:.1f} MHz/V")
+          f"static pushing {push / 1e6:.1f} MHz/V")
     figures["pushing_mhz_per_v"] = push / 1e6
     # Below 100 kHz the idle pump's output resistance shows, and above
     # 30 MHz the tank and the varactor gates add poles. Neither fits the
@@ -731,7 +735,7 @@ def main():
     figures.update(noise_figures(corner, code, control, trim, currents[trim, index],
                                  mismatch[trim, index],
                                  bleed[trim, index] / currents[trim, index],
-                                 highest, currents, filter_values, push))
+                                 highest, currents, filter_values))
 
     print(f"CPU: {blocks / 60:.2f} min in block runs and the cold starts, "
           f"{(child_seconds() - blocks) / 60:.2f} min in the noise runs")
@@ -741,20 +745,25 @@ def main():
 
 
 def noise_figures(corner, code, control, trim, pump_current, mismatch, bleed,
-                  highest, currents, filter_values, push):
+                  highest, currents, filter_values):
     """Jitter by source at 2.96 GHz, supply jitter and fractional spur.
 
     The sources are measured at the band, control and trim that 2.96 GHz
     locks with, and they pass through the loop of the highest trimmed
-    crossover, where the modulator's noise is largest."""
+    crossover, where the modulator's noise is largest. The supply jitter
+    takes the pushing at 10 MHz from the same runs, at every ripple
+    frequency of its sweep."""
     folder = corner.folder
     sources = noise.measure_sources(corner, code, control, pump_current, mismatch, bleed,
                                     trim)
     loop = loopmodel.Loop(currents[highest["trim"], STEPS.index(highest["control"])],
                           highest["gain"], highest["frequency"] / REFERENCE, filter_values)
     budget = noise.jitter_budget(sources, loop)
-    supply = noise.supply_dj(loop, push, sources.path.delay_pushing, sources.carrier)
+    bias = sources.bias
+    supply = noise.supply_dj(loop, bias.pushing, sources.path.delay_pushing, sources.carrier)
     spur = noise.frac_spur_dbc(loop, mismatch, bleed, sources.reset_width)
+    print("estimate: sensitivities from noiseless runs, device noise from .noise")
+    print(bias.table())
     print(budget.table())
 
     with open(folder / "supply_dj.csv", "w") as stream:
@@ -774,6 +783,15 @@ def noise_figures(corner, code, control, trim, pump_current, mismatch, bleed,
 
     figures = {"jitter_ps": budget.total_ps}
     figures.update({f"jitter_{name}_ps": value for name, value in budget.jitter_ps.items()})
+    figures.update({
+        "feed_gate_kick_mhz_per_v": bias.kick / 1e6,
+        "feed_gate_dc_mhz_per_v": bias.dc["feed_gate"] / 1e6,
+        "feed_gate_10mhz_mhz_per_v": bias.sensitivity("feed_gate", 10e6) / 1e6,
+    })
+    for node in noise.BIAS_NODES:
+        figures[f"{node}_dc_mhz_per_v"] = bias.dc[node] / 1e6
+        figures[f"{node}_highest_tone_mhz_per_v"] = bias.highest(node) / 1e6
+    figures["pushing_10mhz_mhz_per_v"] = abs(bias.pushing) / 1e6
     figures["supply_dj_ps"] = supply.at(10e6)
     figures["supply_dj_worst_ps"] = supply.worst_ps
     figures["frac_spur_dbc"] = spur.dbc

@@ -7,26 +7,36 @@ noise.
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every random jitter here is an estimate: a sensitivity
 simulated in a noiseless run (the oscillator's impulse sensitivity
-function, an edge's slew, the loop's transfers) times a device noise
-density that the kit's models give at the bias points of the run (.noise,
-or the PSP model's own noise terms sid and sfl read at every time point of
-the oscillator's cycle). No jitter is read from the edges of a noiseless
-run.
+function, the frequency sensitivity of each bias node, an edge's slew, the
+loop's transfers) times a device noise density that the kit's models give
+at the bias points of the run (.noise, or the PSP model's own noise terms
+sid and sfl read at every time point of the oscillator's cycle). No jitter
+is read from the edges of a noiseless run.
+
+Noise that enters at the tank (tank, pair, feed channel noise and flicker)
+goes through the impulse sensitivity function. Noise on the bias nodes
+that reach the tank goes mostly through the amplitude and the varactors'
+AM-to-FM slope, which charge kicks miss, so those nodes enter through
+their frequency sensitivity measured by DC offsets and by sine tones.
 
 The model bench calls, at each corner::
 
     sources = noise.measure_sources(corner, code, control, pump_current,
-                                    mismatch, bleed, trim)          # 3.0 to 3.3 CPU-min
+                                    mismatch, bleed, trim)          # about 6.3 CPU-min
     loop = loopmodel.Loop(pump_current, gain, modulus, filter_values)
     budget = noise.jitter_budget(sources, loop)                    # about 2 s
-    dj = noise.supply_dj(loop, pushing_hz_per_v, sources.path.delay_pushing,
+    dj = noise.supply_dj(loop, sources.bias.pushing, sources.path.delay_pushing,
                          sources.carrier)
     spur = noise.frac_spur_dbc(loop, mismatch, bleed, sources.reset_width)  # about 1 s
 
 budget.total_ps is model.jitter_ps, dj.at(10e6) is model.supply_dj_ps and
-spur.dbc is model.frac_spur_dbc. budget.table() lists every line.
+spur.dbc is model.frac_spur_dbc. budget.table() lists every line and
+sources.bias.table() the bias nodes' sensitivities.
 """
 
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,7 +44,7 @@ import numpy as np
 
 from . import measure
 from . import oscillator as osc
-from .spice import ROOT, SimulationError, read_table, run_deck, run_many
+from .spice import ROOT, SimulationError, read_table, run_deck
 
 BOLTZMANN = 1.380649e-23
 REFERENCE = 125e6
@@ -45,7 +55,6 @@ GRID = np.logspace(3, 8, 251)
 
 # Nodes and devices of the oscillator core that the noise deck reaches
 DRAIN = "xcore.drain_p"
-TAIL_GATE = "xcore.feed_gate"
 PAIR = "n.xcore.xpairp.nsg13_lv_nmos"
 FEED = "n.xcore.xpfp.nsg13_lv_pmos"
 
@@ -235,7 +244,377 @@ def sensitivity_from_kicks(time, tank, period, start, spacing, partner,
 
 
 # ----------------------------------------------------------------------------
-# Pump, tail gate, reference buffer and divider path
+# Bias nodes: frequency sensitivity and noise density
+# ----------------------------------------------------------------------------
+
+# Bias nodes that reach the tank. Each gets its own tones, all multiples of
+# 2.5 MHz so that the 0.4 us record holds whole cycles of every one, and
+# the three budget nodes get the lowest, where their lines weigh most.
+# 22.5 and 30 MHz are left empty and read as the measurement's floor.
+BIAS_NODES = {
+    "feed_gate":     "xcore.feed_gate",
+    "cascode_gate":  "xcore.cascode_gate",
+    "mirror":        "xcore.mirror",
+    "varactor_bias": "vbias_var",
+}
+BIAS_TONES = {
+    "feed_gate":     (5.0e6, 12.5e6, 25.0e6),
+    "cascode_gate":  (7.5e6, 20.0e6),
+    "mirror":        (17.5e6, 27.5e6),
+    "varactor_bias": (2.5e6, 15.0e6),
+}
+BIAS_SWING = {                      # aimed tone amplitude at the node (V)
+    "feed_gate":     1e-3,
+    "cascode_gate":  2e-3,
+    "mirror":        3e-3,
+    "varactor_bias": 2e-3,
+}
+QUIET_TONES = (22.5e6, 30.0e6)
+
+# The mirror reaches the tank only through the feed gate's filter, whose
+# .noise density already holds the mirror's noise, so it is no line of its own.
+BIAS_LINES = {
+    "feed_gate":     "osc_feed_gate",
+    "cascode_gate":  "osc_cascode_gate",
+    "varactor_bias": "osc_varactor_bias",
+}
+
+# Sine run. The tank and the varactor gates settle from the start-up kick
+# for about 30 ns. After a 10 ns settle that transient put about 8 kHz of
+# deviation into every tone (9 % on the varactor bias at 2.5 MHz), after
+# 40 ns about 1.5 kHz.
+RIPPLE_TONE = 10e6
+RIPPLE_SIZE = 10e-3
+TONE_SETTLE = 40e-9
+TONE_RECORD = 0.4e-6
+TONE_STEP = 1 / (50 * 2.96e9)
+NODE_LEAST = 0.2e-3                 # a node whose tone is smaller has not moved
+
+# DC offset runs
+OFFSET_SIZE = 2e-3
+OFFSET_SETTLE = 20e-9               # the varactor gates' 21 kohm settle in about 20 ns
+OFFSET_STOP = 30e-9
+
+
+def probe_deck(corner, code, control, name):
+    """The oscillator at its operating point: each bias node's impedance
+    (.ac with a unit current into that node alone) and its noise density
+    (one .noise for each node's output)."""
+    probes = "\n".join(f"iprobe_{node} 0 {net} dc 0 ac 0" for node, net in BIAS_NODES.items())
+    lines = ["op"]
+    for node, net in BIAS_NODES.items():
+        lines += [f"alter @iprobe_{node}[acmag] = 1",
+                  "ac dec 10 1 100meg",
+                  f"wrdata {name}.impedance_{node} mag(v({net}))",
+                  f"alter @iprobe_{node}[acmag] = 0",
+                  "destroy all"]
+    # ngspice names the k-th noise run's spectrum noise(2k - 1)
+    for count, (node, net) in enumerate(BIAS_NODES.items()):
+        lines += [f"noise v({net}) iprobe_{node} dec 10 1k 100meg",
+                  f"wrdata {name}.density_{node} noise{2 * count + 1}.onoise_spectrum"]
+    return f"""bias node impedance and noise code {code} control {control}
+{corner.includes()}
+{osc.circuit(code, control, kick=False)}
+{probes}
+.control
+{chr(10).join(lines)}
+echo "probe_done = 1"
+.endc
+.end
+"""
+
+
+def read_probes(folder, name):
+    """Impedance magnitude (ohm) and noise density (V^2/Hz) of every bias
+    node, each as (frequency, values)."""
+    impedance, density = {}, {}
+    for node in BIAS_NODES:
+        table = read_table(Path(folder) / f"{name}.impedance_{node}", ["impedance"])
+        if not (np.all(np.isfinite(table["impedance"])) and np.all(table["impedance"] > 0)):
+            raise SimulationError(f"{name}: the impedance of {node} is not positive")
+        impedance[node] = (table["time"], table["impedance"])
+        density[node] = noise_table(Path(folder) / f"{name}.density_{node}")
+    return impedance, density
+
+
+def impedance_at(impedance, frequency):
+    """|Z| (ohm) of one node at `frequency`, 0 for DC (the sweep's first point)."""
+    points, values = impedance
+    if frequency <= 0:
+        return float(values[0])
+    return float(np.exp(np.interp(np.log(frequency), np.log(points), np.log(values))))
+
+
+def with_ripple(circuit, size=RIPPLE_SIZE, frequency=RIPPLE_TONE):
+    """The oscillator circuit with a sine of `size` (V peak) on its supply
+    and on every code source that is on. The register drives the code lines
+    from its rail through the code_filter cell, and the enables ride with
+    the supply too, as in the static pushing run."""
+    ripple = f" sin({{vdd}} {size:.4g} {frequency:.6e})"
+    circuit, count = re.subn(r"^(vsupply vdd 0 dc \{vdd\})$", r"\1" + ripple, circuit,
+                             flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("ripple: the oscillator circuit has no vsupply line at {vdd}")
+    circuit = re.sub(r"^(v(?:biasenable|enable) \S+ 0 dc \{vdd\})$", r"\1" + ripple, circuit,
+                     flags=re.MULTILINE)
+    return re.sub(r"^(vcode\d+ code_in\d+ 0 dc \{vdd\})$", r"\1" + ripple, circuit,
+                  flags=re.MULTILINE)
+
+
+def tone_deck(corner, code, control, impedance, name):
+    """One transient of the oscillator with the supply ripple and the bias
+    nodes' tones, each current sized from the node's impedance to give
+    BIAS_SWING there. Writes the tank, the supply and every bias node."""
+    sources = []
+    for node, net in BIAS_NODES.items():
+        for index, tone in enumerate(BIAS_TONES[node]):
+            current = BIAS_SWING[node] / impedance_at(impedance[node], tone)
+            sources.append(f"itone_{node}_{index} 0 {net} dc 0 sin(0 {current:.4e} {tone:.6e})")
+    nets = " ".join(f"v({net})" for net in BIAS_NODES.values())
+    stop = TONE_SETTLE + TONE_RECORD
+    return f"""bias node tones code {code} control {control}
+{corner.includes()}
+{with_ripple(osc.circuit(code, control))}
+{chr(10).join(sources)}
+.options method=trap
+.save v(open_p) v(open_n) v(vdd) {nets}
+.control
+tran 4p {stop:.4e} 0 {TONE_STEP:.4e}
+wrdata {name}.tones v(open_p)-v(open_n) v(vdd) {nets}
+echo "tones_done = 1"
+.endc
+.end
+"""
+
+
+def offset_deck(corner, code, control, impedance, name):
+    """Point 0 at rest, then point k with a DC current into the k-th bias
+    node alone, sized for OFFSET_SIZE there. Each point starts from its own
+    operating point, so the filtered nodes begin at their new level."""
+    sources = "\n".join(f"ioffset_{node} 0 {net} dc 0" for node, net in BIAS_NODES.items())
+    nets = " ".join(f"v({net})" for net in BIAS_NODES.values())
+    lines = []
+    for index, node in enumerate((None,) + tuple(BIAS_NODES)):
+        if node:
+            current = OFFSET_SIZE / impedance_at(impedance[node], 0)
+            lines.append(f"alter ioffset_{node} dc = {current:.4e}")
+        lines += [f"tran 4p {OFFSET_STOP:.4e} 0 {TONE_STEP:.4e}",
+                  f"wrdata {name}_{index}.offset v(open_p)-v(open_n) {nets}",
+                  "destroy all"]
+        if node:
+            lines.append(f"alter ioffset_{node} dc = 0")
+    return f"""bias node offsets code {code} control {control}
+{corner.includes()}
+{osc.circuit(code, control)}
+{sources}
+.options method=trap
+.save v(open_p) v(open_n) {nets}
+.control
+{chr(10).join(lines)}
+echo "offsets_done = 1"
+.endc
+.end
+"""
+
+
+@dataclass
+class ToneReading:
+    """One bias node at one of its tones: the node's complex amplitude (V),
+    the tank's frequency deviation (Hz) and their ratio (Hz/V)."""
+    swing: complex
+    deviation: complex
+
+    @property
+    def sensitivity(self):
+        return self.deviation / self.swing
+
+
+def tone_sensitivities(time, tank, records, tones, quiet=(), least=NODE_LEAST):
+    """Sensitivity of each node at each of its own tones.
+
+    records maps each node to its voltage on `time`, tones each node to its
+    tones (Hz). The tank's frequency, cycle by cycle, and every record are
+    fitted to all the tones at once (and to the quiet ones, which no node
+    carries). Returns ({node: {tone: ToneReading}}, {node: {tone: complex
+    amplitude (V)}} at every tone, {quiet tone: deviation (Hz)}). Raises
+    ValueError for garbled samples, a tone given twice, a node without a
+    record, or a node whose own tone is below `least` (V)."""
+    every = [float(tone) for node in tones for tone in tones[node]]
+    everything = every + [float(tone) for tone in quiet]
+    if not every:
+        raise ValueError("no tones given")
+    if len(set(everything)) != len(everything):
+        raise ValueError("a tone is given twice")
+    missing = [node for node in tones if node not in records]
+    if missing:
+        raise ValueError(f"no record of {', '.join(missing)}")
+
+    middle, frequency = measure.cycle_frequencies(time, tank)
+    deviation = measure.tone_amplitudes(middle, frequency, everything)
+    readings, swings = {}, {}
+    for node, own in tones.items():
+        swings[node] = measure.tone_amplitudes(time, records[node], everything)
+        readings[node] = {}
+        for tone in own:
+            swing = swings[node][float(tone)]
+            if not abs(swing) >= least:
+                raise ValueError(f"{node} does not move at {tone / 1e6:.2f} MHz "
+                                 f"({abs(swing) * 1e3:.3g} mV)")
+            readings[node][float(tone)] = ToneReading(swing, deviation[float(tone)])
+    return readings, swings, {float(tone): deviation[float(tone)] for tone in quiet}
+
+
+def offset_sensitivity(rest, moved, least=NODE_LEAST):
+    """Sensitivity (Hz/V) from two settled points, each (frequency, node
+    voltage). Raises ValueError when the node moved less than `least`."""
+    (frequency_rest, voltage_rest), (frequency_moved, voltage_moved) = rest, moved
+    values = np.array([frequency_rest, voltage_rest, frequency_moved, voltage_moved], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("an offset point holds NaN or infinite values")
+    step = voltage_moved - voltage_rest
+    if not abs(step) >= least:
+        raise ValueError(f"the node moved {step * 1e3:.3g} mV")
+    return float((frequency_moved - frequency_rest) / step)
+
+
+def sensitivity_curve(dc, tones, low=GRID[0]):
+    """|K(f)| (Hz/V) from the DC sensitivity and the tones' {tone: complex
+    K}, interpolated in log frequency. The DC value stands at `low`, the
+    budget's lowest frequency, and the highest tone's value holds above it."""
+    if not np.isfinite(dc):
+        raise ValueError("the DC sensitivity is not finite")
+    if not tones:
+        raise ValueError("no tone sensitivities")
+    points = sorted((float(tone), abs(value)) for tone, value in tones.items())
+    frequency = np.array([low] + [tone for tone, _ in points])
+    magnitude = np.array([abs(dc)] + [value for _, value in points])
+    if not (np.all(np.isfinite(magnitude)) and np.all(np.diff(frequency) > 0)):
+        raise ValueError(f"tones must be finite and lie above {low:g} Hz")
+
+    def curve(f):
+        return np.interp(np.log(np.asarray(f, dtype=float)), np.log(frequency), magnitude)
+    return curve
+
+
+def bias_line(frequency, density, dc, tones):
+    """Free-running phase noise (rad^2/Hz, one-sided) of one bias node of
+    noise density `density` (V^2/Hz on `frequency`): a frequency deviation
+    K v has phase 2 pi K v / (2 pi f), so S_phi(f) = S_v(f) |K(f)|^2 / f^2."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise ValueError("the noise density must be positive and finite")
+    curve = sensitivity_curve(dc, tones)
+
+    def line(f):
+        f = np.asarray(f, dtype=float)
+        psd = np.exp(np.interp(np.log(f), np.log(frequency), np.log(density)))
+        return psd * curve(f) ** 2 / f ** 2
+    return line
+
+
+def read_tones(folder, name):
+    """Sensitivities at every tone, node swings and the supply pushing from
+    the tone run."""
+    columns = ["tank", "supply"] + list(BIAS_NODES)
+    table = increasing(read_table(Path(folder) / f"{name}.tones", columns))
+    keep = table["time"] >= TONE_SETTLE
+    time = table["time"][keep]
+    records = {node: table[node][keep] for node in BIAS_NODES}
+    records["supply"] = table["supply"][keep]
+    tones = dict(BIAS_TONES, supply=(RIPPLE_TONE,))
+    try:
+        return tone_sensitivities(time, table["tank"][keep], records, tones, QUIET_TONES)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from error
+
+
+def read_offsets(folder, name):
+    """DC sensitivity (Hz/V) of every bias node from the offset runs."""
+    columns = ["tank"] + list(BIAS_NODES)
+    points = []
+    for index in range(len(BIAS_NODES) + 1):
+        table = increasing(read_table(Path(folder) / f"{name}_{index}.offset", columns))
+        keep = table["time"] >= OFFSET_SETTLE
+        try:
+            rises = measure.crossings(table["time"][keep], table["tank"][keep], 0.0,
+                                      rising=True, minimum=10)
+        except ValueError as error:
+            raise SimulationError(f"{name}_{index}: {error}") from error
+        frequency = (len(rises) - 1) / (rises[-1] - rises[0])
+        points.append((frequency, {node: float(np.mean(table[node][keep])) for node in BIAS_NODES}))
+    rest_frequency, rest = points[0]
+    result = {}
+    for (frequency, moved), node in zip(points[1:], BIAS_NODES):
+        try:
+            result[node] = offset_sensitivity((rest_frequency, rest[node]),
+                                              (frequency, moved[node]))
+        except ValueError as error:
+            raise SimulationError(f"{name}: {node}: {error}") from error
+    return result, rest_frequency
+
+
+@dataclass
+class BiasReadings:
+    """Every bias node's sensitivity (Hz/V) at DC and at its tones, its
+    noise density, and the supply pushing at RIPPLE_TONE from the same
+    tone run."""
+    dc: dict                        # node: Hz/V, signed
+    tones: dict                     # node: {tone: ToneReading}
+    swings: dict                    # node: {tone: complex V}, every tone
+    density: dict                   # node: (frequency, V^2/Hz)
+    pushing: complex                # Hz/V at RIPPLE_TONE
+    floor: dict                     # quiet tone: deviation (Hz)
+    kick: float = float("nan")      # feed gate, Hz/V, from the ISF
+
+    def sensitivity(self, node, frequency):
+        """|K| (Hz/V) at `frequency`, interpolated as in the budget."""
+        tones = {tone: reading.sensitivity for tone, reading in self.tones[node].items()}
+        return float(sensitivity_curve(self.dc[node], tones)(frequency))
+
+    def highest(self, node):
+        """|K| (Hz/V) at the node's highest tone."""
+        return abs(self.tones[node][max(self.tones[node])].sensitivity)
+
+    def filter_response(self, tone):
+        """Feed gate over mirror at one of the mirror's tones (complex)."""
+        return self.swings["feed_gate"][tone] / self.swings["mirror"][tone]
+
+    def lines(self):
+        result = {}
+        for node, name in BIAS_LINES.items():
+            tones = {tone: reading.sensitivity for tone, reading in self.tones[node].items()}
+            result[name] = bias_line(*self.density[node], self.dc[node], tones)
+        return result
+
+    def table(self):
+        rows = ["bias node sensitivity, |K| in MHz/V and phase at each tone (node swing)",
+                f"{'node':<15}{'DC':>9}  tones"]
+        for node in BIAS_NODES:
+            cells = [f"{tone / 1e6:5.1f} MHz {abs(reading.sensitivity) / 1e6:7.1f} "
+                     f"{np.degrees(np.angle(reading.sensitivity)):+5.0f} deg "
+                     f"({abs(reading.swing) * 1e3:.2f} mV)"
+                     for tone, reading in sorted(self.tones[node].items())]
+            rows.append(f"{node:<15}{self.dc[node] / 1e6:+9.1f}  " + "   ".join(cells))
+        rows.append(f"feed gate at 10 MHz {self.sensitivity('feed_gate', 10e6) / 1e6:.1f} MHz/V "
+                    f"(interpolated), from the kicks {self.kick / 1e6:+.1f} MHz/V")
+        for tone in sorted(self.tones["mirror"]):
+            response = self.filter_response(tone)
+            expected = self.sensitivity("feed_gate", tone) * abs(response)
+            rows.append(f"mirror at {tone / 1e6:.1f} MHz: "
+                        f"{abs(self.tones['mirror'][tone].sensitivity) / 1e6:.2f} MHz/V, "
+                        f"feed gate x filter {expected / 1e6:.2f} MHz/V "
+                        f"(filter {abs(response):.4f})")
+        rows.append(f"supply at {RIPPLE_TONE / 1e6:.0f} MHz: {abs(self.pushing) / 1e6:.1f} MHz/V "
+                    f"{np.degrees(np.angle(self.pushing)):+.0f} deg")
+        rows.append("deviation floor (empty tones): " + ", ".join(
+            f"{abs(value) / 1e3:.1f} kHz at {tone / 1e6:.1f} MHz"
+            for tone, value in sorted(self.floor.items())))
+        return "\n".join(rows)
+
+
+# ----------------------------------------------------------------------------
+# Pump, reference buffer and divider path
 # ----------------------------------------------------------------------------
 
 PUMP_STATES = {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}
@@ -310,12 +689,9 @@ cout_n cml_n 0 16f
 
 def path_deck(corner, carrier, trim, name):
     """.noise at the operating points of the pump (idle, up, down), of the
-    core's tail gate, of the reference buffer's first stage and of the CML
-    buffer into the divider.
-
-    The core's coil ends are tied to ground, which is what the coil is at
-    DC and below 100 MHz (under 2 ohm), so that the tail gate has an
-    operating point that .noise can find."""
+    reference buffer's first stage and of the CML buffer into the divider.
+    The core loads ibias_vco with its coil ends tied to ground, which is
+    what the coil is at DC."""
     supply = corner.vdd
     trim_lines = "\n".join(f"vtrim{bit} trim_source{bit} 0 dc {supply if (trim >> bit) & 1 else 0}"
                            f"\nrtrim{bit} trim_source{bit} trim{bit} 1k" for bit in range(4))
@@ -325,15 +701,14 @@ def path_deck(corner, carrier, trim, name):
     for state, (up, down) in PUMP_STATES.items():
         analyses.append((f"alter vup dc = {supply * up}\nalter vdown dc = {supply * down}",
                          "v(vctrl) itest dec 10 1k 100meg", f"pump_{state}", "inoise_spectrum"))
-    analyses += [("", "v(xcore.feed_gate) itest dec 10 1k 100meg", "tail", "onoise_spectrum"),
-                 ("", "v(xref.stage1) vref dec 10 1k 100g", "reference", "onoise_spectrum"),
+    analyses += [("", "v(xref.stage1) vref dec 10 1k 100g", "reference", "onoise_spectrum"),
                  ("", "v(cml_p, cml_n) vtank_p dec 10 1k 100g", "buffer", "onoise_spectrum")]
     lines = []
     for count, (setup, analysis, suffix, vector) in enumerate(analyses):
         lines += [setup, f"noise {analysis}",
                   f"wrdata {name}.{suffix} noise{2 * count + 1}.{vector}"]
     control = "\n".join(lines)
-    return f"""pump, tail, reference and divider path noise
+    return f"""pump, reference and divider path noise
 {corner.includes()}
 .include {ROOT}/cells/divider.sp
 {path_blocks(corner, carrier)}
@@ -351,7 +726,7 @@ lhold hold vctrl 1k
 cload vctrl 0 10p
 itest 0 vctrl dc 0 ac 1
 
-* core with its coil ends at ground
+* core as the load of ibias_vco
 xcore 0 0 ibias_vco vdd vdd 0 vco_core
 
 * rshunt puts 10 Gohm on every node: the dynamic divider has no DC state
@@ -433,9 +808,9 @@ def device_cycle(folder, name, isf, tank_time, tank):
     return phase, cycle
 
 
-def oscillator_lines(isf, phase, cycle, tank_current_psd, tail_frequency, tail_psd):
-    """Free-running phase noise (rad^2/Hz, one-sided) of each oscillator
-    source, as functions of offset frequency.
+def oscillator_lines(isf, phase, cycle, tank_current_psd):
+    """Free-running phase noise (rad^2/Hz, one-sided) of each source that
+    enters at the tank, as functions of offset frequency.
 
     A white current of one-sided density S(x) at a node of ISF h(x) gives
     S_phi(f) = <h^2 S> / (2 pi f)^2. The slow (flicker) part of a
@@ -446,8 +821,8 @@ def oscillator_lines(isf, phase, cycle, tank_current_psd, tail_frequency, tail_p
     off, is a differential current with ISF h(x) - h(x + 1/2). It enters
     at the coil ends, which the blocking capacitors tie to the drains
     (about 5 ohm at the carrier), so the drain's ISF stands for theirs, and
-    it is taken at rest, not over the swing. The tail gate's noise drives
-    both feeds at once, through their gm over the cycle."""
+    it is taken at rest, not over the swing. The bias nodes' lines come
+    from BiasReadings.lines."""
     h = isf(phase)
     h_other = isf(phase + 0.5)
     omega = lambda f: (2 * np.pi * np.asarray(f, dtype=float)) ** 2     # noqa: E731
@@ -456,20 +831,23 @@ def oscillator_lines(isf, phase, cycle, tank_current_psd, tail_frequency, tail_p
     pair_flicker = 2 * np.mean(h * np.sqrt(np.maximum(cycle["pair_sfl"], 0))) ** 2
     feed_flicker = 2 * np.mean(h * np.sqrt(np.maximum(cycle["feed_sfl"], 0))) ** 2
     tank_white = np.mean((h - h_other) ** 2) * tank_current_psd
-    tail_gain = (2 * np.mean(h * cycle["feed_gm"])) ** 2
-
-    def tail(f):
-        f = np.asarray(f, dtype=float)
-        psd = np.exp(np.interp(np.log(f), np.log(tail_frequency), np.log(tail_psd)))
-        return tail_gain * psd / omega(f)
-
     return {
         "osc_tank": lambda f: tank_white / omega(f),
         "osc_pair": lambda f: pair_white / omega(f),
         "osc_feed": lambda f: feed_white / omega(f),
         "osc_flicker": lambda f: (pair_flicker + feed_flicker) / np.asarray(f) / omega(f),
-        "osc_tail_bias": tail,
     }
+
+
+def kick_sensitivity(isf, phase, cycle):
+    """Feed gate sensitivity (Hz/V) that the kicks imply.
+
+    A rise dv of the feed gate takes gm dv from each feed's drain current,
+    which the ISF turns into phase within the cycle. Both feeds count, the
+    n side being the p side half a cycle later. This misses whatever acts
+    through the amplitude over many cycles, and is printed only beside the
+    measured sensitivity."""
+    return float(-2 * np.mean(isf(phase) * cycle["feed_gm"]) / (2 * np.pi))
 
 
 def edge_timing_psd(frequency, voltage_psd, slew, rate=REFERENCE, grid=GRID):
@@ -519,12 +897,10 @@ def shifted_edges(reference, edges, period=None):
 
 @dataclass
 class PathReadings:
-    """Noise densities of the pump, tail gate, reference buffer and CML
-    buffer, and the edges' slews, delays and the PFD's reset width."""
+    """Noise densities of the pump, reference buffer and CML buffer, and
+    the edges' slews, delays and the PFD's reset width."""
     pump_psd: dict
     pump_frequency: np.ndarray
-    tail_frequency: np.ndarray
-    tail_psd: np.ndarray
     reference_timing: np.ndarray
     divider_timing: np.ndarray
     reset_width: float
@@ -598,13 +974,11 @@ def read_path(folder, name, supplies, carrier):
     pump = {}
     for state in PUMP_STATES:
         frequency, pump[state] = noise_table(folder / f"{name}_path.pump_{state}")
-    tail_frequency, tail_psd = noise_table(folder / f"{name}_path.tail")
     reference_frequency, reference_psd = noise_table(folder / f"{name}_path.reference")
     buffer_frequency, buffer_psd = noise_table(folder / f"{name}_path.buffer")
     slews, delays, reset_width = read_delays(folder, f"{name}_delay", supplies, carrier)
     return PathReadings(
         pump_psd=pump, pump_frequency=frequency,
-        tail_frequency=tail_frequency, tail_psd=tail_psd,
         reference_timing=edge_timing_psd(reference_frequency, reference_psd,
                                          slews["reference"]),
         divider_timing=edge_timing_psd(buffer_frequency, buffer_psd, slews["buffer"]),
@@ -632,6 +1006,7 @@ class Sources:
     reset_width: float
     isf: Sensitivity
     path: PathReadings
+    bias: BiasReadings = None
     notes: dict = field(default_factory=dict)
 
 
@@ -658,43 +1033,72 @@ def pump_average(path, bleed, reset_width, grid=GRID):
 
 def measure_sources(corner, code, control, pump_current, mismatch, bleed, trim=8,
                     name="noise"):
-    """Run the oscillator and path decks in corner.folder and gather the
-    sources. code and control pick the band and tuning voltage (V),
-    pump_current (A), mismatch (signed up-down difference over their mean)
-    and bleed (offset over pump current, both fractions) come from the pump
-    bench at the same corner, and trim is the pump's trim code. Three
-    ngspice runs: the oscillator's first (about 1.8 CPU-minutes), then the
-    path's noise and delays (0.2 and 1 CPU-minute) side by side. The delay
+    """Run the oscillator, bias node and path decks in corner.folder and
+    gather the sources. code and control pick the band and tuning voltage
+    (V), pump_current (A), mismatch (signed up-down difference over their
+    mean) and bleed (offset over pump current, both fractions) come from the
+    pump bench at the same corner, and trim is the pump's trim code.
+
+    Six ngspice runs on DIETAPLINE_JOBS workers: the kicked oscillator
+    (about 1.8 CPU-minutes), the bias nodes' impedance and noise (a few
+    seconds), their tone run (about 2.3) and offset runs (about 0.8), then
+    the path's noise and delays (0.2 and 1), which need the carrier. The delay
     runs have a netlist of their own, because the pump and the core in the
     path's netlist made each transient five to nine times slower."""
     folder = corner.folder
-    figures = run_deck(oscillator_deck(corner, code, control, f"{name}_osc"), folder,
-                       f"{name}_osc", expect=["osc_period", "osc_start", "osc_spacing",
-                                              "osc_partner", "osc_noise_done"])
-    table = read_table(folder / f"{name}_osc.tank", ["tank"])
-    isf = sensitivity_from_kicks(table["time"], table["tank"], figures["osc_period"],
-                                 figures["osc_start"], figures["osc_spacing"],
-                                 figures["osc_partner"])
-    carrier = 1 / isf.period
+    workers = int(os.environ.get("DIETAPLINE_JOBS", "1"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        oscillator_job = pool.submit(
+            run_deck, oscillator_deck(corner, code, control, f"{name}_osc"), folder,
+            f"{name}_osc", ["osc_period", "osc_start", "osc_spacing", "osc_partner",
+                            "osc_noise_done"])
+        pool.submit(run_deck, probe_deck(corner, code, control, f"{name}_probe"), folder,
+                    f"{name}_probe", ["probe_done"]).result()
+        impedance, density = read_probes(folder, f"{name}_probe")
+        bias_jobs = [
+            pool.submit(run_deck, tone_deck(corner, code, control, impedance, f"{name}_tones"),
+                        folder, f"{name}_tones", ["tones_done"]),
+            pool.submit(run_deck, offset_deck(corner, code, control, impedance,
+                                              f"{name}_offsets"),
+                        folder, f"{name}_offsets", ["offsets_done"])]
+
+        figures = oscillator_job.result()
+        table = read_table(folder / f"{name}_osc.tank", ["tank"])
+        isf = sensitivity_from_kicks(table["time"], table["tank"], figures["osc_period"],
+                                     figures["osc_start"], figures["osc_spacing"],
+                                     figures["osc_partner"])
+        carrier = 1 / isf.period
+        path_jobs = [
+            pool.submit(run_deck, path_deck(corner, carrier, trim, f"{name}_path"), folder,
+                        f"{name}_path", ["path_done"]),
+            pool.submit(run_deck, delay_deck(corner, carrier, f"{name}_delay"), folder,
+                        f"{name}_delay", ["delay_done"])]
+        for job in bias_jobs + path_jobs:
+            job.result()
+
     phase, cycle = device_cycle(folder, f"{name}_osc", isf, table["time"], table["tank"])
     tank_frequency, tank_psd = noise_table(folder / f"{name}_osc.tanknoise")
     tank_current = float(np.interp(carrier, tank_frequency, tank_psd))
-
-    run_many([(path_deck(corner, carrier, trim, f"{name}_path"), folder, f"{name}_path",
-               ["path_done"]),
-              (delay_deck(corner, carrier, f"{name}_delay"), folder, f"{name}_delay",
-               ["delay_done"])])
     supplies = [corner.vdd - PUSH_STEP, corner.vdd, corner.vdd + PUSH_STEP]
     path = read_path(folder, name, supplies, carrier)
 
-    lines = oscillator_lines(isf, phase, cycle, tank_current, path.tail_frequency,
-                             path.tail_psd)
+    readings, swings, floor = read_tones(folder, f"{name}_tones")
+    dc, rest_frequency = read_offsets(folder, f"{name}_offsets")
+    supply = readings.pop("supply")
+    swings.pop("supply")
+    bias = BiasReadings(dc=dc, tones=readings, swings=swings, density=density,
+                        pushing=supply[RIPPLE_TONE].sensitivity, floor=floor,
+                        kick=kick_sensitivity(isf, phase, cycle))
+
+    lines = oscillator_lines(isf, phase, cycle, tank_current)
+    lines.update(bias.lines())
     h = isf(phase)
     notes = {"isf_rms": float(np.sqrt(np.mean(h ** 2))), "isf_mean": float(np.mean(h)),
              "tank_current_psd": tank_current,
              "pair_sid_mean": float(np.mean(cycle["pair_sid"])),
              "feed_sid_mean": float(np.mean(cycle["feed_sid"])),
-             "reset_width": path.reset_width}
+             "reset_width": path.reset_width,
+             "offset_rest_frequency": rest_frequency}
     notes.update({f"slew_{key}": value for key, value in path.slews.items()})
     notes.update({f"delay_{key}": value for key, value in path.delays.items()})
     return Sources(corner=corner.name, temperature=corner.temp, carrier=carrier,
@@ -703,7 +1107,7 @@ def measure_sources(corner, code, control, pump_current, mismatch, bleed, trim=8
                    reference_timing=path.reference_timing,
                    divider_timing=path.divider_timing,
                    pump_current=pump_current, mismatch=mismatch, bleed=bleed,
-                   reset_width=path.reset_width, isf=isf, path=path, notes=notes)
+                   reset_width=path.reset_width, isf=isf, path=path, bias=bias, notes=notes)
 
 
 # ----------------------------------------------------------------------------
@@ -846,7 +1250,8 @@ def folding_psd(loop, mismatch, bleed, reset_width, grid=GRID, cycles=1 << 16):
 
 # Lines of the architecture's jitter budget, and the sources in each
 GROUPS = {
-    "oscillator": ("osc_tank", "osc_pair", "osc_feed", "osc_flicker", "osc_tail_bias"),
+    "oscillator": ("osc_tank", "osc_pair", "osc_feed", "osc_flicker",
+                   "osc_feed_gate", "osc_cascode_gate", "osc_varactor_bias"),
     "mash": ("mash",),
     "pump": ("pump", "pump_folding"),
     "filter": ("R1", "R3"),
@@ -874,11 +1279,11 @@ class Budget:
         return float(np.sqrt(sum(self.jitter_ps[name] ** 2 for name in GROUPS[group])))
 
     def table(self):
-        rows = [f"{'source':<16}{'jitter ps':>10}"]
+        rows = [f"{'source':<21}{'jitter ps':>10}"]
         for group, names in GROUPS.items():
-            rows.append(f"{group:<16}{self.group_ps(group):10.4f}   budget {BUDGET_PS[group]:.2f}")
-            rows += [f"  {name:<14}{self.jitter_ps[name]:10.4f}" for name in names]
-        rows.append(f"{'total':<16}{self.total_ps:10.4f}   limit 1.50")
+            rows.append(f"{group:<21}{self.group_ps(group):10.4f}   budget {BUDGET_PS[group]:.2f}")
+            rows += [f"  {name:<19}{self.jitter_ps[name]:10.4f}" for name in names]
+        rows.append(f"{'total':<21}{self.total_ps:10.4f}   limit 1.50")
         return "\n".join(rows)
 
 

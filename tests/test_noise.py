@@ -90,8 +90,7 @@ def test_resistor_noise_of_an_lc_tank_matches_leeson():
     phase = np.arange(256) / 256
     cycle = {"pair_sid": np.full(256, 2 * KT / resistance), "pair_sfl": np.zeros(256),
              "feed_sid": np.zeros(256), "feed_sfl": np.zeros(256), "feed_gm": np.zeros(256)}
-    lines = noise.oscillator_lines(isf, phase, cycle, 0.0, np.array([1e3, 1e9]),
-                                   np.array([1e-18, 1e-18]))
+    lines = noise.oscillator_lines(isf, phase, cycle, 0.0)
     offset = 1e6
     leeson = KT / (resistance * capacitance ** 2 * amplitude ** 2 * (2 * np.pi * offset) ** 2)
     assert lines["osc_pair"](offset) == pytest.approx(2 * leeson, rel=1e-6)
@@ -106,10 +105,141 @@ def test_differential_tank_noise_uses_both_sides():
     zero = np.zeros(256)
     cycle = {"pair_sid": zero, "pair_sfl": zero, "feed_sid": zero, "feed_sfl": zero,
              "feed_gm": zero}
-    lines = noise.oscillator_lines(isf, phase, cycle, 1e-23, np.array([1e3, 1e9]),
-                                   np.array([1e-18, 1e-18]))
+    lines = noise.oscillator_lines(isf, phase, cycle, 1e-23)
     expected = 4 * 0.5 * 1e24 * 1e-23 / (2 * np.pi * 1e6) ** 2
     assert lines["osc_tank"](1e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_kicks_imply_a_feed_gate_sensitivity_of_the_right_sign():
+    # h = 1e12 rad/C at every phase and gm = 5 mS on each feed: a gate rise
+    # of 1 V takes 5 mA from each drain, -2 x 5e-3 x 1e12 rad/s in all
+    isf = noise.Sensitivity(PERIOD, 0.0, np.array([1e12]), np.zeros(0), np.zeros(0),
+                            np.zeros(0))
+    phase = np.arange(256) / 256
+    cycle = {"feed_gm": np.full(256, 5e-3)}
+    assert noise.kick_sensitivity(isf, phase, cycle) == pytest.approx(
+        -2 * 5e-3 * 1e12 / (2 * np.pi), rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Bias nodes: sensitivity reader and lines
+# ----------------------------------------------------------------------------
+
+CARRIER = 2.96e9
+
+
+def bias_record(nodes, duration=0.4e-6, samples_per_cycle=50):
+    """A unit tank sine whose frequency moves by K v(t) for every node, with
+    v(t) = size sin(2 pi f t + lead) for each of its (f, size, lead) tones.
+    nodes maps a name to (K in Hz/V, complex allowed, and its tones).
+    Returns the time, the tank and each node's voltage."""
+    time = np.arange(0.0, duration, 1.0 / (CARRIER * samples_per_cycle))
+    phase = CARRIER * time
+    records = {}
+    for name, (gain, tones) in nodes.items():
+        records[name] = np.zeros_like(time)
+        for tone, size, lead in tones:
+            records[name] += size * np.sin(2 * np.pi * tone * time + lead)
+            # the deviation |K| size sin(2 pi f t + lead + arg K), integrated
+            angle = lead + np.angle(gain)
+            phase += abs(gain) * size / (2 * np.pi * tone) * (
+                np.cos(angle) - np.cos(2 * np.pi * tone * time + angle))
+    return time, np.sin(2 * np.pi * phase + 0.3), records
+
+
+@pytest.mark.parametrize("gain", [300e6 * np.exp(-0.9j), -200e6, 45e6 * np.exp(2.0j)])
+def test_sensitivity_reader_returns_k_with_sign_and_phase(gain):
+    time, tank, records = bias_record({"feed_gate": (gain, [(5e6, 1.5e-3, 0.7)])})
+    readings, swings, _ = noise.tone_sensitivities(time, tank, records,
+                                                   {"feed_gate": (5e6,)})
+    reading = readings["feed_gate"][5e6]
+    assert abs(reading.swing) == pytest.approx(1.5e-3, rel=1e-3)
+    assert np.angle(reading.swing) == pytest.approx(0.7, abs=1e-3)
+    assert abs(reading.sensitivity) == pytest.approx(abs(gain), rel=0.01)
+    assert np.angle(reading.sensitivity / gain) == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sensitivity_reader_takes_two_nodes_in_either_order(reverse):
+    nodes = {"feed_gate": (350e6, [(5e6, 1e-3, 0.0), (12.5e6, 1e-3, 1.0)]),
+             "varactor_bias": (-200e6 * np.exp(-0.5j), [(2.5e6, 2e-3, 0.3), (15e6, 2e-3, 0.0)])}
+    time, tank, records = bias_record(nodes)
+    tones = {name: tuple(tone for tone, _, _ in spec[1]) for name, spec in nodes.items()}
+    if reverse:
+        tones = {name: own[::-1] for name, own in reversed(list(tones.items()))}
+    readings, _, quiet = noise.tone_sensitivities(time, tank, records, tones, quiet=(30e6,))
+    for name, (gain, spec) in nodes.items():
+        for tone, _, _ in spec:
+            assert readings[name][tone].sensitivity == pytest.approx(gain, rel=0.01)
+    assert abs(quiet[30e6]) < 0.01 * 350e6 * 1e-3
+
+
+def test_sensitivity_reader_rejects_garbled_input():
+    nodes = {"feed_gate": (350e6, [(5e6, 1e-3, 0.0)])}
+    time, tank, records = bias_record(nodes)
+    tones = {"feed_gate": (5e6,)}
+    broken = tank.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        noise.tone_sensitivities(time, broken, records, tones)
+    # a tone that the node does not carry
+    with pytest.raises(ValueError, match="does not move"):
+        noise.tone_sensitivities(time, tank, records, {"feed_gate": (5e6, 17.5e6)})
+    # a node record that does not move
+    with pytest.raises(ValueError, match="does not move"):
+        noise.tone_sensitivities(time, tank, {"feed_gate": np.full_like(time, 0.61)}, tones)
+    with pytest.raises(ValueError):
+        noise.tone_sensitivities(time, tank, {}, tones)
+    with pytest.raises(ValueError):
+        noise.tone_sensitivities(time, tank, records, {"feed_gate": (5e6,), "mirror": (5e6,)})
+    with pytest.raises(ValueError):
+        noise.offset_sensitivity((2.96e9, 0.61), (2.9607e9, 0.61 + 1e-5))
+    with pytest.raises(ValueError):
+        noise.offset_sensitivity((2.96e9, 0.61), (np.nan, 0.612))
+
+
+def test_offset_sensitivity_keeps_its_sign():
+    assert noise.offset_sensitivity((2.96e9, 0.70), (2.96e9 - 0.4e6, 0.702)) == pytest.approx(
+        -200e6)
+
+
+def test_bias_line_against_a_hand_computed_value():
+    # 1e-14 V^2/Hz through 100 MHz/V: 1e-14 x 1e16 / (1e6)^2 = 1e-10 rad^2/Hz
+    frequency = np.logspace(3, 8, 51)
+    density = np.full(51, 1e-14)
+    line = noise.bias_line(frequency, density, 100e6, {10e6: 100e6 * np.exp(-1j)})
+    assert line(1e6) == pytest.approx(1e-10, rel=1e-9)
+
+    # |K| halfway in log frequency between DC at 1 kHz and the tone at 1 MHz,
+    # and held at the tone's value above it
+    line = noise.bias_line(frequency, density, -100e6, {1e6: 400e6 * np.exp(1j)})
+    middle = np.sqrt(1e3 * 1e6)
+    assert line(middle) == pytest.approx(1e-14 * 250e6 ** 2 / middle ** 2, rel=1e-9)
+    assert line(10e6) == pytest.approx(1e-14 * 400e6 ** 2 / 10e6 ** 2, rel=1e-9)
+    assert line(500.0) == pytest.approx(1e-14 * 100e6 ** 2 / 500.0 ** 2, rel=1e-9)
+
+
+def test_bias_line_rejects_garbled_input():
+    frequency = np.logspace(3, 8, 51)
+    density = np.full(51, 1e-14)
+    with pytest.raises(ValueError):
+        noise.bias_line(frequency, density, np.nan, {1e6: 1e8})
+    with pytest.raises(ValueError):
+        noise.bias_line(frequency, density, 1e8, {})
+    with pytest.raises(ValueError):
+        noise.bias_line(frequency, density, 1e8, {1e6: np.nan})
+    with pytest.raises(ValueError):
+        noise.bias_line(frequency, np.where(frequency > 1e6, 0.0, density), 1e8, {1e6: 1e8})
+
+
+def test_ripple_reaches_the_supply_and_the_lines_that_are_on():
+    from dietapline import oscillator as osc
+
+    circuit = noise.with_ripple(osc.circuit(3, 0.55))
+    rippled = [line.split()[0] for line in circuit.splitlines() if "sin({vdd}" in line]
+    assert rippled == ["vsupply", "vbiasenable", "venable", "vcode0", "vcode1", "vcode2"]
+    with pytest.raises(SimulationError):
+        noise.with_ripple("vsupply vdd 0 dc 1.2")
 
 
 # ----------------------------------------------------------------------------

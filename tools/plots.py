@@ -21,7 +21,8 @@ RUNS = ROOT / "build" / "signoff" / "dietapline" / "spec"
 IMAGES = ROOT / "doc" / "img"
 SOURCE_NAMES = {
     "osc_tank": "tank", "osc_pair": "pair", "osc_feed": "feed sources",
-    "osc_flicker": "flicker up-conversion", "osc_tail_bias": "feed bias",
+    "osc_flicker": "flicker up-conversion", "osc_feed_gate": "feed gate",
+    "osc_cascode_gate": "cascode gate", "osc_varactor_bias": "varactor bias",
     "mash": "MASH quantization", "pump": "pump", "pump_folding": "pump folding",
     "R1": "R1", "R3": "R3", "reference": "reference buffer and PFD",
     "divider": "divider and retiming",
@@ -93,15 +94,22 @@ def phase_noise(folder, caption):
     axis.semilogx(offset, data["total_dbc_hz"], color="black", linewidth=2, label="total")
     names = [name for name in data.dtype.names
              if name.endswith("_dbc_hz") and name != "total_dbc_hz" and np.max(data[name]) >= -170]
+    bias_nodes = ("osc_feed_gate", "osc_cascode_gate", "osc_varactor_bias")
     for index, name in enumerate(names):
         source = name.removesuffix("_dbc_hz")
-        axis.semilogx(offset, data[name], linewidth=1, color=plt.cm.tab20(index % 20),
-                      linestyle="-" if index < 10 else "--", label=SOURCE_NAMES.get(source, source))
+        # bias-node lines come from measured sensitivities, not from the ISF
+        if source in bias_nodes:
+            style, width = "-.", 1.6
+        else:
+            style, width = ("-" if index < 10 else "--"), 1
+        axis.semilogx(offset, data[name], linewidth=width, color=plt.cm.tab20(index % 20),
+                      linestyle=style, label=SOURCE_NAMES.get(source, source))
     axis.axvspan(10e3, 30e6, color="0.93", zorder=0)
     axis.set_ylim(-170, -70)
     axis.set_xlabel("offset from 2.96 GHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, model estimate, {caption}", fontsize=9)
+    axis.set_title(f"Phase noise by source, model estimate (bias nodes dash-dot), {caption}",
+                   fontsize=9)
     axis.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(IMAGES / "phase_noise.png")

@@ -322,10 +322,17 @@ Channel  typ   slow  fast  Unit
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient run. The phase noise and jitter are therefore estimates of the
-model bench. Each source's noise comes from .noise runs of its block (for
-the oscillator with its impulse sensitivity function) and is shaped by the
-linear loop of the highest trimmed crossover at 2.96 GHz. The phase noise
-by source at the typical corner is plotted below (model, CI run).
+model bench. Each source's noise comes from .noise runs of its block and is
+shaped by the linear loop of the highest trimmed crossover at 2.96 GHz.
+Noise that enters at the tank reaches the phase through the oscillator's
+impulse sensitivity function. Noise on the feed gate, the cascode gate and
+the varactor bias acts mostly through the amplitude and the varactors'
+AM-to-FM slope, so each of these nodes enters through its frequency
+sensitivity, measured by a DC offset and by sine tones of 2.5 to 25 MHz in
+one transient (DR-35). The figure and the table below are from the CI run
+of da52ffa, which still took the feeds' bias from the impulse sensitivity
+function. The phase noise by source at the typical corner is plotted below
+(model, CI run).
 
 .. figure:: img/phase_noise.png
    :width: 90 %
@@ -360,9 +367,12 @@ theirs.
 
 The model bench sweeps a 10 mV peak sine on the oscillator supply from
 100 kHz to 100 MHz. The oscillator's pushing at the band and control
-voltage that lock 2.96 GHz is simulated at each corner (-19.1, 56.8 and
--47.8 MHz/V at typ, slow and fast), and its phase reaches the output
-through the loop's high-pass. The difference of delay pushing between the
+voltage that lock 2.96 GHz is read at each corner from a 10 MHz, 10 mV
+sine on its supply and code lines, in the transient that holds the bias
+nodes' tones, and serves at every ripple frequency of the sweep. Its phase
+reaches the output through the loop's high-pass. The CI run of da52ffa
+below used a static step instead (-19.1, 56.8 and -47.8 MHz/V at typ,
+slow and fast). The difference of delay pushing between the
 reference and feedback sides reaches it through the loop's low-pass. The
 two are added in magnitude. The slow corner is the worst at every ripple
 frequency. The jitter is plotted below for the three corners (model, CI

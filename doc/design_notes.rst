@@ -411,6 +411,32 @@ in on transistors together.
    main lobe. The search band starts at 100 kHz, and a band that starts
    within six bins of DC is an error.
 
+8.6 Kicks missed the bias nodes
+   The kicks read the phase 8 cycles after each kick, but noise on the
+   feed gate acts mostly through the amplitude and the varactors' AM-to-FM
+   slope. At slow the kicks imply -10.6 MHz/V on the feed gate, where a
+   2 mV DC offset moves the frequency by +211 MHz/V and 1 mV tones by 233
+   to 356 MHz/V at 5 to 25 MHz. The feed gate, cascode gate and varactor
+   bias now enter the budget through these measured sensitivities and
+   their .noise densities, taken at the oscillator circuit's own operating
+   point with the coil in place (DR-35).
+
+8.7 Start transient in the tone run
+   With the tone fit starting 10 ns after the kick, the swing and the
+   varactor gates were still settling, and their transient put about
+   8 kHz of deviation into every tone (9 % on the varactor bias at
+   2.5 MHz). The fit starts at 40 ns, where the empty tones read about
+   1.5 kHz. On the previous core at slow, runs with one node's tones alone
+   then agreed with the shared run within 1 to 4 %.
+
+8.8 A 0.3 us tone record
+   A 0.3 us record holds nine tones on a 3.33 MHz grid and costs about
+   0.5 CPU-minute less, but leaves no tone empty, and second-order products
+   landed on the mirror's tones, which read about 40 % above the feed gate's
+   sensitivity times the filter's response. The record is 0.4 us with
+   twelve 2.5 MHz tones, two of them empty, and the bias runs cost about
+   3.3 CPU-minutes a corner.
+
 9. Model bench
 ==============
 

@@ -21,8 +21,8 @@ RUNS = ROOT / "build" / "signoff" / "dietapline" / "spec"
 IMAGES = ROOT / "doc" / "img"
 SOURCE_NAMES = {
     "osc_tank": "tank", "osc_pair": "pair", "osc_feed": "feed sources",
-    "osc_flicker": "flicker up-conversion", "osc_feed_gate": "feed gate",
-    "osc_cascode_gate": "cascode gate", "osc_varactor_bias": "varactor bias",
+    "osc_flicker": "flicker up-conversion", "osc_feed_gate": "feed gate bias",
+    "osc_cascode_gate": "cascode gate bias", "osc_varactor_bias": "varactor bias",
     "mash": "MASH quantization", "pump": "pump", "pump_folding": "pump folding",
     "R1": "R1", "R3": "R3", "reference": "reference buffer and PFD",
     "divider": "divider and retiming",
@@ -108,8 +108,7 @@ def phase_noise(folder, caption):
     axis.set_ylim(-170, -70)
     axis.set_xlabel("offset from 2.96 GHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, model estimate (bias nodes dash-dot), {caption}",
-                   fontsize=9)
+    axis.set_title(f"Phase noise by source, model estimate, {caption}", fontsize=9)
     axis.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(IMAGES / "phase_noise.png")

@@ -19,11 +19,11 @@ xncmir  cascode_raw ibias ncsw vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p
 xncsw   ncsw    enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- feed replica ------------------------------------------------------------
-* One 21st of a feed under about one 21st of its cascode. The replica's
+* A 1/21 copy of a feed under a 1/21 copy of its cascode. The replica's
 * gate is taken below its cascode, so the source runs at the feeds' drain
 * voltage and the copy holds over the supply range.
 xpref   ref_mid mirror       vdd     vdd sg13_lv_pmos w=16u l=0.5u  ng=4 as=3.12p ad=3.12p ps=18.24u pd=18.24u
-xpcref  mirror  cascode_gate ref_mid ref_mid sg13_lv_pmos w=3u l=0.13u ng=2 as=0.59p ad=0.59p ps=3.42u pd=3.42u
+xpcref  mirror  cascode_gate ref_mid ref_mid sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.65p ad=0.65p ps=4.48u pd=4.48u
 xpoff   mirror  enable       vdd     vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ parks the feeds off
 
 * ---- cascode bias --------------------------------------------------------------
@@ -33,7 +33,7 @@ xpoff   mirror  enable       vdd     vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34
 * saturation at fast. Disabled, the cascode gate is parked at ground, so it
 * has only 0.3 V to rise on enable.
 xrcgen  vdd         cascode_top vss rppd w=0.5u l=34u
-xpcgen  cascode_raw cascode_raw cascode_top cascode_top sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u
+xpcgen  cascode_raw cascode_raw cascode_top cascode_top sg13_lv_pmos w=0.47u l=0.13u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
 xncoff  cascode_raw enable_b    vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpeninv enable_b    enable      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xneninv enable_b    enable      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -67,13 +67,14 @@ xnbyc   cascode_raw delayed_b    cascode_gate vss sg13_lv_nmos w=4u l=0.13u ng=1
 * A short, wide source keeps its saturation over the whole swing, and the
 * thin cascode puts only its own small drain on the tank. Its gate rides on
 * the supply, so the ripple moves the cascode's drain capacitances against
-* the tank (+39 MHz/V at 10 MHz on band 12 at slow with 120 um); holding the
-* gate to ground instead puts the ripple across the source (-50 to -87 MHz/V),
-* so the cascode is kept as narrow as its headroom allows.
+* the tank, in proportion to its width: +39 MHz/V at 10 MHz at slow with
+* 64 um, +19 with 40 um. A cascode well held quiet takes the junction's share
+* away at slow, but its body effect then puts the ripple across the source
+* (-54 MHz/V at fast), so the well stays on the cascode's own source.
 xpfp    mid_p   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u  $ 1.06 mA, 0.30 V of least swing at slow
 xpfn    mid_n   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u
-xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=64u l=0.13u ng=16 as=12.5p ad=12.5p ps=73.0u pd=73.0u  $ 0.18 V left at the swing's top at slow
-xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=64u l=0.13u ng=16 as=12.5p ad=12.5p ps=73.0u pd=73.0u
+xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=40u l=0.13u ng=10 as=7.8p ad=7.8p ps=45.6u pd=45.6u  $ 0.20 V left at the swing's top at slow
+xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=40u l=0.13u ng=10 as=7.8p ad=7.8p ps=45.6u pd=45.6u
 
 * ---- gate level shift ----------------------------------------------------------------
 * 30 uA into the middle of each gate tie puts the drain about 0.3 V below

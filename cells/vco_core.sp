@@ -23,7 +23,7 @@ xncsw   ncsw    enable vss   vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.6
 * gate is taken below its cascode, so the source runs at the feeds' drain
 * voltage and the copy holds over the supply range.
 xpref   ref_mid mirror       vdd     vdd sg13_lv_pmos w=16u l=0.5u  ng=4 as=3.12p ad=3.12p ps=18.24u pd=18.24u
-xpcref  mirror  cascode_gate ref_mid ref_mid sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.65p ad=0.65p ps=4.48u pd=4.48u
+xpcref  mirror  cascode_gate ref_mid ref_mid sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.65p ad=0.65p ps=4.48u pd=4.48u
 xpoff   mirror  enable       vdd     vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ parks the feeds off
 
 * ---- cascode bias --------------------------------------------------------------
@@ -33,7 +33,7 @@ xpoff   mirror  enable       vdd     vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34
 * saturation at fast. Disabled, the cascode gate is parked at ground, so it
 * has only 0.3 V to rise on enable.
 xrcgen  vdd         cascode_top vss rppd w=0.5u l=34u
-xpcgen  cascode_raw cascode_raw cascode_top cascode_top sg13_lv_pmos w=0.47u l=0.13u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
+xpcgen  cascode_raw cascode_raw cascode_top cascode_top sg13_lv_pmos w=0.56u l=0.13u ng=1 as=0.16p ad=0.16p ps=1.62u pd=1.62u
 xncoff  cascode_raw enable_b    vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpeninv enable_b    enable      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xneninv enable_b    enable      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -67,14 +67,15 @@ xnbyc   cascode_raw delayed_b    cascode_gate vss sg13_lv_nmos w=4u l=0.13u ng=1
 * A short, wide source keeps its saturation over the whole swing, and the
 * thin cascode puts only its own small drain on the tank. Its gate rides on
 * the supply, so the ripple moves the cascode's drain capacitances against
-* the tank, in proportion to its width: +39 MHz/V at 10 MHz at slow with
-* 64 um, +19 with 40 um. A cascode well held quiet takes the junction's share
-* away at slow, but its body effect then puts the ripple across the source
-* (-54 MHz/V at fast), so the well stays on the cascode's own source.
+* the tank, in proportion to its width (+39 MHz/V at 10 MHz at slow with
+* 64 um, +28 with 48 um). Narrower cascodes ran out of headroom at slow.
+* A cascode well held quiet removes the junction's share, but its body
+* effect then puts the ripple across the source (-54 MHz/V at fast), so
+* the well stays on the cascode's own source.
 xpfp    mid_p   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u  $ 1.06 mA, 0.30 V of least swing at slow
 xpfn    mid_n   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u
-xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=40u l=0.13u ng=10 as=7.8p ad=7.8p ps=45.6u pd=45.6u  $ 0.20 V left at the swing's top at slow
-xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=40u l=0.13u ng=10 as=7.8p ad=7.8p ps=45.6u pd=45.6u
+xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=48u l=0.13u ng=12 as=9.36p ad=9.36p ps=54.7u pd=54.7u  $ 0.30 V of least swing at slow  $ 0.20 V left at the swing's top at slow
+xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=48u l=0.13u ng=12 as=9.36p ad=9.36p ps=54.7u pd=54.7u
 
 * ---- gate level shift ----------------------------------------------------------------
 * 30 uA into the middle of each gate tie puts the drain about 0.3 V below

@@ -985,3 +985,25 @@ zero crossings.
    supply, and a cascode on it leaves 2 % (vbias_var 0.035 V/V). PMOS
    mirrors four times longer took off another 0.6 % but tripled the bias
    start-up time (0.93 to 2.7 us), so they were not kept.
+
+12.6 Cascode width and well
+   The used bands at slow (6 to 11) moved most at the low end of the
+   control range: +39 MHz/V on band 7 at 0.40 V with 64 um cascodes, about
+   4.4 ps p-p by itself. Four variants were run on that point and on band 1
+   at 0.75 V at fast, the worst used point there:
+
+   ===================================== ============ ============
+   Cascode                               slow, b7     fast, b1
+   ===================================== ============ ============
+   64 um, well on its source             +39.0        -20.6
+   64 um, well on the supply             +34.8
+   64 um, well on a filtered node        +18.3        -53.5
+   40 um, well on a filtered node        +1.0         -56.1
+   40 um, well on its source             +19.0        -24.6
+   ===================================== ============ ============
+
+   A well held quiet removes the drain junction's share, but the ripple
+   between the cascode's source and its well then moves its threshold and
+   puts the ripple across the feed source, which at fast turns it into
+   amplitude. The 40 um cascode with its well on its own source gives the
+   least worst case and was kept.

@@ -273,3 +273,84 @@ vco bench runs at the slow corner with the supply or temperature moved.
        (-18.5 MHz). The oscillator's pushing and drift must come down
        first.
      - vco bench on the extracted array; the row stays pending.
+
+4. Findings of the third review
+===============================
+
+The third reading came after the tap array was drawn and every bench ran on
+its extraction. It took each open row apart with runs in copies of the
+project and changed the plan. The five findings below are the ones that the
+supply-immune core carries. DR-28, DR-29, DR-32, DR-33 and DR-34 belong to
+the varactor, the fitted trim and the presets, which come next, and stay
+open until those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-26
+     - At slow, 1.14 V, 105 C the 160 by 1 um feeds reach the edge of
+       saturation at the top of the swing, and their gate charge joins
+       the tank: static pushing up to 102 MHz/V and most of band 0's
+       11 MHz drift.
+     - serious
+     - Each feed is a 340 by 0.5 um source under a 40 by 0.13 um cascode,
+       from a cascoded 1/21 replica, with the source's drain held 0.22 V
+       below the supply by a copy of the cascode under 18 kohm. Both
+       gates sit on capacitors to the supply behind about 160 and
+       310 kohm, bypassed for about 0.5 us after enable.
+     - vco bench at every corner (least amplitude, pushing, drift,
+       start-up); supply bench.
+   * - DR-27
+     - With a 10 mV, 10 MHz supply sine the old core moved by 141 MHz/V
+       on band 12 at slow, where the static step read 102. The model took
+       the static figure.
+     - serious
+     - The model bench takes the pushing at 10 MHz from a supply tone in
+       its multi-tone run at the lock point, and the supply bench runs the
+       sine on the bands of worst static pushing and the band of
+       2.96 GHz. The sweep from 100 kHz to 100 MHz is `make
+       supply-sweep`, outside CI.
+     - Rows supply_dj (model bench) and supply_dj_bands (supply bench)
+       at every corner; the recorded sweep in the datasheet.
+   * - DR-30
+     - With cascoded feeds, the bias block still gave about -35 MHz/V of
+       static pushing (varactor bias and core current), the code lines at
+       the supply +10 to +13 MHz/V at band 12, and the cascodes' well
+       junction +12 to +20.
+     - serious
+     - The beta multiplier's degenerated device is cascoded (every output
+       moves 2 % over the supply range instead of 5.5 %), each code line
+       reaches its switch through 100 kohm (code_filter), and the cascodes
+       are 40 um with their wells on their own sources, chosen from
+       10 MHz sine runs at slow and fast (design notes, section 12).
+     - vco bench static pushing and DC pushing; supply bench.
+   * - DR-31
+     - Supply-sine transients inside the model bench, which the planted
+       filter fault reruns at every corner, would about double CI's CPU
+       time.
+     - serious
+     - A supply bench of its own runs the sine on three bands for about
+       0.2 us each. The model bench's supply tone shares the run that
+       measures the bias nodes, so it costs no transient of its own.
+     - The supply bench's CPU minutes in signoff/dietapline.toml.
+   * - DR-35
+     - Charge kicks read the feed gate's effect as 30 to 46 MHz/V, where
+       DC offsets and sines on it moved the oscillator by 174 to
+       652 MHz/V through the amplitude, so the jitter budget left out
+       most of the bias noise.
+     - serious
+     - The feed gate, cascode gate and varactor bias enter the budget
+       through sensitivities measured by DC offsets and a multi-tone
+       sine run, with their .noise densities. The mirror's sensitivity is
+       printed as a cross-check, since its noise reaches the tank only
+       through the feed gate's filter. The kick-based sensitivity of the
+       feed gate is printed beside the measured ones.
+     - Row jitter at every corner; model bench figures
+       feed_gate_kick_mhz_per_v, feed_gate_dc_mhz_per_v and
+       feed_gate_10mhz_mhz_per_v.

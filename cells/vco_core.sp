@@ -74,7 +74,7 @@ xnbyc   cascode_raw delayed_b    cascode_gate vss sg13_lv_nmos w=4u l=0.13u ng=1
 * the well stays on the cascode's own source.
 xpfp    mid_p   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u  $ 1.06 mA, 0.30 V of least swing at slow
 xpfn    mid_n   feed_gate    vdd   vdd   sg13_lv_pmos w=340u l=0.5u  ng=85 as=66.3p ad=66.3p ps=387.6u pd=387.6u
-xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=48u l=0.13u ng=12 as=9.36p ad=9.36p ps=54.7u pd=54.7u  $ 0.30 V of least swing at slow  $ 0.20 V left at the swing's top at slow
+xpcp    drain_p cascode_gate mid_p mid_p sg13_lv_pmos w=48u l=0.13u ng=12 as=9.36p ad=9.36p ps=54.7u pd=54.7u  $ 0.30 V of least swing at slow
 xpcn    drain_n cascode_gate mid_n mid_n sg13_lv_pmos w=48u l=0.13u ng=12 as=9.36p ad=9.36p ps=54.7u pd=54.7u
 
 * ---- gate level shift ----------------------------------------------------------------

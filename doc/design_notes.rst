@@ -1000,10 +1000,15 @@ zero crossings.
    64 um, well on a filtered node        +18.3        -53.5
    40 um, well on a filtered node        +1.0         -56.1
    40 um, well on its source             +19.0        -24.6
+   48 um, well on its source             +27.7        -22.0
    ===================================== ============ ============
 
    A well held quiet removes the drain junction's share, but the ripple
    between the cascode's source and its well then moves its threshold and
    puts the ripple across the feed source, which at fast turns it into
-   amplitude. The 40 um cascode with its well on its own source gives the
-   least worst case and was kept.
+   amplitude. The 40 um cascode with its well on its own source gave the
+   least worst case, but in the vco bench at slow it left 0.2955 V of
+   least swing and up to -67 MHz/V of static pushing, because it ran out
+   of headroom at the top of the swing. A feed twice as wide with 0.16 V of
+   drain voltage lost more swing (0.285 V). 48 um keeps 0.304 V on bands 1
+   to 4 at 0.40 V and was kept.

@@ -299,7 +299,7 @@ open until those parts are built.
        the tank: static pushing up to 102 MHz/V and most of band 0's
        11 MHz drift.
      - serious
-     - Each feed is a 340 by 0.5 um source under a 40 by 0.13 um cascode,
+     - Each feed is a 340 by 0.5 um source under a 48 by 0.13 um cascode,
        from a cascoded 1/21 replica, with the source's drain held 0.22 V
        below the supply by a copy of the cascode under 18 kohm. Both
        gates sit on capacitors to the supply behind about 160 and
@@ -327,7 +327,7 @@ open until those parts are built.
      - The beta multiplier's degenerated device is cascoded (every output
        moves 2 % over the supply range instead of 5.5 %), each code line
        reaches its switch through 100 kohm (code_filter), and the cascodes
-       are 40 um with their wells on their own sources, chosen from
+       are 48 um with their wells on their own sources, chosen from
        10 MHz sine runs at slow and fast (design notes, section 12).
      - vco bench static pushing and DC pushing; supply bench.
    * - DR-31

@@ -1,0 +1,260 @@
+# ----------------------------------------------------------------------------
+# supply.py  Supply ripple runs, band picks and jitter
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from . import loopmodel, measure, noise
+from . import oscillator as osc
+from .spice import SimulationError, read_table
+
+CENTRE = 2.96e9
+REFERENCE = 125e6
+MODULUS = 23.68
+CROSSOVERS = (1.0e6, 2.0e6)
+
+SUPPLY_STEP = 0.02
+SUPPLY_HIGH = 1.26
+
+# Static step runs: the frequency keeps moving for about 20 ns after the
+# start-up kick. At slow the plain batch runs' 2.5 to 6.5 ns read band 0's
+# pushing as -11.6 MHz/V and band 12's as -6.0, where 20 to 100 ns read
+# -19.3 and -15.3. The window of 14 to 22 ns reads -21.5 and -16.5, about
+# 10 % high, for a third of the CPU time of a settled read.
+STATIC_STOP = 22e-9
+STATIC_SETTLE = 14e-9
+RIPPLE_AMPLITUDE = 10e-3
+RIPPLE = 10e6
+SWEEP_RIPPLES = (1e6, 3e6, 10e6, 30e6, 100e6)
+STATIC_RIPPLES = (100e3, 300e3)
+
+# The tank settles from its start-up kick for about 30 ns. Read from 10 ns
+# on, a run with no ripple (slow, band 12) showed a false 10 MHz tone of
+# 1.3 MHz/V, and 0.3 MHz/V from 30 ns on, so the sine starts at 10 ns and
+# the fit at 30 ns.
+SETTLE = 10e-9
+FIT_START = 30e-9
+RECORD = 0.2e-6
+SWEEP_RECORD = 0.21e-6
+MAX_STEP = 6e-12
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _finite(name, values):
+    """A non-empty {key: number} map with every value finite."""
+    if not values:
+        raise ValueError(f"{name}: nothing given")
+    checked = {}
+    for key, value in values.items():
+        number = complex(value) if isinstance(value, complex) else float(value)
+        if not np.isfinite(number):
+            raise ValueError(f"{name}: {key} is not finite")
+        checked[key] = number
+    return checked
+
+
+# ----------------------------------------------------------------------------
+# Picks
+# ----------------------------------------------------------------------------
+
+def stepped_supply(vdd, step=SUPPLY_STEP, high=SUPPLY_HIGH):
+    """Supply of the static step: up by `step`, or down where up would pass
+    the top of the supply range."""
+    if not (np.isfinite(vdd) and vdd > 0 and step > 0):
+        raise ValueError("supply and step must be positive")
+    return round(vdd + step if vdd + step <= high + 1e-9 else vdd - step, 4)
+
+
+def worst_bands(pushing, count=2):
+    """The `count` bands of largest |pushing|, largest first.
+
+    pushing maps band code to static pushing (Hz/V, either sign). Equal
+    magnitudes are taken in rising code order, so the lower code wins a
+    tie."""
+    pushing = _finite("pushing", pushing)
+    if not 1 <= count <= len(pushing):
+        raise ValueError(f"{count} bands asked of {len(pushing)}")
+    return sorted(pushing, key=lambda code: (-abs(pushing[code]), code))[:count]
+
+
+def centre_band(mid_frequencies, target=CENTRE):
+    """Band whose mid-control frequency is nearest the target.
+
+    The target must lie between the lowest and highest mid frequency of
+    the bands given, since a band list that ends short of it cannot hold
+    the band that locks there. A tie goes to the lower code."""
+    mid = _finite("mid frequencies", mid_frequencies)
+    if not min(mid.values()) <= target <= max(mid.values()):
+        raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' "
+                         f"{min(mid.values()) / 1e9:.4f} to {max(mid.values()) / 1e9:.4f} GHz")
+    return min(sorted(mid), key=lambda code: abs(mid[code] - target))
+
+
+def _curve(curve):
+    curve = _finite("curve", curve)
+    if len(curve) < 2:
+        raise ValueError("a curve needs two points or more")
+    controls = np.array(sorted(curve), dtype=float)
+    frequencies = np.array([curve[control] for control in sorted(curve)], dtype=float)
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+    return controls, frequencies
+
+
+def lock_control(curve, target=CENTRE):
+    """Control voltage at which a band's curve {control: frequency} meets
+    the target, linear between the two points around it.
+
+    Rising and falling curves both serve. A curve that does not rise or
+    fall at every step, or does not reach the target, raises ValueError."""
+    controls, frequencies = _curve(curve)
+    steps = np.diff(frequencies)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("the curve does not rise or fall at every step")
+    if not frequencies.min() <= target <= frequencies.max():
+        raise ValueError(f"the curve ({frequencies.min() / 1e9:.4f} to "
+                         f"{frequencies.max() / 1e9:.4f} GHz) does not reach "
+                         f"{target / 1e9:.4f} GHz")
+    order = np.argsort(frequencies)
+    return float(np.interp(target, frequencies[order], controls[order]))
+
+
+def worse_end(low_pushing, high_pushing, low=osc.CONTROL_LOW, high=osc.CONTROL_HIGH):
+    """The control-range end of larger |static pushing|, as (control, pushing).
+    On equal magnitudes the low end is taken."""
+    values = _finite("end pushing", {low: low_pushing, high: high_pushing})
+    if abs(values[high]) > abs(values[low]):
+        return high, values[high]
+    return low, values[low]
+
+
+def local_gain(curve, control):
+    """|Hz/V| of the curve's interval that holds `control` (the end interval
+    at either end)."""
+    controls, frequencies = _curve(curve)
+    if not controls[0] - 1e-9 <= control <= controls[-1] + 1e-9:
+        raise ValueError(f"control {control:.3f} V outside {controls[0]} .. {controls[-1]} V")
+    k = int(np.clip(np.searchsorted(controls, control) - 1, 0, len(controls) - 2))
+    gain = abs((frequencies[k + 1] - frequencies[k]) / (controls[k + 1] - controls[k]))
+    if not gain > 0:
+        raise ValueError("the curve is flat")
+    return float(gain)
+
+
+# ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+
+def pump_for_crossover(gain, crossover, loop_filter, modulus=MODULUS):
+    """Pump current (A) that puts the loop's unity gain at `crossover` (Hz).
+
+    |G| scales with the pump current, so I = 2 pi f N / (K |Z(f)|) at f =
+    crossover. The loop's own crossover search checks the result."""
+    if not (gain > 0 and crossover > 0 and modulus > 0):
+        raise ValueError("gain, crossover and modulus must be positive")
+    impedance = abs(complex(loop_filter.impedance(crossover)))
+    current = 2 * np.pi * crossover * modulus / (gain * impedance)
+    unity, _ = loopmodel.Loop(current, gain, modulus, loop_filter).margin()
+    if abs(unity / crossover - 1) > 1e-3:
+        raise ValueError(f"crossover {unity / 1e6:.4f} MHz for {crossover / 1e6:.4f} MHz")
+    return current
+
+
+def loop_dj(pushing, gain, loop_filter, ripple=RIPPLE, amplitude=RIPPLE_AMPLITUDE,
+            crossovers=CROSSOVERS, modulus=MODULUS, reference=REFERENCE):
+    """Supply jitter (ps p-p) of a pushing (Hz/V, complex or real) at one
+    ripple frequency, through the loop at each crossover.
+
+    Returns (largest, {crossover: ps}). The oscillator alone carries the
+    ripple here, so the delay pushing is zero. Note that the pump current
+    is set from I K, so the band gain moves only the current, never the
+    jitter."""
+    if not (np.isfinite(abs(pushing)) and np.isfinite(ripple) and ripple > 0):
+        raise ValueError("pushing and ripple must be finite, ripple positive")
+    if not crossovers:
+        raise ValueError("no crossover given")
+    carrier = modulus * reference
+    figures = {}
+    for crossover in crossovers:
+        current = pump_for_crossover(gain, crossover, loop_filter, modulus)
+        loop = loopmodel.Loop(current, gain, modulus, loop_filter, reference)
+        jitter = noise.supply_dj(loop, abs(pushing), 0.0, carrier,
+                                 ripple_frequencies=[ripple], amplitude=amplitude)
+        figures[crossover] = float(jitter.total_ps[0])
+    return max(figures.values()), figures
+
+
+# ----------------------------------------------------------------------------
+# Ripple runs
+# ----------------------------------------------------------------------------
+
+def ripple_stop(ripple, settle=SETTLE, record=RECORD):
+    """End of a ripple run: the settling, then two ripple periods or
+    `record`, whichever is longer."""
+    if not ripple > 0:
+        raise ValueError("ripple must be positive")
+    return settle + max(record, 2.0 / ripple)
+
+
+def ripple_deck(corner, code, control, ripple, name, amplitude=RIPPLE_AMPLITUDE,
+                settle=SETTLE, record=RECORD):
+    """The oscillator with a sine on the supply and on every code source
+    that is on, from `settle` on; writes the tank to name.tank.
+
+    The enable sources stay at DC, as the bias and core enables come from
+    levels that the bench holds."""
+    sine = f"sin({{vdd}} {amplitude:.4g} {ripple:.6g} {settle:.4g} 0 0)"
+    lines, moved = [], 0
+    for line in osc.circuit(code, control).splitlines():
+        words = line.split()
+        if words and (words[0] == "vsupply" or words[0].startswith("vcode")) \
+                and words[-2:] == ["dc", "{vdd}"]:
+            line = f"{line} {sine}"
+            moved += 1
+        lines.append(line)
+    if moved != 1 + sum(osc.thermometer(code)):
+        raise SimulationError(f"{name}: {moved} sources took the ripple, "
+                              f"{1 + sum(osc.thermometer(code))} expected")
+    stop = ripple_stop(ripple, settle, record)
+    body = "\n".join(lines)
+    return f"""oscillator code {code} control {control:.4f} supply ripple {ripple:.4g} Hz
+{corner.includes()}
+{body}
+.options method=trap
+.save v(open_p) v(open_n)
+.control
+tran 4p {stop:.6g} 0 {MAX_STEP:.3g}
+let tank = v(open_p) - v(open_n)
+wrdata {name}.tank tank
+.endc
+.end
+"""
+
+
+def ripple_pushing(time, tank, ripple, amplitude=RIPPLE_AMPLITUDE, settle=SETTLE,
+                   fit_start=FIT_START):
+    """Pushing (Hz/V, complex) at the ripple frequency from a tank record,
+    and the mean frequency (Hz).
+
+    The deviation is read cycle by cycle from `fit_start` on. The supply's
+    sine starts at `settle` with zero phase, which is exp(-j 2 pi f settle)
+    in the phase convention of the tone fit, so the result's angle is the
+    deviation's lead over the supply."""
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    keep = time >= fit_start
+    middle, frequency = measure.cycle_frequencies(time[keep], tank[keep])
+    tone = measure.tone_amplitudes(middle, frequency, [ripple])[float(ripple)]
+    return tone / (amplitude * np.exp(-2j * np.pi * ripple * settle)), float(np.mean(frequency))
+
+
+def read_ripple(folder, name, ripple, amplitude=RIPPLE_AMPLITUDE, settle=SETTLE):
+    """ripple_pushing of the tank that name.tank holds."""
+    table = read_table(f"{folder}/{name}.tank", ["tank"])
+    try:
+        return ripple_pushing(table["time"], table["tank"], ripple, amplitude, settle)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from error

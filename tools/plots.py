@@ -8,6 +8,7 @@
 # generated and committed with this script.
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -144,6 +145,44 @@ def supply_jitter(folder, run):
     plt.close(figure)
 
 
+def supply_sweep(path=ROOT / "doc" / "data" / "supply_sweep.csv"):
+    if not path.is_file():
+        sys.exit(f"missing: {path} (run make supply-sweep first)")
+    lines = path.read_text().splitlines()
+    notes = [line.lstrip("# ") for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if len(rows) < 2:
+        sys.exit(f"{path} holds fewer than two rows")
+    bands = sorted({int(row["band"]) for row in rows})
+    curves = {}
+    for band in bands:
+        mine = sorted((float(row["ripple_hz"]), float(row["dj_ps"]))
+                      for row in rows if int(row["band"]) == band)
+        curves[band] = np.array(mine)
+    ripple = curves[bands[0]][:, 0]
+    if any(len(curve) != len(ripple) or np.any(curve[:, 0] != ripple) for curve in curves.values()):
+        sys.exit(f"{path}: the bands do not share their ripple frequencies")
+    worst = np.max([curve[:, 1] for curve in curves.values()], axis=0)
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for index, band in enumerate(bands):
+        axis.loglog(ripple, curves[band][:, 1], marker="o", markersize=3, linewidth=1,
+                    color=plt.cm.viridis(index / max(1, len(bands) - 1)), label=f"band {band}")
+    axis.loglog(ripple, worst, color="black", linewidth=2.2, label="worst")
+    axis.axvspan(ripple[0] / 1.3, 1e6 / 1.3, color="0.93", zorder=0)
+    axis.plot(SUPPLY_LIMIT_HZ, SUPPLY_LIMIT_PS, "x", color="red", markersize=8,
+              markeredgewidth=2, label="limit at 10 MHz, 4 ps p-p")
+    axis.set_xlabel("ripple frequency (Hz), shaded: static step")
+    axis.set_ylabel("output jitter (ps p-p)")
+    axis.set_title(f"10 mV peak supply sine, mid control, {notes[0] if notes else path.name}",
+                   fontsize=7)
+    axis.grid(True, which="major", color="0.85", linewidth=0.6)
+    axis.legend(fontsize=6, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "supply_jitter.png")
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, default=RUNS,
@@ -161,4 +200,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["sweep"]:
+        supply_sweep()
+    else:
+        main()

@@ -92,8 +92,8 @@ def bench(corner):
     curve = {control: frequency(centre, control) for control in CENTRE_CONTROLS}
     curve[osc.CONTROL_MID] = mid[centre]
     centre_control = supply.lock_control(curve)
-    picks = {centre: ("2.96 GHz", centre_control, push[centre], supply.local_gain(
-        curve, centre_control))}
+    picks = {centre: ("2.96 GHz", centre_control, push[centre], osc.CONTROL_MID,
+                      supply.local_gain(curve, centre_control))}
     # A band that is both worst and nearest 2.96 GHz runs once, at 2.96 GHz.
     for code in worst:
         if code in picks:
@@ -103,21 +103,22 @@ def bench(corner):
                           corner.vdd, stepped) for control in ends))
         band = {control: frequency(code, control) for control in ends}
         band[osc.CONTROL_MID] = mid[code]
-        picks[code] = ("worst static", end, value, supply.local_gain(band, end))
+        picks[code] = ("worst static", end, value, end, supply.local_gain(band, end))
     point_seconds = child_seconds()
 
     # ---- supply sine at 10 MHz ------------------------------------------------------
-    readings = ripple_runs(corner, [(code, pick[1], supply.RIPPLE) for code, pick in picks.items()],
-                           supply.RECORD)
+    runs = [(code, pick[1], supply.RIPPLE) for code, pick in picks.items()]
+    readings = ripple_runs(corner, runs, supply.RECORD)
     sine_seconds = child_seconds() - point_seconds
 
     rows = {}
-    for code, (role, control, static, gain) in picks.items():
+    for code, (role, control, static, static_control, gain) in picks.items():
         pushing, carrier = readings[code, control, supply.RIPPLE]
         jitter, by_crossover = supply.loop_dj(pushing, gain, FILTER_GUESS)
         rows[code] = (pushing, jitter)
         print(f"band {code:2d} ({role}, {control:.3f} V): {carrier / 1e9:.4f} GHz, "
-              f"gain {gain / 1e6:.1f} MHz/V, static {static / 1e6:+.1f} MHz/V, "
+              f"gain {gain / 1e6:.1f} MHz/V, static {static / 1e6:+.1f} MHz/V "
+              f"at {static_control:.3f} V, "
               f"10 MHz pushing {abs(pushing) / 1e6:.1f} MHz/V at "
               f"{np.degrees(np.angle(pushing)):+.1f} deg, supply jitter {jitter:.2f} ps p-p ("
               + ", ".join(f"{value:.2f} at {crossover / 1e6:.1f} MHz crossover"

@@ -18,11 +18,12 @@ SUPPLY_HIGH = 1.26
 
 # Static step runs: the frequency keeps moving for about 20 ns after the
 # start-up kick. At slow the plain batch runs' 2.5 to 6.5 ns read band 0's
-# pushing as -11.6 MHz/V and band 12's as -6.0, where 20 to 100 ns read
-# -19.3 and -15.3. The window of 14 to 22 ns reads -21.5 and -16.5, about
-# 10 % high, for a third of the CPU time of a settled read.
-STATIC_STOP = 22e-9
-STATIC_SETTLE = 14e-9
+# pushing as -35.1 MHz/V and band 12's as -32.5, where 20 to 100 ns read
+# -42.8 and -40.3. The window of 10 to 16 ns reads -45.6 and -43.2, about
+# 7 % high, at a sixth of the CPU time of the 100 ns runs.
+STATIC_STOP = 16e-9
+STATIC_SETTLE = 10e-9
+
 RIPPLE_AMPLITUDE = 10e-3
 RIPPLE = 10e6
 SWEEP_RIPPLES = (1e6, 3e6, 10e6, 30e6, 100e6)
@@ -30,7 +31,7 @@ STATIC_RIPPLES = (100e3, 300e3)
 
 # The tank settles from its start-up kick for about 30 ns. Read from 10 ns
 # on, a run with no ripple (slow, band 12) showed a false 10 MHz tone of
-# 1.3 MHz/V, and 0.3 MHz/V from 30 ns on, so the sine starts at 10 ns and
+# 1.25 MHz/V, and 0.22 MHz/V from 30 ns on, so the sine starts at 10 ns and
 # the fit at 30 ns.
 SETTLE = 10e-9
 FIT_START = 30e-9

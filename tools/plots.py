@@ -9,6 +9,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -149,7 +150,9 @@ def supply_sweep(path=ROOT / "doc" / "data" / "supply_sweep.csv"):
     if not path.is_file():
         sys.exit(f"missing: {path} (run make supply-sweep first)")
     lines = path.read_text().splitlines()
-    notes = [line.lstrip("# ") for line in lines if line.startswith("#")]
+    origin = re.search(r"at commit (.+), corner (\w+)", lines[0])
+    if not origin:
+        sys.exit(f"{path}: the first line does not name the commit and corner")
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     if len(rows) < 2:
         sys.exit(f"{path} holds fewer than two rows")
@@ -174,8 +177,8 @@ def supply_sweep(path=ROOT / "doc" / "data" / "supply_sweep.csv"):
               markeredgewidth=2, label="limit at 10 MHz, 4 ps p-p")
     axis.set_xlabel("ripple frequency (Hz), shaded: static step")
     axis.set_ylabel("output jitter (ps p-p)")
-    axis.set_title(f"10 mV peak supply sine, mid control, {notes[0] if notes else path.name}",
-                   fontsize=7)
+    axis.set_title(f"10 mV peak supply sine at mid control, {origin[2]} corner, "
+                   f"commit {origin[1]}", fontsize=8)
     axis.grid(True, which="major", color="0.85", linewidth=0.6)
     axis.legend(fontsize=6, loc="lower left")
     figure.tight_layout()

@@ -49,7 +49,9 @@ vco model loop pump supply:
 # Sines of 1 to 100 MHz and the static step on the bands of SWEEP_BANDS (every
 # band if empty) at their mid control, at CORNER or else slow. The CSV is
 # copied out of the bench's run folder, which the next run empties, and the
-# CSV and its plot are committed.
+# CSV and its plot are committed. A band takes about 18 CPU-min at slow, so
+# every band needs about two hours on two cores; the committed CSV holds
+# SWEEP_BANDS="0 6 12" (27 min).
 
 SWEEP_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),slow)
 SWEEP_BANDS  ?=

@@ -170,9 +170,9 @@ def loop_dj(pushing, gain, loop_filter, ripple=RIPPLE, amplitude=RIPPLE_AMPLITUD
     ripple frequency, through the loop at each crossover.
 
     Returns (largest, {crossover: ps}). The oscillator alone carries the
-    ripple here, so the delay pushing is zero. Note that the pump current
-    is set from I K, so the band gain moves only the current, never the
-    jitter."""
+    ripple here, so the delay pushing is zero. The pump current is set for
+    each crossover, which fixes I K, so the band gain changes the current
+    but not the jitter."""
     if not (np.isfinite(abs(pushing)) and np.isfinite(ripple) and ripple > 0):
         raise ValueError("pushing and ripple must be finite, ripple positive")
     if not crossovers:

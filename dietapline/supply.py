@@ -17,10 +17,11 @@ SUPPLY_STEP = 0.02
 SUPPLY_HIGH = 1.26
 
 # Static step runs: the frequency keeps moving for about 20 ns after the
-# start-up kick. At slow the plain batch runs' 2.5 to 6.5 ns read band 0's
-# pushing as -35.1 MHz/V and band 12's as -32.5, where 20 to 100 ns read
-# -42.8 and -40.3. The window of 10 to 16 ns reads -45.6 and -43.2, about
-# 7 % high, at a sixth of the CPU time of the 100 ns runs.
+# start-up kick. At slow on the core of 468b7de, the plain batch runs'
+# 2.5 to 6.5 ns read band 0's pushing as -35.1 MHz/V and band 12's as
+# -32.5, where 20 to 100 ns read -42.8 and -40.3. The window of 10 to 16 ns
+# reads -45.6 and -43.2, about 7 % high, at a sixth of the CPU time of the
+# 100 ns runs.
 STATIC_STOP = 16e-9
 STATIC_SETTLE = 10e-9
 

@@ -130,10 +130,10 @@ are grouped by block, oscillator first.
 1.20 Static pushing read too early after the kick
    The batch runs read the frequency from 2.5 to 6.5 ns, which serves the
    band plan, but the difference between two supplies 20 mV apart still
-   moves for about 20 ns. At slow it read band 0's pushing as -35.1 MHz/V
-   and band 12's as -32.5, where 20 to 100 ns read -42.8 and -40.3 (on the
-   first core, -11.6 and -6.0 against -19.3 and -15.3, which also changed
-   which bands looked worst). The supply bench reads its static step from
+   moves for about 20 ns. At slow on the core of 468b7de it read band 0's
+   pushing as -35.1 MHz/V and band 12's as -32.5, where 20 to 100 ns read
+   -42.8 and -40.3 (on the core of f9e1312, -11.6 and -6.0 against -19.3
+   and -15.3, which also changed which bands looked worst). The supply bench reads its static step from
    10 to 16 ns, about 7 % high, and starts its sine fits at 30 ns, where a
    run with no ripple shows a false 10 MHz tone of 0.22 MHz/V.
 

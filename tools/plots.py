@@ -177,7 +177,7 @@ def supply_sweep(path=ROOT / "doc" / "data" / "supply_sweep.csv"):
               markeredgewidth=2, label="limit at 10 MHz, 4 ps p-p")
     axis.set_xlabel("ripple frequency (Hz), shaded: static step")
     axis.set_ylabel("output jitter (ps p-p)")
-    axis.set_title(f"10 mV peak supply sine at mid control, {origin[2]} corner, "
+    axis.set_title(f"10 mV peak supply sine at mid control, {origin[2]} corner\n"
                    f"commit {origin[1]}", fontsize=8)
     axis.grid(True, which="major", color="0.85", linewidth=0.6)
     axis.legend(fontsize=6, loc="lower left")

@@ -3,9 +3,10 @@
 # plots.py  Datasheet plots from the sign-off run
 # ----------------------------------------------------------------------------
 # Draws doc/img/*.png from the folders of `signoff run signoff/dietapline.toml`
-# (build/signoff/dietapline/spec), the run that makes the figures: one corner
-# for most plots, every corner for the supply jitter. The PNG files are
-# generated and committed with this script.
+# (build/signoff/dietapline/spec), the run that makes the figures, at one
+# corner, and the supply jitter from the recorded sweep of make supply-sweep
+# (doc/data/supply_sweep.csv). The PNG files are generated and committed with
+# this script.
 
 import argparse
 import csv
@@ -117,35 +118,6 @@ def phase_noise(folder, caption):
     plt.close(figure)
 
 
-def supply_jitter(folder, run):
-    curves = {corner: table(folder / corner / "supply_dj.csv") for corner in CORNERS}
-    worst = max(curves, key=lambda corner: np.max(curves[corner]["total_ps"]))
-    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=110)
-    for index, (corner, data) in enumerate(curves.items()):
-        color = plt.cm.tab10(index)
-        label = f"{corner}, worst" if corner == worst else corner
-        axis.loglog(data["ripple_hz"], data["total_ps"], color=color,
-                    linewidth=2.2 if corner == worst else 1.2, label=f"{label}, total")
-        axis.loglog(data["ripple_hz"], data["oscillator_ps"], color=color, linestyle="--",
-                    linewidth=0.8, label=f"{corner}, oscillator pushing")
-    peak = int(np.argmax(curves[worst]["total_ps"]))
-    axis.plot(curves[worst]["ripple_hz"][peak], curves[worst]["total_ps"][peak], "v",
-              color="black", markersize=7,
-              label=f"worst, {curves[worst]['total_ps'][peak]:.1f} ps at "
-                    f"{curves[worst]['ripple_hz'][peak] / 1e6:.2f} MHz ({worst})")
-    axis.plot(SUPPLY_LIMIT_HZ, SUPPLY_LIMIT_PS, "x", color="red", markersize=8,
-              markeredgewidth=2, label="limit at 10 MHz, 4 ps p-p")
-    axis.set_xlabel("ripple frequency (Hz)")
-    axis.set_ylabel("output jitter (ps p-p)")
-    axis.set_title(f"Supply ripple of 10 mV peak on the oscillator supply, model, {run}",
-                   fontsize=9)
-    axis.grid(True, which="major", color="0.85", linewidth=0.6)
-    axis.legend(fontsize=6, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(IMAGES / "supply_jitter.png")
-    plt.close(figure)
-
-
 def supply_sweep(path=ROOT / "doc" / "data" / "supply_sweep.csv"):
     if not path.is_file():
         sys.exit(f"missing: {path} (run make supply-sweep first)")
@@ -199,7 +171,7 @@ def main():
     tuning(options.runs / "vco" / options.corner, caption)
     lock(options.runs / "loop" / options.corner, caption)
     phase_noise(options.runs / "model" / options.corner, caption)
-    supply_jitter(options.runs / "model", options.run)
+    supply_sweep()
 
 
 if __name__ == "__main__":

@@ -35,9 +35,15 @@ is given below.
                     [window_comparator] vctrl below 0.40 V / above 0.75 V -> logic
 
 The coil's centre is grounded, so the tap switches see the full supply on
-their gates. The pair reaches the coil through blocking capacitors, and
-each drain has its own PMOS feed. The coil is a model with no drawn form
-and lies outside the IP's area.
+their gates, each through a 100 kohm line filter (code_filter) that keeps
+the supply's ripple off the on switches. The pair reaches the coil through
+blocking capacitors, and each drain has its own feed: a 340 by 0.5 um PMOS
+source under a 48 by 0.13 um cascode, mirrored from a cascoded 1/21 replica.
+The feed and cascode gates are filtered to the supply with corners near
+170 and 220 kHz, and a bypass settles them in about 0.3 us after enable.
+The bias block's beta multiplier has a cascode on its degenerated device,
+so its outputs move 2 % over the supply range. The coil is a model with no
+drawn form and lies outside the IP's area.
 
 2. Ports and registers
 ======================

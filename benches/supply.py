@@ -68,8 +68,16 @@ def ripple_runs(corner, runs, record):
 # ============================================================================
 
 def bench(corner):
-    # ---- static step on every band ----------------------------------------------
-    mid, push, stepped, _ = static_step(corner, osc.CODES)
+    # ---- bands that carry a channel ------------------------------------------------
+    # Only the bands that the search can pick for 2.90 to 3.04 GHz, or a
+    # retry can reach, carry the output, so only they get the static step.
+    found = osc.run_points(corner, [(code, osc.CONTROL_MID, None, None) for code in osc.CODES],
+                           name="mid", chunks=1)
+    channel_codes = supply.channel_bands({code: found[code, osc.CONTROL_MID, None, None][0]
+                                          for code in osc.CODES})
+
+    # ---- static step on those bands -------------------------------------------------
+    mid, push, stepped, _ = static_step(corner, channel_codes)
     static_seconds = child_seconds()
 
     worst = supply.worst_bands(push, 2)
@@ -124,10 +132,11 @@ def bench(corner):
               + ", ".join(f"{value:.2f} at {crossover / 1e6:.1f} MHz crossover"
                           for crossover, value in by_crossover.items()) + ")")
 
-    for code in osc.CODES:
+    print(f"bands that carry a channel: {channel_codes[0]} to {channel_codes[-1]}")
+    for code in channel_codes:
         print(f"static step band {code:2d}: {mid[code] / 1e9:.4f} GHz, "
               f"{push[code] / 1e6:+.1f} MHz/V from {corner.vdd:.2f} to {stepped:.2f} V")
-    print(f"CPU: {static_seconds / 60:.2f} min in the static step, "
+    print(f"CPU: {static_seconds / 60:.2f} min in the mid points and the static step, "
           f"{(point_seconds - static_seconds) / 60:.2f} min in the lock points, "
           f"{sine_seconds / 60:.2f} min in {len(picks)} sine runs, "
           f"{child_seconds() / 60:.2f} min in all")

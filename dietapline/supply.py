@@ -9,6 +9,7 @@ from . import oscillator as osc
 from .spice import SimulationError, read_table
 
 CENTRE = 2.96e9
+CHANNELS = (2.90e9, 3.04e9)
 REFERENCE = 125e6
 MODULUS = 23.68
 CROSSOVERS = (1.0e6, 2.0e6)
@@ -93,6 +94,21 @@ def centre_band(mid_frequencies, target=CENTRE):
         raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' "
                          f"{min(mid.values()) / 1e9:.4f} to {max(mid.values()) / 1e9:.4f} GHz")
     return min(sorted(mid), key=lambda code: abs(mid[code] - target))
+
+
+def channel_bands(mid_frequencies, channels=CHANNELS):
+    """Bands that can carry the output: from the band that the search picks
+    for the lowest channel to the one it picks for the highest (the band of
+    nearest mid-control frequency), each widened by its neighbour, which a
+    retry may lock. Bands outside them never hold a channel, so their
+    pushing does not reach the output."""
+    mid = _finite("mid frequencies", mid_frequencies)
+    codes = sorted(mid)
+    lowest = centre_band(mid, channels[0])
+    highest = centre_band(mid, channels[1])
+    first = codes.index(min(lowest, highest))
+    last = codes.index(max(lowest, highest))
+    return codes[max(first - 1, 0):last + 2]
 
 
 def _curve(curve):

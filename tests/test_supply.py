@@ -233,3 +233,33 @@ def test_ripple_deck_moves_the_supply_and_the_on_code_lines(code):
     assert ".save v(open_p) v(open_n)" in lines
     assert ".options method=trap" in lines
     assert "tran 4p 2.1e-07 0 6e-12" in lines
+
+
+# ----------------------------------------------------------------------------
+# Bands that carry a channel
+# ----------------------------------------------------------------------------
+
+MIDS = {code: 2.80e9 + 0.036e9 * code for code in range(13)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_channel_bands_span_the_picks_and_their_neighbours(reverse):
+    mids = dict(sorted(MIDS.items(), reverse=reverse))
+    # 2.90 GHz is nearest band 3 (2.908), 3.04 GHz nearest band 7 (3.052)
+    assert supply.channel_bands(mids) == [2, 3, 4, 5, 6, 7, 8]
+
+
+def test_channel_bands_stop_at_the_ends():
+    mids = {code: 2.88e9 + 0.04e9 * code for code in range(6)}
+    # 2.90 GHz picks band 0 and 3.04 GHz band 4; no band below 0
+    assert supply.channel_bands(mids) == [0, 1, 2, 3, 4, 5]
+
+
+@pytest.mark.parametrize("mids", [
+    {},
+    {0: 2.95e9, 1: 2.99e9},
+    {0: 2.8e9, 1: float("nan"), 2: 3.1e9},
+])
+def test_channel_bands_garbled_fails(mids):
+    with pytest.raises(ValueError):
+        supply.channel_bands(mids)

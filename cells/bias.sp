@@ -124,8 +124,10 @@ xrstring20 string19   vss      vss rppd w=2u l=18u
 * moves only 0.06 to 0.1 V/V with the supply. The source runs in weak
 * inversion, because at the slow corner it has 0.16 V of headroom. At the
 * slow corner and -40 C it runs out of headroom and sits about 20 mV below
-* the supply. The 100 kohm and 2.5 pF filter keeps the varactors' swing off
-* it, at about 1.2 us to settle after enable.
+* the supply. The 400 kohm and 2.5 pF filter keeps the varactors' swing
+* and the stack's noise off it, with a corner near 160 kHz, below the loop
+* band. A PMOS switch shorts the filter for about 1.3 us after enable, so
+* vbias_var still settles in about 1.2 us.
 xmvar_sink    var_drain  ngate      vss        vss sg13_lv_nmos w=6u   l=8u   ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u  ; 4 uA, slews the filter in 0.6 us
 xmvar_casc    var_gate   casc_bias  var_drain  vss sg13_lv_nmos w=10u  l=1u   ng=2 as=1.9p   ad=3.4p   ps=13.26u pd=23.68u  ; cascode against the supply
 xmvar_diode   var_gate   var_gate   vdd        vdd sg13_lv_pmos w=80u  l=2u   ng=8 as=13.6p  ad=12.0p  ps=99.4u  pd=83.0u   ; weak inversion
@@ -133,9 +135,16 @@ xmvar_source  replica    var_gate   vdd        vdd sg13_lv_pmos w=80u  l=2u   ng
 xmvar_replica replica    replica    var_stack1 vss sg13_lv_nmos w=10u  l=0.2u ng=5 as=2.04p  ad=1.7p   ps=14.04u pd=11.7u   ; varactor length
 xmvar_copy1   var_stack1 var_stack1 var_stack2 vss sg13_lv_nmos w=5u   l=2u   ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  ; density of xmcore_n1
 xmvar_copy2   var_stack2 var_stack2 vss        vss sg13_lv_nmos w=20u  l=2u   ng=2 as=3.8p   ad=3.4p   ps=25.76u pd=23.68u  ; weak inversion, sets the slope
-xrvar_filter1 replica    var_filter vss rppd w=0.5u l=96u  ; 50 kohm
-xrvar_filter2 var_filter vbias_var  vss rppd w=0.5u l=96u  ; 50 kohm
-xcvar_filter vbias_var vss cap_cmim w=41u l=41u  ; 2.5 pF, 600 kHz pole with 100 kohm
+xrvar_filter1 replica    var_filter vss rppd w=0.5u l=384u  ; 200 kohm
+xrvar_filter2 var_filter vbias_var  vss rppd w=0.5u l=384u  ; 200 kohm
+xcvar_filter vbias_var vss cap_cmim w=41u l=41u  ; 2.5 pF, 160 kHz pole with 400 kohm
+xrvar_delay   enable     var_delayed vss rppd w=0.5u l=750u  ; 390 kohm
+xcvar_delay   var_delayed vss cap_cmim w=58u l=58u  ; 5 pF, switches off about 1.3 us after enable
+xmvar_inv1_p  var_delayed_b var_delayed vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvar_inv1_n  var_delayed_b var_delayed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmvar_inv2_p  var_bypass_b var_delayed_b vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvar_inv2_n  var_bypass_b var_delayed_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmvar_bypass  replica    var_bypass_b vbias_var vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; vbias_var near 0.95 V, a PMOS has the drive
 
 * ----------------------------------------------------------------------
 * Wire loads

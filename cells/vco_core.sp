@@ -39,22 +39,23 @@ xpeninv enable_b    enable      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34
 xneninv enable_b    enable      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- gate filters ----------------------------------------------------------------
-* Each gate sits on a capacitor to the supply behind about 160 and 310 kohm,
-* corners near 170 and 220 kHz with the feeds' 3.6 pF of gate, so the
-* mirror's noise and the bias current's ripple reach the feeds only well
-* inside the loop band. The capacitors are kept small, because the mirror's
-* 50 uA must slew them on enable.
-xrfeed  mirror      feed_gate    vss rppd w=0.5u l=300u
-xcfeed  feed_gate   vdd          cap_cmim w=36.5u l=36.5u                $ 2 pF
-xrcasc  cascode_raw cascode_gate vss rppd w=0.5u l=600u
-xccasc  cascode_gate vdd         cap_cmim w=36.5u l=36.5u                $ 2 pF
+* Each gate sits on a capacitor to the supply behind about 470 and 620 kohm,
+* corners near 25 and 50 kHz with the feeds' 3.6 pF of gate. The feed gate
+* moves the frequency by up to 800 MHz/V through the amplitude at fast, so
+* its noise must be filtered well below the loop band. The mirror's 50 uA
+* slews the feed gate's 14 pF in about 0.2 us on enable.
+xrfeed  mirror      feed_gate    vss rppd w=0.5u l=900u
+xcfeed1 feed_gate   vdd          cap_cmim w=58u l=58u                    $ 5 pF
+xcfeed2 feed_gate   vdd          cap_cmim w=58u l=58u
+xrcasc  cascode_raw cascode_gate vss rppd w=0.5u l=1200u
+xccasc  cascode_gate vdd         cap_cmim w=58u l=58u                    $ 5 pF
 
 * ---- start-up bypass ---------------------------------------------------------------
-* For about 0.45 us after enable the switches short both resistors, so the
-* gates settle in about 0.3 us rather than several microseconds, then the
+* For about 0.9 us after enable the switches short both resistors, so the
+* gates settle in about 0.5 us rather than tens of microseconds, then the
 * delayed enable turns them off.
 xrdelay enable      delayed      vss rppd w=0.5u l=500u                  $ 260 kohm
-xcdelay delayed     vss          cap_cmim w=41u l=41u                    $ 2.5 pF
+xcdelay delayed     vss          cap_cmim w=58u l=58u                    $ 5 pF
 xpinv1  delayed_b   delayed      vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xninv1  delayed_b   delayed      vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpinv2  bypass_b    delayed_b    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1022,3 +1022,30 @@ zero crossings.
    of headroom at the top of the swing. A feed twice as wide with 0.16 V of
    drain voltage lost more swing (0.285 V). 48 um keeps 0.304 V on bands 1
    to 4 at 0.40 V and was kept.
+
+12.7 Bias-node noise at fast
+   With the bias nodes in the budget through their measured sensitivities
+   (section 8), the model bench at fast gave 2.19 ps rms against 1.5: the
+   feed gate alone 1.55 ps, since it moves the oscillator by 795 MHz/V at
+   DC and 812 MHz/V at 10 MHz there (139 and 168 MHz/V at slow), and the
+   cascode gate 0.76 and the varactor bias 0.62 ps. Their filters had
+   corners near 170, 220 and 600 kHz, so the nodes' noise passed around the
+   loop's crossover, where the loop no longer removes the oscillator's
+   noise. The feed gate's filter is now 470 kohm and 10 pF (about 25 kHz
+   with the gates), the cascode gate's 620 kohm and 5 pF, and the varactor
+   bias's 400 kohm and 2.5 pF (160 kHz). The core's bypass is held about
+   0.9 us, and the varactor bias got a PMOS bypass of its own for about
+   1.3 us, so vbias_var settles in 1.5 us after enable in the bias deck
+   (2.5 us before). The bias deck's power-down current, read 1.9 us after
+   enable falls, rose from 0.02 to 0.36 uA, because the slow delay node
+   still holds its inverter halfway then. It falls to leakage as the node
+   discharges.
+
+12.8 Supply bench on bands that carry no channel
+   The first supply bench picked the two bands of worst static pushing
+   among all thirteen. At fast these were bands 11 and 5, and band 11 (3.29
+   to 3.35 GHz there) gave 4.06 ps p-p, although no channel of 2.90 to
+   3.04 GHz can lock on it. The bench now takes the static step only on the
+   bands that the search picks for 2.90 and 3.04 GHz, with their
+   neighbours for a retry, and picks among those (3.28 ps p-p at fast,
+   2.24 at slow on the core of 12.6).

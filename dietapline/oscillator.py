@@ -289,8 +289,9 @@ def read_q(folder, name):
     return frequency[peak], frequency[peak] / (upper - lower)
 
 
-def startup_deck(corner, code, name, stop=120e-9):
-    """The core's enable steps at 2 ns from rest. A seeded random current of
+def startup_deck(corner, code, name, stop=300e-9):
+    """The core's enable steps at 2 ns from rest. The mirror slews the
+    feed gate's filter in about 0.2 us, so the run lasts 0.3 us. A seeded random current of
     1 uA rms in 50 ps steps across the tank, a little above the thermal
     noise of its 1 kohm over 10 GHz, stands for the device noise that
     starts a real oscillator. The envelope is all that is read, so 20

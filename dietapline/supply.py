@@ -219,23 +219,22 @@ def ripple_stop(ripple, settle=SETTLE, record=RECORD):
 
 def ripple_deck(corner, code, control, ripple, name, amplitude=RIPPLE_AMPLITUDE,
                 settle=SETTLE, record=RECORD):
-    """The oscillator with a sine on the supply and on every code source
-    that is on, from `settle` on; writes the tank to name.tank.
-
-    The enable sources stay at DC, as the bias and core enables come from
-    levels that the bench holds."""
+    """The oscillator with a sine on the supply, on both enables and on
+    every code source that is on, from `settle` on, since the logic drives
+    the enables and the code lines from the same supply; writes the tank to
+    name.tank."""
     sine = f"sin({{vdd}} {amplitude:.4g} {ripple:.6g} {settle:.4g} 0 0)"
     lines, moved = [], 0
     for line in osc.circuit(code, control).splitlines():
         words = line.split()
-        if words and (words[0] == "vsupply" or words[0].startswith("vcode")) \
-                and words[-2:] == ["dc", "{vdd}"]:
+        if words and (words[0] in ("vsupply", "vbiasenable", "venable")
+                      or words[0].startswith("vcode")) and words[-2:] == ["dc", "{vdd}"]:
             line = f"{line} {sine}"
             moved += 1
         lines.append(line)
-    if moved != 1 + sum(osc.thermometer(code)):
+    if moved != 3 + sum(osc.thermometer(code)):
         raise SimulationError(f"{name}: {moved} sources took the ripple, "
-                              f"{1 + sum(osc.thermometer(code))} expected")
+                              f"{3 + sum(osc.thermometer(code))} expected")
     stop = ripple_stop(ripple, settle, record)
     body = "\n".join(lines)
     return f"""oscillator code {code} control {control:.4f} supply ripple {ripple:.4g} Hz

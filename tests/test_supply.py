@@ -222,12 +222,13 @@ def corner():
 
 
 @pytest.mark.parametrize("code", [0, 5, 12])
-def test_ripple_deck_moves_the_supply_and_the_on_code_lines(code):
+def test_ripple_deck_moves_the_supply_enables_and_on_code_lines(code):
     deck = supply.ripple_deck(corner(), code, 0.55, 10e6, "run")
     sine = "sin({vdd} 0.01 1e+07 1e-08 0 0)"
     lines = deck.splitlines()
     moved = sorted(line.split()[0] for line in lines if line.endswith(sine))
-    assert moved == sorted(["vsupply"] + [f"vcode{tap}" for tap in range(code)])
+    assert moved == sorted(["vsupply", "vbiasenable", "venable"]
+                           + [f"vcode{tap}" for tap in range(code)])
     for tap in range(code, osc.TAPS):
         assert f"vcode{tap} code_in{tap} 0 dc 0" in lines
     assert ".save v(open_p) v(open_n)" in lines

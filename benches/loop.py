@@ -49,13 +49,19 @@ FIT_BAND = (50e3, 20e6)
 def band_and_fit(corner):
     """Band whose mid-control frequency lies nearest the target, and a
     quadratic fit of its tuning curve about 0.575 V."""
-    mid = osc.run_points(corner, [(code, osc.CONTROL_MID, None, None) for code in osc.CODES],
-                         name="band")
-    frequency = {code: mid[code, osc.CONTROL_MID, None, None][0] for code in osc.CODES}
-    code = min(frequency, key=lambda c: abs(frequency[c] - loop.TARGET))
+    def frequency_of(code):
+        point = (code, osc.CONTROL_MID, None, None)
+        return osc.run_points(corner, [point], name=f"band{code}")[point][0]
+
+    # one band a process, three to five of the 13
+    try:
+        code, mid = osc.nearest_code(frequency_of, loop.TARGET)
+    except ValueError as error:
+        raise SimulationError(f"band search: {error}") from error
 
     points = [(code, control, None, None) for control in FIT_CONTROLS]
-    curve = osc.run_points(corner, points, name="fit")
+    curve = osc.run_points(corner, [p for p in points if p[1] != osc.CONTROL_MID], name="fit")
+    curve[code, osc.CONTROL_MID, None, None] = (mid[code], None)
     controls = np.array(FIT_CONTROLS)
     measured = np.array([curve[point][0] for point in points])
     fit = np.polyfit(controls - osc.CONTROL_MID, measured, 2)

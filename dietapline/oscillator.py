@@ -230,6 +230,40 @@ def run_points(corner, points, name="batch", chunks=None, stop=BATCH_STOP,
     return results
 
 
+def nearest_code(frequency_of, target, codes=CODES):
+    """Band code whose frequency lies nearest `target`, found by bisection
+    over `codes`, and every frequency measured on the way, {code: Hz}.
+
+    frequency_of(code) measures one band. The frequency must rise with
+    the code. Measured bands that do not raise ValueError, because the
+    bisection would then not find the nearest band."""
+    codes = sorted(codes)
+    measured = {}
+
+    def at(index):
+        code = codes[index]
+        if code not in measured:
+            measured[code] = float(frequency_of(code))
+        return measured[code]
+
+    low, high = 0, len(codes) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    at(low)
+    at(high)
+    order = sorted(measured)
+    values = [measured[code] for code in order]
+    if any(after <= before for before, after in zip(values, values[1:])):
+        raise ValueError("band frequencies do not rise with the code: " + ", ".join(
+            f"{code} {measured[code] / 1e9:.4f} GHz" for code in order))
+    code = min((codes[low], codes[high]), key=lambda c: abs(measured[c] - target))
+    return code, measured
+
+
 # ----------------------------------------------------------------------------
 # Tank Q and start-up
 # ----------------------------------------------------------------------------

@@ -186,3 +186,23 @@ def test_batch_deck_needs_points():
         osc.batch_deck(FakeCorner(), [], "run")
     with pytest.raises(ValueError):
         osc.batch_deck(FakeCorner(), [(13, 0.5, 1.2)], "run")
+
+
+# ---- band search ----------------------------------------------------------------
+
+@pytest.mark.parametrize("target", np.linspace(2.6e9, 3.4e9, 81))
+def test_nearest_code_matches_the_full_sweep(target):
+    def frequency(code):
+        return 2.7e9 + 45 * MHZ * code + 0.5 * MHZ * code ** 2
+
+    code, measured = osc.nearest_code(frequency, target)
+    assert code == min(osc.CODES, key=lambda c: abs(frequency(c) - target))
+    assert len(measured) <= 5
+    assert all(measured[c] == frequency(c) for c in measured)
+
+
+def test_nearest_code_rejects_a_falling_band():
+    levels = {code: 2.7e9 + 45 * MHZ * code for code in osc.CODES}
+    levels[9] = levels[3]
+    with pytest.raises(ValueError):
+        osc.nearest_code(levels.get, 3.2e9)

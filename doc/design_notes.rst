@@ -873,6 +873,81 @@ in on transistors together.
    filter fault, which reruns the whole model bench at every corner for
    one row, and the loop bench's alignment runs.
 
+   *Bench profiles.* The loop, vco and model benches were run alone with
+   DIETAPLINE_JOBS=1, and every ngspice process was timed (user plus
+   system CPU). The typ runs were made on 4e8487a, and the slow loop runs
+   on 9b04e79 (before) and on b63f0f5 with the change (after), which
+   differ only in the supply bench. The fast corner and a whole sign-off
+   were not run. Loading the kit's models costs 0.16 s of CPU a process
+   on IHP (a deck with the header, the cells and one operating point), so
+   merging processes saves nothing worth a change. The same deck took 4
+   to 10 % less CPU in the second typ run of the loop bench than in the
+   first, and up to 20 % less in a pair of short runs made under
+   different load, so a saving shows only where runs were removed.
+
+   The following table gives the loop bench's ngspice CPU at typ by
+   phase, in seconds.
+
+   ================== ========================= ======= =======
+   Phase              Runs                      Before  After
+   ================== ========================= ======= =======
+   Band search        13 bands, then 4          34.0    13.8
+   Tuning fit         5 points, then 4          12.8    10.2
+   Load, pump, filter 3                         2.9     2.8
+   Alignment          2 (first misses, below)   6.7     6.5
+   Settling run       1, 440 cycles             534     511
+   Aim runs           2                         121     109
+   Transistor run     1, 10 cycles              270     252
+   Total              -                         982     905
+   ================== ========================= ======= =======
+
+   The band is now found by bisection over the bands' frequencies at
+   0.575 V, one band a process, and the chosen band's 0.575 V point
+   serves as one of the fit's five points. The search raises an error when
+   the measured frequencies do not rise with the code. It removes 10 or
+   11 oscillator runs a corner, 23 s of CPU at typ and 22 s at slow. Every
+   printed figure of the bench (all 20) is equal to six digits before and
+   after, at typ (band 5) and at slow (band 7, three bands searched). The
+   bench took 14.0 and 13.7 CPU-minutes at slow before and after, 501 and
+   504 s of them the settling run, 86 and 83 s the aim runs and 207 and
+   209 s the transistor run.
+
+   Nothing else in the loop bench is waste. The first alignment run misses
+   its target by 0.77 ns because its first guess leaves out the divider's
+   drift while it divides by the reset word (23 against 23.68) before the
+   modulator's first word, and the second lands within 23 ps. A run costs
+   3.3 s, less than a model of that drift would be worth. The first aim
+   run measures how far the whole top's oscillator lies from the
+   oscillator bench's fit (9.37 MHz off at 0.542 V at typ, about 1 MHz
+   more than the fit gives), so it cannot be left out, and the second
+   meets the 1 MHz tolerance. Restricting the settling deck's saved
+   vectors to those it writes gave the same 6659 time points and the same
+   CPU within 1 % on a 200 ns copy, so it was not kept. About a quarter of
+   that deck's steps sit at its 100 ps limit, so a longer limit could
+   save at most about a tenth of the run, against a settle figure that
+   depends on picoseconds of phase, and it was not tried.
+
+   The vco bench took 7.6 CPU-minutes at typ in seven processes: the 130
+   tuning and pushing points in one process (342 s), the tank impedance
+   (3.3 s), two start-up runs (32.6 and 34.9 s) and the lowest-gain band
+   at three temperatures (41.2 s). Each point feeds a printed figure. The
+   start-up runs cannot be shortened, because the tank reaches 90 % of its
+   swing at 61.5 ns and its amplitude still grows until the end at 120 ns
+   (a 100 ns run would read 61.36 ns against 61.53). It was not changed.
+
+   The model bench took 10.4 CPU-minutes at typ, 6.4 of them in the noise
+   runs. Its block runs took 3.95 minutes: the staircase of the 13 bands
+   (172 s), the pump sweeps (22.2 s), the filter response (5.4 s), the
+   preset run (10.2 s), the divider (12.9 s) and the static pushing
+   (14.4 s). Each is one process and feeds printed figures. The pump's
+   48 sweeps spend most of their time in their operating points. One
+   nested sweep a pump state, with the trim code from one source through
+   behavioural bit sources, took 16.2 s against 23.4 s, but moved the
+   currents by up to 0.1 % (the solver's relative tolerance), which
+   shifts the mismatch figures, so it was not kept. The bench was not
+   changed. The filter fault still reruns the whole bench at every corner,
+   noise runs included, for a row that reads only the block runs.
+
 11.6 Release runs
    `signoff run --release` was run once on each configuration, on a clean
    clone of commit f773770 (before the flow bench) with two cores. Their

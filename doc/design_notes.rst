@@ -913,10 +913,11 @@ in on transistors together.
    209 s the transistor run.
 
    Nothing else in the loop bench is waste. The first alignment run misses
-   its target by 0.77 ns because its first guess leaves out the divider's
-   drift while it divides by the reset word (23 against 23.68) before the
-   modulator's first word, and the second lands within 23 ps. A run costs
-   3.3 s, less than a model of that drift would be worth. The first aim
+   its target by 0.77 ns because its first guess takes the feedback's
+   phase as fixed until the paired edge, while the divider runs on the
+   reset word (23 against 23.68) and the tuning node sags toward the
+   preset. The second run lands within 23 ps. A run costs 3.3 s, less
+   than a model of that drift would be worth. The first aim
    run measures how far the whole top's oscillator lies from the
    oscillator bench's fit (9.37 MHz off at 0.542 V at typ, about 1 MHz
    more than the fit gives), so it cannot be left out, and the second
@@ -939,8 +940,8 @@ in on transistors together.
    runs. Its block runs took 3.95 minutes: the staircase of the 13 bands
    (172 s), the pump sweeps (22.2 s), the filter response (5.4 s), the
    preset run (10.2 s), the divider (12.9 s) and the static pushing
-   (14.4 s). Each is one process and feeds printed figures. The pump's
-   48 sweeps spend most of their time in their operating points. One
+   (14.4 s). Each is one process and feeds printed figures. Each of the
+   pump's 48 sweeps takes about 700 iterations for its eight points. One
    nested sweep a pump state, with the trim code from one source through
    behavioural bit sources, took 16.2 s against 23.4 s, but moved the
    currents by up to 0.1 % (the solver's relative tolerance), which

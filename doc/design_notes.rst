@@ -910,7 +910,10 @@ in on transistors together.
    after, at typ (band 5) and at slow (band 7, three bands searched). The
    bench took 14.0 and 13.7 CPU-minutes at slow before and after, 501 and
    504 s of them the settling run, 86 and 83 s the aim runs and 207 and
-   209 s the transistor run.
+   209 s the transistor run. Rerun at slow on e64927d with the change, the
+   bench took 13.9 CPU-minutes and met every row. Its figures moved with
+   the bias filters of 33a5071 (settle 11.5 ppm against 4.0), which no
+   run before the change covers.
 
    Nothing else in the loop bench is waste. The first alignment run misses
    its target by 0.77 ns because its first guess takes the feedback's

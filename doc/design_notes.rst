@@ -935,9 +935,11 @@ in on transistors together.
    tuning and pushing points in one process (342 s), the tank impedance
    (3.3 s), two start-up runs (32.6 and 34.9 s) and the lowest-gain band
    at three temperatures (41.2 s). Each point feeds a printed figure. The
-   start-up runs cannot be shortened, because the tank reaches 90 % of its
-   swing at 61.5 ns and its amplitude still grows until the end at 120 ns
-   (a 100 ns run would read 61.36 ns against 61.53). It was not changed.
+   start-up runs could not be shortened, because the tank reached 90 % of
+   its swing at 61.5 ns and its amplitude still grew until the end at
+   120 ns (a 100 ns run would read 61.36 ns against 61.53). Since the
+   feed gate's filter of section 12.7 the tank starts in about 185 ns, and
+   the start-up runs last 0.3 us.
 
    The model bench took 10.4 CPU-minutes at typ, 6.4 of them in the noise
    runs. Its block runs took 3.95 minutes: the staircase of the 13 bands

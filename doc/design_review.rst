@@ -302,8 +302,8 @@ open until those parts are built.
      - Each feed is a 340 by 0.5 um source under a 48 by 0.13 um cascode,
        from a cascoded 1/21 replica, with the source's drain held 0.22 V
        below the supply by a copy of the cascode under 18 kohm. Both
-       gates sit on capacitors to the supply behind about 160 and
-       310 kohm, bypassed for about 0.5 us after enable.
+       gates sit on capacitors to the supply behind about 470 and
+       620 kohm, bypassed for about 0.9 us after enable.
      - vco bench at every corner (least amplitude, pushing, drift,
        start-up); supply bench.
    * - DR-27

@@ -350,7 +350,10 @@ open until those parts are built.
        sine run, with their .noise densities. The mirror's sensitivity is
        printed as a cross-check, since its noise reaches the tank only
        through the feed gate's filter. The kick-based sensitivity of the
-       feed gate is printed beside the measured ones.
+       feed gate is printed beside the measured ones. With these lines
+       the feed gate, cascode gate and varactor bias filters were lowered
+       to about 25, 50 and 160 kHz, each with a start-up bypass (design
+       notes, section 12.7).
      - Row jitter at every corner; model bench figures
        feed_gate_kick_mhz_per_v, feed_gate_dc_mhz_per_v and
        feed_gate_10mhz_mhz_per_v.

@@ -931,6 +931,51 @@ in on transistors together.
    save at most about a tenth of the run, against a settle figure that
    depends on picoseconds of phase, and it was not tried.
 
+   *Settling run time steps.* The loop bench was run alone at slow on
+   bdcc54a with DIETAPLINE_JOBS=1 and took 16.8 CPU-minutes: 610 s for the
+   settling run, 51 and 48 s for the aim runs, 274 s for the ten transistor
+   cycles and 28 s for the rest. The settling run takes about 3.7 Newton
+   iterations a time point, a quarter of its 125000 time points are
+   rejected, and four fifths of its CPU goes to the PSP model and the maths
+   library it calls. Its short steps have three sources. The main one is
+   that ngspice lowers trtol from 7 to 1 in every deck that holds an XSPICE
+   'A' device (the bridges and d_cosim here), which shortens the steps
+   round the pump's switching and the reference buffer's edges. The others
+   are the four breakpoints a cycle of the reference pulse source and the
+   two of the word bridge, each followed by a step cut to a tenth, and the
+   100 ps limit between the edges. On a 0.6 us copy of the deck, a
+   reference source without breakpoints took 1 % fewer iterations and a 200
+   ps limit 4 % fewer.
+
+   The following table gives the whole settling deck of that run, rerun by
+   hand with one change each, two runs at a time, with the figures read
+   from it as the bench reads them.
+
+   ===================== ====== ========== ============ ============
+   Deck                  CPU s  settle_ppm lock_error % step_error %
+   ===================== ====== ========== ============ ============
+   As in the bench       581    11.49      12.70        2.81
+   Print step 9 ps       575    5.41       12.96        2.83
+   Step limit 200 ps     538    0.39       12.97        2.89
+   Step limit 300 ps     541    0.77       13.30        2.79
+   set xtrtol=3          401    2.53       12.92        2.90
+   set xtrtol=7          301    4.57       10.93        3.41
+   ===================== ====== ========== ============ ============
+
+   The unchanged deck gives the bench's figures to six digits. The print
+   step hardly touches the step control (468518 iterations against 468204),
+   yet it moves settle by 6 ppm. The figure is read from two feedback edges
+   1 us apart, so 1 ps at either end is 1 ppm, and in the unchanged run the
+   same reading taken one to eleven cycles earlier gives 4.1 to 22.7 ppm.
+   The settle figure is therefore resolved to about 10 ppm, not to 1 ppm,
+   and every change to the settling run moved it by more than 1 ppm. No
+   change was kept. With xtrtol at 3 the run takes a third less CPU and
+   keeps lock_error and step_error within 0.3 points, but the phase spread
+   over the last microsecond doubles (12.7 against 6.5 ps), so the looser
+   control adds noise of its own. Leaving out the first aim run and
+   starting the transistor run at the earliest delay would save about 70 s
+   together, 7 % of the bench, and were not tried.
+
    The vco bench took 7.6 CPU-minutes at typ in seven processes: the 130
    tuning and pushing points in one process (342 s), the tank impedance
    (3.3 s), two start-up runs (32.6 and 34.9 s) and the lowest-gain band

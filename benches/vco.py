@@ -3,6 +3,7 @@
 # vco.py  Band plan, pushing, drift, tank Q and start-up
 # ----------------------------------------------------------------------------
 
+import resource
 import sys
 from pathlib import Path
 
@@ -23,6 +24,12 @@ def same(value, reference):
     return abs(value - reference) < 1e-6
 
 
+def child_seconds():
+    """CPU seconds of every finished child process (ngspice)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = Corner.from_environment()
     folder = corner.folder
@@ -34,6 +41,7 @@ def main():
     points += [(code, osc.CONTROL_MID, supply, None) for code in osc.CODES
                for supply in (None, stepped)]
     result = osc.run_points(corner, points, name="tune")
+    tune_seconds = child_seconds()
     curve = {code: {control: result[code, control, None, None][0]
                     for control in osc.CONTROL_STEPS} for code in osc.CODES}
 
@@ -42,6 +50,7 @@ def main():
     jobs += [(osc.startup_deck(corner, code, f"start_{code}"), folder, f"start_{code}", ())
              for code in STARTUP_CODES]
     run_many(jobs)
+    startup_seconds = child_seconds() - tune_seconds
     tank_q = {code: osc.read_q(folder, f"ac_{code}")[1] for code in osc.CODES}
     startup = {code: osc.read_startup(folder, f"start_{code}") for code in STARTUP_CODES}
 
@@ -80,6 +89,7 @@ def main():
               for temp in (TEMP_COLD, TEMP_HOT) for control in drift_controls]
     more = osc.run_points(corner, [p for p in extra if p not in result], name="weakest")
     result.update(more)
+    weakest_seconds = child_seconds() - tune_seconds - startup_seconds
 
     def frequency(code, control, supply=None, temp=None):
         return result[code, control, supply, temp][0]
@@ -122,6 +132,9 @@ def main():
           f"at {', '.join(f'{c:.3f}' for c in drift_controls)} V, DC pushing {dc_push / 1e6:.2f} MHz")
     print(f"band margin: room {room / 1e6:.2f} MHz, half step {max(neighbours) / 2e6:.2f} MHz, "
           f"search error {osc.SEARCH_ERROR / 1e6:.2f} MHz")
+    print(f"CPU: {tune_seconds / 60:.2f} min in the tuning points, "
+          f"{startup_seconds / 60:.2f} min in tank Q and start-up, "
+          f"{weakest_seconds / 60:.2f} min in the lowest-gain band")
 
     print_figures("vco", {
         "band_low_ghz": min(low.values()) / 1e9,

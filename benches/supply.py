@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import itertools
 import os
 import resource
 import sys
@@ -49,6 +50,37 @@ def static_step(corner, codes, extra=(), name="static"):
     return mid, push, stepped, result
 
 
+def channel_static_step(corner):
+    """Bands that can carry a channel, with their frequency at the mid
+    control and their pushing from the 20 mV step. The band search reads
+    each probe from a static-step run, in the window of the plain batch
+    runs, so no band near the channels runs twice."""
+    stepped = supply.stepped_supply(corner.vdd)
+    windows = [(osc.BATCH_SETTLE, osc.BATCH_STOP), (supply.STATIC_SETTLE, None)]
+    nominal = {}
+    rounds = itertools.count()
+
+    def run(points, name):
+        return osc.run_windows(corner, points, windows, name=name, stop=supply.STATIC_STOP)
+
+    def probe(codes):
+        result = run([(code, osc.CONTROL_MID, None, None) for code in codes],
+                     f"search{next(rounds)}")
+        nominal.update((point[0], reading) for point, reading in result.items())
+        return {point[0]: reading[0][0] for point, reading in result.items()}
+
+    channel_codes, _ = supply.search_channel_bands(probe, osc.CODES)
+    points = [(code, osc.CONTROL_MID, level, None) for code in channel_codes
+              for level in (None, stepped) if level is not None or code not in nominal]
+    result = run(points, "static")
+    nominal.update((point[0], reading) for point, reading in result.items()
+                   if point[2] is None)
+    mid = {code: nominal[code][1][0] for code in channel_codes}
+    push = {code: osc.pushing(mid[code], result[code, osc.CONTROL_MID, stepped, None][1][0],
+                              corner.vdd, stepped) for code in channel_codes}
+    return channel_codes, mid, push, stepped
+
+
 def ripple_runs(corner, runs, record):
     """One supply-sine transient a (code, control, ripple), longest first so
     that the workers end together; returns {(code, control, ripple):
@@ -68,16 +100,10 @@ def ripple_runs(corner, runs, record):
 # ============================================================================
 
 def bench(corner):
-    # ---- bands that carry a channel ------------------------------------------------
+    # ---- static step on the bands that carry a channel -----------------------------
     # Only the bands that the search can pick for 2.90 to 3.04 GHz, or a
     # retry can reach, carry the output, so only they get the static step.
-    found = osc.run_points(corner, [(code, osc.CONTROL_MID, None, None) for code in osc.CODES],
-                           name="mid", chunks=1)
-    channel_codes = supply.channel_bands({code: found[code, osc.CONTROL_MID, None, None][0]
-                                          for code in osc.CODES})
-
-    # ---- static step on those bands -------------------------------------------------
-    mid, push, stepped, _ = static_step(corner, channel_codes)
+    channel_codes, mid, push, stepped = channel_static_step(corner)
     static_seconds = child_seconds()
 
     worst = supply.worst_bands(push, 2)

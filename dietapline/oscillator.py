@@ -138,13 +138,22 @@ wrdata {name}.tank tank
 """
 
 
-def read_tank(folder, name, settle, minimum=12):
-    """Frequency and amplitude of the tank after `settle` seconds, from at
-    least `minimum` rising zero crossings."""
+def read_tank(folder, name, settle, minimum=12, stop=None):
+    """Frequency and amplitude of the tank from `settle` to `stop` seconds
+    (None: the end of the run), from at least `minimum` rising zero
+    crossings."""
     table = read_table(f"{folder}/{name}.tank", ["tank"])
     keep = table["time"] >= settle
+    if stop is not None:
+        # One sample past the window, so that a crossing in the step that
+        # passes `stop` counts as it would in a run that ends there
+        keep &= np.arange(len(keep)) <= np.searchsorted(table["time"], stop)
     time, tank = table["time"][keep], table["tank"][keep]
-    rises = measure.crossings(time, tank, 0.0, rising=True, minimum=minimum)
+    rises = measure.crossings(time, tank, 0.0, rising=True)
+    if stop is not None:
+        rises = rises[rises <= stop]
+    if len(rises) < minimum:
+        raise ValueError(f"{len(rises)} crossings found, {minimum} needed")
     frequency = (len(rises) - 1) / (rises[-1] - rises[0])
     amplitude = 0.25 * (np.max(tank) - np.min(tank))
     return frequency, amplitude
@@ -198,6 +207,14 @@ def run_points(corner, points, name="batch", chunks=None, stop=BATCH_STOP,
     DIETAPLINE_JOBS) of at least six points that run side by side. Returns a dict from each point
     tuple to (frequency in Hz, single-ended amplitude in V). Raises
     SimulationError when a run fails or a tank does not oscillate."""
+    readings = run_windows(corner, points, [(settle, None)], name, chunks, stop)
+    return {point: windows[0] for point, windows in readings.items()}
+
+
+def run_windows(corner, points, windows, name="batch", chunks=None, stop=BATCH_STOP):
+    """As run_points, read in each (start, stop) window of `windows` (stop
+    None: the end of the run). Returns a dict from each point to a list of
+    (frequency, amplitude), one a window."""
     points = list(dict.fromkeys(points))
     workers = chunks or int(os.environ.get("DIETAPLINE_JOBS", "1"))
     groups = {}
@@ -223,8 +240,8 @@ def run_points(corner, points, name="batch", chunks=None, stop=BATCH_STOP,
     for _, deck_name, part in jobs:
         for index, (point, _) in enumerate(part):
             try:
-                results[point] = read_tank(corner.folder, f"{deck_name}_{index}", settle,
-                                           minimum=10)
+                results[point] = [read_tank(corner.folder, f"{deck_name}_{index}", start,
+                                            minimum=10, stop=end) for start, end in windows]
             except ValueError as error:
                 raise SimulationError(f"{deck_name}_{index} {point}: {error}") from error
     return results

@@ -111,6 +111,58 @@ def channel_bands(mid_frequencies, channels=CHANNELS):
     return codes[max(first - 1, 0):last + 2]
 
 
+def search_channel_bands(measure, codes, channels=CHANNELS):
+    """channel_bands found by bisection instead of a reading of every band.
+
+    measure(codes) reads the mid-control frequency (Hz) of each code asked
+    and returns {code: Hz}. Each round asks for the next probe of the
+    search for both channels at once. The frequency must rise with the
+    code, which the probes are checked for, so the picks are those of
+    channel_bands on every band. Returns (channel codes, {code: Hz} of the
+    codes measured)."""
+    codes = sorted(codes)
+    if len(codes) < 2:
+        raise ValueError("a search needs two bands or more")
+    measured = {}
+
+    def ask(wanted):
+        wanted = sorted(set(wanted) - set(measured))
+        if wanted:
+            found = _finite("mid frequencies", measure(wanted))
+            if sorted(found) != wanted:
+                raise ValueError(f"bands {wanted} asked, {sorted(found)} read")
+            measured.update(found)
+
+    # ---- bisection of both channels in step
+    spans = [[0, len(codes) - 1] for _ in channels]
+    while True:
+        middles = {index: (span[0] + span[1]) // 2 for index, span in enumerate(spans)
+                   if span[1] - span[0] > 1}
+        if not middles:
+            break
+        ask(codes[middle] for middle in middles.values())
+        for index, middle in middles.items():
+            spans[index][0 if measured[codes[middle]] < channels[index] else 1] = middle
+    ask(codes[end] for span in spans for end in span)
+
+    # ---- picks as channel_bands makes them
+    order = sorted(measured)
+    values = [measured[code] for code in order]
+    if any(after <= before for before, after in zip(values, values[1:])):
+        raise ValueError("band frequencies do not rise with the code: " + ", ".join(
+            f"{code} {measured[code] / 1e9:.4f} GHz" for code in order))
+    picks = []
+    for target, (low, high) in zip(channels, spans):
+        pick = min((codes[low], codes[high]), key=lambda code: abs(measured[code] - target))
+        if (pick == codes[0] and target < measured[pick]) or \
+                (pick == codes[-1] and target > measured[pick]):
+            raise ValueError(f"{target / 1e9:.4f} GHz lies beyond band {pick} "
+                             f"({measured[pick] / 1e9:.4f} GHz), the last band")
+        picks.append(codes.index(pick))
+    first, last = min(picks), max(picks)
+    return codes[max(first - 1, 0):last + 2], measured
+
+
 def _curve(curve):
     curve = _finite("curve", curve)
     if len(curve) < 2:

@@ -206,3 +206,30 @@ def test_nearest_code_rejects_a_falling_band():
     levels[9] = levels[3]
     with pytest.raises(ValueError):
         osc.nearest_code(levels.get, 3.2e9)
+
+
+# ---- tank windows ---------------------------------------------------------------
+
+def write_tank(path, time, tank):
+    np.savetxt(path, np.column_stack([time, tank]))
+
+
+def test_read_tank_window_matches_a_run_that_ends_there(tmp_path):
+    # 3 GHz for 8 ns, then 3.1 GHz, against the same samples cut at 6.5 ns
+    time = np.arange(0, 16e-9, 5.7e-12)
+    phase = 2 * np.pi * np.where(time < 8e-9, 3e9 * time, 3e9 * 8e-9 + 3.1e9 * (time - 8e-9))
+    tank = 0.5 * np.sin(phase + 0.3)
+    short = time <= 6.5e-9
+    write_tank(tmp_path / "long.tank", time, tank)
+    write_tank(tmp_path / "short.tank", time[short], tank[short])
+    early = osc.read_tank(tmp_path, "long", 2.5e-9, stop=6.5e-9)
+    assert early == osc.read_tank(tmp_path, "short", 2.5e-9)
+    assert early[0] == pytest.approx(3e9, rel=1e-4)
+    assert osc.read_tank(tmp_path, "long", 10e-9)[0] == pytest.approx(3.1e9, rel=1e-4)
+
+
+def test_read_tank_window_too_short_fails(tmp_path):
+    time = np.arange(0, 16e-9, 5e-12)
+    write_tank(tmp_path / "run.tank", time, np.sin(2 * np.pi * 3e9 * time))
+    with pytest.raises(ValueError):
+        osc.read_tank(tmp_path, "run", 2.5e-9, stop=5e-9)

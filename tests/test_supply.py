@@ -264,3 +264,56 @@ def test_channel_bands_stop_at_the_ends():
 def test_channel_bands_garbled_fails(mids):
     with pytest.raises(ValueError):
         supply.channel_bands(mids)
+
+
+def batches(levels):
+    """measure callback for search_channel_bands, with a log of its rounds."""
+    asked = []
+
+    def measure(codes):
+        asked.append(list(codes))
+        return {code: levels[code] for code in codes}
+    return measure, asked
+
+
+@pytest.mark.parametrize("offset", np.linspace(-0.30e9, 0.25e9, 45))
+def test_channel_search_matches_every_band_read(offset):
+    levels = {code: 2.85e9 + offset + 37 * MHZ * code + 0.4 * MHZ * code ** 2
+              for code in osc.CODES}
+    measure, asked = batches(levels)
+    try:
+        expected = supply.channel_bands(levels)
+    except ValueError:
+        with pytest.raises(ValueError):
+            supply.search_channel_bands(measure, osc.CODES)
+        return
+    codes, measured = supply.search_channel_bands(measure, osc.CODES)
+    assert codes == expected
+    assert all(measured[code] == levels[code] for code in measured)
+    assert sum(len(batch) for batch in asked) == len(measured)
+    assert len(measured) < len(osc.CODES)
+
+
+def test_channel_search_asks_both_channels_in_one_round():
+    measure, asked = batches(MIDS)
+    codes, measured = supply.search_channel_bands(measure, osc.CODES)
+    assert codes == [2, 3, 4, 5, 6, 7, 8]
+    assert asked[0] == [6]
+    assert all(len(batch) <= 2 for batch in asked)
+    assert len(asked) <= 5
+
+
+def test_channel_search_takes_the_lower_band_on_a_tie():
+    levels = {code: 2.88e9 + 0.04e9 * code for code in range(8)}
+    measure, _ = batches(levels)
+    # 2.90 GHz lies midway between bands 0 and 1, 3.04 GHz on band 4
+    assert supply.search_channel_bands(measure, range(8))[0] == \
+        supply.channel_bands(levels) == [0, 1, 2, 3, 4, 5]
+
+
+def test_channel_search_rejects_a_falling_band():
+    levels = dict(MIDS)
+    levels[3] = levels[9]
+    measure, _ = batches(levels)
+    with pytest.raises(ValueError):
+        supply.search_channel_bands(measure, osc.CODES)

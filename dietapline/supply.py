@@ -39,7 +39,16 @@ SETTLE = 10e-9
 FIT_START = 30e-9
 RECORD = 0.2e-6
 SWEEP_RECORD = 0.21e-6
-MAX_STEP = 6e-12
+
+# Ripple runs take fixed steps. Under the error control the step follows
+# the ripple's phase, and the phase error of the trapezoidal rule moves
+# with it, which reads as a false tone at the ripple frequency. At slow
+# the error-controlled 6 ps steps read band 10 at 16.2 MHz/V and band 7 at
+# 22.0, where fixed steps of 8 ps read 14.8 and 21.1, and fixed 4 and 6 ps
+# read band 7 at 21.3 and 21.2. A trtol of 1000 leaves every step at
+# the maximum.
+RIPPLE_STEP = 8e-12
+RIPPLE_TRTOL = 1000
 
 
 # ----------------------------------------------------------------------------
@@ -292,10 +301,10 @@ def ripple_deck(corner, code, control, ripple, name, amplitude=RIPPLE_AMPLITUDE,
     return f"""oscillator code {code} control {control:.4f} supply ripple {ripple:.4g} Hz
 {corner.includes()}
 {body}
-.options method=trap
+.options method=trap trtol={RIPPLE_TRTOL}
 .save v(open_p) v(open_n)
 .control
-tran 4p {stop:.6g} 0 {MAX_STEP:.3g}
+tran 4p {stop:.6g} 0 {RIPPLE_STEP:.3g}
 let tank = v(open_p) - v(open_n)
 wrdata {name}.tank tank
 .endc

@@ -232,8 +232,8 @@ def test_ripple_deck_moves_the_supply_enables_and_on_code_lines(code):
     for tap in range(code, osc.TAPS):
         assert f"vcode{tap} code_in{tap} 0 dc 0" in lines
     assert ".save v(open_p) v(open_n)" in lines
-    assert ".options method=trap" in lines
-    assert "tran 4p 2.1e-07 0 6e-12" in lines
+    assert ".options method=trap trtol=1000" in lines
+    assert "tran 4p 2.1e-07 0 8e-12" in lines
 
 
 # ----------------------------------------------------------------------------

@@ -39,7 +39,16 @@ SETTLE = 10e-9
 FIT_START = 30e-9
 RECORD = 0.2e-6
 SWEEP_RECORD = 0.21e-6
-MAX_STEP = 6e-12
+
+# Ripple runs take fixed steps. Under the error control the step follows
+# the ripple's phase, and the phase error of the trapezoidal rule moves
+# with it, which reads as a false tone at the ripple frequency. At slow
+# the error-controlled 6 ps steps read band 10 at 16.2 MHz/V and band 7 at
+# 22.0, where fixed steps of 8 ps read 14.8 and 21.1, and fixed 4 and 6 ps
+# read band 7 at 21.3 and 21.2. A trtol of 1000 leaves every step at
+# the maximum.
+RIPPLE_STEP = 8e-12
+RIPPLE_TRTOL = 1000
 
 
 # ----------------------------------------------------------------------------
@@ -109,6 +118,58 @@ def channel_bands(mid_frequencies, channels=CHANNELS):
     first = codes.index(min(lowest, highest))
     last = codes.index(max(lowest, highest))
     return codes[max(first - 1, 0):last + 2]
+
+
+def search_channel_bands(measure, codes, channels=CHANNELS):
+    """channel_bands found by bisection instead of a reading of every band.
+
+    measure(codes) reads the mid-control frequency (Hz) of each code asked
+    and returns {code: Hz}. Each round asks for the next probe of the
+    search for both channels at once. The frequency must rise with the
+    code, which the probes are checked for, so the picks are those of
+    channel_bands on every band. Returns (channel codes, {code: Hz} of the
+    codes measured)."""
+    codes = sorted(codes)
+    if len(codes) < 2:
+        raise ValueError("a search needs two bands or more")
+    measured = {}
+
+    def ask(wanted):
+        wanted = sorted(set(wanted) - set(measured))
+        if wanted:
+            found = _finite("mid frequencies", measure(wanted))
+            if sorted(found) != wanted:
+                raise ValueError(f"bands {wanted} asked, {sorted(found)} read")
+            measured.update(found)
+
+    # ---- bisection of both channels in step
+    spans = [[0, len(codes) - 1] for _ in channels]
+    while True:
+        middles = {index: (span[0] + span[1]) // 2 for index, span in enumerate(spans)
+                   if span[1] - span[0] > 1}
+        if not middles:
+            break
+        ask(codes[middle] for middle in middles.values())
+        for index, middle in middles.items():
+            spans[index][0 if measured[codes[middle]] < channels[index] else 1] = middle
+    ask(codes[end] for span in spans for end in span)
+
+    # ---- picks as channel_bands makes them
+    order = sorted(measured)
+    values = [measured[code] for code in order]
+    if any(after <= before for before, after in zip(values, values[1:])):
+        raise ValueError("band frequencies do not rise with the code: " + ", ".join(
+            f"{code} {measured[code] / 1e9:.4f} GHz" for code in order))
+    picks = []
+    for target, (low, high) in zip(channels, spans):
+        pick = min((codes[low], codes[high]), key=lambda code: abs(measured[code] - target))
+        if (pick == codes[0] and target < measured[pick]) or \
+                (pick == codes[-1] and target > measured[pick]):
+            raise ValueError(f"{target / 1e9:.4f} GHz lies beyond band {pick} "
+                             f"({measured[pick] / 1e9:.4f} GHz), the last band")
+        picks.append(codes.index(pick))
+    first, last = min(picks), max(picks)
+    return codes[max(first - 1, 0):last + 2], measured
 
 
 def _curve(curve):
@@ -240,10 +301,10 @@ def ripple_deck(corner, code, control, ripple, name, amplitude=RIPPLE_AMPLITUDE,
     return f"""oscillator code {code} control {control:.4f} supply ripple {ripple:.4g} Hz
 {corner.includes()}
 {body}
-.options method=trap
+.options method=trap trtol={RIPPLE_TRTOL}
 .save v(open_p) v(open_n)
 .control
-tran 4p {stop:.6g} 0 {MAX_STEP:.3g}
+tran 4p {stop:.6g} 0 {RIPPLE_STEP:.3g}
 let tank = v(open_p) - v(open_n)
 wrdata {name}.tank tank
 .endc

@@ -40,7 +40,7 @@ def workers():
 def static_step(corner, codes, extra=(), name="static"):
     """Frequency at the mid control and the corner's supply, pushing from
     the 20 mV step, and any `extra` (code, control, vdd, temp) points."""
-    stepped = supply.stepped_supply(corner.vdd)
+    stepped = osc.stepped_supply(corner.vdd)
     points = [(code, osc.CONTROL_MID, level, None) for code in codes for level in (None, stepped)]
     result = osc.run_points(corner, points + list(extra), name=name,
                             stop=supply.STATIC_STOP, settle=supply.STATIC_SETTLE)
@@ -55,7 +55,7 @@ def channel_static_step(corner):
     control and their pushing from the 20 mV step. The band search reads
     each probe from a static-step run, in the window of the plain batch
     runs, so no band near the channels runs twice."""
-    stepped = supply.stepped_supply(corner.vdd)
+    stepped = osc.stepped_supply(corner.vdd)
     windows = [(osc.BATCH_SETTLE, osc.BATCH_STOP), (supply.STATIC_SETTLE, None)]
     nominal = {}
     rounds = itertools.count()

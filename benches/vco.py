@@ -13,9 +13,6 @@ from dietapline import oscillator as osc                          # noqa: E402
 from dietapline.spice import Corner, print_figures, run_many       # noqa: E402
 
 STARTUP_CODES = (0, 12)
-SUPPLY_STEP = 0.02
-SUPPLY_LOW = 1.14
-SUPPLY_HIGH = 1.26
 TEMP_COLD = -40.0
 TEMP_HOT = 105.0
 
@@ -34,7 +31,7 @@ def main():
     corner = Corner.from_environment()
     folder = corner.folder
     vdd = corner.vdd
-    stepped = vdd + SUPPLY_STEP if vdd + SUPPLY_STEP <= SUPPLY_HIGH + 1e-6 else vdd - SUPPLY_STEP
+    stepped = osc.stepped_supply(vdd)
 
     # ---- tuning curves and pushing at 0.575 V ---------------------------------
     points = [(code, control, None, None) for code in osc.CODES for control in osc.CONTROL_STEPS]
@@ -76,7 +73,7 @@ def main():
         return None if same(value, corner.temp) else value
 
     ends = {}
-    for supply in (SUPPLY_LOW, SUPPLY_HIGH):
+    for supply in (osc.SUPPLY_LOW, osc.SUPPLY_HIGH):
         mid_preset = round(osc.MID_RATIO * supply, 4)
         ends[supply] = (osc.CONTROL_LOW, mid_preset, osc.CONTROL_MID, osc.CONTROL_HIGH)
     mid_here = round(osc.MID_RATIO * vdd, 4)
@@ -103,8 +100,8 @@ def main():
     # DC pushing at fixed control, the worst of three controls taken. Drift
     # counts at the mid preset, where the search leaves a band within half
     # a step, and is printed at the range ends as well.
-    dc_push = max(abs(frequency(weakest, control, supply_key(SUPPLY_HIGH))
-                      - frequency(weakest, control, supply_key(SUPPLY_LOW)))
+    dc_push = max(abs(frequency(weakest, control, supply_key(osc.SUPPLY_HIGH))
+                      - frequency(weakest, control, supply_key(osc.SUPPLY_LOW)))
                   for control in (osc.CONTROL_LOW, osc.CONTROL_MID, osc.CONTROL_HIGH))
     drifts = [frequency(weakest, control, None, temp_key(TEMP_HOT))
               - frequency(weakest, control, None, temp_key(TEMP_COLD)) for control in drift_controls]

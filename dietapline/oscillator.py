@@ -17,6 +17,10 @@ CONTROL_HIGH = 0.75
 CONTROL_MID = 0.575
 CONTROL_STEPS = tuple(round(CONTROL_LOW + 0.05 * k, 3) for k in range(8))
 
+SUPPLY_LOW = 1.14
+SUPPLY_HIGH = 1.26
+SUPPLY_STEP = 0.02                  # static pushing step
+
 # Presets as shares of the supply, as the bias deck measures the ladder.
 # Low and high sit near the ends of the control range at 1.2 V, so the
 # logic's gain count reads the half-range gains inside the lock range.
@@ -36,6 +40,15 @@ BUFFER_LOAD = 32e-15
 BATCH_STOP = 6.5e-9
 BATCH_SETTLE = 2.5e-9
 POINTS_PER_PROCESS = 6
+
+
+
+def stepped_supply(vdd, step=SUPPLY_STEP, high=SUPPLY_HIGH):
+    """Supply of the static pushing step: up by `step`, or down where up
+    would pass the top of the supply range."""
+    if not (np.isfinite(vdd) and vdd > 0 and step > 0):
+        raise ValueError("supply and step must be positive")
+    return round(vdd + step if vdd + step <= high + 1e-9 else vdd - step, 4)
 
 
 def thermometer(code):
@@ -342,10 +355,10 @@ def read_q(folder, name):
 
 def startup_deck(corner, code, name, stop=300e-9):
     """The core's enable steps at 2 ns from rest. The mirror slews the
-    feed gate's filter in about 0.2 us, so the run lasts 0.3 us. A seeded random current of
-    1 uA rms in 50 ps steps across the tank, a little above the thermal
-    noise of its 1 kohm over 10 GHz, stands for the device noise that
-    starts a real oscillator. The envelope is all that is read, so 20
+    feed gate's filter in about 0.2 us, so the run lasts 0.3 us. A seeded
+    random current of 1 uA rms in 50 ps steps across the tank, a little
+    above the thermal noise of its 1 kohm over 10 GHz, stands for the
+    device noise that starts a real oscillator. The envelope is all that is read, so 20
     steps a cycle do."""
     return f"""oscillator start-up code {code}
 {corner.includes()}

@@ -14,9 +14,6 @@ REFERENCE = 125e6
 MODULUS = 23.68
 CROSSOVERS = (1.0e6, 2.0e6)
 
-SUPPLY_STEP = 0.02
-SUPPLY_HIGH = 1.26
-
 # Static step runs: the frequency keeps moving for about 20 ns after the
 # start-up kick. At slow on the core of 468b7de, the plain batch runs'
 # 2.5 to 6.5 ns read band 0's pushing as -35.1 MHz/V and band 12's as
@@ -71,14 +68,6 @@ def _finite(name, values):
 # ----------------------------------------------------------------------------
 # Picks
 # ----------------------------------------------------------------------------
-
-def stepped_supply(vdd, step=SUPPLY_STEP, high=SUPPLY_HIGH):
-    """Supply of the static step: up by `step`, or down where up would pass
-    the top of the supply range."""
-    if not (np.isfinite(vdd) and vdd > 0 and step > 0):
-        raise ValueError("supply and step must be positive")
-    return round(vdd + step if vdd + step <= high + 1e-9 else vdd - step, 4)
-
 
 def worst_bands(pushing, count=2):
     """The `count` bands of largest |pushing|, largest first.

@@ -23,10 +23,10 @@ PLAIN = loopmodel.Filter(4.72e3, 156.3e-12, 0.0, 0.0, 0.0)
 # ----------------------------------------------------------------------------
 
 def test_stepped_supply_goes_down_at_the_top():
-    assert supply.stepped_supply(1.14) == pytest.approx(1.16)
-    assert supply.stepped_supply(1.24) == pytest.approx(1.26)
-    assert supply.stepped_supply(1.25) == pytest.approx(1.23)
-    assert supply.stepped_supply(1.26) == pytest.approx(1.24)
+    assert osc.stepped_supply(1.14) == pytest.approx(1.16)
+    assert osc.stepped_supply(1.24) == pytest.approx(1.26)
+    assert osc.stepped_supply(1.25) == pytest.approx(1.23)
+    assert osc.stepped_supply(1.26) == pytest.approx(1.24)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

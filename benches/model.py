@@ -32,7 +32,7 @@ CHANNELS = (2.90e9, 3.04e9)
 
 # Staircase of the control voltage, one band a run
 STAIR_LEVELS = (0.25,) + TABLE + (1.05,)
-STAIR_START = 14e-9
+STAIR_START = 10e-9
 STAIR_DWELL = 2e-9
 STAIR_WINDOW = 1.2e-9
 
@@ -227,6 +227,9 @@ def pump_currents(corner):
 {corner.includes()}
 {bias_and_pump(0, 0)}
 vctrl vctrl 0 dc {osc.CONTROL_MID}
+* Plain Newton fails at every sweep's first point and gmin stepping finds
+* it, so the plain attempt is skipped.
+.options noopiter
 .control
 {chr(10).join(lines)}
 .endc
@@ -324,7 +327,7 @@ xfilter vctrl vtune 0 loop_filter
 .options method=trap
 .save v(vtune) v(vpreset_low) v(vpreset_mid) v(vpreset_high)
 .control
-tran 1n {stop:.6g} 0 5n
+tran 1n {stop:.6g} 0 20n
 wrdata preset.tran v(vtune) v(vpreset_low) v(vpreset_mid) v(vpreset_high)
 .endc
 .end
@@ -418,10 +421,10 @@ cstate2 state2 0 2f
 cstate3 state3 0 2f
 xpfd 0 feedback up down vdd 0 pfd
 * 10 Gohm on every node: the dynamic cells have no DC state of their own
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 noopiter
 .save v(tank_p) v(tank_n) v(state0) v(state1) v(state2) v(state3) v(feedback)
 .control
-tran 2p 16n 0 5p
+tran 2p 16n 0 10p
 let tank = v(tank_p) - v(tank_n)
 wrdata divider.tran tank v(state0) v(state1) v(state2) v(state3) v(feedback)
 .endc

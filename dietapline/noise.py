@@ -64,7 +64,7 @@ KICK_EDGE = 1e-12
 KICK_PAIRS = 24
 KICK_SPACING = 8                    # oscillator cycles between kicks
 SETTLE = 10e-9
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 150
 
 
 # ----------------------------------------------------------------------------
@@ -620,6 +620,7 @@ class BiasReadings:
 PUMP_STATES = {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}
 PUSH_STEP = 0.03                    # supply steps of the delay runs (V)
 DELAY_STOP = 20e-9
+DELAY_STEP = 10e-12                 # 5 ps moved the delay slopes by 0.1 %
 DELAY_AFTER = 5e-9                  # edges before this are start-up
 
 
@@ -730,8 +731,9 @@ itest 0 vctrl dc 0 ac 1
 xcore 0 0 ibias_vco vdd vdd 0 vco_core
 
 * rshunt puts 10 Gohm on every node: the dynamic divider has no DC state
-* of its own.
-.options method=trap rshunt=1e10
+* of its own. Plain Newton never finds the operating point, so every op
+* goes straight to gmin stepping.
+.options method=trap rshunt=1e10 noopiter
 .control
 save all
 op
@@ -749,7 +751,7 @@ def delay_deck(corner, carrier, name):
     lines = []
     for index, level in enumerate((supply - PUSH_STEP, supply, supply + PUSH_STEP)):
         lines += [f"alter vsupply dc = {level:.4f}",
-                  f"tran 5p {DELAY_STOP} 0 5p",
+                  f"tran 5p {DELAY_STOP} 0 {DELAY_STEP}",
                   f"wrdata {name}.edges_{index} v(xref.stage1) v(ref_clock) v(cml_p)-v(cml_n)"
                   " v(feedback) v(up_pfd) v(down_pfd)",
                   "destroy all"]
@@ -760,7 +762,7 @@ def delay_deck(corner, carrier, name):
 {path_blocks(corner, carrier)}
 xload_vco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xload_iref iref iref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 noopiter
 .control
 {control}
 echo "delay_done = 1"

@@ -32,7 +32,7 @@ CHANNELS = (2.90e9, 3.04e9)
 
 # Staircase of the control voltage, one band a run
 STAIR_LEVELS = (0.25,) + TABLE + (1.05,)
-STAIR_START = 10e-9
+STAIR_START = 14e-9
 STAIR_DWELL = 2e-9
 STAIR_WINDOW = 1.2e-9
 

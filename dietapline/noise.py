@@ -22,7 +22,7 @@ their frequency sensitivity measured by DC offsets and by sine tones.
 The model bench calls, at each corner::
 
     sources = noise.measure_sources(corner, code, control, pump_current,
-                                    mismatch, bleed, trim)          # about 6.7 CPU-min
+                                    mismatch, bleed, trim)          # about 5.5 CPU-min
     loop = loopmodel.Loop(pump_current, gain, modulus, filter_values)
     budget = noise.jitter_budget(sources, loop)                    # about 2 s
     dj = noise.supply_dj(loop, sources.bias.pushing, sources.path.delay_pushing,
@@ -1042,9 +1042,9 @@ def measure_sources(corner, code, control, pump_current, mismatch, bleed, trim=8
     pump bench at the same corner, and trim is the pump's trim code.
 
     Six ngspice runs on DIETAPLINE_JOBS workers: the kicked oscillator
-    (about 1.8 CPU-minutes), the bias nodes' impedance and noise (a few
-    seconds), their tone run (about 2.5) and offset runs (about 0.8), then
-    the path's noise and delays (0.2 and 1), which need the carrier. The delay
+    (about 1.9 CPU-minutes), the bias nodes' impedance and noise (a few
+    seconds), their tone run (about 2.2) and offset runs (about 0.8), then
+    the path's noise and delays (0.15 and 0.5), which need the carrier. The delay
     runs have a netlist of their own, because the pump and the core in the
     path's netlist made each transient five to nine times slower."""
     folder = corner.folder

@@ -533,6 +533,33 @@ in on transistors together.
    6.50 ps p-p at typ, slow and fast, with pushing of up to 102 MHz/V at
    slow.
 
+9.8 Bench CPU time
+   The bench took 11.0 to 11.7 CPU-minutes at slow. The kicked run now
+   takes 150 steps a cycle, the delay and divider runs 10 ps and the
+   preset run 20 ns, and the pump, path and divider decks skip the plain
+   Newton attempt, which failed at every operating point before gmin
+   stepping found it. The bench takes 9.2 CPU-minutes at slow, and
+   its figures moved by less than 2 %, the feed gate sensitivity implied
+   by the kicks by 2.5 %.
+
+   These cuts were tried and dropped, because they moved figures beyond
+   what the bench must hold:
+
+   1. Tone run at 35 steps a cycle: the tones' sensitivities moved by 2
+      to 7 % and the supply pushing at 10 MHz by 16 %.
+   2. 16 or 20 kick pairs: the flicker line moved by 5 and 11 %, and the
+      feed gate sensitivity implied by the kicks by 26 and 104 %.
+   3. 125 or 100 steps a cycle in the kicked run: the kicks' feed gate
+      sensitivity moved by 24 and 15 %.
+   4. Staircase start at 10 ns: the curves moved by up to 0.21 MHz at
+      slow and 0.37 MHz at fast. At fast that took one count off the
+      2.96 GHz cold start, which then chose trim 7 for 6, and band 1 lost
+      trim 10, so the highest crossover fell from 1.61 to 1.51 MHz.
+   5. Staircase dwell of 1.8 ns: at fast the curves moved by up to
+      0.43 MHz.
+   6. Offset windows from 15 ns: at fast the cascode gate's DC
+      sensitivity moved by up to 25 %.
+
 10. Tap array layout
 --------------------
 

@@ -538,9 +538,10 @@ in on transistors together.
    takes 150 steps a cycle, the delay and divider runs 10 ps and the
    preset run 20 ns, and the pump, path and divider decks skip the plain
    Newton attempt, which failed at every operating point before gmin
-   stepping found it. The bench takes 9.2 CPU-minutes at slow, and
-   its figures moved by less than 2 %, the feed gate sensitivity implied
-   by the kicks by 2.5 %.
+   stepping found it. The bench takes 9.2 CPU-minutes at slow. Its
+   figures moved by less than 2.5 % at slow and fast, except the feed
+   gate sensitivity implied by the kicks, which moved by 1.2 % at slow
+   and 12 % at fast, because it is a small remainder of the ISF.
 
    These cuts were tried and dropped, because they moved figures beyond
    what the bench must hold:

@@ -43,7 +43,6 @@ PRESET_TOLERANCE = 1e-3
 PRESET_ORDER = (("mid", 0b10), ("low", 0b01), ("high", 0b11), ("mid", 0b10))
 
 # Pushing runs
-PUSH_STEP = 0.02
 PUSH_STOP = 20e-9
 PUSH_SETTLE = 8e-9
 
@@ -541,11 +540,11 @@ def nearest_band(curves, presets, target=CENTRE):
 
 def pushing(corner, code, control):
     """Static pushing (Hz/V) of one band at one control voltage."""
-    low = corner.vdd if corner.vdd + PUSH_STEP <= 1.26 + 1e-9 else corner.vdd - PUSH_STEP
-    points = [(code, control, low, None), (code, control, low + PUSH_STEP, None)]
+    stepped = osc.stepped_supply(corner.vdd)
+    points = [(code, control, corner.vdd, None), (code, control, stepped, None)]
     result = osc.run_points(corner, points, name="push", chunks=1,
                             stop=PUSH_STOP, settle=PUSH_SETTLE)
-    return osc.pushing(result[points[0]][0], result[points[1]][0], low, low + PUSH_STEP)
+    return osc.pushing(result[points[0]][0], result[points[1]][0], corner.vdd, stepped)
 
 
 def cold_starts(corner, curves, presets, preset_tau, currents, bleed, mismatch,

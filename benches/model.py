@@ -326,7 +326,7 @@ xfilter vctrl vtune 0 loop_filter
 .options method=trap
 .save v(vtune) v(vpreset_low) v(vpreset_mid) v(vpreset_high)
 .control
-tran 1n {stop:.6g} 0 20n
+tran 1n {stop:.6g} 0 5n
 wrdata preset.tran v(vtune) v(vpreset_low) v(vpreset_mid) v(vpreset_high)
 .endc
 .end

@@ -155,7 +155,7 @@ fast   ff  bcs                        1.26 V -40 C       12
 =============================
 
 Every figure in this datasheet comes from one run, called the CI run
-below: .ci/run on a clean clone of commit da52ffa, which runs `signoff run`
+below: .ci/run on a clean clone of commit 05f5b71, which runs `signoff run`
 on signoff/tap_array.toml and signoff/dietapline.toml. Section 12 gives
 the flow's own figures from a run of the flow bench alone at commit
 21e1b8f, whose rows equal those of the CI run. In the CI run the tap
@@ -175,33 +175,33 @@ the worst corner from the limit, negative where the limit is missed.
 The rows of the specification are listed below with the CI run's figures.
 Rows held at one corner only have figures at that corner.
 
-============== ================== ============== ===== ===== ========= =============== =========================================== ================
-Row            Limit              typ            slow  fast  Margin    Bench           Source                                      Status
-============== ================== ============== ===== ===== ========= =============== =========================================== ================
-band_low       at most 2.90 GHz   2.716          2.643 2.789 0.111 GHz vco             extracted tap array, other blocks schematic met
-band_high      at least 3.04 GHz  3.202          3.101 3.300 0.061 GHz vco             extracted tap array, other blocks schematic met
-band_overlap   at least 20 %      40.0           35.9  39.3  15.9 %    vco             extracted tap array, other blocks schematic met
-jitter         at most 1.5 ps rms 1.14           1.12  1.40  0.10 ps   model           model                                       met
-jitter_stretch at most 1.2 ps rms 1.14           1.12  1.40  -0.20 ps  model           model                                       missed (stretch)
-ref_spur       at most -42 dBc                   -62.1       20.1 dB   refspur         extracted tap array, other blocks schematic met
-frac_spur      at most -45 dBc    -62.0          -64.2 -59.9 14.9 dB   model           model                                       met (stretch)
-supply_dj      at most 4 ps p-p   3.16           7.29  6.50  -3.29 ps  model           model                                       missed, pending
-bandwidth_low  at least 1.0 MHz   0.80           0.62  1.01  -0.38 MHz model           model                                       missed, pending
-bandwidth_high at most 2.0 MHz    1.62           1.56  1.67  0.33 MHz  model           model                                       met
-phase_margin   at least 50 deg    56.7           54.0  56.5  4.0 deg   model           model                                       met
-lock_time      at most 25 us      20.1           21.1  19.9  3.9 us    model           model                                       met
-lock_typical   at most 50 %       10.7                       39.3 %    loop            extracted tap array, other blocks schematic met
-lock_corners   at most 50 %       10.7           12.4  15.3  34.7 %    loop            extracted tap array, other blocks schematic met
-lock_count     at most 0          0              0     0     0         loop            extracted tap array, other blocks schematic met
-settle         at most 20 ppm     4.4            13.0  5.4   7.0 ppm   loop            extracted tap array, other blocks schematic met
-agreement      at most 20 %       1.97           2.87  2.76  17.1 %    loop            extracted tap array, other blocks schematic met
-power          at most 90 mW      7.77                       82.2 mW   loop            extracted tap array, other blocks schematic met
-logic_bench    at most 0 failures 0                          0         logic           RTL around the model (Icarus)               met
-logic_reset    at most 0 unknowns 0                          0         logic           RTL (Icarus)                                met
-route          0 violations       0                          0         flow            routed logic, slow and fast Liberty         met
-setup_slack    at least 0 ns      0.0215                     0.0215 ns flow            routed logic, slow and fast Liberty         met
-hold_slack     at least 0 ns      0.042                      0.042 ns  flow            routed logic, slow and fast Liberty         met
-============== ================== ============== ===== ===== ========= =============== =========================================== ================
+============== ================== ====== ===== ===== ========= ======= =========================================== ================
+Row            Limit              typ    slow  fast  Margin    Bench   Source                                      Status
+============== ================== ====== ===== ===== ========= ======= =========================================== ================
+band_low       at most 2.90 GHz   2.772  2.698 2.851 0.049 GHz vco     extracted tap array, other blocks schematic met
+band_high      at least 3.04 GHz  3.281  3.184 3.389 0.144 GHz vco     extracted tap array, other blocks schematic met
+band_overlap   at least 20 %      42.4   41.0  43.6  21.0 %    vco     extracted tap array, other blocks schematic met
+jitter         at most 1.5 ps rms 1.27   1.17  1.35  0.15 ps   model   model                                       met
+jitter_stretch at most 1.2 ps rms 1.27   1.17  1.35  -0.15 ps  model   model                                       missed (stretch)
+ref_spur       at most -42 dBc           -60.9       18.9 dB   refspur extracted tap array, other blocks schematic met
+frac_spur      at most -45 dBc    -62.3  -64.8 -60.7 15.7 dB   model   model                                       met (stretch)
+supply_dj      at most 4 ps p-p   1.44   3.22  2.27  0.78 ps   model   model                                       met
+bandwidth_low  at least 1.0 MHz   0.94   0.73  1.10  -0.27 MHz model   model                                       missed, pending
+bandwidth_high at most 2.0 MHz    1.51   1.48  1.61  0.39 MHz  model   model                                       met
+phase_margin   at least 50 deg    57.4   54.8  57.9  4.8 deg   model   model                                       met
+lock_time      at most 25 us      20.5   20.6  20.1  4.4 us    model   model                                       met
+lock_typical   at most 50 %       10.7               39.3 %    loop    extracted tap array, other blocks schematic met
+lock_corners   at most 50 %       10.7   12.7  13.7  36.3 %    loop    extracted tap array, other blocks schematic met
+lock_count     at most 0          0      0     0     0         loop    extracted tap array, other blocks schematic met
+settle         at most 20 ppm     3.6    11.5  10.2  8.5 ppm   loop    extracted tap array, other blocks schematic met
+agreement      at most 20 %       2.0    2.8   2.8   17.2 %    loop    extracted tap array, other blocks schematic met
+power          at most 90 mW      8.14               81.9 mW   loop    extracted tap array, other blocks schematic met
+logic_bench    at most 0 failures 0                  0         logic   RTL around the model (Icarus)               met
+logic_reset    at most 0 unknowns 0                  0         logic   RTL (Icarus)                                met
+route          0 violations       0                  0         flow    routed logic, slow and fast Liberty         met
+setup_slack    at least 0 ns      0.0215             0.0215 ns flow    routed logic, slow and fast Liberty         met
+hold_slack     at least 0 ns      0.0419             0.0419 ns flow    routed logic, slow and fast Liberty         met
+============== ================== ====== ===== ===== ========= ======= =========================================== ================
 
 The rows are defined as follows where the name does not say it. band_low
 and band_high are read at the ends of the control range held in lock
@@ -226,18 +226,19 @@ The project holds the rows below in addition, from the same run. The
 tap_step row belongs to the tap array's own configuration and is simulated
 on the extracted array with the coil model alone.
 
-=============== ============== ===== ===== ===== ======== ===== =========================================== ===============
-Row             Limit          typ   slow  fast  Margin   Bench Source                                      Status
-=============== ============== ===== ===== ===== ======== ===== =========================================== ===============
-band_step       at least 0.5 % 0.99  0.83  0.94  0.33 %   vco   extracted tap array, other blocks schematic met
-band_margin     at least 0 MHz -4.6  -9.5  -5.3  -9.5 MHz vco   extracted tap array, other blocks schematic missed, pending
-pump_mismatch   at most 3 %    0.98  1.09  0.95  1.91 %   pump  schematic                                   met
-pump_droop      at most 3 %    0.89  0.95  0.81  2.05 %   pump  schematic                                   met
-pump_bleed_low  at least 12 %  14.98 14.97 14.98 2.97 %   pump  schematic                                   met
-pump_bleed_high at most 18 %   15.02 15.00 15.02 2.98 %   pump  schematic                                   met
-lock_correction at most 0      0     0     0     0        loop  extracted tap array, other blocks schematic met
-tap_step        at least 0.5 % 1.18  0.93  1.18  0.43 %   taps  extracted tap array                         met
-=============== ============== ===== ===== ===== ======== ===== =========================================== ===============
+=============== ================ ===== ===== ===== ======== ====== =========================================== ===============
+Row             Limit            typ   slow  fast  Margin   Bench  Source                                      Status
+=============== ================ ===== ===== ===== ======== ====== =========================================== ===============
+band_step       at least 0.5 %   1.12  0.82  1.20  0.32 %   vco    extracted tap array, other blocks schematic met
+band_margin     at least 0 MHz   -4.1  -7.4  -1.3  -7.4 MHz vco    extracted tap array, other blocks schematic missed, pending
+supply_dj_bands at most 4 ps p-p 1.03  2.45  2.41  1.55 ps  supply extracted tap array, other blocks schematic met
+pump_mismatch   at most 3 %      0.98  1.09  0.95  1.91 %   pump   schematic                                   met
+pump_droop      at most 3 %      0.89  0.95  0.92  2.05 %   pump   schematic                                   met
+pump_bleed_low  at least 12 %    14.98 14.97 14.98 2.97 %   pump   schematic                                   met
+pump_bleed_high at most 18 %     15.02 15.00 15.02 2.98 %   pump   schematic                                   met
+lock_correction at most 0        0     0     0     0        loop   extracted tap array, other blocks schematic met
+tap_step        at least 0.5 %   1.18  0.93  1.18  0.43 %   taps   extracted tap array                         met
+=============== ================ ===== ===== ===== ======== ====== =========================================== ===============
 
 band_step is the least frequency step from one band code to the next at
 0.575 V. band_margin is the room that the lowest-gain band leaves at the
@@ -245,23 +246,24 @@ mid preset for half its band step, 1 MHz of search error, DC pushing over
 the supply range and drift over the temperature range. The pump rows are
 taken over 0.40 to 0.75 V and every trim code. lock_correction counts the
 cycles of the transistor run whose pump charge has the wrong sign.
+supply_dj_bands is supply_dj's figure on the bands of worst static pushing
+among those that can carry a channel (section 8).
 
 4.3 Rows that miss
 ------------------
 
-Three rows miss and stand in the pending list with their best figures,
+Two rows miss and stand in the pending list with their best figures,
 which are the CI run's. No limit has been changed for them.
 
 ============= ============================= =============================================================================================== ============================
 Row           Best figure (typ, slow, fast) Cause                                                                                           Design notes
 ============= ============================= =============================================================================================== ============================
-supply_dj     3.16, 7.29, 6.50 ps p-p       oscillator pushing of up to 102 MHz/V at slow, from the feeds' gate charge                      section 9.7, three attempts
-bandwidth_low 0.80, 0.62, 1.01 MHz          the local gain falls to 40 to 60 % of its peak at 0.75 V, which a half-range trim cannot follow section 9.6, four attempts
-band_margin   -4.6, -9.5, -5.3 MHz          the tap wiring lowers band 0's gain to 141 MHz/V at slow                                        section 10.7, three attempts
+bandwidth_low 0.94, 0.73, 1.10 MHz          the local gain falls to 40 to 60 % of its peak at 0.75 V, which a half-range trim cannot follow section 9.6, four attempts
+band_margin   -4.1, -7.4, -1.3 MHz          band 0 drifts -12.2 MHz at slow, as the varactor bias's slope was set for the old core          section 10.7, three attempts
 ============= ============================= =============================================================================================== ============================
 
-The stretch row jitter_stretch misses at fast (1.40 ps rms) and gates
-nothing. The flow rows are given in section 12.
+The stretch row jitter_stretch misses at every corner (1.17 to 1.35 ps
+rms) and gates nothing. The flow rows are given in section 12.
 
 5. Tuning curves
 ================
@@ -274,7 +276,7 @@ schematic). The grey band is the output range.
    :width: 90 %
 
    Frequency against tuning voltage, band codes 0 to 12, typical corner,
-   CI run of da52ffa.
+   CI run of 05f5b71.
 
 The vco bench's other figures are given below for the three corners, from
 the same run and source. The local gain is read between points 50 mV apart,
@@ -283,12 +285,12 @@ and its ratio is the largest of the greatest to the least within one band.
 ======================================= ============ ============ ============
 Figure                                  typ          slow         fast
 ======================================= ============ ============ ============
-Band gain, least to greatest (MHz/V)    152 to 211   141 to 187   164 to 231
-Local gain, least to greatest (MHz/V)   112 to 228   86 to 220    130 to 250
-Local gain ratio, largest               1.74         2.28         1.63
-Band step, least to greatest (%)        0.99 to 1.30 0.83 to 1.32 0.94 to 1.35
-Pushing, largest over the bands (MHz/V) 43           102          31
-Start-up time, longest (ns)             86           79           83
+Band gain, least to greatest (MHz/V)    167 to 212   161 to 208   186 to 230
+Local gain, least to greatest (MHz/V)   146 to 245   124 to 249   164 to 268
+Local gain ratio, largest               1.53         1.80         1.58
+Band step, least to greatest (%)        1.12 to 1.32 0.82 to 1.35 1.20 to 1.34
+Pushing, largest over the bands (MHz/V) 26           52           42
+Start-up time, longest (ns)             194          189          182
 ======================================= ============ ============ ============
 
 bandwidth_low misses because of the local gain ratio. The trim is taken
@@ -301,27 +303,30 @@ from the average gain of half the control range, and the crossover at
 The response to a phase step at 2.96 GHz fractional at the typical corner
 is plotted below, from the loop bench of the CI run (extracted tap array,
 other blocks schematic). The settling run and the linear model built from
-the same run's block figures differ by 1.97 % (agreement). The ten
-cycles of the whole loop on transistors start 2.67 ns off the settled
+the same run's block figures differ by 2.00 % (agreement). The ten
+cycles of the whole loop on transistors start 2.64 ns off the settled
 phase and move back towards it every cycle.
 
 .. figure:: img/lock_transient.png
    :width: 90 %
 
-   Phase error after a phase step, typical corner, CI run of da52ffa.
+   Phase error after a phase step, typical corner, CI run of 05f5b71.
 
 A cold start on the model around the real logic goes through the start,
 preset, band search, gain measurement, return and lock wait steps of the
 logic. The time until the output stays within 20 ppm is given below for
-the three channels of the lock_time row (model bench, model).
+the channels of the lock_time row (model bench, model). The retry case is
+a channel 1 MHz past the end of a band that the search still picks, so
+that lock needs the retry in the neighbouring band.
 
-======== ===== ===== ===== ====
-Channel  typ   slow  fast  Unit
-======== ===== ===== ===== ====
-2.90 GHz 20.10 19.28 19.95 us
-2.96 GHz 19.76 19.78 19.68 us
-3.04 GHz 19.57 21.11 19.44 us
-======== ===== ===== ===== ====
+========== ===== ===== ===== ====
+Channel    typ   slow  fast  Unit
+========== ===== ===== ===== ====
+2.90 GHz   20.54 20.57 19.50 us
+2.96 GHz   20.22 19.12 17.78 us
+3.04 GHz   18.70 20.40 19.59 us
+Retry case 19.41 20.12 20.13 us
+========== ===== ===== ===== ====
 
 7. Phase noise and jitter budget
 ================================
@@ -334,17 +339,18 @@ Noise that enters at the tank reaches the phase through the oscillator's
 impulse sensitivity function. Noise on the feed gate, the cascode gate and
 the varactor bias acts mostly through the amplitude and the varactors'
 AM-to-FM slope, so each of these nodes enters through its frequency
-sensitivity, measured by a DC offset and by sine tones of 2.5 to 25 MHz in
-one transient (DR-35). The figure and the table below are from the CI run
-of da52ffa, which still took the feeds' bias from the impulse sensitivity
-function. The phase noise by source at the typical corner is plotted below
+sensitivity, measured by a DC offset and by sine tones of 2.5 to 27.5 MHz
+in one transient, and its noise density from .noise at the operating point
+(DR-35). The mirror reaches the tank only through the feed gate's filter,
+whose density already holds the mirror's noise, so it is no line of its
+own. The phase noise by source at the typical corner is plotted below
 (model, CI run).
 
 .. figure:: img/phase_noise.png
    :width: 90 %
 
    Phase noise at 2.96 GHz by source, typical corner, model estimate, CI
-   run of da52ffa.
+   run of 05f5b71.
 
 The jitter budget is given below, integrated from 10 kHz to 30 MHz, with
 each group's figure at the three corners (model, CI run). Groups add as
@@ -353,64 +359,99 @@ root sum of squares.
 ======================== ====== ===== ===== ===== ======
 Group                    Budget typ   slow  fast  Unit
 ======================== ====== ===== ===== ===== ======
-Oscillator               0.30   0.322 0.484 0.321 ps rms
-MASH quantization        0.75   0.902 0.691 1.204 ps rms
-Pump                     0.40   0.541 0.645 0.603 ps rms
-Filter (R1, R3)          0.35   0.285 0.362 0.218 ps rms
-Reference buffer and PFD 0.25   0.022 0.036 0.015 ps rms
-Divider and retiming     0.20   0.019 0.020 0.017 ps rms
-Total                    1.50   1.136 1.122 1.401 ps rms
+Oscillator               0.30   0.489 0.493 0.526 ps rms
+of it, the bias nodes           0.401 0.330 0.462 ps rms
+MASH quantization        0.75   0.878 0.645 1.095 ps rms
+Pump                     0.40   0.714 0.742 0.531 ps rms
+Filter (R1, R3)          0.35   0.312 0.409 0.245 ps rms
+Reference buffer and PFD 0.25   0.021 0.035 0.015 ps rms
+Divider and retiming     0.20   0.018 0.020 0.017 ps rms
+Total                    1.50   1.272 1.174 1.349 ps rms
 ======================== ====== ===== ===== ===== ======
 
 The oscillator and the pump exceed their budgets at every corner, the
 modulator at typ and fast, and the filter at slow. Within the oscillator
-the feeds' bias is the largest part (0.23 to 0.41 ps). The total stays within the limit
-because the reference buffer, PFD and divider take under a fifth of
-theirs.
+the bias nodes are the largest part (the feed gate 0.07 to 0.34 ps, the
+cascode gate 0.11 to 0.19 ps and the varactor bias 0.23 to 0.30 ps). The
+total stays within the limit because the reference buffer, PFD and divider
+take under a tenth of theirs.
+
+The feed gate's sensitivity by the three methods is given below (MHz/V,
+model bench, CI run). The kicks read the change of phase 8 cycles after a
+charge kick on the gate and miss the path through the amplitude, which is
+why they are not used for the bias nodes.
+
+================================ ====== ====== ======
+Reading                          typ    slow   fast
+================================ ====== ====== ======
+Kicks (impulse sensitivity)      10.1   -23.1  -24.1
+DC offset of 2 mV                565    139    804
+Sine tones, read at 10 MHz       627    173    835
+================================ ====== ====== ======
 
 8. Supply-induced jitter
 ========================
 
-The model bench sweeps a 10 mV peak sine on the oscillator supply from
-100 kHz to 100 MHz. The oscillator's pushing at the band and control
-voltage that lock 2.96 GHz is read at each corner from a 10 MHz, 10 mV
-sine on its supply and code lines, in the transient that holds the bias
-nodes' tones, and serves at every ripple frequency of the sweep. Its phase
-reaches the output through the loop's high-pass. The CI run of da52ffa
-below used a static step instead (-19.1, 56.8 and -47.8 MHz/V at typ,
-slow and fast). The difference of delay pushing between the
-reference and feedback sides reaches it through the loop's low-pass. The
-two are added in magnitude. The slow corner is the worst at every ripple
-frequency. The jitter is plotted below for the three corners (model, CI
-run), with the slow corner's peak and the limit at 10 MHz marked.
+Supply ripple reaches the output through the oscillator's pushing, which
+the loop's high-pass passes, and through the delays of the reference and
+divider sides, which the loop's low-pass passes. The pushing at 10 MHz is
+read from a 10 mV peak sine on the oscillator supply and its code lines,
+with each cycle's frequency taken from the tank's zero crossings, because
+the bias filters pass part of the ripple and a static step misreads it
+(DR-27). Two rows hold it at 10 MHz. supply_dj (model bench) takes the
+pushing from the supply tone of the run that also carries the bias nodes'
+tones, at the band and control voltage that lock 2.96 GHz. supply_dj_bands
+(supply bench) runs the sine alone on the two bands of worst static pushing
+among those that can carry a channel and on the band that locks 2.96 GHz,
+and takes the worst through the loop at 1.0 and 2.0 MHz crossover. The
+figures of the CI run are given below (ps p-p, limit 4).
+
+=============== ========= ========= ========= ====================================
+Row             typ       slow      fast      Source
+=============== ========= ========= ========= ====================================
+supply_dj       1.44      3.22      2.27      model, pushing at the lock point
+supply_dj_bands 1.03      2.45      2.41      extracted tap array, other blocks schematic
+=============== ========= ========= ========= ====================================
+
+The sweep from 100 kHz to 100 MHz (`make supply-sweep`) runs the same sine
+at 1, 3, 10, 30 and 100 MHz and a 20 mV static step for the ripple below
+1 MHz, at the worst corner, on the bands that carry 2.90 to 3.04 GHz there.
+Its recorded run (slow, bands 6 to 9, mid control, commit 14ebdc9,
+doc/data/supply_sweep.csv) is plotted below. It was made with the sine runs
+under ngspice's step control. At slow that control read band 7's pushing
+at 10 MHz at its lock point 4 % high and band 10's 9 % high against the
+fixed steps that the supply bench now takes (design notes, section 12.9).
 
 .. figure:: img/supply_jitter.png
    :width: 90 %
 
-   Output jitter for 10 mV peak supply ripple, three corners, model, CI
-   run of da52ffa.
+   Output jitter for 10 mV peak supply ripple, slow corner, bands 6 to 9
+   at mid control, extracted tap array, other blocks schematic, recorded
+   run of make supply-sweep.
 
-The table gives the total at a few ripple frequencies (model, CI run), and
-the oscillator's part at the slow corner.
+The worst band at each ripple frequency of the recorded run is given below.
+The output jitter is the worse of the loops at 1.0 and 2.0 MHz crossover.
 
-======== ==== ==== ==== ===================== ======
-Ripple   typ  slow fast slow, oscillator part Unit
-======== ==== ==== ==== ===================== ======
-100 kHz  19.9 35.9 20.5 17.6                  ps p-p
-1 MHz    29.5 61.3 42.9 40.8                  ps p-p
-1.58 MHz 28.6 62.7 40.8 42.7                  ps p-p
-3.16 MHz 18.1 38.2 27.8 27.8                  ps p-p
-10 MHz   3.16 7.29 6.50 6.39                  ps p-p
-31.6 MHz 0.71 1.98 1.69 1.93                  ps p-p
-100 MHz  0.21 0.61 0.52 0.61                  ps p-p
-======== ==== ==== ==== ===================== ======
+========= ==== ================ ============= ======
+Ripple    Band Pushing (MHz/V)  Jitter        Unit
+========= ==== ================ ============= ======
+100 kHz   9    47.0 (static)    21.9          ps p-p
+300 kHz   9    47.0 (static)    47.4          ps p-p
+1 MHz     6    28.1             29.8          ps p-p
+3 MHz     6    24.7             13.3          ps p-p
+10 MHz    6    19.4             2.25          ps p-p
+30 MHz    6    14.4             0.52          ps p-p
+100 MHz   7    36.1             0.39          ps p-p
+========= ==== ================ ============= ======
 
-The largest figure is 62.7 ps p-p at 1.58 MHz at the slow corner (29.5 ps
-at typ and 42.9 ps at fast, both at 1 MHz). Below the loop bandwidth the
-delay pushing of the reference and divider sides is a quarter to a half
-of the total at 100 kHz. The oscillator's pushing gives 69 to 88 % of it
-at 10 MHz and nearly all of it above 30 MHz. The row
-supply_dj, held at 10 MHz, misses at slow and fast (section 4.3).
+Below 1 MHz the loop tracks the ripple and the figure is set by the static
+pushing through the loop's gain. The largest figure, 47.4 ps p-p at
+300 kHz, comes from the static step. It overstates the pushing there,
+because above the gate filters' corners (tens of kilohertz) the feed and
+cascode gates follow the supply, as the sine at 1 MHz shows (28 against
+47 MHz/V).
+At 10 MHz the loop's high-pass has closed and the figure is well within
+the limit of 4 ps p-p.
 
 9. Reference and fractional spurs
 =================================
@@ -425,19 +466,19 @@ listed below (extracted tap array, other blocks schematic, CI run).
 ====== ========== ===================== =============================== ==== ==== ============ =========
 Sample Spur (dBc) Second harmonic (dBc) From the varactor voltage (dBc) Band Trim Gain (MHz/V) vtune (V)
 ====== ========== ===================== =============================== ==== ==== ============ =========
-1      -62.5      -81.6                 -63.4                           10   8    204          0.539
-2      -62.1      -81.2                 -63.0                           10   9    201          0.534
-3      -64.4      -83.2                 -65.3                           10   8    199          0.543
-4      -63.5      -82.7                 -64.5                           10   8    205          0.519
-5      -63.3      -82.3                 -64.2                           10   8    212          0.536
-6      -63.0      -82.0                 -64.0                           10   8    205          0.527
-7      -62.2      -80.9                 -62.9                           10   12   177          0.596
-8      -62.9      -81.9                 -63.8                           10   8    212          0.530
+1      -62.8      -81.8                 -63.8                           8    8    230          0.537
+2      -63.2      -82.3                 -64.3                           8    8    222          0.520
+3      -60.9      -79.9                 -61.8                           8    9    223          0.550
+4      -63.4      -81.9                 -64.3                           8    8    224          0.528
+5      -62.8      -81.9                 -63.8                           8    8    223          0.546
+6      -62.4      -81.1                 -63.3                           8    9    222          0.551
+7      -61.4      -80.4                 -62.3                           8    9    221          0.570
+8      -63.8      -82.5                 -64.8                           8    8    220          0.533
 ====== ========== ===================== =============================== ==== ==== ============ =========
 
-The worst sample gives -62.1 dBc, 20.1 dB inside the limit of -42 dBc.
-The fractional spur comes from the model bench at 2.96 GHz: -62.0, -64.2
-and -59.9 dBc at typ, slow and fast (model, CI run), against the stretch
+The worst sample gives -60.9 dBc, 18.9 dB inside the limit of -42 dBc.
+The fractional spur comes from the model bench at 2.96 GHz: -62.3, -64.8
+and -60.7 dBc at typ, slow and fast (model, CI run), against the stretch
 limit of -45 dBc.
 
 10. Power
@@ -454,9 +495,9 @@ from their own supply and are not included. The figures are given below
 ====== ===== ===== ====
 Corner Power Limit Unit
 ====== ===== ===== ====
-typ    7.77  90    mW
-slow   7.11        mW
-fast   8.61        mW
+typ    8.14  90    mW
+slow   7.91        mW
+fast   8.58        mW
 ====== ===== ===== ====
 
 The specification holds power at the typical corner alone, so the slow
@@ -466,14 +507,13 @@ and fast figures are for information.
 ========
 
 The area is an estimate from tools/area.py (`make area`). It was run
-outside CI, on sources of cells, rtl, layout and tools unchanged from
-commit da52ffa and the GDS that `make gds` writes from them. The tap array
-is taken from its drawn layout. Every other analog block is summed from
-its devices, with MIM capacitors at their plate and border and every other
-device at the ratio of drawn to device area that the array shows (3.29).
-The logic is its synthesized cell area on the kit's typical library
-divided by a utilisation of 0.6. The coil is not included. The areas are
-given below.
+outside CI, on the sources of commit 05f5b71 and the GDS that `make gds`
+writes from them. The tap array is taken from its drawn layout. Every other
+analog block is summed from its devices, with MIM capacitors at their plate
+and border and every other device at the ratio of drawn to device area that
+the array shows (3.29). The logic is its synthesized cell area on the kit's
+typical library divided by a utilisation of 0.6. The coil is not included.
+The areas are given below.
 
 ================= ========== ===============================
 Block             Area (um2) Source
@@ -482,18 +522,22 @@ tap_array         12,793     drawn layout, 66.0 by 193.8 um
 charge_pump       141,671    devices, MIMs as drawn
 loop_filter       110,626    devices, MIMs as drawn
 logic             91,642     synthesized cell area / 0.6
-vco_core          17,819     devices
-bias              13,903     devices
+vco_core          43,843     devices
+bias              23,130     devices
+code_filter       9,949      devices
 output_buffer     2,499      devices
 divider           2,093      devices
 ref_buffer        2,004      devices
 cml_buffer        803        devices
 window_comparator 454        devices
 pfd               393        devices
-Total             396,698    about 0.40 mm2 without the coil
+Total             441,897    about 0.44 mm2 without the coil
 ================= ========== ===============================
 
-The pump and the filter take most of the area, in their MIM capacitors.
+The pump and the filter take most of the area, in their MIM capacitors. The
+filters of the oscillator core and the bias block (gate, varactor bias and
+start-up delay resistors with their capacitors) and the code lines' filters
+raised the total by about 0.045 mm2 over the previous core.
 
 12. Logic implementation
 ========================
@@ -541,7 +585,9 @@ pair (slow transistors cold, fast transistors hot at low supply, and
 passives against transistors), all on the schematic. The results are in
 the corner crossings document (dietapline corner crossings, sections 2 and
 3), and the cases that fail are listed below. Both stand in the pending
-list.
+list. These runs were made on the previous oscillator core, before the
+cascoded feeds and the filtered bias and code lines, and have not been
+repeated on the present one.
 
 ===================================== ====================== ==================================================
 Case                                  Crossing               Result

@@ -535,13 +535,19 @@ in on transistors together.
 
 9.8 Bench CPU time
    The bench took 11.0 to 11.7 CPU-minutes at slow. The kicked run now
-   takes 150 steps a cycle, the delay and divider runs 10 ps and the
-   preset run 20 ns, and the pump, path and divider decks skip the plain
+   takes 150 steps a cycle, the delay and divider runs 10 ps, and the
+   pump, path and divider decks skip the plain
    Newton attempt, which failed at every operating point before gmin
    stepping found it. The bench takes 9.2 CPU-minutes at slow. Its
    figures moved by less than 2.5 % at slow and fast, except the feed
    gate sensitivity implied by the kicks, which moved by 1.2 % at slow
    and 12 % at fast, because it is a small remainder of the ISF.
+
+   A 20 ns step in the preset run (5 ns before) passed at every corner
+   on the product, but in the CI run of 05f5b71 the planted filter fault's
+   copy stopped there at fast with "timestep too small" on vtune at
+   15.2 us, so the fault was not caught (a crash is no catch). The same
+   deck with 5 ns steps runs through, and the preset run is back at 5 ns.
 
    These cuts were tried and dropped, because they moved figures beyond
    what the bench must hold:
@@ -1004,6 +1010,17 @@ in on transistors together.
    starting the transistor run at the earliest delay would save about 70 s
    together, 7 % of the bench, and were not tried.
 
+   A straight-line fit of the phase residual over the same last
+   microsecond, against the reference edges, reads the unchanged run's
+   frequency error as 14.9 ppm (6.4 ps rms about the line), the 9 ps print
+   step 10.6, xtrtol=3 16.7 and the 300 ps limit 0.4. The two-edge reading
+   of 11.5 ppm is therefore not far from the fit, but both move by more
+   than 10 ppm with the solver's settings, and the scatter of the two-edge
+   reading (up to 22.7 ppm one cycle earlier) reaches the row's limit of
+   20 ppm. How the settle figure is read, and how far the settling run's
+   tail is numerical, is left for the loop-gain work, which changes the
+   settling run anyway.
+
    The vco bench took 7.6 CPU-minutes at typ in seven processes: the 130
    tuning and pushing points in one process (342 s), the tank impedance
    (3.3 s), two start-up runs (32.6 and 34.9 s) and the lowest-gain band
@@ -1026,6 +1043,35 @@ in on transistors together.
    shifts the mismatch figures, so it was not kept. The bench was not
    changed. The filter fault still reruns the whole bench at every corner,
    noise runs included, for a row that reads only the block runs.
+
+   *Fourth round.* The loop, vco, model and supply benches were each run
+   alone at slow on bdcc54a with DIETAPLINE_JOBS=1, in clones of their own,
+   and cut where a before-and-after run showed the figures held.
+
+   ========== ============= ============ ==================================
+   Bench      Before (min)  After (min)  Change kept
+   ========== ============= ============ ==================================
+   loop       16.8          16.8         none (above)
+   vco        9.0           9.0          none
+   model      11.0 to 11.7  9.2          shorter steps where the readings
+                                         allow (section 9.8)
+   supply     6.5           4.6          ripple runs at fixed 8 ps steps,
+                                         band search on the static runs
+   ========== ============= ============ ==================================
+
+   The vco bench's tuning points (311 s of its 540 s at slow) cannot be
+   taken from a staircase of control steps as in the model bench, whose
+   readings lay 1.0 to 4.6 MHz above the separate points at fast, growing
+   with the control voltage. The points themselves are not fully settled
+   (a 30 ns run of band 0 at 0.40 V read 0.57 MHz lower than the 2.5 to
+   6.5 ns window), and most of their steps sit at the 6 ps limit, where
+   the trapezoidal rule reads about 2.3 MHz low, so a shorter run or a
+   longer step moves the band edges by more than 0.5 MHz. In the start-up
+   runs the 1 uA noise source sets a breakpoint every 50 ps, which makes
+   half of their steps. With the noise applied only from 60 to 170 ns the
+   bench took 12 % less CPU at slow with every figure equal (start-up
+   188.63 against 188.66 ns), but at fast both start-up runs stopped with
+   "timestep too small" at 237 and 243 ns, so the change was not kept.
 
 11.6 Release runs
    `signoff run --release` was run once on each configuration, on a clean
@@ -1203,3 +1249,22 @@ zero crossings.
    bands that the search picks for 2.90 and 3.04 GHz, with their
    neighbours for a retry, and picks among those (3.28 ps p-p at fast,
    2.24 at slow on the core of 12.6).
+
+12.9 Ripple runs under step control
+   The supply bench's sine runs took their steps from ngspice's error
+   control with a 6 ps limit. The step then follows the ripple's phase, and
+   the trapezoidal rule's phase error, which depends on the step, moves with
+   it and reads as a false tone at the ripple frequency. At slow, band 7
+   read 22.0 MHz/V at 10 MHz under the control, 24.8 with a 9 ps limit and
+   23.0 with 12 ps, where fixed steps of 4, 6 and 8 ps read 21.3, 21.2 and
+   21.1. Band 10 read 16.2 against 14.8 at a fixed 8 ps, and at fast band 5
+   read 16.6 against 20.9, so the row was about 14 % optimistic there. The
+   sine runs now take fixed 8 ps steps (a trtol of 1000 holds every step at
+   the limit), which also costs a third less CPU. supply_dj_bands moved
+   from 2.54 to 2.45 ps p-p at slow and from 2.12 to 2.41 at fast. The
+   recorded sweep (doc/data/supply_sweep.csv, bands 6 to 9 at slow) was
+   made before the change, under the error control. The model bench's tone
+   run still reads its 10 MHz supply tone and the bias nodes' tones under
+   the error control at 50 steps a cycle. At 35 steps a cycle its supply
+   pushing moved by 16 % (section 9.8), so it carries the same error, and
+   it takes fixed steps next.

@@ -53,7 +53,7 @@ the supply-induced jitter sweep, the spurs, power, area and layout.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
-clean clone through .ci/run (commit da52ffa), with the tap array as its
+clean clone through .ci/run (commit 05f5b71), with the tap array as its
 extracted layout (capacitance only) and every other block as its schematic.
 Model figures are estimates from block simulations at the same corner. Rows
 that miss, and parts not built yet, are listed with their reasons in
@@ -61,24 +61,24 @@ signoff/pending.
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| band_low | at most 2.90 GHz | 2.716 | 2.643 | 2.789 | vco bench, extracted array |
-| band_high | at least 3.04 GHz | 3.202 | 3.101 | 3.300 | vco bench, extracted array |
-| band_overlap | at least 20 % | 40.0 | 35.9 | 39.3 | vco bench, extracted array |
-| jitter | at most 1.5 ps rms | 1.14 | 1.12 | 1.40 | model bench, estimate from .noise and the impulse sensitivity function |
-| jitter_stretch | at most 1.2 ps rms (stretch) | 1.14 | 1.12 | 1.40 | model bench, as jitter |
-| ref_spur | at most -42 dBc (slow) |  | -62.1 |  | refspur bench, worst of 8 mismatch samples (-64.4 to -62.1), extracted array's gain |
-| frac_spur | at most -45 dBc (stretch) | -62.0 | -64.2 | -59.9 | model bench |
-| supply_dj | at most 4 ps p-p | 3.16 | 7.29 | 6.50 | model bench, pushing simulated at the corner |
-| bandwidth_low | at least 1.0 MHz | 0.80 | 0.62 | 1.01 | model bench, every code and 50 mV step, logic's trim |
-| bandwidth_high | at most 2.0 MHz | 1.62 | 1.56 | 1.67 | model bench, as bandwidth_low |
-| phase_margin | at least 50 deg | 56.7 | 54.0 | 56.5 | model bench, as bandwidth_low |
-| lock_time | at most 25 us | 20.1 | 21.1 | 19.9 | model bench, SystemVerilog model around the real logic, block runs at the corner |
+| band_low | at most 2.90 GHz | 2.772 | 2.698 | 2.851 | vco bench, extracted array |
+| band_high | at least 3.04 GHz | 3.281 | 3.184 | 3.389 | vco bench, extracted array |
+| band_overlap | at least 20 % | 42.4 | 41.0 | 43.6 | vco bench, extracted array |
+| jitter | at most 1.5 ps rms | 1.27 | 1.17 | 1.35 | model bench, estimate: .noise densities, the impulse sensitivity function for the tank's own noise, measured sensitivities (DC offset and tones) for the bias nodes |
+| jitter_stretch | at most 1.2 ps rms (stretch) | 1.27 | 1.17 | 1.35 | model bench, as jitter |
+| ref_spur | at most -42 dBc (slow) |  | -60.9 |  | refspur bench, worst of 8 mismatch samples (-63.8 to -60.9), extracted array's gain |
+| frac_spur | at most -45 dBc (stretch) | -62.3 | -64.8 | -60.7 | model bench |
+| supply_dj | at most 4 ps p-p | 1.44 | 3.22 | 2.27 | model bench, 10 MHz supply tone on the oscillator at the 2.96 GHz lock point |
+| bandwidth_low | at least 1.0 MHz | 0.94 | 0.73 | 1.10 | model bench, every code and 50 mV step, logic's trim |
+| bandwidth_high | at most 2.0 MHz | 1.51 | 1.48 | 1.61 | model bench, as bandwidth_low |
+| phase_margin | at least 50 deg | 57.4 | 54.8 | 57.9 | model bench, as bandwidth_low |
+| lock_time | at most 25 us | 20.5 | 20.6 | 20.1 | model bench, SystemVerilog model around the real logic, block runs at the corner |
 | lock_typical | at most 50 % (typ) | 10.7 |  |  | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) |
-| lock_corners | at most 50 % | 10.7 | 12.4 | 15.3 | loop bench, as lock_typical |
+| lock_corners | at most 50 % | 10.7 | 12.7 | 13.7 | loop bench, as lock_typical |
 | lock_count | at most 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole loop on transistors |
-| settle | at most 20 ppm | 4.4 | 13.0 | 5.4 | loop bench, settling run |
-| agreement | at most 20 % | 2.0 | 2.9 | 2.8 | loop bench, model against the settling run on a phase step |
-| power | at most 90 mW (typ) | 7.77 |  |  | loop bench, ten cycles of the whole loop on transistors |
+| settle | at most 20 ppm | 3.6 | 11.5 | 10.2 | loop bench, settling run |
+| agreement | at most 20 % | 2.0 | 2.8 | 2.8 | loop bench, model against the settling run on a phase step |
+| power | at most 90 mW (typ) | 8.14 |  |  | loop bench, ten cycles of the whole loop on transistors |
 | logic_bench | at most 0 failures | 0 |  |  | logic bench, Icarus, model on synthetic curves |
 | logic_reset | at most 0 unknowns | 0 |  |  | logic bench, Icarus reset test |
 | route | 0 violations | 0 |  |  | flow bench, stock OpenROAD flow at slow and fast |
@@ -89,16 +89,19 @@ The project adds rows of its own, given below from the same run. band_step
 holds every band code to a rise in frequency over the one below, so that a
 tap switch always shortens the line. band_margin is the room that the
 lowest-gain band leaves at the mid preset for search error, pushing and
-drift. The pump rows hold its currents matched over the lock range, and
+drift. supply_dj_bands holds the supply-induced jitter on the bands that
+are most sensitive to the supply, not only on the one that locks 2.96 GHz.
+The pump rows hold its currents matched over the lock range, and
 lock_correction checks that ten cycles of the whole loop on transistors
 pull the phase back.
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
-| band_step | at least 0.5 % | 0.99 | 0.83 | 0.94 | vco bench |
-| band_margin | at least 0 MHz | -4.6 | -9.5 | -5.3 | vco bench |
+| band_step | at least 0.5 % | 1.12 | 0.82 | 1.20 | vco bench |
+| band_margin | at least 0 MHz | -4.1 | -7.4 | -1.3 | vco bench |
+| supply_dj_bands | at most 4 ps p-p | 1.03 | 2.45 | 2.41 | supply bench, 10 MHz supply sine on the bands of worst static pushing that carry a channel and the 2.96 GHz band |
 | pump_mismatch | at most 3 % | 0.98 | 1.09 | 0.95 | pump bench |
-| pump_droop | at most 3 % | 0.89 | 0.95 | 0.81 | pump bench |
+| pump_droop | at most 3 % | 0.89 | 0.95 | 0.92 | pump bench |
 | pump_bleed_low | at least 12 % | 14.98 | 14.97 | 14.98 | pump bench |
 | pump_bleed_high | at most 18 % | 15.02 | 15.00 | 15.02 | pump bench |
 | lock_correction | at most 0 | 0 | 0 | 0 | loop bench, ten cycles on transistors |
@@ -106,7 +109,7 @@ pull the phase back.
 | netlist_reset | at most 0 unknowns | 0 |  |  | flow bench, reset test on the synthesized netlist |
 
 The vco bench also prints local_gain_ratio_max, the largest ratio of local
-gains at 50 mV steps within one band (1.74, 2.28 and 1.63 at typ, slow and
+gains at 50 mV steps within one band (1.53, 1.80 and 1.58 at typ, slow and
 fast), which is why the least crossover misses. The jitter figure is broken
 out by source in the model bench's output and plotted in
 doc/img/phase_noise.png. The whole loop on transistors for forty cycles
@@ -125,12 +128,13 @@ devices, and every bench of the synthesizer that holds the array simulates
 that extraction, so the band, loop and model figures above come from the
 extracted array with the other blocks as schematics.
 doc/img/tap_array_layout.png shows the layout (`make layout-plot`).
-The whole IP comes to about 0.40 mm2 without the coil, by `make area`
+The whole IP comes to about 0.44 mm2 without the coil, by `make area`
 (tools/area.py): the drawn array, the other analog blocks from their
 devices (MIM plates as drawn, every other device at the ratio of drawn to
 device area that the array shows, 3.3), and the logic's synthesized cell
 area at 60 % utilisation (92,000 um2). The pump (0.14 mm2) and the filter
-(0.11 mm2) take most of it, in their MIM capacitors.
+(0.11 mm2) take most of it, in their MIM capacitors, and the oscillator
+core with its gate filters 0.04 mm2.
 
 ## 3. Use
 

@@ -155,7 +155,7 @@ fast   ff  bcs                        1.26 V -40 C       12
 =============================
 
 Every figure in this datasheet comes from one run, called the CI run
-below: .ci/run on a clean clone of commit 05f5b71, which runs `signoff run`
+below: .ci/run on a clean clone of commit 9b0d82d, which runs `signoff run`
 on signoff/tap_array.toml and signoff/dietapline.toml. Section 12 gives
 the flow's own figures from a run of the flow bench alone at commit
 21e1b8f, whose rows equal those of the CI run. In the CI run the tap
@@ -276,7 +276,7 @@ schematic). The grey band is the output range.
    :width: 90 %
 
    Frequency against tuning voltage, band codes 0 to 12, typical corner,
-   CI run of 05f5b71.
+   CI run of 9b0d82d.
 
 The vco bench's other figures are given below for the three corners, from
 the same run and source. The local gain is read between points 50 mV apart,
@@ -310,7 +310,7 @@ phase and move back towards it every cycle.
 .. figure:: img/lock_transient.png
    :width: 90 %
 
-   Phase error after a phase step, typical corner, CI run of 05f5b71.
+   Phase error after a phase step, typical corner, CI run of 9b0d82d.
 
 A cold start on the model around the real logic goes through the start,
 preset, band search, gain measurement, return and lock wait steps of the
@@ -350,7 +350,7 @@ own. The phase noise by source at the typical corner is plotted below
    :width: 90 %
 
    Phase noise at 2.96 GHz by source, typical corner, model estimate, CI
-   run of 05f5b71.
+   run of 9b0d82d.
 
 The jitter budget is given below, integrated from 10 kHz to 30 MHz, with
 each group's figure at the three corners (model, CI run). Groups add as
@@ -507,13 +507,14 @@ and fast figures are for information.
 ========
 
 The area is an estimate from tools/area.py (`make area`). It was run
-outside CI, on the sources of commit 05f5b71 and the GDS that `make gds`
-writes from them. The tap array is taken from its drawn layout. Every other
-analog block is summed from its devices, with MIM capacitors at their plate
-and border and every other device at the ratio of drawn to device area that
-the array shows (3.29). The logic is its synthesized cell area on the kit's
-typical library divided by a utilisation of 0.6. The coil is not included.
-The areas are given below.
+outside CI, on sources of cells, rtl, layout and tools unchanged from
+commit 9b0d82d and the GDS that `make gds` writes from them. The tap array
+is taken from its drawn layout. Every other analog block is summed from
+its devices, with MIM capacitors at their plate and border and every other
+device at the ratio of drawn to device area that the array shows (3.29).
+The logic is its synthesized cell area on the kit's typical library
+divided by a utilisation of 0.6. The coil is not included. The areas are
+given below.
 
 ================= ========== ===============================
 Block             Area (um2) Source

@@ -1073,6 +1073,15 @@ in on transistors together.
    188.63 against 188.66 ns), but at fast both start-up runs stopped with
    "timestep too small" at 237 and 243 ns, so the change was not kept.
 
+   The CI run of 05f5b71, with these cuts, took 212.6 CPU-minutes of every
+   child of .ci/run and 50.3 minutes of sign-off wall, against 193.8 for
+   753cfec. The loop bench, which it did not change, took 16.4 to 23.9
+   CPU-minutes a corner there against 13.6 to 17.9, and the logic bench
+   3.65 against 3.22, so the host ran about a fifth slower in that run. The
+   supply bench's sine runs took 2.6 to 2.7 CPU-minutes a corner against
+   3.4 to 4.3 even so. The budget of about 150 stays out of reach on this
+   host with the present benches, and stands in the pending list.
+
 11.6 Release runs
    `signoff run --release` was run once on each configuration, on a clean
    clone of commit f773770 (before the flow bench) with two cores. Their

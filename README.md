@@ -53,7 +53,7 @@ the supply-induced jitter sweep, the spurs, power, area and layout.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
-clean clone through .ci/run (commit 05f5b71), with the tap array as its
+clean clone through .ci/run (commit 9b0d82d), with the tap array as its
 extracted layout (capacitance only) and every other block as its schematic.
 Model figures are estimates from block simulations at the same corner. Rows
 that miss, and parts not built yet, are listed with their reasons in

@@ -1080,7 +1080,10 @@ in on transistors together.
    3.65 against 3.22, so the host ran about a fifth slower in that run. The
    supply bench's sine runs took 2.6 to 2.7 CPU-minutes a corner against
    3.4 to 4.3 even so. The budget of about 150 stays out of reach on this
-   host with the present benches, and stands in the pending list.
+   host with the present benches, and stands in the pending list. The CI
+   run of 9b0d82d, whose rows equal those of 05f5b71, took 245.0
+   CPU-minutes and 58.9 minutes of wall, its loop bench 20.8 to 25.9
+   CPU-minutes a corner.
 
 11.6 Release runs
    `signoff run --release` was run once on each configuration, on a clean

@@ -154,7 +154,10 @@ needs; it is installed on the machine, not in this repository. Only SIGNOFF
 PASS on its last line is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list, and the target passes on either. `.ci/run`
 installs the Python packages, runs `make test` and `make signoff`, and prints
-the sign-off's wall and CPU time and then signoff/pending.
+the sign-off's wall and CPU time and then signoff/pending. Its run of
+commit 9b0d82d took 58.9 minutes of sign-off on 8 cores and 245.0
+CPU-minutes, both configurations, the flow and every planted fault
+included, over the budget of about 150 (ci_time in signoff/pending).
 
 While designing, `make vco`, `make model`, `make supply`, `make loop` and
 `make pump` run one bench at one corner (`CORNER=slow`), `make supply-sweep`

@@ -7,7 +7,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dietapline import loop, loopmodel, measure                       # noqa: E402
 from dietapline import oscillator as osc                               # noqa: E402
-from dietapline.spice import (Corner, SimulationError, print_figures,  # noqa: E402
-                              read_table, run_deck)
+from dietapline.spice import (Corner, SimulationError, child_seconds,  # noqa: E402
+                              print_figures, read_table, run_deck)
 
 FIT_CONTROLS = (0.45, 0.50, 0.575, 0.65, 0.70)
 NOMINAL_SETTLED = 1.2e-9       # offset current / pump current x period
@@ -370,8 +369,7 @@ def transistor_run(corner, code, preload, aim, name, target, cycles, settled, se
 
 
 def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    return child_seconds() / 60
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dietapline import logicmodel, loopmodel, measure, noise         # noqa: E402
 from dietapline import oscillator as osc                           # noqa: E402
 from dietapline.spice import (ROOT, Corner, SimulationError,       # noqa: E402
-                              print_figures, read_table, run_deck)
+                              child_seconds, print_figures, read_table, run_deck)
 
 REFERENCE = 125e6
 COUNT_HZ = logicmodel.COUNT_HZ
@@ -607,11 +606,6 @@ def check_trim(run, curves, presets, target):
 # ============================================================================
 # Main
 # ============================================================================
-
-def child_seconds():
-    """CPU seconds of every finished child process (ngspice, vvp)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():

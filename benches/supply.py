@@ -6,7 +6,6 @@
 import argparse
 import itertools
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,17 +19,12 @@ sys.path.insert(0, str(HERE))
 from dietapline import oscillator as osc                           # noqa: E402
 from dietapline import supply                                      # noqa: E402
 from dietapline.spice import (Corner, SimulationError,             # noqa: E402
-                              print_figures, run_many)
+                              child_seconds, print_figures, run_many)
 from model import FILTER_GUESS                                     # noqa: E402
 
 CENTRE_CONTROLS = (0.40, 0.50, 0.65, 0.75)
 GAIN_CONTROLS = (0.525, 0.625)
 
-
-def child_seconds():
-    """CPU seconds of every finished child process (ngspice)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def workers():

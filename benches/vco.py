@@ -3,14 +3,13 @@
 # vco.py  Band plan, pushing, drift, tank Q and start-up
 # ----------------------------------------------------------------------------
 
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dietapline import oscillator as osc                          # noqa: E402
-from dietapline.spice import Corner, print_figures, run_many       # noqa: E402
+from dietapline.spice import Corner, child_seconds, print_figures, run_many  # noqa: E402
 
 STARTUP_CODES = (0, 12)
 TEMP_COLD = -40.0
@@ -20,11 +19,6 @@ TEMP_HOT = 105.0
 def same(value, reference):
     return abs(value - reference) < 1e-6
 
-
-def child_seconds():
-    """CPU seconds of every finished child process (ngspice)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():

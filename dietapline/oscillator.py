@@ -42,7 +42,6 @@ BATCH_SETTLE = 2.5e-9
 POINTS_PER_PROCESS = 6
 
 
-
 def stepped_supply(vdd, step=SUPPLY_STEP, high=SUPPLY_HIGH):
     """Supply of the static pushing step: up by `step`, or down where up
     would pass the top of the supply range."""
@@ -358,8 +357,8 @@ def startup_deck(corner, code, name, stop=300e-9):
     feed gate's filter in about 0.2 us, so the run lasts 0.3 us. A seeded
     random current of 1 uA rms in 50 ps steps across the tank, a little
     above the thermal noise of its 1 kohm over 10 GHz, stands for the
-    device noise that starts a real oscillator. The envelope is all that is read, so 20
-    steps a cycle do."""
+    device noise that starts a real oscillator. The envelope is all that is
+    read, so 20 steps a cycle do."""
     return f"""oscillator start-up code {code}
 {corner.includes()}
 {circuit(code, CONTROL_MID, enable="pwl(0 0 2n 0 2.1n {vdd})", kick=False)}

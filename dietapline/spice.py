@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -82,6 +83,12 @@ def parse_figures(text):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def child_seconds():
+    """CPU seconds of every finished child process (ngspice, vvp)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_deck(deck, folder, name, expect=()):

@@ -272,3 +272,49 @@ with either varactor, none of the three attempts makes this crossing pass.
 The 8.8 MHz that the PMOS varactor leaves must hold both pushing and drift,
 so the next step is that varactor on a core with less pushing (design
 notes, 9.7) and with a steeper bias slope.
+
+5. Crossings on the cascoded core
+=================================
+
+`make crossings` was run again on bd409fb, with the cascoded core of the
+supply-immune oscillator work and the extracted NMOS tap array, in a clone
+outside CI with two jobs. Every block deck ran at all five crossings, and
+their figures differ from section 2 only in the bias block's outputs.
+ss_bcs still miscounts 35 cycles on the ideal 50 uA, and vbias_var still
+clips at slow_cold (1.119 V, 0.58 V/V against the supply).
+
+The vco bench at fast_hot_low gave the figures below (extracted array, the
+other blocks as schematics).
+
+======================= ============ ==================
+Figure                  fast_hot_low Previous core
+======================= ============ ==================
+band_low (GHz)          2.854        2.785
+band_high (GHz)         3.372        3.260
+overlap_min (%)         18.6         -7.9
+step_min (%)            1.14         0.83
+local gain (MHz/V)      55-261       31-247
+startup_max (ns)        75           54
+pushing_max (MHz/V)     34.7         225
+DC pushing (MHz)        1.6          15.3
+drift at mid (MHz)      -3.0         -15.9
+room (MHz)              14.7         10.4
+half step (MHz)         16.4         17.3
+band_margin (MHz)       -7.4         -39.1
+======================= ============ ==================
+
+The cascoded core removes most of the pushing and drift at this crossing,
+but the NMOS varactor's step still sits at the bottom of the control range,
+so band 0 keeps only 14.7 MHz of room against a half step of 16.4 MHz and
+the least overlap falls below 20 %. The margin cannot be met here before
+the varactor changes.
+
+At slow_cold the vco bench stopped in its start-up run: neither band 0 nor
+band 12 had started 0.3 us after enable. A 1.2 us run of band 0 at that
+crossing, outside the bench, showed that the tank starts late rather than
+not at all. The feed gate is still slewing from 0.94 V (0.61 V at 0.38 us,
+0.59 V at 0.46 us), because the bias block gives 31.5 uA there, and the
+tank grows from 0.36 us and reaches 0.52 V at 0.46 us, where that run
+stopped on a time step error. Start-up at slow_cold is therefore about
+0.45 us, within the logic's 1 us start wait but longer than the bench's
+window, so that crossing has no band figures on this core.

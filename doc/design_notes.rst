@@ -1280,3 +1280,86 @@ zero crossings.
    the error control at 50 steps a cycle. At 35 steps a cycle its supply
    pushing moved by 16 % (section 9.8), so it carries the same error, and
    it takes fixed steps next.
+
+13. Varactor and drift
+======================
+
+The runs below were made outside CI in copies of bd409fb with the cascoded
+core, each bench at one corner with two jobs. Unless stated, the tap array
+is its schematic with the estimated wire loads, since the drawn array still
+holds NMOS varactors.
+
+13.1 PMOS varactor on the cascoded core
+   Each varactor was made a sg13_lv_pmos with rfmode=1 (w 96 um, l 0.2 um,
+   48 fingers) with source, drain and well on vtune, and its gate biased
+   from a PMOS replica (w 1 um, l 0.2 um) whose source and well sit on a
+   long NMOS diode (w 1 um, l 10 um), as in the attempt of the corner
+   crossings, section 4. The vco bench gave the figures below.
+
+   ======================= ========= ========= =========
+   Figure                  typ       slow      fast
+   ======================= ========= ========= =========
+   band (GHz)              2.819 to  2.759 to  2.882 to
+                           3.307     3.218     3.400
+   overlap_min (%)         53.2      38.9      59.5
+   step (%)                0.86-1.18 0.70-1.19 0.95-1.20
+   abs gain (MHz/V)        190-242   145-191   235-286
+   local gain ratio        1.81      3.11      1.46
+   amplitude_min (V)       0.394     0.330     0.406
+   pushing_max (MHz/V)     41.1      21.4      17.5
+   DC pushing (MHz)        5.1       3.0       2.1
+   drift at mid (MHz)      -12.7     -14.1     +1.2
+   room (MHz)              22.5      14.4      31.4
+   half step (MHz)         12.3      9.7       13.9
+   band_margin (MHz)       -8.6      -13.4     +13.2
+   ======================= ========= ========= =========
+
+   The NMOS array as built gives -4.1, -7.4 and -1.3 MHz, so the change
+   was not taken into the product. vbias_var runs from 0.12 V at -40 C to
+   0.32 to 0.35 V at 105 C. A small-signal sweep of one varactor at 3 GHz
+   with its gate at that bias puts the middle of the C-V step at 0.56,
+   0.60 and 0.68 V at typ and -40, 27 and 105 C, at 0.60 and 0.71 V at ss
+   and -40 and 105 C, and at 0.52 and 0.64 V at ff. The NMOS diode under
+   the replica follows the NMOS corner as the replica follows the PMOS
+   corner, so the bias hardly moves with process (0.116 V at ss, 0.125 V
+   at ff, both at -40 C), and the step moves with the PMOS threshold. At
+   slow it sits near 0.71 V, so the mid preset (0.546 V) falls in the flat
+   part of the curve and the room to the high-frequency end is 14.4 MHz.
+
+13.2 Drift from the core current
+   Band 0 was run for 12 ns at -40 and 105 C (frequency read from 6 ns)
+   with the trial of 13.1, then with vbias_var held at its value at the
+   corner, then with the core also fed from an ideal 50 uA in place of the
+   bias block's current. The drift at the mid preset is given below (MHz).
+
+   ============================== ====== ====== ======
+   Run                            typ    slow   fast
+   ============================== ====== ====== ======
+   as built                       -14.3  -16.0  +12.6
+   vbias_var held                 -58.5  -50.1  -40.9
+   vbias_var held, 50 uA ideal    -16.5  -13.0  -16.0
+   ============================== ====== ====== ======
+
+   The bias block's current rises about 0.48 %/K (29.7 to 59.1 uA from -40
+   to 105 C at slow), so the tank's amplitude rises with temperature
+   (0.298 to 0.367 V at slow), and the varactor turns the amplitude into
+   frequency. With a fixed core current the amplitude falls instead (0.412
+   to 0.352 V) and the drift left is -13 to -16.5 MHz at every corner, so
+   a varactor bias slope a third of the present one would cancel it, and
+   the step would move less over temperature. A core current of about zero
+   temperature coefficient (the beta multiplier's current mixed with a
+   Vgs-over-rppd current, whose resistor has almost no temperature
+   coefficient here) is therefore the next change, ahead of the varactor
+   bias's slope.
+
+13.3 Drawn PMOS varactors
+   layout/tap_array.py was redrawn with the kit's pmos PCell for each
+   varactor in an n-well of its own with an ntap1 tie on vctrl, in a copy
+   outside the product. DRC was clean, LVS matched (20 devices, 42 ports),
+   the layout fault was still caught, and tap_step was 1.18, 0.96 and
+   1.19 % at typ, slow and fast (1.18, 0.93 and 1.18 % with the NMOS
+   array), with the cell's outline unchanged (66.0 by 193.8 um). Magic's
+   rules for this kit model no n-well to substrate capacitance, so the
+   extracted vctrl carries no capacitance to ground, where the real well
+   adds tens of femtofarads beside the 0.45 pF filter capacitor. The drawing
+   goes into the product together with the varactor of 13.1.

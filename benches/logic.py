@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dietapline import logicmodel as lm                           # noqa: E402
+from dietapline import oscillator as osc                          # noqa: E402
 from dietapline.spice import ROOT, SimulationError                # noqa: E402
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
@@ -23,8 +24,10 @@ FOLDER = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
 # ----------------------------------------------------------------------------
 
 # S-shaped curves of 150 MHz/V at the ends rising to 300 MHz/V (band 0) or
-# 240 MHz/V (band 12) near 0.60 V, bands in geometric steps, band 0 at 0.40 V
-# on 2.78 GHz and band 12 at 0.75 V on 3.26 GHz, the schematic's band edges.
+# 240 MHz/V (band 12) near 0.60 V, bands in geometric steps, band 0 at its
+# low-frequency end on 2.78 GHz and band 12 at its high-frequency end on
+# 3.26 GHz, the schematic's band edges. On a falling curve each band is the
+# rising one mirrored about the mid preset, which maps 0.40 V onto 0.75 V.
 LOWEST = 2.78e9
 HIGHEST = 3.26e9
 MID = lm.PRESETS[1]
@@ -32,19 +35,21 @@ HOT_SHIFT = (30e6, 44e6)            # hot fit below cold at mid-control, band 0 
 
 
 def curve_shape(code):
-    fine = np.linspace(0.30, 0.90, 601)
+    fine = np.linspace(0.20, 1.00, 801)
     peak = 300e6 - 5e6 * code
     slope = 150e6 + (peak - 150e6) * np.exp(-((fine - 0.60) / 0.17) ** 2)
     rise = np.concatenate([[0.0], np.cumsum(0.5 * (slope[1:] + slope[:-1]) * np.diff(fine))])
     rise -= np.interp(MID, fine, rise)
-    return np.interp(lm.VOLTAGES, fine, rise)
+    controls = lm.VOLTAGES if osc.GAIN_SIGN > 0 else 2 * MID - lm.VOLTAGES
+    return np.interp(controls, fine, rise)
 
 
 def cold_tuning():
     shapes = np.array([curve_shape(code) for code in range(lm.CODES)])
-    first = LOWEST - np.interp(0.40, lm.VOLTAGES, shapes[0])
-    top = HIGHEST - np.interp(0.75, lm.VOLTAGES, shapes[-1])
-    ratio = (top / first) ** (1 / (lm.CODES - 1))
+    bottom, top = osc.frequency_order(0.40, 0.75)
+    first = LOWEST - np.interp(bottom, lm.VOLTAGES, shapes[0])
+    last = HIGHEST - np.interp(top, lm.VOLTAGES, shapes[-1])
+    ratio = (last / first) ** (1 / (lm.CODES - 1))
     centres = first * ratio ** np.arange(lm.CODES)
     return shapes + centres[:, None]
 
@@ -188,10 +193,11 @@ def main():
     cold = cold_tuning()
     hot = hot_tuning(cold)
     steps = np.diff(centres(cold)) / centres(cold)[:-1]
-    print(f"tuning curves: synthetic S-shaped fits, not simulated; "
-          f"{LOWEST / 1e9:.3f} to {HIGHEST / 1e9:.3f} GHz from 0.40 to 0.75 V "
-          f"({np.interp(lm.PRESETS[0], lm.VOLTAGES, cold[0]) / 1e9:.3f} to "
-          f"{np.interp(lm.PRESETS[2], lm.VOLTAGES, cold[-1]) / 1e9:.3f} GHz at the presets), steps "
+    preset_low, preset_high = osc.frequency_order(lm.PRESETS[0], lm.PRESETS[2])
+    print(f"tuning curves: synthetic S-shaped fits, not simulated, gain sign "
+          f"{osc.GAIN_SIGN:+d}; {LOWEST / 1e9:.3f} to {HIGHEST / 1e9:.3f} GHz over 0.40 to 0.75 V "
+          f"({np.interp(preset_low, lm.VOLTAGES, cold[0]) / 1e9:.3f} to "
+          f"{np.interp(preset_high, lm.VOLTAGES, cold[-1]) / 1e9:.3f} GHz at the presets), steps "
           f"{100 * steps.min():.2f} to {100 * steps.max():.2f} %, hot fit "
           f"{HOT_SHIFT[0] / 1e6:.0f} to {HOT_SHIFT[1] / 1e6:.0f} MHz below cold")
 

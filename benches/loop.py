@@ -20,11 +20,21 @@ from dietapline import oscillator as osc                               # noqa: E
 from dietapline.spice import (Corner, SimulationError, child_seconds,  # noqa: E402
                               print_figures, read_table, run_deck)
 
+# The bleed sinks from vctrl and only the pump's up input sources. The PFD's
+# up drives that input on a rising curve, so the feedback settles late, and
+# its down on a falling curve, so the feedback settles early.
+SETTLED_SIDE = osc.GAIN_SIGN
+
 FIT_CONTROLS = (0.45, 0.50, 0.575, 0.65, 0.70)
-NOMINAL_SETTLED = 1.2e-9       # offset current / pump current x period
-SETTLE_START = -1.5e-9         # aimed residual at the first compared edge
-CHECK_OFFSET = -0.6e-9         # run started near lock, feedback this much early
+NOMINAL_SETTLED = SETTLED_SIDE * 1.2e-9     # offset current / pump current x period
+SETTLE_START = -SETTLED_SIDE * 1.5e-9       # aimed residual at the first compared edge
 AIM_TOLERANCE = 0.3e-9
+
+# The transistor runs start with the feedback early whatever the sign. Their
+# first compared edge takes the reset word, about 0.7 ns late, so on a
+# falling curve a late start puts it on the reference edge, where no
+# reference delay gives the PFD a clean start.
+CHECK_OFFSET = -0.6e-9         # run started near lock, feedback this much early
 LONG_START = -1.2e-9           # run started off lock
 ALIGN_TOLERANCE = 0.25e-9
 ALIGN_TRIES = 4
@@ -360,7 +370,8 @@ def transistor_run(corner, code, preload, aim, name, target, cycles, settled, se
     voltages = [state["c1"], state["vctrl"], state["vtune"]]
     bounds = np.append(ref - 1.5e-9, ref[-1] + loop.PERIOD - 1.5e-9)
     charge = np.diff(loop.filter_charge(state["time"], voltages, capacitances, bounds))
-    sign_errors = loop.correction_sign_errors(feedback - ref - settled, charge, residual)
+    sign_errors = loop.correction_sign_errors(feedback - ref - settled, charge, residual,
+                                              gain_sign=osc.GAIN_SIGN)
 
     return {"start": residual[0], "count_errors": errors, "sign_errors": sign_errors,
             "power": supply * corner.vdd, "residual": residual, "ref": ref,
@@ -405,7 +416,7 @@ def main():
         (corner.folder / "check_residual.csv").read_text())
 
     pump_current, loop_filter = model
-    crossover, margin = loopmodel.Loop(pump_current, settle["gain"], loop.N_MEAN,
+    crossover, margin = loopmodel.Loop(pump_current, abs(settle["gain"]), loop.N_MEAN,
                                        loop_filter).margin()
     (corner.folder / "loop_state.json").write_text(json.dumps({
         "code": int(code), "fit": list(map(float, fit)), "v_lock": float(v_lock),

@@ -137,8 +137,9 @@ def settled_curve(bias, frequency, gate_bias, controls, slack=0.01):
     bias, frequency = measure.paired("bias", bias, "frequency", frequency, least=4)
     order = np.argsort(bias)
     bias, frequency = bias[order], frequency[order]
-    if np.any(np.diff(bias) <= 0) or np.any(np.diff(frequency) >= 0):
-        raise ValueError("frequency must fall as the gate bias rises")
+    steps = np.diff(frequency)
+    if np.any(np.diff(bias) <= 0) or not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("frequency must rise or fall at every step of the gate bias")
     wanted = gate_bias - np.asarray(controls, dtype=float)
     if np.any(wanted < bias[0] - slack) or np.any(wanted > bias[-1] + slack):
         raise ValueError(f"control outside the readings ({gate_bias - bias[-1]:.3f} "
@@ -156,16 +157,20 @@ class Curve:
         return settled_curve(self.bias, self.frequency, self.gate_bias, control)
 
     def gain(self, control, half=0.025):
-        """Local gain (Hz/V) over control +- half."""
+        """Local gain (Hz/V, signed) over control +- half."""
         return float((self(control + half) - self(control - half)) / (2 * half))
 
     def control_for(self, frequency):
         """Control voltage at which the band reaches `frequency`."""
         grid = np.linspace(STAIR_LEVELS[0], TABLE[-1], 1201)
-        values = self(grid)
-        if not values[0] <= frequency <= values[-1]:
-            raise ValueError(f"{frequency / 1e9:.4f} GHz outside the band")
-        return float(np.interp(frequency, values, grid))
+        return osc.control_for(grid, self(grid), frequency)
+
+    def at_presets(self, presets):
+        """Frequencies at the logic's low, mid and high presets, from the
+        ladder voltages {"low", "mid", "high"} that the pump block gives.
+        The logic's low preset is the band's low-frequency end."""
+        low, high = osc.frequency_order(presets["low"], presets["high"])
+        return self([low, presets["mid"], high])
 
 
 def tuning_curves(corner, workers):
@@ -505,12 +510,12 @@ def sweep_loop(curves, presets, currents, frequency, impedance, tuning):
     spans 23.20 to 24.32, so a band can never lock outside 2.90 to 3.04 GHz."""
     rows = []
     for code, curve in curves.items():
-        at_presets = curve([presets["low"], presets["mid"], presets["high"]])
+        at_presets = curve.at_presets(presets)
         for index, control in enumerate(STEPS):
             lock = float(curve(control))
             if not CHANNELS[0] <= lock <= CHANNELS[1]:
                 continue
-            gain = curve.gain(control)
+            gain = abs(curve.gain(control))
             for trim in trim_picks(*at_presets, lock):
                 unity, margin = loop_figures(frequency, impedance[control], tuning[control],
                                              currents[trim, index], gain, lock / REFERENCE)
@@ -574,19 +579,21 @@ def beyond_target(curves, presets, margin=1e6):
     """A channel 1 MHz past the end of the control range of a band that the
     search still picks for it, so that lock needs the retry, the one nearest
     2.96 GHz."""
+    def ends(curve):
+        return sorted(float(value) for value in curve([osc.CONTROL_LOW, osc.CONTROL_HIGH]))
+
     found = []
     for code, curve in curves.items():
-        for edge, offset in ((osc.CONTROL_HIGH, margin), (osc.CONTROL_LOW, -margin)):
-            target = float(curve(edge)) + offset
+        bottom, top = ends(curve)
+        for target in (top + margin, bottom - margin):
             if CHANNELS[0] <= target <= CHANNELS[1] and nearest_band(
                     curves, presets, target) == code:
                 found.append(target)
     if not found:
         # every band reaches the channels it is picked for: take the channel
         # just past the band that 2.96 GHz picks
-        curve = curves[nearest_band(curves, presets)]
-        above = float(curve(osc.CONTROL_HIGH)) + margin
-        return above if above <= CHANNELS[1] else float(curve(osc.CONTROL_LOW)) - margin
+        bottom, top = ends(curves[nearest_band(curves, presets)])
+        return top + margin if top + margin <= CHANNELS[1] else bottom - margin
     return min(found, key=lambda target: abs(target - CENTRE))
 
 
@@ -596,7 +603,7 @@ def check_trim(run, curves, presets, target):
     goal = logicmodel.target_count(target / REFERENCE)
     exact = logicmodel.trim_for(*run["counts"], goal)
     band = curves[run["band"]]
-    expected = trim_picks(*band([presets["low"], presets["mid"], presets["high"]]), target)
+    expected = trim_picks(*band.at_presets(presets), target)
     if run["trim"] != exact or run["trim"] not in expected:
         raise SimulationError(
             f"cold start at {target / 1e9:.4f} GHz: band {run['band']} trim {run['trim']}, "
@@ -642,8 +649,8 @@ def main():
                          f"{row['bandwidth'] / 1e6:.4f},{row['margin']:.2f}\n")
     for code in sorted({row["code"] for row in rows}):
         mine = [row for row in rows if row["code"] == code]
-        print(f"band {code:2d}: {mine[0]['frequency'] / 1e9:.4f} to "
-              f"{mine[-1]['frequency'] / 1e9:.4f} GHz, gain "
+        print(f"band {code:2d}: {min(r['frequency'] for r in mine) / 1e9:.4f} to "
+              f"{max(r['frequency'] for r in mine) / 1e9:.4f} GHz, gain "
               f"{min(r['gain'] for r in mine) / 1e6:5.1f} to "
               f"{max(r['gain'] for r in mine) / 1e6:5.1f} MHz/V, trims "
               f"{sorted({r['trim'] for r in mine})}, crossover "
@@ -686,9 +693,9 @@ def main():
     code = nearest_band(curves, presets)
     control = curves[code].control_for(CENTRE)
     index = int(np.argmin(np.abs(np.array(STEPS) - control)))
-    trim = logicmodel.trim_for(*(int(round(v / COUNT_HZ)) for v in curves[code](
-        [presets["low"], presets["mid"], presets["high"]])),
-        logicmodel.target_count(CENTRE / REFERENCE))
+    trim = logicmodel.trim_for(*(int(round(v / COUNT_HZ))
+                                 for v in curves[code].at_presets(presets)),
+                               logicmodel.target_count(CENTRE / REFERENCE))
     # The static pushing serves only the SystemVerilog model's parameters
     # (cold_starts) and the figure pushing_mhz_per_v. supply_dj takes the
     # pushing at 10 MHz from the supply tone of the noise runs, because the

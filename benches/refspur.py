@@ -19,8 +19,12 @@ from dietapline.spice import (Corner, SimulationError,              # noqa: E402
                               print_figures, read_table, run_deck)
 
 GAIN_STEP = 0.02                # V either side of the lock estimate
-FIRST_EDGE = 1e-9               # first reference edge
-DELAYS = (1.3e-9, 1.6e-9)       # feedback source after the reference source, first two runs
+FIRST_EDGE = 3e-9               # first reference edge, after a feedback that leads
+START_READ = 0.5e-9             # PFD levels read here, before any edge
+START_PULSE = 0.2e-9            # extra feedback pulse that clears a set up flop
+# Feedback source after the reference source, first two runs. The bleed
+# holds the feedback late on a rising curve and early on a falling one.
+DELAYS = tuple(osc.GAIN_SIGN * delay for delay in (1.3e-9, 1.6e-9))
 SEARCH_CYCLES = 6               # each search run; its drift is read past SKIP_CYCLES
 FINAL_CYCLES = 14               # the run whose ripple is read
 SKIP_CYCLES = 2                 # R1 with C2 settles in about 10 ns
@@ -55,7 +59,7 @@ def oscillator_gain(corner):
     points = [(code, control, None, None) for control in (low, high)]
     ends = osc.run_points(corner, points, name="presets")
     curve = {low: ends[points[0]][0], mid: at_mid[code], high: ends[points[1]][0]}
-    trim = refspur.trim_pick(curve[low], curve[mid], curve[high])
+    trim = refspur.trim_pick_at(curve, low, mid, high)
     try:
         estimate, _ = refspur.crossing(curve, refspur.CHANNEL)
     except ValueError as error:
@@ -97,11 +101,17 @@ def tail(table, column, start):
             np.concatenate(([np.interp(start, time, table[column])], table[column][keep])))
 
 
-def run(corner, code, trim, v_lock, delay, cycles, name):
+def detector_start(edges, vdd, at=START_READ):
+    """Levels of the PFD's up and down before the first edge of a run."""
+    return tuple(bool(np.interp(at, edges["time"], edges[pin]) > vdd / 2)
+                 for pin in ("up", "down"))
+
+
+def run(corner, code, trim, v_lock, delay, cycles, name, early=None):
     """One run at a feedback delay; returns its tables and the drift of C1
     (V/s) after the first SKIP_CYCLES."""
     stop = FIRST_EDGE + cycles * loop.PERIOD
-    run_deck(refspur.deck(corner, code, trim, v_lock, delay, stop, name, FIRST_EDGE),
+    run_deck(refspur.deck(corner, code, trim, v_lock, delay, stop, name, FIRST_EDGE, early),
              corner.folder, name)
     edges, state = record(corner.folder, name)
     if state["time"][-1] < stop - 1e-12:
@@ -114,6 +124,25 @@ def run(corner, code, trim, v_lock, delay, cycles, name):
     return edges, state, drift
 
 
+def pairing_pulse(edges, vdd, delay):
+    """Time of the extra feedback pulse that the runs need, or None.
+
+    The PFD pairs edges by its own history, and its flops can leave the
+    operating point set (the reference buffer's output can sit high
+    there). A set flop of the edge that trails in lock makes every pair
+    the wrong way round. An up flop is cleared by one feedback pulse
+    before the first edges, which costs only the charge until it. A down
+    flop would need a reference pulse, which the deck does not have, so
+    it fails the bench."""
+    up, down = detector_start(edges, vdd)
+    if delay < 0 and up:
+        return START_PULSE
+    if delay >= 0 and down:
+        raise SimulationError("the PFD starts with down set and the reference leads: "
+                              "every pair would open on the feedback")
+    return None
+
+
 def balance(corner, code, trim, v_lock):
     """Secant search on the feedback delay until C1 holds still, on short
     runs whose drift is read past the first SKIP_CYCLES; then one run of
@@ -124,16 +153,27 @@ def balance(corner, code, trim, v_lock):
     number of runs."""
     trials = []
     delay = DELAYS[0]
+    early = None
     for attempt in range(RUNS):
         name = f"balance{attempt}"
-        _, _, drift = run(corner, code, trim, v_lock, delay, SEARCH_CYCLES, name)
+        edges, _, drift = run(corner, code, trim, v_lock, delay, SEARCH_CYCLES, name, early)
+        if attempt == 0:
+            early = pairing_pulse(edges, corner.vdd, delay)
+            if early is not None:
+                print(f"{name}: the PFD starts with up set, every run repeated with a "
+                      f"feedback pulse at {early * 1e9:.2f} ns")
+                edges, _, drift = run(corner, code, trim, v_lock, delay, SEARCH_CYCLES,
+                                      name, early)
         trials.append((delay, drift))
         print(f"{name}: delay {delay * 1e12:.1f} ps, C1 drift {drift:+.2f} uV/us")
         if len(trials) >= 2:
             (delay_a, drift_a), (delay_b, drift_b) = trials[-2:]
             slope = (drift_b - drift_a) / (delay_b - delay_a)
-            if not slope > 0:
-                raise SimulationError(f"{name}: the drift does not rise with the feedback delay")
+            # Later feedback draws more of the charge that raises the
+            # frequency, which lowers vtune on a falling curve.
+            if not slope * osc.GAIN_SIGN > 0:
+                raise SimulationError(f"{name}: the drift moves the wrong way with the "
+                                      "feedback delay")
             if abs(drift / slope) < BALANCE:
                 break
         if attempt + 1 < len(DELAYS):
@@ -143,7 +183,7 @@ def balance(corner, code, trim, v_lock):
     else:
         raise SimulationError(f"the pump does not balance within {RUNS} runs")
 
-    edges, state, drift = run(corner, code, trim, v_lock, delay, FINAL_CYCLES, "final")
+    edges, state, drift = run(corner, code, trim, v_lock, delay, FINAL_CYCLES, "final", early)
     print(f"final: delay {delay * 1e12:.1f} ps, C1 drift {drift:+.2f} uV/us")
     return edges, state, delay, drift / slope, len(trials) + 1
 
@@ -171,10 +211,11 @@ def ripple(corner, edges, state):
 
     up = refspur.pulse_widths(edges["time"], edges["up"], level, start, stop)
     down = refspur.pulse_widths(edges["time"], edges["down"], level, start, stop)
-    if not down < up:
+    # the PFD output on the pump's up input must be the longer, against the bleed
+    sourcing, sinking = osc.frequency_order(up, down)
+    if not sinking < sourcing:
         raise SimulationError(f"up {up * 1e12:.0f} ps against down {down * 1e12:.0f} ps a "
-                              "cycle: the PFD pairs each reference edge with the feedback "
-                              "edge before it")
+                              "cycle: the PFD pairs each edge with the wrong one of the other")
 
     tones = {}
     gate = {"time": state["time"],
@@ -202,9 +243,9 @@ def main():
     (first, second), drift, peak_to_peak = tones["vtune"]
     reference = loop.REFERENCE
     try:
-        spur = measure.tone_dbc(first, reference, gain)
-        spur2 = measure.tone_dbc(second, 2 * reference, gain)
-        varactor = measure.tone_dbc(tones["gate"][0][0], reference, gain)
+        spur = measure.tone_dbc(first, reference, abs(gain))
+        spur2 = measure.tone_dbc(second, 2 * reference, abs(gain))
+        varactor = measure.tone_dbc(tones["gate"][0][0], reference, abs(gain))
     except ValueError as error:
         raise SimulationError(f"spur: {error}") from error
 

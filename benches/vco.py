@@ -51,13 +51,13 @@ def main():
     mid = {code: result[code, osc.CONTROL_MID, None, None][0] for code in osc.CODES}
     gain = {code: (high[code] - low[code]) / (osc.CONTROL_HIGH - osc.CONTROL_LOW)
             for code in osc.CODES}
-    local = [value for code in osc.CODES for value in osc.local_gains(curve[code])]
+    local = [abs(value) for code in osc.CODES for value in osc.local_gains(curve[code])]
     local_ratio = {code: osc.local_gain_ratio(curve[code]) for code in osc.CODES}
     overlap = osc.overlaps_pct(low, high)
     step = {code: mid[code + 1] - mid[code] for code in osc.CODES if code < osc.TAPS}
     step_pct = [100 * step[code] / mid[code] for code in step]
     amplitude = [result[point][1] for point in points if point[2] is None]
-    weakest = min(osc.CODES, key=lambda code: gain[code])
+    weakest = min(osc.CODES, key=lambda code: abs(gain[code]))
 
     # ---- lowest-gain band: supply ends, pushing and drift ---------------------------
     def supply_key(value):
@@ -116,7 +116,8 @@ def main():
                 table.write(f"{code},{control},{frequency_hz:.6e},{level:.4f}\n")
 
     for code in osc.CODES:
-        print(f"band {code:2d}: {low[code] / 1e9:.4f} to {high[code] / 1e9:.4f} GHz, "
+        bottom, top = sorted((low[code], high[code]))
+        print(f"band {code:2d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz, "
               f"{gain[code] / 1e6:5.1f} MHz/V, pushing {push[code] / 1e6:6.1f} MHz/V, "
               f"local gain ratio {local_ratio[code]:.2f}, Q {tank_q[code]:.1f}")
     print(f"lowest-gain band {weakest}: drift {', '.join(f'{d / 1e6:.1f}' for d in drifts)} MHz "
@@ -128,13 +129,13 @@ def main():
           f"{weakest_seconds / 60:.2f} min in the lowest-gain band")
 
     print_figures("vco", {
-        "band_low_ghz": min(low.values()) / 1e9,
-        "band_high_ghz": max(high.values()) / 1e9,
+        "band_low_ghz": min(min(low.values()), min(high.values())) / 1e9,
+        "band_high_ghz": max(max(low.values()), max(high.values())) / 1e9,
         "overlap_min_pct": min(overlap),
         "step_min_pct": min(step_pct),
         "step_max_pct": max(step_pct),
-        "gain_min_mhz_per_v": min(gain.values()) / 1e6,
-        "gain_max_mhz_per_v": max(gain.values()) / 1e6,
+        "gain_min_mhz_per_v": min(abs(value) for value in gain.values()) / 1e6,
+        "gain_max_mhz_per_v": max(abs(value) for value in gain.values()) / 1e6,
         "local_gain_min_mhz_per_v": min(local) / 1e6,
         "local_gain_max_mhz_per_v": max(local) / 1e6,
         "local_gain_ratio_max": max(local_ratio.values()),

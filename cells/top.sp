@@ -16,6 +16,10 @@ xbias    enable ibias_vco ibias_cml ibias_div ibias_out ibias_window iref vbias_
 +        vpreset_low vpreset_mid vpreset_high vwindow_low vwindow_high vdd vss bias
 
 * ---- reference, PFD, pump and filter ------------------------------------------
+* The logic and the PFD work in frequency order. With the NMOS varactors the
+* gain is positive (GAIN_SIGN in the oscillator model), so the pump's up and
+* down, its ladder inputs and the window comparator's flags connect straight;
+* a negative gain crosses all three pairs together.
 xref     ref_in ref_clock vdd vss ref_buffer
 xpfd     ref_clock feedback up down vdd vss pfd
 xpump    up down trim0 trim1 trim2 trim3 preset0 preset1 vctrl iref

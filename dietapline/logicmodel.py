@@ -118,11 +118,16 @@ def write_parameters(path, cold_tuning, pump_current, bleed, mismatch, filter,
                      preset_tau, divider_delay, cell_delay, pushing,
                      hot_tuning=None, supply_offset=0.0, temperature=(0.0, 0.0, 0.0, 0.0),
                      preset_voltages=PRESETS, window=(0.40, 0.75),
-                     compliance=(0.25, 0.95), step=100e-12):
+                     compliance=(0.25, 0.95), step=100e-12, gain_sign=None):
     """Write the model's parameter file (plain text, one key a line).
 
     cold_tuning    13 x 13 oscillator frequencies in Hz, band code by control
                    voltage 0.30, 0.35 .. 0.90 V
+    gain_sign      +1 when the frequency rises with the control voltage, -1
+                   when it falls (None: oscillator.GAIN_SIGN); every band of
+                   both tables must run that way from 0.30 to 0.90 V. The
+                   model crosses its pump, ladder and window by it, as the
+                   decks do
     hot_tuning     the same at the other temperature fit (default: cold)
     temperature    (weight before, weight after, ramp start s, ramp end s);
                    weight 0 is the cold fit, 1 the hot fit
@@ -130,7 +135,7 @@ def write_parameters(path, cold_tuning, pump_current, bleed, mismatch, filter,
     bleed          offset current as a fraction of the pump current
     mismatch       (up - down) / mean of the pump currents
     filter         (R1, C1, C2, R3, C3) in ohm and F; C3 includes the varactors
-    preset_voltages (low, mid, high) in V; preset_tau in s
+    preset_voltages the ladder's (low, mid, high) in V; preset_tau in s
     divider_delay  oscillator edge to feedback edge, s, cells included
     cell_delay     one cell of the ripple, s
     pushing        Hz/V, times supply_offset in V
@@ -156,6 +161,14 @@ def write_parameters(path, cold_tuning, pump_current, bleed, mismatch, filter,
         raise ValueError("bleed and mismatch must be fractions")
     if len(temperature) != 4 or len(preset_voltages) != 3 or len(window) != 2:
         raise ValueError("temperature, preset_voltages or window malformed")
+    gain_sign = oscillator.GAIN_SIGN if gain_sign is None else gain_sign
+    if gain_sign not in (1, -1):
+        raise ValueError(f"gain sign {gain_sign} is neither +1 nor -1")
+    for name, table in (("cold_tuning", cold), ("hot_tuning", hot)):
+        wrong = np.nonzero(np.sign(table[:, -1] - table[:, 0]) != gain_sign)[0]
+        if len(wrong):
+            raise ValueError(f"{name}: band {wrong[0]} does not run with the gain sign "
+                             f"{gain_sign:+d}")
 
     lines = []
     for name, table in (("cold_tuning", cold), ("hot_tuning", hot)):
@@ -174,6 +187,7 @@ def write_parameters(path, cold_tuning, pump_current, bleed, mismatch, filter,
         f"cell_delay {cell_delay:.6e}",
         f"pushing {pushing:.6e} {supply_offset:.6e}",
         "temperature " + " ".join(f"{v:.6e}" for v in temperature),
+        f"gain_sign {gain_sign:d}",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -193,8 +193,7 @@ vsupply vdd 0 dc {{vdd}}
 {osc.bias_block("vdd_logic", ("ibias_vco", "ibias_cml", "ibias_div", "ibias_out"))}
 xref ref_in ref_clock vdd 0 ref_buffer
 xpfd ref_clock feedback up down vdd 0 pfd
-xpump up down {trim_pins()} 0 preset1 vctrl iref
-+ vpreset_low vpreset_mid vpreset_high vdd 0 charge_pump
+{osc.pump_instance(trim_pins(), "0", "preset1")}
 xfilter vctrl vtune 0 loop_filter
 cvaractor vtune 0 {vtune_load:.4e}
 cw_vtune vtune 0 20f
@@ -443,9 +442,9 @@ def late_mean(time, value, window):
 
 def preload_step(frequency, target, gain):
     """Change of the preload voltage that moves an oscillator running at
-    `frequency` onto `target`, for a tuning gain in Hz/V."""
-    if not (np.isfinite(frequency) and np.isfinite(gain) and gain > 0):
-        raise ValueError("frequency must be finite and the gain positive")
+    `frequency` onto `target`, for a tuning gain in Hz/V of either sign."""
+    if not (np.isfinite(frequency) and np.isfinite(gain) and gain != 0):
+        raise ValueError("frequency and gain must be finite and the gain not zero")
     return (target - frequency) / gain
 
 
@@ -537,21 +536,26 @@ def filter_charge(time, voltages, capacitances, at):
     return np.asarray(capacitances, dtype=float) @ levels
 
 
-def correction_sign_errors(error, charge, residual, dead_band=DEAD_BAND):
+def correction_sign_errors(error, charge, residual, gain_sign, dead_band=DEAD_BAND):
     """Count of failed checks that a phase offset draws pump charge that
     moves the phase back.
 
     error[k] is the PFD's phase error at compared edge k (feedback minus
     reference, less the settled phase; positive when the feedback is late),
     charge[k] the charge the pump left in the filter over that cycle, and
-    residual[k] the phase error with the modulator's phase removed. A cycle
-    whose |error| exceeds the dead band counts one error when its charge has
-    the other sign (late feedback must draw up current). One more error
-    counts when the mean of the last three residuals has not moved from
-    residual[0] toward zero.
+    residual[k] the phase error with the modulator's phase removed.
+    gain_sign is the sign of the oscillator's gain (+1 or -1). Late
+    feedback means the oscillator runs slow, so the charge must raise the
+    frequency: charge times gain_sign must have the sign of the error. A
+    cycle whose |error| exceeds the dead band counts one error when it has
+    not. One more error counts when the mean of the last three residuals
+    has not moved from residual[0] toward zero.
 
-    Raises ValueError for unequal or garbled inputs, fewer than 4 cycles,
-    a start residual inside the dead band, or no cycle to judge."""
+    Raises ValueError for unequal or garbled inputs, a gain sign other than
+    +1 or -1, fewer than 4 cycles, a start residual inside the dead band,
+    or no cycle to judge."""
+    if gain_sign not in (1, -1):
+        raise ValueError(f"gain sign {gain_sign} is neither +1 nor -1")
     error = np.asarray(error, dtype=float)
     charge = np.asarray(charge, dtype=float)
     residual = np.asarray(residual, dtype=float)
@@ -569,7 +573,7 @@ def correction_sign_errors(error, charge, residual, dead_band=DEAD_BAND):
     judged = np.abs(error) > dead_band
     if not np.any(judged):
         raise ValueError("no cycle outside the dead band")
-    wrong = int(np.sum(judged & (np.sign(charge) != np.sign(error))))
+    wrong = int(np.sum(judged & (np.sign(charge * gain_sign) != np.sign(error))))
     moved = (residual[0] - np.mean(residual[-3:])) * np.sign(residual[0]) > 0
     return wrong + (0 if moved else 1)
 
@@ -579,24 +583,32 @@ def correction_sign_errors(error, charge, residual, dead_band=DEAD_BAND):
 # ----------------------------------------------------------------------------
 
 def phase_response(loop_filter, pump_current, gain, state, cycles, period=PERIOD,
-                   frequency=TARGET):
+                   frequency=TARGET, sign=None):
     """Residual phase error (s) of the linear loop at `cycles` reference
     edges, from state = (v_C1, v_ctrl, v_tune, residual) at edge 0, the
     voltages taken from their settled value.
 
     The pump's charge, pump_current times the residual, lands on C2 at each
     edge (its pulse is short against the period), and the filter, the
-    oscillator gain (Hz/V) and the integration of frequency into feedback
-    phase run exactly between edges. A positive residual (late feedback)
-    draws up current."""
+    oscillator gain (Hz/V, signed as measured) and the integration of
+    frequency into feedback phase run exactly between edges. The decks
+    cross the pump by the gain's sign (sign None: osc.GAIN_SIGN), so a
+    positive residual (late feedback) draws charge of that sign, and a
+    gain of the other sign raises ValueError."""
     from scipy.linalg import expm
+
+    sign = osc.GAIN_SIGN if sign is None else sign
+    if sign not in (1, -1):
+        raise ValueError(f"gain sign {sign} is neither +1 nor -1")
 
     r1, c1, c2, r3, c3 = (loop_filter.r1, loop_filter.c1, loop_filter.c2,
                           loop_filter.r3, loop_filter.c3)
     if not all(value > 0 for value in (r1, c1, c2, r3, c3)):
         raise ValueError("every filter value must be positive")
-    if not (pump_current > 0 and gain > 0 and period > 0 and frequency > 0):
-        raise ValueError("pump current, gain, period and frequency must be positive")
+    if not (pump_current > 0 and period > 0 and frequency > 0):
+        raise ValueError("pump current, period and frequency must be positive")
+    if not gain * sign > 0:
+        raise ValueError(f"gain {gain:.4g} Hz/V does not have the sign {sign:+d}")
     state = np.asarray(state, dtype=float)
     if state.shape != (4,) or not np.all(np.isfinite(state)):
         raise ValueError("state must hold four finite values")
@@ -613,7 +625,7 @@ def phase_response(loop_filter, pump_current, gain, state, cycles, period=PERIOD
     for k in range(cycles):
         residual[k] = state[3]
         state = state.copy()
-        state[1] += pump_current * state[3] / c2
+        state[1] += sign * pump_current * state[3] / c2
         state = step @ state
     return residual
 

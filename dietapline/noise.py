@@ -1161,18 +1161,22 @@ class CycleRun:
 
 
 def cycle_run(loop, mismatch, bleed, reset_width, cycles, linear=False, settle=4000,
-              frac=FRAC, int_part=INT_PART):
+              frac=FRAC, int_part=INT_PART, sign=None):
     """Output phase (rad) at each reference edge of the loop driven by the
     modulator, with the pump's charge taken cycle by cycle.
 
-    With feedback late by d, the up switch is on for d + reset_width and the
-    down switch for reset_width, and the other way round when d < 0. The up
+    With feedback late by d, the PFD's up is on for d + reset_width and its
+    down for reset_width, and the other way round when d < 0. The pump's up
     and down currents are I (1 + mismatch / 2) and I (1 - mismatch / 2),
-    and the bleed takes bleed x I x T each cycle. linear replaces that
-    charge by I d, its slope with no mismatch, which keeps the modulator's
-    own noise and leaves out whatever the pump adds to it. The first
-    `settle` cycles are dropped. Returns the phase and the feedback's
+    and the bleed sinks bleed x I x T each cycle. The state runs in
+    frequency order, so with a falling tuning curve (sign -1, None:
+    osc.GAIN_SIGN) the PFD's up drives the pump's down current and the
+    bleed raises the frequency, which settles the feedback early. linear
+    replaces the charge by I d, its slope with no mismatch, which keeps the
+    modulator's own noise and leaves out whatever the pump adds to it. The
+    first `settle` cycles are dropped. Returns the phase and the feedback's
     lateness d (s) at each edge."""
+    sign = osc.GAIN_SIGN if sign is None else sign
     step, kick = loop_matrices(loop)
     current = loop.pump_current
     period = 1 / loop.reference
@@ -1182,11 +1186,15 @@ def cycle_run(loop, mismatch, bleed, reset_width, cycles, linear=False, settle=4
     modulator = oscillator_period * np.concatenate(([0.0], np.cumsum(words - mean)))[:-1]
     modulator -= np.mean(modulator)
 
-    up = current * (1 + mismatch / 2)
-    down = current * (1 - mismatch / 2)
-    offset = (bleed * current * period + (down - up) * reset_width) / up
+    up, down = osc.frequency_order(current * (1 + mismatch / 2), current * (1 - mismatch / 2),
+                                   sign)
+    held = sign * bleed * current * period
+    if held >= 0:
+        offset = (held + (down - up) * reset_width) / up
+    else:
+        offset = (held + (down - up) * reset_width) / down
     if linear:
-        offset = bleed * period
+        offset = sign * bleed * period
     state = np.zeros(4)
     phase = np.empty(cycles + settle)
     lateness = np.empty(cycles + settle)
@@ -1198,9 +1206,9 @@ def cycle_run(loop, mismatch, bleed, reset_width, cycles, linear=False, settle=4
         if linear:
             charge = current * (late - offset)
         elif late >= 0:
-            charge = up * (late + reset_width) - down * reset_width - bleed * current * period
+            charge = up * (late + reset_width) - down * reset_width - held
         else:
-            charge = up * reset_width - down * (reset_width - late) - bleed * current * period
+            charge = up * reset_width - down * (reset_width - late) - held
         state = step @ (state + kick * charge)
     return CycleRun(phase[settle:] - np.mean(phase[settle:]), lateness[settle:])
 

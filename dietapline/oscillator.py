@@ -16,6 +16,7 @@ CONTROL_LOW = 0.40
 CONTROL_HIGH = 0.75
 CONTROL_MID = 0.575
 CONTROL_STEPS = tuple(round(CONTROL_LOW + 0.05 * k, 3) for k in range(8))
+GAIN_SIGN = 1                       # the NMOS varactor's capacitance falls as vtune rises
 
 SUPPLY_LOW = 1.14
 SUPPLY_HIGH = 1.26
@@ -55,6 +56,52 @@ def thermometer(code):
     if not 0 <= code <= TAPS:
         raise ValueError(f"band code {code} outside 0 .. {TAPS}")
     return [1 if tap < code else 0 for tap in range(TAPS)]
+
+
+def frequency_order(first, second, sign=None):
+    """The pair unchanged for a rising tuning curve and swapped for a
+    falling one (sign None: GAIN_SIGN).
+
+    A pair held in voltage order, such as the two ends of the control
+    range or the pump's up and down pins, comes back in frequency order,
+    and a pair in frequency order comes back in voltage order."""
+    sign = GAIN_SIGN if sign is None else sign
+    if sign not in (1, -1):
+        raise ValueError(f"gain sign {sign} is neither +1 nor -1")
+    return (first, second) if sign > 0 else (second, first)
+
+
+def loop_nets(sign=None):
+    """Nets on the pins that carry the gain's sign where the blocks close
+    the loop, keyed by pin name.
+
+    The logic and the PFD work in frequency order (up raises the
+    frequency, PRESET_LOW gives the low-frequency end, below flags the
+    low-frequency end), the pump, its ladder and the window comparator in
+    voltage order. A falling curve therefore crosses the pump's up and
+    down inputs, its vpreset_low and vpreset_high inputs, and the window
+    comparator's below and above outputs."""
+    up, down = frequency_order("up", "down", sign)
+    low, high = frequency_order("vpreset_low", "vpreset_high", sign)
+    below, above = frequency_order("below", "above", sign)
+    return {"up": up, "down": down, "vpreset_low": low, "vpreset_high": high,
+            "below": below, "above": above}
+
+
+def pump_instance(trim, preset0, preset1, vss="0", sign=None):
+    """The charge pump of a loop deck, driven by the PFD's up and down and
+    fed by the bias block's ladder, crossed as loop_nets gives."""
+    nets = loop_nets(sign)
+    return (f"xpump {nets['up']} {nets['down']} {trim} {preset0} {preset1} vctrl iref\n"
+            f"+ {nets['vpreset_low']} vpreset_mid {nets['vpreset_high']} vdd {vss} charge_pump")
+
+
+def window_instance(vss="0", sign=None):
+    """The window comparator of a loop deck, its flags on the logic's
+    below and above nets, crossed as loop_nets gives."""
+    nets = loop_nets(sign)
+    return (f"xwindow vctrl vwindow_low vwindow_high {nets['below']} {nets['above']} "
+            f"ibias_window vdd {vss} window_comparator")
 
 
 def supply_value(vdd):
@@ -411,6 +458,31 @@ def frequency_at(curve, control):
     return float(np.interp(control, controls, frequencies))
 
 
+def control_for(controls, frequencies, target):
+    """Control voltage at which a tuning curve, sampled at `controls`
+    (increasing) with `frequencies`, reaches `target`, by linear
+    interpolation. The curve may rise or fall but must do so at every step.
+
+    Raises ValueError when it does not or when the target lies outside it."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.shape != frequencies.shape or controls.ndim != 1 or len(controls) < 2:
+        raise ValueError("controls and frequencies must be 1-D, of one length, two or more")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("NaN or infinite values")
+    if np.any(np.diff(controls) <= 0):
+        raise ValueError("controls must increase")
+    steps = np.diff(frequencies)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("the curve is not monotonic")
+    if not frequencies.min() <= target <= frequencies.max():
+        raise ValueError(f"{target / 1e9:.4f} GHz outside {frequencies.min() / 1e9:.4f} to "
+                         f"{frequencies.max() / 1e9:.4f} GHz")
+    # np.interp needs rising x and returns garbage for a falling curve
+    order = np.argsort(frequencies)
+    return float(np.interp(target, frequencies[order], controls[order]))
+
+
 def local_gains(curve):
     """Gain (Hz/V) of every interval between adjacent controls."""
     controls, frequencies = _curve(curve, "curve")
@@ -418,10 +490,12 @@ def local_gains(curve):
 
 
 def local_gain_ratio(curve):
-    """Largest over smallest local gain of one tuning curve."""
+    """Largest over smallest |local gain| of one tuning curve, which must
+    rise at every step or fall at every step."""
     gains = local_gains(curve)
-    if np.any(gains <= 0):
-        raise ValueError("the curve does not rise at every step")
+    if not (np.all(gains > 0) or np.all(gains < 0)):
+        raise ValueError("the curve is not monotonic")
+    gains = np.abs(gains)
     return float(np.max(gains) / np.min(gains))
 
 
@@ -429,16 +503,19 @@ def overlaps_pct(low, high):
     """Overlap of each band with the next, in percent of the larger span.
 
     low and high map each band code to its frequency at the two ends of the
-    control range."""
+    control range. The ends are taken in frequency order, so a band whose
+    frequency falls with control counts the same as one that rises."""
     codes = sorted(low)
     if sorted(high) != codes or len(codes) < 2:
         raise ValueError("low and high must hold the same two or more codes")
+    bottom = {code: min(low[code], high[code]) for code in codes}
+    top = {code: max(low[code], high[code]) for code in codes}
     result = []
     for code, following in zip(codes, codes[1:]):
-        span = max(high[code] - low[code], high[following] - low[following])
+        span = max(top[code] - bottom[code], top[following] - bottom[following])
         if span <= 0:
-            raise ValueError(f"band {code} or {following} does not rise with control")
-        result.append(100 * (high[code] - low[following]) / span)
+            raise ValueError(f"band {code} or {following} does not move with control")
+        result.append(100 * (top[code] - bottom[following]) / span)
     return result
 
 
@@ -458,9 +535,11 @@ def band_margin(curves, step, push, drift, search_error=SEARCH_ERROR,
     curves maps each supply end (V) to the band's {control: frequency}. The
     band is searched at the mid preset, mid_ratio times the supply, so at
     each supply the room to either end of the control range is
-    min(f(mid) - f(low), f(high) - f(mid)). From the least of these the
-    half band step, the search error, the DC pushing over the supply range
-    and the drift over temperature are taken (all in Hz, counted by size)."""
+    min(f(mid) - f_min, f_max - f(mid)), with f_min and f_max the band's
+    ends in frequency order, whatever the sign of its gain. From the least
+    of these the half band step, the search error, the DC pushing over the
+    supply range and the drift over temperature are taken (all in Hz,
+    counted by size)."""
     if len(curves) < 1:
         raise ValueError("no supply given")
     rooms = []
@@ -469,5 +548,6 @@ def band_margin(curves, step, push, drift, search_error=SEARCH_ERROR,
         if not low < mid < high:
             raise ValueError(f"mid preset {mid:.3f} V outside {low} .. {high} V")
         f_mid = frequency_at(curve, mid)
-        rooms.append(min(f_mid - frequency_at(curve, low), frequency_at(curve, high) - f_mid))
+        ends = (frequency_at(curve, low), frequency_at(curve, high))
+        rooms.append(min(f_mid - min(ends), max(ends) - f_mid))
     return min(rooms) - abs(step) / 2 - abs(search_error) - abs(push) - abs(drift)

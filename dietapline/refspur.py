@@ -10,6 +10,7 @@ from . import oscillator as osc
 CHANNEL = 3.0e9                     # N = 24 exactly, the modulator holds still
 RATIO = 24
 TOP_BAND = osc.TAPS
+CLEAR_WIDTH = 0.3e-9                # extra feedback pulse that clears a set up flop
 
 
 # ----------------------------------------------------------------------------
@@ -50,25 +51,31 @@ def trim_pick(low, mid, high, ratio=RATIO):
     return logicmodel.trim_for(*counts, logicmodel.target_count(ratio))
 
 
+def trim_pick_at(curve, low, mid, high, ratio=RATIO):
+    """Trim code from a band's {control: frequency} read at the ladder's
+    low, mid and high voltages. The logic counts at its low and high
+    presets, which sit at the low- and high-frequency ends of the band, so
+    the two ends are taken in frequency order."""
+    low, high = osc.frequency_order(low, high)
+    return trim_pick(curve[low], curve[mid], curve[high], ratio)
+
+
 def crossing(curve, target):
     """Control voltage at which {control: frequency} reaches `target`, by
     linear interpolation between the two nearest points that bracket it,
-    and the gain (Hz/V) of that interval.
+    and the gain (Hz/V, signed) of that interval. The curve may rise or
+    fall.
 
     Raises ValueError when the points do not bracket the target or do not
-    rise."""
+    rise or fall at every step."""
     controls = np.array(sorted(curve), dtype=float)
     frequencies = np.array([curve[control] for control in sorted(curve)], dtype=float)
     if len(controls) < 2 or not np.all(np.isfinite(frequencies)):
         raise ValueError("at least two finite points are needed")
-    if np.any(np.diff(frequencies) <= 0):
-        raise ValueError("frequency does not rise with control")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise ValueError(f"{target / 1e9:.4f} GHz outside {frequencies[0] / 1e9:.4f} to "
-                         f"{frequencies[-1] / 1e9:.4f} GHz")
-    index = int(np.clip(np.searchsorted(frequencies, target) - 1, 0, len(controls) - 2))
+    control = osc.control_for(controls, frequencies, target)
+    index = int(np.clip(np.searchsorted(controls, control) - 1, 0, len(controls) - 2))
     gain = (frequencies[index + 1] - frequencies[index]) / (controls[index + 1] - controls[index])
-    return float(controls[index] + (target - frequencies[index]) / gain), float(gain)
+    return control, float(gain)
 
 
 # ----------------------------------------------------------------------------
@@ -118,14 +125,37 @@ def reference_source(vdd, start, period=loop.PERIOD, edge=loop.EDGE):
     return f"pwl({text}) r={start:.6g}"
 
 
-def deck(corner, code, trim, v_lock, delay, stop, name, first_edge=1e-9):
+def feedback_source(vdd, first, early=None, period=loop.PERIOD, edge=loop.EDGE):
+    """Feedback generator, first rising edge at `first`, with one more
+    pulse of CLEAR_WIDTH at `early` when given."""
+    width = period / 2 - edge
+    if early is None:
+        return f"pulse(0 {vdd:.4f} {first:.6g} {edge} {edge} {width:.6g} {period:.6g})"
+    if not 0 < early < early + CLEAR_WIDTH + edge < first:
+        raise ValueError(f"early pulse at {early * 1e9:.2f} ns does not end before "
+                         f"{first * 1e9:.2f} ns")
+    points = [(0.0, 0.0), (early, 0.0), (early + edge, vdd), (early + CLEAR_WIDTH, vdd),
+              (early + CLEAR_WIDTH + edge, 0.0), (first, 0.0), (first + edge, vdd),
+              (first + edge + width, vdd), (first + 2 * edge + width, 0.0),
+              (first + period, 0.0)]
+    text = " ".join(f"{t:.6g} {v:.4f}" for t, v in points)
+    return f"pwl({text}) r={first:.6g}"
+
+
+def deck(corner, code, trim, v_lock, delay, stop, name, first_edge=1e-9, early=None):
     """Bias, reference buffer, PFD, pump, filter and window comparator at
     loop settings, the coil and tap array at `code` on vtune, and a
     feedback clock at the reference frequency whose source fires `delay`
-    after the reference source. The filter starts at v_lock."""
+    after the reference source (negative: before it). The filter starts
+    at v_lock. early is the time of one more feedback pulse before the
+    first edge (None: none), which clears an up flop that the operating
+    point leaves set."""
+    first = first_edge + delay
+    if first < 0.2e-9:
+        raise ValueError(f"feedback source at {first * 1e9:.2f} ns, before the run "
+                         "has started")
     vdd = corner.vdd
     trim_pins = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4))
-    width = loop.PERIOD / 2 - loop.EDGE
     return f"""reference spur: PFD, pump and filter at {CHANNEL / 1e9:.3f} GHz
 {corner.includes()}
 vsupply vdd 0 dc {{vdd}}
@@ -139,7 +169,7 @@ xlogicclock logic_clock ref_clock vdd 0 sg13g2_buf_1
 cw_ref_clock ref_clock 0 8f
 
 * ---- feedback from a kit buffer, as the divider's output stage -------------
-vfeedback feedback_source 0 pulse(0 {vdd:.4f} {first_edge + delay:.6g} {loop.EDGE} {loop.EDGE} {width:.6g} {loop.PERIOD:.6g})
+vfeedback feedback_source 0 {feedback_source(vdd, first, early)}
 rfeedback feedback_source feedback_pin 1k
 xfeedback feedback feedback_pin vdd 0 sg13g2_buf_1
 xlogicfeedback logic_feedback feedback vdd 0 sg13g2_buf_1
@@ -147,10 +177,9 @@ cw_feedback feedback 0 10f
 
 * ---- detector, pump, filter and window ---------------------------------------
 xpfd ref_clock feedback up down vdd 0 pfd
-xpump up down {trim_pins} 0 0 vctrl iref
-+ vpreset_low vpreset_mid vpreset_high vdd 0 charge_pump
+{osc.pump_instance(trim_pins, "0", "0")}
 xfilter vctrl vtune 0 loop_filter
-xwindow vctrl vwindow_low vwindow_high below above ibias_window vdd 0 window_comparator
+{osc.window_instance()}
 xloadbelow logic_below below vdd 0 sg13g2_buf_1
 xloadabove logic_above above vdd 0 sg13g2_buf_1
 cw_up up 0 3f

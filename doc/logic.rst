@@ -30,10 +30,12 @@ bus_read_data  out       24 bits, registered, one cycle after the address
 feedback       in        divider output
 state[3:0]     in        the divider's four cell outputs
 up, down       in        PFD outputs
-below, above   in        window comparator: vctrl below 0.40 V, above 0.75 V
+below, above   in        window flags: vctrl past the band's low- or
+                         high-frequency end of 0.40 to 0.75 V
 band[11:0]     out       tap code as a thermometer, taps 0 to code - 1 on
 trim[3:0]      out       pump current, code 8 is about 213 uA at typ
-preset[1:0]    out       00 loop, 01 low (0.40 V), 10 mid, 11 high (0.75 V)
+preset[1:0]    out       00 loop, 01 low-frequency end, 10 mid, 11
+                         high-frequency end
 modulus[4:0]   out       divider word, 16 in search, modulator output in loop
 enable         out       bias and oscillator on
 lock           out       lock status
@@ -41,6 +43,14 @@ loss_of_lock   out       latched loss of lock, or the watchdog while the
                          reference is stopped
 search_error   out       target outside the measured range of the bands
 ============== ========= ======================================================
+
+The logic works in frequency order. The PFD's up raises the frequency, the
+low preset puts the band at its low-frequency end, and below flags that end.
+The PMOS varactors make the oscillator's gain negative, so the synthesizer's
+top crosses three pairs at the analog blocks: the pump's up and down inputs,
+its vpreset_low and vpreset_high inputs, and the window comparator's below
+and above outputs. The low preset therefore puts vctrl at 0.747 V at 1.2 V,
+and vctrl under 0.40 V asserts above.
 
 2. Registers
 ============
@@ -129,7 +139,10 @@ target: mid minus low for a target at or below the mid count, high minus
 mid above it. At 1.2 V the halves run from 0.399 to 0.575 V and from 0.575
 to 0.747 V (0.1758 and 0.1724 V), inside the range that the loop holds in
 lock, so the gain of parts of the curve that are never locked on does not
-enter the trim. The code is the number of table steps that 16 times the
+enter the trim. The tables were set with mid minus low on the 0.1758 V
+half. With the negative gain that count spans the 0.1724 V half, so the
+trim reads the gain 1.9 % low below mid and 2.0 % high above it, less than
+one count. The code is the number of table steps that 16 times the
 rise lies below. The steps sit at the geometric means between the rises
 that put gain times pump current exactly on 220 MHz/V times 200 uA, with
 the pump at 2.13 uA a unit (code 8 at 213 uA, the typical corner). Code 8
@@ -239,9 +252,12 @@ benches/logic.py runs the logic in Icarus around the real-number model in
 tb/model (oscillator from band and voltage tables with a temperature ramp
 and pushing, pump with trim, mismatch, bleed, preset and compliance, the
 third-order filter integrated at a fixed step, a PFD, and the divider with
-per-cell ripple). The tuning curves are synthetic S-shaped fits of 150 to
-300 MHz/V, in steps of 1.1 %, spanning 2.78 to 3.26 GHz between 0.40 and
-0.75 V, with a hot fit 30 to 44 MHz below the cold one. The pump has
+per-cell ripple). The model crosses its pump, ladder and window flags as the
+top does, by the gain_sign key of its parameter file. The tuning curves are
+synthetic S-shaped fits of 150 to 300 MHz/V, in steps of 1.1 %, spanning
+2.78 to 3.26 GHz between 0.40 and 0.75 V, with a hot fit 30 to 44 MHz below
+the cold one. They fall with the control voltage, as the PMOS varactors
+make them: each is the rising fit mirrored about the mid preset. The pump has
 2.13 uA a unit and the preset a time constant of 0.5 us. The divider runs
 at the slow corner's delays (190 ps a cell, 875 ps to feedback) in every
 case. The cases are listed below.
@@ -279,10 +295,10 @@ the synthetic curves, not from a simulated or extracted circuit.
 Figure                                         Value
 ============================================== ===================
 failures, reset_unknowns                       0, 0
-snapshot, worst of 1000 windows, both delays   0.99 count
-output within 20 ppm, 2.90, 2.96, 3.04 GHz     20.0, 20.4, 18.9 us
-slowest of the 72 sweep cases                  20.7 us, no retry
-near miss, lock in the neighbour               22.4 to 23.8 us
-loss of lock after the reference stops         0.55 us
-vctrl after the ramp to the hot fit            0.75 V, lock held
+snapshot, worst of 1000 windows, both delays   0.97 count
+output within 20 ppm, 2.90, 2.96, 3.04 GHz     20.5, 20.1, 18.0 us
+slowest of the 72 sweep cases                  20.5 us, no retry
+near miss, lock in the neighbour               21.3 to 23.9 us
+loss of lock after the reference stops         0.53 us
+vctrl after the ramp to the hot fit            0.40 V, lock held
 ============================================== ===================

@@ -257,16 +257,20 @@ module logic_tb #(
 
     // Control voltage at which a band meets the target, from the model's
     // own table; -1 when the band cannot reach it inside the search range.
+    // The table may rise or fall with the control voltage.
     function automatic real voltage_for(input int code, input real frequency);
-        real low, high, middle;
-        low  = 0.30;
-        high = 0.90;
-        if (model.oscillator.tuned(code, low, $realtime * 1e-12) > frequency
-            || model.oscillator.tuned(code, high, $realtime * 1e-12) < frequency)
+        real low, high, middle, at_low, at_high;
+        bit  rising;
+        low     = 0.30;
+        high    = 0.90;
+        at_low  = model.oscillator.tuned(code, low, $realtime * 1e-12);
+        at_high = model.oscillator.tuned(code, high, $realtime * 1e-12);
+        rising  = at_high > at_low;
+        if (frequency < (rising ? at_low : at_high) || frequency > (rising ? at_high : at_low))
             return -1.0;
         repeat (40) begin
             middle = 0.5 * (low + high);
-            if (model.oscillator.tuned(code, middle, $realtime * 1e-12) < frequency)
+            if ((model.oscillator.tuned(code, middle, $realtime * 1e-12) < frequency) == rising)
                 low = middle;
             else
                 high = middle;

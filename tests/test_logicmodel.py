@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from dietapline import logicmodel as lm
+from dietapline import oscillator as osc
 from dietapline.spice import ROOT, SimulationError
 
 # Count rise over each half at the gain that centres code 8 (206.6 MHz/V)
@@ -104,27 +105,49 @@ def test_ratio_words_and_target_count():
 # Parameter file
 # ----------------------------------------------------------------------------
 
-def parameters(**changes):
-    cold = 2.9e9 + 1e7 * np.arange(lm.CODES)[:, None] + 2e6 * np.arange(13)[None, :]
+def parameters(sign=osc.GAIN_SIGN, **changes):
+    cold = 2.9e9 + 1e7 * np.arange(lm.CODES)[:, None] + sign * 2e6 * np.arange(13)[None, :]
     values = dict(cold_tuning=cold, pump_current=2e-6 * lm.PUMP_UNITS, bleed=0.15,
                   mismatch=0.05, filter=(4720, 156e-12, 2.2e-12, 39.3e3, 0.87e-12),
                   preset_tau=0.4e-6, divider_delay=630e-12, cell_delay=142.5e-12,
-                  pushing=15e6, hot_tuning=cold - 3e7)
+                  pushing=15e6, hot_tuning=cold - 3e7, gain_sign=sign)
     values.update(changes)
     return values
 
 
-def test_parameter_file_keeps_order_and_values(tmp_path):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_parameter_file_keeps_order_and_values(tmp_path, sign):
     path = tmp_path / "model.par"
-    lm.write_parameters(path, **parameters())
+    lm.write_parameters(path, **parameters(sign))
     lines = path.read_text().splitlines()
     rows = {tuple(line.split()[:2]): line.split()[2:] for line in lines}
-    assert float(rows[("cold_tuning", "3")][4]) == pytest.approx(2.9e9 + 3e7 + 8e6)
-    assert float(rows[("hot_tuning", "3")][4]) == pytest.approx(2.9e9 + 8e6)
+    assert float(rows[("cold_tuning", "3")][4]) == pytest.approx(2.9e9 + 3e7 + sign * 8e6)
+    assert float(rows[("hot_tuning", "3")][4]) == pytest.approx(2.9e9 + sign * 8e6)
     pump = next(line for line in lines if line.startswith("pump_current")).split()[1:]
     assert float(pump[8]) == pytest.approx(200e-6)
     assert float(pump[0]) == pytest.approx(100e-6)
     assert sum(line.startswith("cold_tuning") for line in lines) == lm.CODES
+    assert f"gain_sign {sign}" in lines
+
+
+def test_parameter_file_takes_the_oscillator_sign_by_default(tmp_path):
+    path = tmp_path / "model.par"
+    values = parameters()
+    del values["gain_sign"]
+    lm.write_parameters(path, **values)
+    assert f"gain_sign {osc.GAIN_SIGN}" in path.read_text().splitlines()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_parameter_file_rejects_tables_against_the_sign(tmp_path, sign):
+    with pytest.raises(ValueError):
+        lm.write_parameters(tmp_path / "model.par", **parameters(sign, gain_sign=-sign))
+    table = parameters(sign)["cold_tuning"].copy()
+    table[4] = table[4][::-1]
+    with pytest.raises(ValueError):
+        lm.write_parameters(tmp_path / "model.par", **parameters(sign, hot_tuning=table))
+    with pytest.raises(ValueError):
+        lm.write_parameters(tmp_path / "model.par", **parameters(sign, gain_sign=0))
 
 
 @pytest.mark.parametrize("change", [
@@ -167,13 +190,29 @@ def test_garbled_parameter_file_fails_the_run(tmp_path):
         lm.run_bench(vvp, tmp_path / "missing.par", "reset")
 
 
-def test_cold_start_locks_a_linear_band_plan(tmp_path):
-    # bands 30 MHz apart at the gain of code 8, 2.96 GHz in band 6 at mid-control
+def test_parameter_file_without_the_gain_sign_fails_the_run(tmp_path):
+    vvp = lm.compile_bench(tmp_path)
+    path = tmp_path / "model.par"
+    lm.write_parameters(path, **parameters())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("gain_sign")))
+    with pytest.raises(SimulationError):
+        lm.run_bench(vvp, path, "reset")
+    path.write_text("\n".join(lines + ["gain_sign 0"]))
+    with pytest.raises(SimulationError):
+        lm.run_bench(vvp, path, "reset")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cold_start_locks_a_linear_band_plan(tmp_path, sign):
+    # bands 30 MHz apart at the gain of code 8, 2.96 GHz in band 6 at
+    # mid-control; a falling plan locks only through the model's crossing
     volts = lm.VOLTAGES[None, :]
     codes = np.arange(lm.CODES)[:, None]
-    table = 2.96e9 + 30e6 * (codes - 6) + lm.centre_gain(8) * (volts - lm.PRESETS[1])
+    table = 2.96e9 + 30e6 * (codes - 6) + sign * lm.centre_gain(8) * (volts - lm.PRESETS[1])
     path = tmp_path / "model.par"
-    lm.write_parameters(path, **parameters(cold_tuning=table, hot_tuning=None, step=200e-12))
+    lm.write_parameters(path, **parameters(sign, cold_tuning=table, hot_tuning=None,
+                                           step=200e-12))
     result = lm.cold_start(tmp_path, path, 23.68)
     assert result["band"] == 6
     low, mid, high = result["counts"]
@@ -181,7 +220,12 @@ def test_cold_start_locks_a_linear_band_plan(tmp_path):
     names = [name for name, _ in result["steps"]]
     assert names == list(lm.STEPS)
     assert 15e-6 < result["lock_time"] < 25e-6
-    assert result["flag_time"] < result["lock_time"]
+    if sign > 0:
+        assert result["flag_time"] < result["lock_time"]
+    else:
+        # the falling plan settles about 2 us sooner after the return, so
+        # the output meets 20 ppm before the flag's 128 quiet cycles end
+        assert result["flag_time"] < result["lock_time"] + 1e-6
     assert all(passed for _, passed, _ in result["checks"])
 
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dietapline import loop, loopmodel
+from dietapline import oscillator as osc
 from dietapline.spice import SimulationError
 
 FILTER = loopmodel.Filter(4.72e3, 156.3e-12, 2.2e-12, 39.3e3, 0.76e-12)
@@ -173,12 +174,13 @@ def test_late_mean_rejects_garbled_input():
 
 
 @pytest.mark.parametrize("frequency, step", [(2.966e9, -0.02), (2.954e9, 0.02)])
-def test_preload_step_moves_toward_the_target(frequency, step):
-    assert loop.preload_step(frequency, 2.96e9, 300e6) == pytest.approx(step)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_preload_step_moves_toward_the_target(frequency, step, sign):
+    assert loop.preload_step(frequency, 2.96e9, sign * 300e6) == pytest.approx(sign * step)
 
 
 def test_preload_step_rejects_bad_gain():
-    for gain in (0.0, -300e6, np.nan):
+    for gain in (0.0, np.nan, np.inf):
         with pytest.raises(ValueError):
             loop.preload_step(2.96e9, 2.96e9, gain)
 
@@ -187,55 +189,78 @@ def test_preload_step_rejects_bad_gain():
 # Correction sign
 # ----------------------------------------------------------------------------
 
-def correcting(offset, cycles=10):
+def correcting(offset, sign, cycles=10):
     """A loop that pulls an offset back by 6 % a cycle, with a modulator
-    phase of +-0.3 ns on the PFD error and charge following that error."""
+    phase of +-0.3 ns on the PFD error and charge following that error.
+    On a falling curve (sign -1) the crossed pump sinks for late feedback."""
     residual = offset * 0.94 ** np.arange(cycles)
     modulator = 0.3e-9 * np.sin(np.arange(cycles))
     error = residual + modulator
-    charge = PUMP * error
+    charge = sign * PUMP * error
     return error, charge, residual
 
 
-@pytest.mark.parametrize("offset", [0.6e-9, -0.6e-9])
-def test_correct_sign_counts_no_error(offset):
-    assert loop.correction_sign_errors(*correcting(offset)) == 0
+SIGNS = [1, -1]
+OFFSETS = [0.6e-9, -0.6e-9]
 
 
-@pytest.mark.parametrize("offset", [0.6e-9, -0.6e-9])
-def test_swapped_charge_counts_every_judged_cycle(offset):
-    error, charge, residual = correcting(offset)
+@pytest.mark.parametrize("sign", SIGNS)
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_correct_sign_counts_no_error(offset, sign):
+    assert loop.correction_sign_errors(*correcting(offset, sign), gain_sign=sign) == 0
+
+
+@pytest.mark.parametrize("sign", SIGNS)
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_swapped_charge_counts_every_judged_cycle(offset, sign):
+    error, charge, residual = correcting(offset, sign)
     judged = np.sum(np.abs(error) > loop.DEAD_BAND)
     assert judged > 5
-    assert loop.correction_sign_errors(error, -charge, residual) == judged
+    assert loop.correction_sign_errors(error, -charge, residual, gain_sign=sign) == judged
 
 
-@pytest.mark.parametrize("offset", [0.6e-9, -0.6e-9])
-def test_phase_moving_away_counts_one(offset):
-    error, charge, _ = correcting(offset)
+@pytest.mark.parametrize("sign", SIGNS)
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_charge_judged_with_the_wrong_sign_counts_every_judged_cycle(offset, sign):
+    # the charge of a correcting loop, read as if the gain had the other sign
+    error, charge, residual = correcting(offset, sign)
+    judged = np.sum(np.abs(error) > loop.DEAD_BAND)
+    assert loop.correction_sign_errors(error, charge, residual, gain_sign=-sign) == judged
+
+
+@pytest.mark.parametrize("sign", SIGNS)
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_phase_moving_away_counts_one(offset, sign):
+    error, charge, _ = correcting(offset, sign)
     growing = offset * 1.05 ** np.arange(len(error))
-    assert loop.correction_sign_errors(error, charge, growing) == 1
+    assert loop.correction_sign_errors(error, charge, growing, gain_sign=sign) == 1
 
 
-def test_cycles_inside_the_dead_band_are_not_judged():
-    error, charge, residual = correcting(0.6e-9)
+@pytest.mark.parametrize("sign", SIGNS)
+def test_cycles_inside_the_dead_band_are_not_judged(sign):
+    error, charge, residual = correcting(0.6e-9, sign)
     error[3] = 0.05e-9
-    charge[3] = -1e-15
-    assert loop.correction_sign_errors(error, charge, residual) == 0
+    charge[3] = -sign * 1e-15
+    assert loop.correction_sign_errors(error, charge, residual, gain_sign=sign) == 0
 
 
 def test_correction_sign_rejects_garbled_input():
-    error, charge, residual = correcting(0.6e-9)
+    error, charge, residual = correcting(0.6e-9, 1)
     with pytest.raises(ValueError):
-        loop.correction_sign_errors(error[:-1], charge, residual)
+        loop.correction_sign_errors(error[:-1], charge, residual, gain_sign=1)
     bad = charge.copy()
     bad[2] = np.nan
     with pytest.raises(ValueError):
-        loop.correction_sign_errors(error, bad, residual)
+        loop.correction_sign_errors(error, bad, residual, gain_sign=1)
     with pytest.raises(ValueError):
-        loop.correction_sign_errors(error, charge, residual * 0.1)   # 60 ps start
+        loop.correction_sign_errors(error, charge, residual * 0.1, gain_sign=1)   # 60 ps start
     with pytest.raises(ValueError):
-        loop.correction_sign_errors(error[:3], charge[:3], residual[:3])
+        loop.correction_sign_errors(error[:3], charge[:3], residual[:3], gain_sign=1)
+    for sign in (0, 2, 0.5):
+        with pytest.raises(ValueError):
+            loop.correction_sign_errors(error, charge, residual, gain_sign=sign)
+    with pytest.raises(TypeError):
+        loop.correction_sign_errors(error, charge, residual)
 
 
 def test_filter_charge_sums_each_capacitor():
@@ -251,11 +276,13 @@ def test_filter_charge_sums_each_capacitor():
 # Model response
 # ----------------------------------------------------------------------------
 
-def test_phase_step_matches_the_continuous_loop():
+@pytest.mark.parametrize("sign", SIGNS)
+def test_phase_step_matches_the_continuous_loop(sign):
     # 1.3 MHz crossover against a 125 MHz reference: the sampled pump is
     # within a few percent of the step of the continuous loop
     cycles = 300
-    sampled = loop.phase_response(FILTER, PUMP, GAIN, [0, 0, 0, 1e-9], cycles)
+    sampled = loop.phase_response(FILTER, PUMP, sign * GAIN, [0, 0, 0, 1e-9], cycles,
+                                  sign=sign)
     time = np.arange(cycles) * loop.PERIOD
     continuous = 1e-9 * (1 - loopmodel.Loop(PUMP, GAIN, loop.N_MEAN, FILTER)
                          .step_response(time))
@@ -263,30 +290,56 @@ def test_phase_step_matches_the_continuous_loop():
     assert np.min(sampled) < -0.1e-9          # the known overshoot of this loop
 
 
-def test_phase_step_depends_on_gain():
-    slow = loop.phase_response(FILTER, PUMP, GAIN / 2, [0, 0, 0, 1e-9], 40)
-    fast = loop.phase_response(FILTER, PUMP, GAIN, [0, 0, 0, 1e-9], 40)
+def test_falling_curve_mirrors_the_filter_voltages():
+    # the crossed pump with a negative gain is the rising loop with every
+    # voltage of the filter turned over
+    state = [0.004, -0.002, 0.003, 0.4e-9]
+    rising = loop.phase_response(FILTER, PUMP, GAIN, state, 60, sign=1)
+    mirrored = [-state[0], -state[1], -state[2], state[3]]
+    falling = loop.phase_response(FILTER, PUMP, -GAIN, mirrored, 60, sign=-1)
+    assert falling == pytest.approx(rising, abs=1e-18)
+
+
+def test_phase_response_takes_the_oscillator_sign_by_default():
+    state = [0, 0, 0, 1e-9]
+    assert loop.phase_response(FILTER, PUMP, osc.GAIN_SIGN * GAIN, state, 20) == pytest.approx(
+        loop.phase_response(FILTER, PUMP, GAIN, state, 20, sign=1), abs=1e-18)
+    with pytest.raises(ValueError):
+        loop.phase_response(FILTER, PUMP, -osc.GAIN_SIGN * GAIN, state, 20)
+
+
+@pytest.mark.parametrize("sign", SIGNS)
+def test_phase_step_depends_on_gain(sign):
+    slow = loop.phase_response(FILTER, PUMP, sign * GAIN / 2, [0, 0, 0, 1e-9], 40, sign=sign)
+    fast = loop.phase_response(FILTER, PUMP, sign * GAIN, [0, 0, 0, 1e-9], 40, sign=sign)
     assert slow[10] > fast[10] + 0.1e-9
 
 
-def test_frequency_offset_moves_the_feedback_early():
+@pytest.mark.parametrize("sign", SIGNS)
+def test_frequency_offset_moves_the_feedback(sign):
     # every capacitor 10 mV high and no phase error: no current flows in
-    # the first cycle, so the feedback gains K dv T / f on the reference
-    residual = loop.phase_response(FILTER, PUMP, GAIN, [0.01, 0.01, 0.01, 0.0], 3)
+    # the first cycle, so the feedback moves by K dv T / f on the reference,
+    # early on a rising curve and late on a falling one
+    residual = loop.phase_response(FILTER, PUMP, sign * GAIN, [0.01, 0.01, 0.01, 0.0], 3,
+                                   sign=sign)
     assert residual[0] == 0
-    assert residual[1] == pytest.approx(-GAIN * 0.01 * loop.PERIOD / loop.TARGET, rel=1e-9)
+    assert residual[1] == pytest.approx(-sign * GAIN * 0.01 * loop.PERIOD / loop.TARGET,
+                                        rel=1e-9)
 
 
 def test_phase_response_rejects_bad_input():
     with pytest.raises(ValueError):
-        loop.phase_response(FILTER, -PUMP, GAIN, [0, 0, 0, 1e-9], 10)
+        loop.phase_response(FILTER, -PUMP, GAIN, [0, 0, 0, 1e-9], 10, sign=1)
     with pytest.raises(ValueError):
-        loop.phase_response(FILTER, PUMP, GAIN, [0, 0, 1e-9], 10)
+        loop.phase_response(FILTER, PUMP, GAIN, [0, 0, 1e-9], 10, sign=1)
     with pytest.raises(ValueError):
-        loop.phase_response(FILTER, PUMP, GAIN, [0, 0, np.nan, 1e-9], 10)
+        loop.phase_response(FILTER, PUMP, GAIN, [0, 0, np.nan, 1e-9], 10, sign=1)
     with pytest.raises(ValueError):
         loop.phase_response(loopmodel.Filter(4.7e3, 156e-12, 0.0, 39e3, 0.7e-12),
-                            PUMP, GAIN, [0, 0, 0, 1e-9], 10)
+                            PUMP, GAIN, [0, 0, 0, 1e-9], 10, sign=1)
+    for gain, sign in ((GAIN, -1), (-GAIN, 1), (0.0, 1), (GAIN, 0)):
+        with pytest.raises(ValueError):
+            loop.phase_response(FILTER, PUMP, gain, [0, 0, 0, 1e-9], 10, sign=sign)
 
 
 def test_step_error_is_rms_over_the_step():

@@ -53,6 +53,59 @@ def test_curve_gain_is_local_slope():
     assert curve.control_for(float(curve(0.6))) == pytest.approx(0.6, abs=1e-3)
 
 
+def falling_band(bias):
+    """A PMOS-like curve: the frequency rises with the gate-to-control
+    bias, so it falls with the control voltage."""
+    return 3.0e9 + 250e6 * (bias - 0.5) - 100e6 * (bias - 0.5) ** 2
+
+
+def falling_curve():
+    controls = np.array(model.STAIR_LEVELS)
+    bias = GATE_BIAS - controls
+    return model.Curve(bias, falling_band(bias), GATE_BIAS)
+
+
+def test_settled_curve_on_a_falling_band():
+    controls = np.array(model.STEPS)
+    curve = falling_curve()
+    assert curve(controls) == pytest.approx(falling_band(GATE_BIAS - controls), abs=0.2e6)
+    # dF/dv = -250 MHz/V + 200 MHz/V^2 (0.5 - v)
+    assert curve.gain(0.40) == pytest.approx(-230e6, rel=0.01)
+    assert curve.gain(0.70) == pytest.approx(-290e6, rel=0.01)
+    for control in (0.42, 0.6, 0.74):
+        assert curve.control_for(float(curve(control))) == pytest.approx(control, abs=1e-3)
+    with pytest.raises(ValueError):
+        curve.control_for(float(curve(0.20)))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_presets_read_the_band_ends_in_frequency_order(sign, monkeypatch):
+    monkeypatch.setattr(model.osc, "GAIN_SIGN", sign)
+    if sign > 0:
+        bias, frequency = readings(0.0)
+        curve = model.Curve(bias, frequency, GATE_BIAS)
+    else:
+        curve = falling_curve()
+    presets = {"low": 0.40, "mid": 0.575, "high": 0.75}
+    low, mid, high = curve.at_presets(presets)
+    assert low < mid < high
+    assert mid == pytest.approx(float(curve(0.575)))
+    assert sorted((low, high)) == pytest.approx(sorted(curve([0.40, 0.75])))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_beyond_target_lies_past_a_band_end(sign):
+    # one band near 2.96 GHz: the channel 1 MHz past the frequency end
+    # nearer 2.96 GHz, whichever end of the control range holds it
+    curves = {6: falling_curve() if sign < 0 else model.Curve(*readings(0.0), GATE_BIAS)}
+    presets = {"low": 0.40, "mid": 0.575, "high": 0.75}
+    ends = [float(value) for value in curves[6]([model.osc.CONTROL_LOW,
+                                                  model.osc.CONTROL_HIGH])]
+    bottom, top = sorted(ends)
+    nearer = min((top + 1e6, bottom - 1e6), key=lambda target: abs(target - model.CENTRE))
+    assert model.beyond_target(curves, presets) == pytest.approx(nearer)
+
+
 def test_settled_curve_refuses_control_beyond_readings():
     bias, frequency = readings(0.0)
     with pytest.raises(ValueError):
@@ -65,8 +118,10 @@ def test_settled_curve_refuses_garbled_readings():
     bad[3] = np.nan
     with pytest.raises(ValueError):
         model.settled_curve(bias, bad, GATE_BIAS, [0.5])
+    kinked = frequency.copy()
+    kinked[[4, 6]] = kinked[[6, 4]]
     with pytest.raises(ValueError):
-        model.settled_curve(bias, frequency[::-1], GATE_BIAS, [0.5])
+        model.settled_curve(bias, kinked, GATE_BIAS, [0.5])
     with pytest.raises(ValueError):
         model.settled_curve(bias[:3], frequency[:3], GATE_BIAS, [0.5])
 

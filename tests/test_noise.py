@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dietapline import loopmodel, noise
+from dietapline import oscillator as osc
 from dietapline.spice import SimulationError
 
 BOLTZMANN = 1.380649e-23
@@ -297,9 +298,23 @@ def test_cycle_run_agrees_with_the_closed_form_mash_noise():
     assert np.all(ratio > 0.3) and np.all(ratio < 3)
 
 
-def test_offset_keeps_the_pump_on_one_side():
-    late = noise.cycle_run(LOOP, 0.02, 0.15, 0.43e-9, 1 << 14).late
-    assert np.all(late > 0)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_keeps_the_pump_on_one_side(sign):
+    # the bleed holds the feedback late on a rising curve and early on a
+    # falling one, by about bleed x period
+    late = noise.cycle_run(LOOP, 0.02, 0.15, 0.43e-9, 1 << 14, sign=sign).late
+    assert np.all(late * sign > 0)
+    assert np.mean(late) == pytest.approx(sign * 0.15 / 125e6, rel=0.05)
+
+
+def test_offset_follows_the_oscillator_sign(monkeypatch):
+    monkeypatch.setattr(osc, "GAIN_SIGN", -1)
+    assert np.all(noise.cycle_run(LOOP, 0.02, 0.15, 0.43e-9, 1 << 12).late < 0)
+    monkeypatch.setattr(osc, "GAIN_SIGN", 1)
+    assert np.all(noise.cycle_run(LOOP, 0.02, 0.15, 0.43e-9, 1 << 12).late > 0)
+
+
+def test_spur_with_the_offset():
     spur = noise.frac_spur_dbc(LOOP, 0.02, 0.15, 0.43e-9, cycles=1 << 14)
     assert spur.sign_changes == 0
     assert spur.dbc < -60

@@ -53,6 +53,13 @@ def test_local_gain_ratio_either_order():
     assert osc.local_gain_ratio(falling) == pytest.approx(2.0)
 
 
+def test_local_gain_ratio_on_falling_curves():
+    s_curve = {0.40: 2.925e9, 0.45: 2.92e9, 0.50: 2.905e9, 0.55: 2.90e9}
+    assert osc.local_gain_ratio(s_curve) == pytest.approx(3.0)
+    assert osc.local_gain_ratio(line(3.0e9, -200 * MHZ)) == pytest.approx(1.0)
+    assert osc.local_gains(s_curve) == pytest.approx([-100 * MHZ, -300 * MHZ, -100 * MHZ])
+
+
 def test_local_gain_ratio_flat_or_garbled_fails():
     with pytest.raises(ValueError):
         osc.local_gain_ratio({0.40: 2.90e9, 0.45: 2.90e9, 0.50: 2.91e9})
@@ -87,9 +94,92 @@ def test_overlap_gap_is_negative():
     assert osc.overlaps_pct(low, high) == pytest.approx([-10.0])
 
 
+def test_overlap_on_falling_curves():
+    # the bands of test_overlap_takes_the_larger_span with the control
+    # range turned over: the frequency ends and the overlaps stay
+    low = {0: 3.00e9, 1: 3.02e9}
+    high = {0: 2.90e9, 1: 2.97e9}
+    assert osc.overlaps_pct(low, high) == pytest.approx([30.0])
+    low = {0: 3.00e9, 1: 3.11e9}
+    high = {0: 2.90e9, 1: 3.01e9}
+    assert osc.overlaps_pct(low, high) == pytest.approx([-10.0])
+    with pytest.raises(ValueError):
+        osc.overlaps_pct({0: 2.9e9, 1: 3.0e9}, {0: 2.9e9, 1: 3.0e9})
+
+
 def test_overlap_mismatched_codes_fail():
     with pytest.raises(ValueError):
         osc.overlaps_pct({0: 1.0, 1: 2.0}, {0: 3.0, 2: 4.0})
+
+
+# ---- control for a frequency ---------------------------------------------------
+
+@pytest.mark.parametrize("gain", [200 * MHZ, -200 * MHZ])
+def test_control_for_a_straight_band(gain):
+    controls = np.array(osc.CONTROL_STEPS)
+    frequencies = 2.95e9 + gain * (controls - osc.CONTROL_MID)
+    target = 2.95e9 + 10 * MHZ
+    assert osc.control_for(controls, frequencies, target) == pytest.approx(
+        osc.CONTROL_MID + 10 * MHZ / gain)
+
+
+def test_control_for_a_falling_bent_band():
+    controls = np.array([0.40, 0.50, 0.60, 0.75])
+    frequencies = np.array([3.00e9, 2.97e9, 2.95e9, 2.93e9])
+    assert osc.control_for(controls, frequencies, 2.96e9) == pytest.approx(0.55)
+    assert osc.control_for(controls, frequencies, 3.00e9) == pytest.approx(0.40)
+    assert osc.control_for(controls, frequencies, 2.93e9) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("frequencies, target", [
+    ([3.00e9, 2.97e9, 2.95e9, 2.93e9], 3.01e9),      # beyond the band
+    ([3.00e9, 2.97e9, 2.98e9, 2.93e9], 2.96e9),      # not monotonic
+    ([3.00e9, 2.97e9, 2.97e9, 2.93e9], 2.96e9),      # flat step
+    ([3.00e9, np.nan, 2.95e9, 2.93e9], 2.96e9),      # garbled
+])
+def test_control_for_refuses(frequencies, target):
+    with pytest.raises(ValueError):
+        osc.control_for([0.40, 0.50, 0.60, 0.75], frequencies, target)
+    with pytest.raises(ValueError):
+        osc.control_for([0.40, 0.50], [2.9e9], 2.9e9)
+
+
+# ---- gain sign and the loop's crossing -------------------------------------------
+
+def test_gain_sign_is_a_unit():
+    assert osc.GAIN_SIGN in (1, -1)
+
+
+def test_frequency_order_swaps_for_a_falling_curve():
+    assert osc.frequency_order("low", "high", 1) == ("low", "high")
+    assert osc.frequency_order("low", "high", -1) == ("high", "low")
+    assert osc.frequency_order(0.40, 0.75) == ((0.40, 0.75) if osc.GAIN_SIGN > 0
+                                               else (0.75, 0.40))
+    with pytest.raises(ValueError):
+        osc.frequency_order("low", "high", 0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loop_nets_cross_all_three_pairs_together(sign):
+    nets = osc.loop_nets(sign)
+    straight = {pin: pin for pin in nets}
+    if sign > 0:
+        assert nets == straight
+    else:
+        assert nets == {"up": "down", "down": "up", "vpreset_low": "vpreset_high",
+                        "vpreset_high": "vpreset_low", "below": "above", "above": "below"}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pump_and_window_instances_follow_the_sign(sign):
+    pump = osc.pump_instance("t0 t1 t2 t3", "0", "preset1", sign=sign).split()
+    window = osc.window_instance(sign=sign).split()
+    up, down = ("up", "down")[::sign]
+    low, high = ("vpreset_low", "vpreset_high")[::sign]
+    below, above = ("below", "above")[::sign]
+    assert pump[:3] == ["xpump", up, down]
+    assert pump[-7:] == ["+", low, "vpreset_mid", high, "vdd", "0", "charge_pump"]
+    assert window[4:6] == [below, above]
 
 
 # ---- pushing -----------------------------------------------------------------
@@ -109,15 +199,16 @@ def test_pushing_needs_two_supplies():
 
 # ---- band margin ---------------------------------------------------------------
 
-def margin_case(gain_low_side, gain_high_side):
-    """Curves at both supply ends, kinked at the mid preset."""
+def margin_case(gain_low_side, gain_high_side, sign=1):
+    """Curves at both supply ends, kinked at the mid preset, rising with
+    control (sign 1) or falling (sign -1)."""
     curves = {}
     for vdd in (1.14, 1.26):
         mid = osc.MID_RATIO * vdd
         f_mid = 2.95e9
-        curves[vdd] = {osc.CONTROL_LOW: f_mid - gain_low_side * (mid - osc.CONTROL_LOW),
+        curves[vdd] = {osc.CONTROL_LOW: f_mid - sign * gain_low_side * (mid - osc.CONTROL_LOW),
                        mid: f_mid,
-                       osc.CONTROL_HIGH: f_mid + gain_high_side * (osc.CONTROL_HIGH - mid)}
+                       osc.CONTROL_HIGH: f_mid + sign * gain_high_side * (osc.CONTROL_HIGH - mid)}
     return curves
 
 
@@ -134,6 +225,19 @@ def test_band_margin_takes_the_shorter_side_both_ways():
     high_short = osc.band_margin(margin_case(300 * MHZ, 100 * MHZ), 0, 0, 0, search_error=0)
     assert low_short == pytest.approx(100 * MHZ * (osc.MID_RATIO * 1.14 - osc.CONTROL_LOW))
     assert high_short == pytest.approx(100 * MHZ * (osc.CONTROL_HIGH - osc.MID_RATIO * 1.26))
+
+
+def test_band_margin_on_a_falling_curve():
+    # the room to either end is counted in frequency, so the falling band
+    # leaves what the rising one does, and the shorter side still wins
+    for gains in ((200 * MHZ, 200 * MHZ), (100 * MHZ, 300 * MHZ), (300 * MHZ, 100 * MHZ)):
+        rising = osc.band_margin(margin_case(*gains), 30 * MHZ, 2 * MHZ, 5 * MHZ)
+        falling = osc.band_margin(margin_case(*gains, sign=-1), 30 * MHZ, 2 * MHZ, 5 * MHZ)
+        assert falling == pytest.approx(rising)
+    room = 200 * MHZ * (osc.MID_RATIO * 1.14 - osc.CONTROL_LOW)
+    margin = osc.band_margin(margin_case(200 * MHZ, 200 * MHZ, sign=-1), step=30 * MHZ,
+                             push=2 * MHZ, drift=5 * MHZ)
+    assert margin == pytest.approx(room - 15 * MHZ - 1 * MHZ - 2 * MHZ - 5 * MHZ)
 
 
 def test_band_margin_counts_drift_of_either_sign():

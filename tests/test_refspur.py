@@ -5,8 +5,17 @@
 import numpy as np
 import pytest
 
-from dietapline import refspur
+import importlib.util
+from pathlib import Path
+
+from dietapline import logicmodel, refspur
+from dietapline import oscillator as osc
 from dietapline.measure import periodic_tones, tone_dbc
+
+_spec = importlib.util.spec_from_file_location(
+    "refspur_bench", Path(__file__).resolve().parents[1] / "benches" / "refspur.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 PERIOD = 8e-9
 
@@ -44,14 +53,94 @@ def test_crossing_interpolates_and_gives_local_gain():
     assert control == pytest.approx(0.55 + 0.02e9 / gain)
 
 
+def test_crossing_on_a_falling_curve():
+    curve = {0.40: 3.01e9, 0.55: 2.98e9, 0.75: 2.95e9}
+    control, gain = refspur.crossing(curve, 3.0e9)
+    assert gain == pytest.approx(-0.03e9 / 0.15)
+    assert control == pytest.approx(0.40 + 0.01e9 / 0.03e9 * 0.15)
+    control, gain = refspur.crossing(curve, 2.96e9)
+    assert gain == pytest.approx(-0.03e9 / 0.20)
+    assert control == pytest.approx(0.55 + 0.02e9 / 0.03e9 * 0.20)
+
+
 @pytest.mark.parametrize("curve", [
     {0.40: 2.95e9, 0.75: 2.99e9},                   # does not reach the target
-    {0.40: 3.01e9, 0.55: 2.99e9, 0.75: 3.02e9},     # does not rise
+    {0.40: 3.01e9, 0.55: 2.99e9, 0.75: 3.02e9},     # does not rise or fall
+    {0.40: 2.99e9, 0.55: 3.02e9, 0.75: 2.97e9},     # does not fall or rise
     {0.40: 2.95e9},                                 # one point
 ])
 def test_crossing_refuses(curve):
     with pytest.raises(ValueError):
         refspur.crossing(curve, 3.0e9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_pick_counts_the_band_ends_in_frequency_order(sign, monkeypatch):
+    # the logic's low preset lands on the low-frequency end of the band
+    monkeypatch.setattr(osc, "GAIN_SIGN", sign)
+    low, mid, high = 0.40, 0.575, 0.75
+    ends = {"bottom": 2.965e9, "top": 3.035e9}
+    curve = {mid: 3.0e9}
+    curve[low], curve[high] = (ends["bottom"], ends["top"])[::sign]
+    assert refspur.trim_pick_at(curve, low, mid, high) == refspur.trim_pick(
+        ends["bottom"], 3.0e9, ends["top"])
+    counts = [logicmodel.count_of(value) for value in (ends["bottom"], 3.0e9, ends["top"])]
+    assert refspur.trim_pick_at(curve, low, mid, high) == logicmodel.trim_for(
+        *counts, logicmodel.target_count(refspur.RATIO))
+
+
+# ---- start of the balance runs ---------------------------------------------------------
+
+def start_table(up, down):
+    """The PFD's levels in a run's first nanosecond."""
+    time = np.linspace(0, 1e-9, 11)
+    return {"time": time, "up": np.full(11, 1.2 * up), "down": np.full(11, 1.2 * down)}
+
+
+def rising_edges(source, cycles=4, period=PERIOD):
+    """Rising edges of a feedback_source text, repeated over `cycles`."""
+    import re
+    if source.startswith("pulse"):
+        first = float(source.split()[2])
+        return first + period * np.arange(cycles)
+    numbers = [float(word) for word in re.search(r"pwl\(([^)]*)\)", source).group(1).split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    repeat = float(re.search(r"r=(\S+)", source).group(1))
+    edges = [t for (t, v), (_, after) in zip(points, points[1:]) if v == 0 and after > 0]
+    periodic = [t for t in edges if t >= repeat]
+    return np.array(sorted([t for t in edges if t < repeat]
+                           + [t + k * period for t in periodic for k in range(cycles)]))
+
+
+@pytest.mark.parametrize("start", [(False, False), (True, False), (False, True)])
+def test_leading_feedback_pairs_from_any_start(start):
+    # the bench adds the clearing pulse only when up starts set
+    from dietapline import loop
+    first_edge, delay = 3e-9, -1.3e-9
+    first = first_edge + delay
+    ref = first_edge + PERIOD * np.arange(4)
+    early = bench.pairing_pulse(start_table(*start), 1.2, delay)
+    assert (early is not None) == start[0]
+    feedback = rising_edges(refspur.feedback_source(1.2, first, early))
+    assert np.all(feedback[-4:] == pytest.approx(first + PERIOD * np.arange(4)))
+    for edge in feedback[-3:]:
+        assert loop.detector_idle(ref, feedback, edge - 1e-12, start)
+    # without the pulse a set up flop pairs every edge the wrong way
+    plain = feedback[-4:]
+    idle = [loop.detector_idle(ref, plain, edge - 1e-12, start) for edge in plain[1:]]
+    assert all(idle) == (not start[0])
+
+
+def test_leading_reference_with_down_set_fails_the_bench():
+    assert bench.pairing_pulse(start_table(True, False), 1.2, 1.3e-9) is None
+    with pytest.raises(bench.SimulationError):
+        bench.pairing_pulse(start_table(False, True), 1.2, 1.3e-9)
+
+
+def test_feedback_source_without_an_early_pulse_is_a_pulse():
+    assert refspur.feedback_source(1.2, 2.3e-9).startswith("pulse(0 1.2000 2.3e-09")
+    with pytest.raises(ValueError):
+        refspur.feedback_source(1.2, 1.0e-9, 0.9e-9)
 
 
 # ---- balance search --------------------------------------------------------------------

@@ -22,6 +22,55 @@ module loop_model (
     logic oscillator_clock;
     real  vctrl, vtune, frequency, cycles, cycle_time;
 
+    // ------------------------------------------------------------------------
+    // Gain sign
+    // ------------------------------------------------------------------------
+
+    // The logic and the detector work in frequency order, the pump, its
+    // ladder and the window in voltage order. A falling tuning curve crosses
+    // up and down, the low and high presets and the two window flags between
+    // them, as the transistor decks do.
+    logic crossed = 1'b0;
+
+    initial begin
+        string path, line, key;
+        int    fd, sign, found;
+        if (!$value$plusargs("parameters=%s", path))
+            $fatal(1, "loop_model: no +parameters=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "loop_model: cannot open %s", path);
+        found = 0;
+        while ($fgets(line, fd)) begin
+            if ($sscanf(line, "%s", key) != 1)
+                continue;
+            if (key == "gain_sign") begin
+                if ($sscanf(line, "%s %d", key, sign) != 2 || (sign != 1 && sign != -1))
+                    $fatal(1, "loop_model: bad line: %s", line);
+                found++;
+            end
+        end
+        $fclose(fd);
+        if (found != 1)
+            $fatal(1, "loop_model: %0d of 1 gain_sign key", found);
+        crossed = (sign < 0);
+    end
+
+    logic       detector_up, detector_down, pump_up, pump_down;
+    logic       window_below, window_above;
+    logic [1:0] pump_preset;
+
+    assign pump_up     = crossed ? detector_down : detector_up;
+    assign pump_down   = crossed ? detector_up : detector_down;
+    assign pump_preset = !crossed            ? preset
+                       : (preset == 2'b01)   ? 2'b11
+                       : (preset == 2'b11)   ? 2'b01
+                       : preset;
+    assign up          = detector_up;
+    assign down        = detector_down;
+    assign below       = crossed ? window_above : window_below;
+    assign above       = crossed ? window_below : window_above;
+
     oscillator_model oscillator (
         .enable     (enable),
         .band       (band),
@@ -42,19 +91,19 @@ module loop_model (
     pfd_model detector (
         .reference (reference),
         .feedback  (feedback),
-        .up        (up),
-        .down      (down)
+        .up        (detector_up),
+        .down      (detector_down)
     );
 
     pump_filter_model pump (
-        .up     (up),
-        .down   (down),
+        .up     (pump_up),
+        .down   (pump_down),
         .trim   (trim),
-        .preset (preset),
+        .preset (pump_preset),
         .vctrl  (vctrl),
         .vtune  (vtune),
-        .below  (below),
-        .above  (above)
+        .below  (window_below),
+        .above  (window_above)
     );
 
     // Oscillator cycles up to a time in seconds

@@ -280,9 +280,9 @@ vco bench runs at the slow corner with the supply or temperature moved.
 The third reading came after the tap array was drawn and every bench ran on
 its extraction. It took each open row apart with runs in copies of the
 project and changed the plan. The five findings below are the ones that the
-supply-immune core carries. DR-28, DR-29, DR-32, DR-33 and DR-34 belong to
-the varactor, the fitted trim and the presets, which come next, and stay
-open until those parts are built.
+supply-immune core carries. DR-29 and DR-34, on the varactor, follow in
+section 5. DR-28, DR-32 and DR-33 belong to the fitted trim and the presets,
+which come next, and stay open until those parts are built.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +357,57 @@ open until those parts are built.
      - Row jitter at every corner; model bench figures
        feed_gate_kick_mhz_per_v, feed_gate_dc_mhz_per_v and
        feed_gate_10mhz_mhz_per_v.
+
+5. Findings of the third review on the varactor
+===============================================
+
+The two findings below belong to the varactor. DR-34 is built ahead of the
+varactor, so that the benches and the logic's model already work with either
+sign of the gain. DR-29 stays open until the varactor and its bias change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-29
+     - The NMOS varactor's gate bias must reach about vtune plus its
+       threshold: about 1.21 V at slow and -40 C, where the replica stack
+       clips at the supply (0.58 V/V on the cascoded core), and 0.74 V at
+       fast, 105 C, 1.14 V, where the step sits at the bottom of the
+       control range (least overlap 18.6 %, band_margin -7.4 MHz on the
+       cascoded core).
+     - serious
+     - Open. A sg13_lv_pmos varactor in its own n-well, biased at 0.12 to
+       0.35 V from a PMOS replica, was run on the cascoded core and
+       drawn (DRC clean, LVS matched), but gave band_margin -8.6, -13.4
+       and +13.2 MHz at typ, slow and fast against -4.1, -7.4 and -1.3 as
+       built, because its bias follows the NMOS corner and the core's
+       current rises 0.48 %/K. A core current of about zero temperature
+       coefficient and a process-tracking bias come first (design notes,
+       section 13).
+     - vco bench at every corner and at both crossings (corner
+       crossings, section 5); row band_margin and the pending row
+       crossing_band_margin.
+   * - DR-34
+     - With a negative gain, band_margin's room terms come out negative,
+       the lowest-gain band taken as min(K) is the steepest, and
+       lock_correction counts a healthy correction as wrong.
+     - serious
+     - The sign is stated once (GAIN_SIGN in the oscillator model). The
+       loop decks cross the pump's up and down, its ladder inputs and the
+       window flags from it, with cells/top.sp crossed to match; lookups,
+       band ends, overlaps, the lowest-gain band and band_margin work in
+       frequency order and by the size of the gain; lock_correction
+       judges the pump charge times the sign against the phase error; the
+       real-number model reads the sign from its parameter file and the
+       logic bench mirrors its synthetic curves with it. The logic works
+       in frequency order and is unchanged.
+     - pytest cases on falling curves (band_margin, overlaps, local gain
+       ratio, lookups, correction count, phase response) and a test that
+       cells/top.sp matches the sign; every bench run once at typ with
+       GAIN_SIGN = -1 on the PMOS trial (schematic), lock_correction 0.

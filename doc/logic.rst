@@ -46,11 +46,12 @@ search_error   out       target outside the measured range of the bands
 
 The logic works in frequency order. The PFD's up raises the frequency, the
 low preset puts the band at its low-frequency end, and below flags that end.
-The PMOS varactors make the oscillator's gain negative, so the synthesizer's
-top crosses three pairs at the analog blocks: the pump's up and down inputs,
-its vpreset_low and vpreset_high inputs, and the window comparator's below
-and above outputs. The low preset therefore puts vctrl at 0.747 V at 1.2 V,
-and vctrl under 0.40 V asserts above.
+With the NMOS varactors the oscillator's gain is positive, so the pump, its
+ladder and the window comparator connect straight, the low preset puts vctrl
+at 0.399 V at 1.2 V, and vctrl under 0.40 V asserts below. A negative gain
+(GAIN_SIGN in the oscillator model) crosses three pairs at the analog blocks
+in the synthesizer's top: the pump's up and down inputs, its vpreset_low and
+vpreset_high inputs, and the window comparator's below and above outputs.
 
 2. Registers
 ============
@@ -140,9 +141,8 @@ mid above it. At 1.2 V the halves run from 0.399 to 0.575 V and from 0.575
 to 0.747 V (0.1758 and 0.1724 V), inside the range that the loop holds in
 lock, so the gain of parts of the curve that are never locked on does not
 enter the trim. The tables were set with mid minus low on the 0.1758 V
-half. With the negative gain that count spans the 0.1724 V half, so the
-trim reads the gain 1.9 % low below mid and 2.0 % high above it, less than
-one count. The code is the number of table steps that 16 times the
+half. A negative gain would put that count on the 0.1724 V half, where the
+trim reads the gain about 2 % off, less than one count. The code is the number of table steps that 16 times the
 rise lies below. The steps sit at the geometric means between the rises
 that put gain times pump current exactly on 220 MHz/V times 200 uA, with
 the pump at 2.13 uA a unit (code 8 at 213 uA, the typical corner). Code 8
@@ -256,8 +256,9 @@ per-cell ripple). The model crosses its pump, ladder and window flags as the
 top does, by the gain_sign key of its parameter file. The tuning curves are
 synthetic S-shaped fits of 150 to 300 MHz/V, in steps of 1.1 %, spanning
 2.78 to 3.26 GHz between 0.40 and 0.75 V, with a hot fit 30 to 44 MHz below
-the cold one. They fall with the control voltage, as the PMOS varactors
-make them: each is the rising fit mirrored about the mid preset. The pump has
+the cold one. They rise with the control voltage for a positive gain, and
+for a negative one each is the rising fit mirrored about the mid preset. The
+pump has
 2.13 uA a unit and the preset a time constant of 0.5 us. The divider runs
 at the slow corner's delays (190 ps a cell, 875 ps to feedback) in every
 case. The cases are listed below.
@@ -296,9 +297,9 @@ Figure                                         Value
 ============================================== ===================
 failures, reset_unknowns                       0, 0
 snapshot, worst of 1000 windows, both delays   0.97 count
-output within 20 ppm, 2.90, 2.96, 3.04 GHz     20.5, 20.1, 18.0 us
-slowest of the 72 sweep cases                  20.5 us, no retry
-near miss, lock in the neighbour               21.3 to 23.9 us
-loss of lock after the reference stops         0.53 us
-vctrl after the ramp to the hot fit            0.40 V, lock held
+output within 20 ppm, 2.90, 2.96, 3.04 GHz     20.0, 20.4, 18.9 us
+slowest of the 72 sweep cases                  20.8 us, no retry
+near miss, lock in the neighbour               22.3 to 23.8 us
+loss of lock after the reference stops         0.55 us
+vctrl after the ramp to the hot fit            0.75 V, lock held
 ============================================== ===================

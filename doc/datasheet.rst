@@ -155,8 +155,11 @@ fast   ff  bcs                        1.26 V -40 C       12
 =============================
 
 Every figure in this datasheet comes from one run, called the CI run
-below: .ci/run on a clean clone of commit 9b0d82d, which runs `signoff run`
-on signoff/tap_array.toml and signoff/dietapline.toml. Section 12 gives
+below: .ci/run on a clean clone of commit ae6b11e, which runs `signoff run`
+on signoff/tap_array.toml and signoff/dietapline.toml. Its figures equal
+those of the run of 9b0d82d, from which the plots were drawn, except the
+reference spur's samples (section 9), whose runs now start with the
+feedback clear of the first reference edge. Section 12 gives
 the flow's own figures from a run of the flow bench alone at commit
 21e1b8f, whose rows equal those of the CI run. In the CI run the tap
 array is its extracted layout (capacitance only, with each transistor's
@@ -183,7 +186,7 @@ band_high      at least 3.04 GHz  3.281  3.184 3.389 0.144 GHz vco     extracted
 band_overlap   at least 20 %      42.4   41.0  43.6  21.0 %    vco     extracted tap array, other blocks schematic met
 jitter         at most 1.5 ps rms 1.27   1.17  1.35  0.15 ps   model   model                                       met
 jitter_stretch at most 1.2 ps rms 1.27   1.17  1.35  -0.15 ps  model   model                                       missed (stretch)
-ref_spur       at most -42 dBc           -60.9       18.9 dB   refspur extracted tap array, other blocks schematic met
+ref_spur       at most -42 dBc           -60.7       18.7 dB   refspur extracted tap array, other blocks schematic met
 frac_spur      at most -45 dBc    -62.3  -64.8 -60.7 15.7 dB   model   model                                       met (stretch)
 supply_dj      at most 4 ps p-p   1.44   3.22  2.27  0.78 ps   model   model                                       met
 bandwidth_low  at least 1.0 MHz   0.94   0.73  1.10  -0.27 MHz model   model                                       missed, pending
@@ -466,17 +469,17 @@ listed below (extracted tap array, other blocks schematic, CI run).
 ====== ========== ===================== =============================== ==== ==== ============ =========
 Sample Spur (dBc) Second harmonic (dBc) From the varactor voltage (dBc) Band Trim Gain (MHz/V) vtune (V)
 ====== ========== ===================== =============================== ==== ==== ============ =========
-1      -62.8      -81.8                 -63.8                           8    8    230          0.537
-2      -63.2      -82.3                 -64.3                           8    8    222          0.520
-3      -60.9      -79.9                 -61.8                           8    9    223          0.550
-4      -63.4      -81.9                 -64.3                           8    8    224          0.528
-5      -62.8      -81.9                 -63.8                           8    8    223          0.546
-6      -62.4      -81.1                 -63.3                           8    9    222          0.551
-7      -61.4      -80.4                 -62.3                           8    9    221          0.570
-8      -63.8      -82.5                 -64.8                           8    8    220          0.533
+1      -62.7      -81.8                 -63.7                           8    8    230          0.537
+2      -63.1      -82.3                 -64.2                           8    8    222          0.520
+3      -60.7      -79.8                 -61.7                           8    9    223          0.550
+4      -64.3      -82.4                 -65.2                           8    8    224          0.528
+5      -62.7      -81.8                 -63.6                           8    8    223          0.546
+6      -63.2      -81.6                 -64.1                           8    9    222          0.551
+7      -61.2      -80.3                 -62.1                           8    9    221          0.570
+8      -64.7      -83.1                 -65.6                           8    8    220          0.533
 ====== ========== ===================== =============================== ==== ==== ============ =========
 
-The worst sample gives -60.9 dBc, 18.9 dB inside the limit of -42 dBc.
+The worst sample gives -60.7 dBc, 18.7 dB inside the limit of -42 dBc.
 The fractional spur comes from the model bench at 2.96 GHz: -62.3, -64.8
 and -60.7 dBc at typ, slow and fast (model, CI run), against the stretch
 limit of -45 dBc.

@@ -53,7 +53,7 @@ the supply-induced jitter sweep, the spurs, power, area and layout.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
-clean clone through .ci/run (commit 9b0d82d), with the tap array as its
+clean clone through .ci/run (commit ae6b11e), with the tap array as its
 extracted layout (capacitance only) and every other block as its schematic.
 Model figures are estimates from block simulations at the same corner. Rows
 that miss, and parts not built yet, are listed with their reasons in
@@ -66,7 +66,7 @@ signoff/pending.
 | band_overlap | at least 20 % | 42.4 | 41.0 | 43.6 | vco bench, extracted array |
 | jitter | at most 1.5 ps rms | 1.27 | 1.17 | 1.35 | model bench, estimate: .noise densities, the impulse sensitivity function for the tank's own noise, measured sensitivities (DC offset and tones) for the bias nodes |
 | jitter_stretch | at most 1.2 ps rms (stretch) | 1.27 | 1.17 | 1.35 | model bench, as jitter |
-| ref_spur | at most -42 dBc (slow) |  | -60.9 |  | refspur bench, worst of 8 mismatch samples (-63.8 to -60.9), extracted array's gain |
+| ref_spur | at most -42 dBc (slow) |  | -60.7 |  | refspur bench, worst of 8 mismatch samples (-64.7 to -60.7), extracted array's gain |
 | frac_spur | at most -45 dBc (stretch) | -62.3 | -64.8 | -60.7 | model bench |
 | supply_dj | at most 4 ps p-p | 1.44 | 3.22 | 2.27 | model bench, 10 MHz supply tone on the oscillator at the 2.96 GHz lock point |
 | bandwidth_low | at least 1.0 MHz | 0.94 | 0.73 | 1.10 | model bench, every code and 50 mV step, logic's trim |
@@ -155,7 +155,7 @@ PASS on its last line is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list, and the target passes on either. `.ci/run`
 installs the Python packages, runs `make test` and `make signoff`, and prints
 the sign-off's wall and CPU time and then signoff/pending. Its run of
-commit 9b0d82d took 58.9 minutes of sign-off on 8 cores and 245.0
+commit ae6b11e took 54.2 minutes of sign-off on 8 cores and 216.1
 CPU-minutes, both configurations, the flow and every planted fault
 included, over the budget of about 150 (ci_time in signoff/pending).
 

@@ -21,7 +21,7 @@ from dietapline.spice import (Corner, SimulationError,              # noqa: E402
 GAIN_STEP = 0.02                # V either side of the lock estimate
 FIRST_EDGE = 3e-9               # first reference edge, after a feedback that leads
 START_READ = 0.5e-9             # PFD levels read here, before any edge
-START_PULSE = 0.2e-9            # extra feedback pulse that clears a set up flop
+START_PULSE = 0.2e-9            # time of the feedback pulse that clears a set up flop
 # Feedback source after the reference source, first two runs. The bleed
 # holds the feedback late on a rising curve and early on a falling one.
 DELAYS = tuple(osc.GAIN_SIGN * delay for delay in (1.3e-9, 1.6e-9))

@@ -161,9 +161,7 @@ def write_parameters(path, cold_tuning, pump_current, bleed, mismatch, filter,
         raise ValueError("bleed and mismatch must be fractions")
     if len(temperature) != 4 or len(preset_voltages) != 3 or len(window) != 2:
         raise ValueError("temperature, preset_voltages or window malformed")
-    gain_sign = oscillator.GAIN_SIGN if gain_sign is None else gain_sign
-    if gain_sign not in (1, -1):
-        raise ValueError(f"gain sign {gain_sign} is neither +1 nor -1")
+    gain_sign = oscillator.gain_sign(gain_sign)
     for name, table in (("cold_tuning", cold), ("hot_tuning", hot)):
         wrong = np.nonzero(np.sign(table[:, -1] - table[:, 0]) != gain_sign)[0]
         if len(wrong):

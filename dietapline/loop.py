@@ -597,9 +597,7 @@ def phase_response(loop_filter, pump_current, gain, state, cycles, period=PERIOD
     gain of the other sign raises ValueError."""
     from scipy.linalg import expm
 
-    sign = osc.GAIN_SIGN if sign is None else sign
-    if sign not in (1, -1):
-        raise ValueError(f"gain sign {sign} is neither +1 nor -1")
+    sign = osc.gain_sign(sign)
 
     r1, c1, c2, r3, c3 = (loop_filter.r1, loop_filter.c1, loop_filter.c2,
                           loop_filter.r3, loop_filter.c3)

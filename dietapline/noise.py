@@ -1176,7 +1176,7 @@ def cycle_run(loop, mismatch, bleed, reset_width, cycles, linear=False, settle=4
     modulator's own noise and leaves out whatever the pump adds to it. The
     first `settle` cycles are dropped. Returns the phase and the feedback's
     lateness d (s) at each edge."""
-    sign = osc.GAIN_SIGN if sign is None else sign
+    sign = osc.gain_sign(sign)
     step, kick = loop_matrices(loop)
     current = loop.pump_current
     period = 1 / loop.reference

@@ -58,6 +58,14 @@ def thermometer(code):
     return [1 if tap < code else 0 for tap in range(TAPS)]
 
 
+def gain_sign(sign=None):
+    """sign, or GAIN_SIGN when it is None; ValueError unless +1 or -1."""
+    sign = GAIN_SIGN if sign is None else sign
+    if sign not in (1, -1):
+        raise ValueError(f"gain sign {sign} is neither +1 nor -1")
+    return sign
+
+
 def frequency_order(first, second, sign=None):
     """The pair unchanged for a rising tuning curve and swapped for a
     falling one (sign None: GAIN_SIGN).
@@ -65,10 +73,7 @@ def frequency_order(first, second, sign=None):
     A pair held in voltage order, such as the two ends of the control
     range or the pump's up and down pins, comes back in frequency order,
     and a pair in frequency order comes back in voltage order."""
-    sign = GAIN_SIGN if sign is None else sign
-    if sign not in (1, -1):
-        raise ValueError(f"gain sign {sign} is neither +1 nor -1")
-    return (first, second) if sign > 0 else (second, first)
+    return (first, second) if gain_sign(sign) > 0 else (second, first)
 
 
 def loop_nets(sign=None):

@@ -9,11 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dietapline import oscillator as osc                          # noqa: E402
-from dietapline.spice import Corner, child_seconds, print_figures, run_many  # noqa: E402
+from dietapline.spice import (Corner, SimulationError, child_seconds, print_figures,  # noqa: E402
+                              run_deck, run_many)
 
 STARTUP_CODES = (0, 12)
-TEMP_COLD = -40.0
-TEMP_HOT = 105.0
 
 
 def same(value, reference):
@@ -41,9 +40,19 @@ def main():
     jobs += [(osc.startup_deck(corner, code, f"start_{code}"), folder, f"start_{code}", ())
              for code in STARTUP_CODES]
     run_many(jobs)
-    startup_seconds = child_seconds() - tune_seconds
     tank_q = {code: osc.read_q(folder, f"ac_{code}")[1] for code in osc.CODES}
-    startup = {code: osc.read_startup(folder, f"start_{code}") for code in STARTUP_CODES}
+    startup = {}
+    for code in STARTUP_CODES:
+        try:
+            startup[code] = osc.read_startup(folder, f"start_{code}")
+        except SimulationError as error:
+            # a start slower than the window (slow and -40 C) gets one longer run
+            print(f"start-up of band {code} in {osc.STARTUP_STOP * 1e9:.0f} ns: {error}; "
+                  f"run again to {osc.STARTUP_LONG_STOP * 1e9:.0f} ns")
+            name = f"start_long_{code}"
+            run_deck(osc.startup_deck(corner, code, name, stop=osc.STARTUP_LONG_STOP), folder, name)
+            startup[code] = osc.read_startup(folder, name)
+    startup_seconds = child_seconds() - tune_seconds
 
     # ---- band plan --------------------------------------------------------------
     low = {code: curve[code][osc.CONTROL_LOW] for code in osc.CODES}
@@ -63,21 +72,16 @@ def main():
     def supply_key(value):
         return None if same(value, vdd) else value
 
-    def temp_key(value):
-        return None if same(value, corner.temp) else value
-
     ends = {}
     for supply in (osc.SUPPLY_LOW, osc.SUPPLY_HIGH):
         mid_preset = round(osc.MID_RATIO * supply, 4)
         ends[supply] = (osc.CONTROL_LOW, mid_preset, osc.CONTROL_MID, osc.CONTROL_HIGH)
     mid_here = round(osc.MID_RATIO * vdd, 4)
-    drift_controls = (osc.CONTROL_LOW, mid_here, osc.CONTROL_HIGH)
 
     extra = [(weakest, control, stepped, None) for control in (osc.CONTROL_LOW, osc.CONTROL_HIGH)]
     extra += [(weakest, control, supply_key(supply), None)
               for supply, controls in ends.items() for control in controls]
-    extra += [(weakest, control, None, temp_key(temp))
-              for temp in (TEMP_COLD, TEMP_HOT) for control in drift_controls]
+    extra.append((weakest, mid_here, None, None))
     more = osc.run_points(corner, [p for p in extra if p not in result], name="weakest")
     result.update(more)
     weakest_seconds = child_seconds() - tune_seconds - startup_seconds
@@ -91,19 +95,51 @@ def main():
                                 vdd, stepped) for control in (osc.CONTROL_LOW, osc.CONTROL_HIGH)]
     pushing_max = max(abs(value) for value in list(push.values()) + push_weakest)
 
-    # DC pushing at fixed control, the worst of three controls taken. Drift
-    # counts at the mid preset, where the search leaves a band within half
-    # a step, and is printed at the range ends as well.
+    # DC pushing at fixed control, the worst of three controls taken
     dc_push = max(abs(frequency(weakest, control, supply_key(osc.SUPPLY_HIGH))
                       - frequency(weakest, control, supply_key(osc.SUPPLY_LOW)))
                   for control in (osc.CONTROL_LOW, osc.CONTROL_MID, osc.CONTROL_HIGH))
-    drifts = [frequency(weakest, control, None, temp_key(TEMP_HOT))
-              - frequency(weakest, control, None, temp_key(TEMP_COLD)) for control in drift_controls]
-    drift = drifts[1]
+
+    # ---- lowest-gain band: drift over temperature, settled ---------------------------
+    # The search leaves the target within half a step of the band's f(mid),
+    # so the drift counts at f(mid) and half a step either side, with the
+    # coil's Q following the temperature.
+    neighbours = [step[code] for code in (weakest - 1, weakest) if code in step]
+    half_step = max(neighbours) / 2
+    f_mid = frequency(weakest, mid_here)
+    weakest_curve = dict(curve[weakest])
+    weakest_curve[mid_here] = f_mid
+    bottom, top = sorted((low[weakest], high[weakest]))
+    drift_controls = []
+    for target in (f_mid - half_step, f_mid, f_mid + half_step):
+        target = min(max(target, bottom), top)
+        controls = sorted(weakest_curve)
+        drift_controls.append(round(osc.control_for(controls, [weakest_curve[c] for c in controls],
+                                                    target), 4))
+    drift_points = [(weakest, control, temp, current)
+                    for temp in (osc.TEMP_COLD, osc.TEMP_HOT) for control in drift_controls
+                    for current in (0.0, osc.CURRENT_STEP)]
+    settled, lengths = osc.run_settled(corner, drift_points, name="drift")
+    drift_seconds = child_seconds() - tune_seconds - startup_seconds - weakest_seconds
+
+    def reading(control, temp, current=0.0):
+        return settled[weakest, control, temp, current]
+
+    drifts = [reading(control, osc.TEMP_HOT)["frequency"] - reading(control, osc.TEMP_COLD)["frequency"]
+              for control in drift_controls]
+    drift = max(drifts, key=abs)
+    current_shift = {(control, temp): reading(control, temp, osc.CURRENT_STEP)["frequency"]
+                     - reading(control, temp)["frequency"]
+                     for control in drift_controls for temp in (osc.TEMP_COLD, osc.TEMP_HOT)}
+    settling = max(value["settling"] for value in settled.values())
+
+    # the tuning points' early window, read in the settled runs of the
+    # corner's own temperature, where there is one
+    own = [point for point in drift_points if abs(point[2] - corner.temp) < 1e-6 and point[3] == 0]
+    early_error = [settled[point]["early"] - settled[point]["frequency"] for point in own]
 
     curves = {supply: {control: frequency(weakest, control, supply_key(supply))
                        for control in controls} for supply, controls in ends.items()}
-    neighbours = [step[code] for code in (weakest - 1, weakest) if code in step]
     margin = osc.band_margin(curves, max(neighbours), dc_push, drift)
     room = osc.band_margin(curves, 0.0, 0.0, 0.0, search_error=0.0)
 
@@ -120,13 +156,33 @@ def main():
         print(f"band {code:2d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz, "
               f"{gain[code] / 1e6:5.1f} MHz/V, pushing {push[code] / 1e6:6.1f} MHz/V, "
               f"local gain ratio {local_ratio[code]:.2f}, Q {tank_q[code]:.1f}")
-    print(f"lowest-gain band {weakest}: drift {', '.join(f'{d / 1e6:.1f}' for d in drifts)} MHz "
-          f"at {', '.join(f'{c:.3f}' for c in drift_controls)} V, DC pushing {dc_push / 1e6:.2f} MHz")
-    print(f"band margin: room {room / 1e6:.2f} MHz, half step {max(neighbours) / 2e6:.2f} MHz, "
+    print(f"lowest-gain band {weakest}: f(mid) {f_mid / 1e9:.4f} GHz at {mid_here:.4f} V, "
+          f"DC pushing {dc_push / 1e6:.2f} MHz")
+    print("drift points (settled, coil Q from the temperature):")
+    print("   temp   control  frequency      swing  settled  run    +10 % current")
+    for control in drift_controls:
+        for temp in (osc.TEMP_COLD, osc.TEMP_HOT):
+            value = reading(control, temp)
+            print(f"  {temp:5.0f} C  {control:.4f} V  {value['frequency'] / 1e9:.5f} GHz  "
+                  f"{value['amplitude']:.4f} V  {value['settling'] * 1e9:5.1f} ns  "
+                  f"{lengths[weakest, control, temp, 0.0] * 1e9:3.0f} ns  "
+                  f"{current_shift[control, temp] / 1e6:+6.2f} MHz")
+    print(f"drift {', '.join(f'{d / 1e6:+.2f}' for d in drifts)} MHz at "
+          f"{', '.join(f'{c:.4f}' for c in drift_controls)} V (f(mid) less half a step, "
+          f"f(mid), f(mid) plus half a step)")
+    if early_error:
+        print("early window (2.5 to 6.5 ns) less settled, at the corner's own temperature: "
+              + ", ".join(f"{e / 1e6:+.2f}" for e in early_error) + " MHz")
+    else:
+        print("early window: the corner's temperature is no end of the range, so no "
+              "settled run shares it")
+    print(f"band margin: room {room / 1e6:.2f} MHz, half step {half_step / 1e6:.2f} MHz, "
+          f"room less half step {(room - half_step) / 1e6:.2f} MHz, "
           f"search error {osc.SEARCH_ERROR / 1e6:.2f} MHz")
     print(f"CPU: {tune_seconds / 60:.2f} min in the tuning points, "
           f"{startup_seconds / 60:.2f} min in tank Q and start-up, "
-          f"{weakest_seconds / 60:.2f} min in the lowest-gain band")
+          f"{weakest_seconds / 60:.2f} min in the lowest-gain band, "
+          f"{drift_seconds / 60:.2f} min in the settled drift runs")
 
     print_figures("vco", {
         "band_low_ghz": min(min(low.values()), min(high.values())) / 1e9,
@@ -146,8 +202,14 @@ def main():
         "dc_pushing_mhz": dc_push / 1e6,
         "weakest_code": weakest,
         "drift_mhz": drift / 1e6,
-        "drift_low_mhz": drifts[0] / 1e6,
-        "drift_high_mhz": drifts[2] / 1e6,
+        "drift_below_mhz": drifts[0] / 1e6,
+        "drift_mid_mhz": drifts[1] / 1e6,
+        "drift_above_mhz": drifts[2] / 1e6,
+        "drift_current_shift_max_mhz": max(current_shift.values(), key=abs) / 1e6,
+        "drift_swing_min_v": min(value["amplitude"] for value in settled.values()),
+        "drift_swing_max_v": max(value["amplitude"] for value in settled.values()),
+        "envelope_settling_max_ns": settling * 1e9,
+        "room_less_half_step_mhz": (room - half_step) / 1e6,
         "band_margin_mhz": margin / 1e6,
     })
 

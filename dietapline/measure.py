@@ -490,3 +490,77 @@ def tone_amplitudes(time, samples, tones, condition=1e3):
     solution = np.linalg.lstsq(matrix, samples, rcond=None)[0]
     return {float(tone): complex(solution[2 + 2 * k], solution[3 + 2 * k])
             for k, tone in enumerate(tones)}
+
+
+# ----------------------------------------------------------------------------
+# Envelope
+# ----------------------------------------------------------------------------
+
+ENVELOPE_TOLERANCE = 0.002
+
+
+def _vertex(time, value, index):
+    """Extreme of the parabola through samples index - 1 .. index + 1."""
+    t = time[index - 1:index + 2] - time[index]
+    y = value[index - 1:index + 2]
+    slope_left = (y[1] - y[0]) / (t[1] - t[0])
+    slope_right = (y[2] - y[1]) / (t[2] - t[1])
+    curvature = (slope_right - slope_left) / (t[2] - t[0])
+    if curvature == 0:
+        return y[1]
+    # y(t) = y1 + s t + c t^2 with s the slope at the middle sample
+    slope = slope_left + curvature * (t[1] - t[0])
+    return y[1] - slope ** 2 / (4 * curvature)
+
+
+def cycle_amplitudes(time, value, minimum=4):
+    """Half the peak-to-peak value of every whole cycle of a carrier
+    centred on zero, each cycle from one rising zero crossing to the next.
+
+    Each peak is refined by the parabola through its sample and the two
+    beside it, since at 50 samples a cycle the bare samples miss the peak
+    by up to 0.2 %. Returns the cycles' start times and amplitudes. Raises
+    ValueError for garbled samples or fewer than `minimum` cycles."""
+    time, value = paired("time", time, "value", value)
+    edges = crossings(time, value, 0.0, rising=True, minimum=minimum + 1)
+    bounds = np.searchsorted(time, edges)
+    amplitudes = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if last - first < 4:
+            raise ValueError("fewer than four samples in a cycle")
+        segment = slice(first, last)
+        top = first + int(np.argmax(value[segment]))
+        bottom = first + int(np.argmin(value[segment]))
+        high = _vertex(time, value, top) if first < top < len(time) - 1 else value[top]
+        low = _vertex(time, value, bottom) if first < bottom < len(time) - 1 else value[bottom]
+        amplitudes.append(0.5 * (high - low))
+    amplitudes = np.array(amplitudes)
+    if np.any(amplitudes <= 0):
+        raise ValueError("a cycle has no swing")
+    return edges[:-1], amplitudes
+
+
+def envelope_motion(amplitudes):
+    """Spread of the cycle amplitudes, largest less smallest, over their
+    mean."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.ndim != 1 or len(amplitudes) < 2 or not np.all(np.isfinite(amplitudes)):
+        raise ValueError("two or more finite amplitudes are needed")
+    if np.any(amplitudes <= 0):
+        raise ValueError("amplitudes must be positive")
+    return float((amplitudes.max() - amplitudes.min()) / amplitudes.mean())
+
+
+def settling_time(starts, amplitudes, final, tolerance=ENVELOPE_TOLERANCE):
+    """Start of the first cycle from which every cycle amplitude stays
+    within half of `tolerance` of `final`. Raises ValueError when the last
+    cycle is still outside."""
+    starts, amplitudes = paired("starts", starts, "amplitudes", amplitudes)
+    if not (final > 0 and tolerance > 0):
+        raise ValueError("final amplitude and tolerance must be positive")
+    outside = np.nonzero(np.abs(amplitudes / final - 1) > tolerance / 2)[0]
+    if len(outside) == 0:
+        return float(starts[0])
+    if outside[-1] == len(amplitudes) - 1:
+        raise ValueError("the envelope has not settled by the last cycle")
+    return float(starts[outside[-1] + 1])

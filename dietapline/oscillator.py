@@ -42,6 +42,32 @@ BATCH_STOP = 6.5e-9
 BATCH_SETTLE = 2.5e-9
 POINTS_PER_PROCESS = 6
 
+# Settled runs: away from a corner's own temperature the kick leaves the
+# envelope 20 to 100 ns from its own swing, and the frequency follows the
+# swing. Their frequency is read over the last SETTLED_WINDOW only where the
+# cycle amplitude moves by less than ENVELOPE_TOLERANCE, and a run that has
+# not settled is run once more at twice its length.
+SETTLED_STOP = 80e-9
+SETTLED_WINDOW = 10e-9
+SETTLED_RETRIES = 1
+ENVELOPE_TOLERANCE = measure.ENVELOPE_TOLERANCE
+
+# Coil loss against temperature: the specification's Q of 10 to 12 sits
+# at the hot and cold ends of the range.
+TEMP_COLD = -40.0
+TEMP_HOT = 105.0
+COIL_Q = {TEMP_COLD: 12.0, TEMP_HOT: 10.0}
+
+# Start-up from rest: the feed gate slews in about 0.2 us at the sign-off
+# corners and 0.45 us at slow and -40 C, which gets the longer run
+STARTUP_STOP = 300e-9
+STARTUP_LONG_STOP = 900e-9
+STARTUP_TOLERANCE = 0.02
+
+# Core current step of the swing sensitivity, a share of the bias block's
+# output
+CURRENT_STEP = 0.10
+
 
 def stepped_supply(vdd, step=SUPPLY_STEP, high=SUPPLY_HIGH):
     """Supply of the static pushing step: up by `step`, or down where up
@@ -156,7 +182,7 @@ def resonator(code, tune, vdd=None):
     return "\n".join(lines)
 
 
-def circuit(code, control, enable=None, kick=True, vdd=None):
+def circuit(code, control, enable=None, kick=True, vdd=None, current_step=False):
     """The oscillator with its real bias, tap array, coil and CML buffer.
 
     control is the tuning voltage in volts. enable is a source
@@ -164,7 +190,9 @@ def circuit(code, control, enable=None, kick=True, vdd=None):
     bias block stays enabled. kick starts the tank from a small
     differential charge instead of waiting for numerical noise. vdd sets
     the supply in volts for every source here (None: the corner's
-    parameter vdd)."""
+    parameter vdd). current_step puts a current-controlled source beside
+    the core's bias input, fcore, whose gain (0 here) adds that share of
+    the bias block's current."""
     supply = supply_value(vdd)
     enable = enable or f"dc {supply}"
     lines = [
@@ -174,11 +202,14 @@ def circuit(code, control, enable=None, kick=True, vdd=None):
         f"vcontrol vctrl 0 dc {control}",
         bias_block("bias_enable", ("ibias_div", "ibias_out", "ibias_window", "iref")),
         resonator(code, "vctrl", vdd),
-        "xcore open_p open_n ibias_vco enable vdd 0 vco_core",
+        f"xcore open_p open_n {'ibias_core' if current_step else 'ibias_vco'} enable vdd 0 vco_core",
         "xbuffer open_p open_n cml_p cml_n ibias_cml vdd 0 cml_buffer",
         f"cload_p cml_p 0 {BUFFER_LOAD}",
         f"cload_n cml_n 0 {BUFFER_LOAD}",
     ]
+    if current_step:
+        lines += ["vcore ibias_vco ibias_core dc 0",
+                  "fcore vdd ibias_core vcore 0"]
     if kick:
         # A differential charge of 0.7 pC puts the tank near its final swing
         # without moving the drains' common mode, which settles slowly.
@@ -200,6 +231,85 @@ wrdata {name}.tank tank
 .endc
 .end
 """
+
+
+def read_settled(folder, name, window=SETTLED_WINDOW, tolerance=ENVELOPE_TOLERANCE,
+                 minimum=12):
+    """Frequency and envelope of a run over its last `window` seconds.
+
+    Returns a dict: frequency (Hz), amplitude (single-ended, V, the mean
+    of the window's cycles), motion (spread of the cycle amplitudes over
+    their mean across the window), settling (s, the start of the first
+    cycle from which the envelope stays within half of `tolerance` of the
+    window's mean) and early (Hz, the frequency in the batch runs' window
+    of BATCH_SETTLE to BATCH_STOP, for comparison). Raises ValueError where the envelope moves by more than
+    `tolerance` across the window, or the window holds fewer than
+    `minimum` rising zero crossings."""
+    table = read_table(f"{folder}/{name}.tank", ["tank"])
+    time, tank = table["time"], table["tank"]
+    start = time[-1] - window
+    starts, amplitudes = measure.cycle_amplitudes(time, tank)
+    inside = starts >= start
+    if np.count_nonzero(inside) < minimum - 1:
+        raise ValueError(f"{np.count_nonzero(inside)} whole cycles in the window, "
+                         f"{minimum - 1} needed")
+    motion = measure.envelope_motion(amplitudes[inside])
+    if motion > tolerance:
+        raise ValueError(f"envelope moves {100 * motion:.2f} % across the last "
+                         f"{window * 1e9:.0f} ns, more than {100 * tolerance:.2f} %")
+    final = float(np.mean(amplitudes[inside]))
+    frequency, _ = read_tank(folder, name, start, minimum=minimum)
+    early, _ = read_tank(folder, name, BATCH_SETTLE, minimum=10, stop=BATCH_STOP)
+    return {"frequency": frequency, "amplitude": final / 2, "motion": motion,
+            "settling": measure.settling_time(starts, amplitudes, final, tolerance),
+            "early": early}
+
+
+def run_settled(corner, points, name="settled", stop=SETTLED_STOP, chunks=None,
+                retries=SETTLED_RETRIES):
+    """read_settled at every point of `points`, (code, control, temp,
+    current_step) tuples: band code, tuning voltage (V), temperature (C, an
+    end of the range, whose coil Q COIL_Q gives) and share of core current
+    added. Points of one temperature run in one ngspice process, split into
+    up to `chunks` (default DIETAPLINE_JOBS). A point whose envelope has not
+    settled is run again at twice the length, up to `retries` times.
+    Returns a dict from each point to its reading and a dict from each
+    point to the length it needed (s)."""
+    points = list(dict.fromkeys(points))
+    workers = chunks or int(os.environ.get("DIETAPLINE_JOBS", "1"))
+    readings, lengths, errors = {}, {}, {}
+    pending = points
+    for attempt in range(retries + 1):
+        length = stop * 2 ** attempt
+        groups = {}
+        for point in pending:
+            if point[2] not in COIL_Q:
+                raise ValueError(f"{point}: temperature {point[2]} is not an end of the range")
+            groups.setdefault(point[2], []).append(point)
+        jobs = []
+        for temp, members in groups.items():
+            count = max(1, min(workers, len(members)))
+            for chunk in range(count):
+                part = members[chunk::count]
+                deck_name = f"{name}_{attempt}_{temp:+.0f}_{chunk}".replace("+", "p").replace("-", "m")
+                deck = batch_deck(corner, [(code, control, corner.vdd) for code, control, _, _ in part],
+                                  deck_name, temp=temp, stop=length, coil_q=COIL_Q[temp],
+                                  current_steps=[step for *_, step in part])
+                jobs.append((deck, deck_name, part))
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            list(pool.map(lambda job: run_deck(job[0], corner.folder, job[1]), jobs))
+        pending = []
+        for _, deck_name, part in jobs:
+            for index, point in enumerate(part):
+                try:
+                    readings[point] = read_settled(corner.folder, f"{deck_name}_{index}")
+                    lengths[point] = length
+                except ValueError as error:
+                    errors[point] = f"{deck_name}_{index}: {error}"
+                    pending.append(point)
+        if not pending:
+            return readings, lengths
+    raise SimulationError("; ".join(errors[point] for point in pending))
 
 
 def read_tank(folder, name, settle, minimum=12, stop=None):
@@ -227,13 +337,17 @@ def read_tank(folder, name, settle, minimum=12, stop=None):
 # Batch runs
 # ----------------------------------------------------------------------------
 
-def batch_deck(corner, points, name, temp=None, stop=BATCH_STOP):
+def batch_deck(corner, points, name, temp=None, stop=BATCH_STOP, coil_q=None,
+               current_steps=None):
     """One ngspice deck that runs every (code, control, vdd) point of
-    `points` in turn, at temperature temp (None: the corner's), and writes
-    point k's tank to name_k.tank. The sources are altered between points,
-    so the models load once."""
+    `points` in turn, at temperature temp and coil Q coil_q (None: the
+    corner's), and writes point k's tank to name_k.tank. The sources are
+    altered between points, so the models load once. current_steps, one a
+    point, adds that share of the bias block's current to the core's."""
     if not points:
         raise ValueError("no points to run")
+    if current_steps is not None and len(current_steps) != len(points):
+        raise ValueError("one current step a point is needed")
     first_code, first_control, first_vdd = points[0]
     body = []
     for index, (code, control, vdd) in enumerate(points):
@@ -244,13 +358,15 @@ def batch_deck(corner, points, name, temp=None, stop=BATCH_STOP):
                  f"alter vcontrol dc={float(control):.4f}"]
         body += [f"alter vcode{tap} dc={supply if level else 0}"
                  for tap, level in enumerate(thermometer(code))]
+        if current_steps is not None:
+            body.append(f"alter fcore gain={float(current_steps[index]):.4f}")
         body += [f"tran 4p {stop} 0 6p",
                  "let tank = v(open_p) - v(open_n)",
                  f"wrdata {name}_{index}.tank tank",
                  "destroy all"]
     return f"""oscillator batch {name}
-{corner.includes(temp)}
-{circuit(first_code, first_control, vdd=first_vdd)}
+{corner.includes(temp, coil_q)}
+{circuit(first_code, first_control, vdd=first_vdd, current_step=current_steps is not None)}
 .options method=trap
 .save v(open_p) v(open_n)
 .control
@@ -404,7 +520,7 @@ def read_q(folder, name):
     return frequency[peak], frequency[peak] / (upper - lower)
 
 
-def startup_deck(corner, code, name, stop=300e-9):
+def startup_deck(corner, code, name, stop=None):
     """The core's enable steps at 2 ns from rest. The mirror slews the
     feed gate's filter in about 0.2 us, so the run lasts 0.3 us. A seeded
     random current of 1 uA rms in 50 ps steps across the tank, a little
@@ -418,7 +534,7 @@ inoise open_p open_n dc 0 trrandom(2 50p 0 1u 0)
 .options method=trap
 .save v(open_p) v(open_n)
 .control
-tran 10p {stop} 0 15p
+tran 10p {stop or STARTUP_STOP} 0 15p
 let tank = v(open_p) - v(open_n)
 wrdata {name}.tank tank
 .endc
@@ -426,13 +542,20 @@ wrdata {name}.tank tank
 """
 
 
-def read_startup(folder, name, enable_at=2.1e-9):
-    """Time from enable until the envelope holds 90 % of its final value."""
+def read_startup(folder, name, enable_at=2.1e-9, tolerance=STARTUP_TOLERANCE):
+    """Time from enable until the envelope holds 90 % of its final value.
+
+    The final value is the peak of the last 3 ns, and it must lie within
+    `tolerance` of the peak of the 3 ns that end 20 ns earlier, or the
+    start-up has not ended inside the run (SimulationError)."""
     table = read_table(f"{folder}/{name}.tank", ["tank"])
     time, tank = table["time"], np.abs(table["tank"])
     final = np.max(tank[time > time[-1] - 3e-9])
     if final < 0.05:
         raise SimulationError(f"{name}: the tank did not start")
+    earlier = tank[(time > time[-1] - 23e-9) & (time <= time[-1] - 20e-9)]
+    if len(earlier) == 0 or abs(np.max(earlier) / final - 1) > tolerance:
+        raise SimulationError(f"{name}: the envelope still grows at the end of the run")
     above = np.nonzero(tank >= 0.9 * final)[0]
     return time[above[0]] - enable_at
 

@@ -61,13 +61,16 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
         return corner
 
-    def includes(self, temp=None):
+    def includes(self, temp=None, coil_q=None):
         """Deck lines that load models, corner parameters and cells.
 
-        temp overrides the corner temperature (drift runs)."""
+        temp and coil_q override the corner's temperature and coil Q (drift
+        runs); the last .param of a name is the one ngspice keeps."""
         lines = [f".include {self.header}", f".include {self.netlist}"]
         if temp is not None:
             lines.append(f".temp {temp}")
+        if coil_q is not None:
+            lines.append(f".param coil_q={float(coil_q):g}")
         return "\n".join(lines)
 
 

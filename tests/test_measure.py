@@ -6,6 +6,8 @@ import pathlib
 import re
 
 import numpy as np
+
+from dietapline import measure
 import pytest
 
 from dietapline.measure import (
@@ -549,3 +551,57 @@ def test_deviation_rejects_garbled_input(how):
             tone_amplitudes(middle[keep], frequency[keep], [10e6, 11e6])
         else:
             cycle_frequencies(time, np.zeros_like(time))
+
+
+# ---- envelope ------------------------------------------------------------------
+
+def test_cycle_amplitudes_refine_the_peaks():
+    # 50 samples a cycle miss a peak by up to 0.2 %; the parabola by far less
+    time = np.arange(0, 20e-9, 1 / (50 * 3e9))
+    starts, amplitudes = measure.cycle_amplitudes(time, 0.4 * np.sin(2 * np.pi * 3e9 * time + 0.7))
+    assert len(starts) >= 58
+    assert np.all(np.abs(amplitudes / 0.4 - 1) < 2e-5)
+
+
+def test_cycle_amplitudes_follow_a_step():
+    time = np.arange(0, 20e-9, 5e-12)
+    envelope = np.where(time < 10e-9, 0.3, 0.6)
+    starts, amplitudes = measure.cycle_amplitudes(time, envelope * np.sin(2 * np.pi * 2.5e9 * time))
+    assert amplitudes[starts < 9e-9] == pytest.approx(0.3, rel=1e-3)
+    assert amplitudes[starts > 10.5e-9] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_cycle_amplitudes_garbled_fails():
+    time = np.arange(0, 5e-9, 5e-12)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(time, np.full_like(time, 0.2))
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(time[:-1], np.sin(2 * np.pi * 3e9 * time))
+
+
+def test_envelope_motion_is_the_spread_over_the_mean():
+    assert measure.envelope_motion([0.99, 1.01, 1.0]) == pytest.approx(0.02)
+    assert measure.envelope_motion([1.01, 0.99]) == measure.envelope_motion([0.99, 1.01])
+    with pytest.raises(ValueError):
+        measure.envelope_motion([1.0])
+    with pytest.raises(ValueError):
+        measure.envelope_motion([1.0, float("nan")])
+
+
+def test_settling_time_is_the_last_entry_into_the_band():
+    starts = np.arange(10) * 1e-9
+    # rising and falling approaches, unequal, in both orders
+    rising = [0.90, 0.97, 0.999, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]
+    falling = [1.2, 1.05, 1.01, 1.004, 1.0005, 1.0, 1.0, 1.0, 1.0, 1.0]
+    assert measure.settling_time(starts, rising, 1.0) == pytest.approx(3e-9)
+    assert measure.settling_time(starts, falling, 1.0) == pytest.approx(4e-9)
+    # a late excursion counts, however early the envelope first entered the band
+    late = [1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.003, 1.0, 1.0, 1.0]
+    assert measure.settling_time(starts, late, 1.0) == pytest.approx(7e-9)
+
+
+def test_settling_time_refuses_an_unsettled_end():
+    with pytest.raises(ValueError):
+        measure.settling_time([0, 1e-9, 2e-9], [1.0, 1.0, 1.01], 1.0)
+    with pytest.raises(ValueError):
+        measure.settling_time([0, 1e-9], [1.0, 1.0], 0.0)

@@ -264,8 +264,9 @@ def test_band_margin_garbled_fails():
 class FakeCorner:
     vdd = 1.2
 
-    def includes(self, temp=None):
-        return ".include header" + (f"\n.temp {temp}" if temp is not None else "")
+    def includes(self, temp=None, coil_q=None):
+        return (".include header" + (f"\n.temp {temp}" if temp is not None else "")
+                + (f"\n.param coil_q={coil_q:g}" if coil_q is not None else ""))
 
 
 def test_batch_deck_alters_every_point():
@@ -276,6 +277,19 @@ def test_batch_deck_alters_every_point():
     assert "alter vsupply dc=1.1600" in deck
     assert "alter vcode11 dc=1.1600" in deck
     assert "wrdata run_1.tank" in deck
+
+
+def test_batch_deck_sets_coil_q_and_current_steps():
+    deck = osc.batch_deck(FakeCorner(), [(0, 0.40, 1.2), (0, 0.40, 1.2)], "run", temp=105,
+                          coil_q=10, current_steps=[0.0, 0.1])
+    assert ".param coil_q=10" in deck
+    assert "fcore vdd ibias_core vcore 0" in deck
+    assert "xcore open_p open_n ibias_core" in deck
+    assert deck.index("alter fcore gain=0.0000") < deck.index("alter fcore gain=0.1000")
+    plain = osc.batch_deck(FakeCorner(), [(0, 0.40, 1.2)], "run")
+    assert "fcore" not in plain and "xcore open_p open_n ibias_vco" in plain
+    with pytest.raises(ValueError):
+        osc.batch_deck(FakeCorner(), [(0, 0.40, 1.2)], "run", current_steps=[0.0, 0.1])
 
 
 def test_tran_deck_supply_override():
@@ -337,3 +351,70 @@ def test_read_tank_window_too_short_fails(tmp_path):
     write_tank(tmp_path / "run.tank", time, np.sin(2 * np.pi * 3e9 * time))
     with pytest.raises(ValueError):
         osc.read_tank(tmp_path, "run", 2.5e-9, stop=5e-9)
+
+
+# ---- settled readings -----------------------------------------------------------
+
+def ringing_tank(envelope, frequency=2.9e9, stop=60e-9, step=5.9e-12):
+    """A carrier of `frequency` under envelope(time), sampled off its peaks."""
+    time = np.arange(0, stop, step)
+    return time, envelope(time) * np.sin(2 * np.pi * frequency * time + 0.4)
+
+
+def test_read_settled_refuses_a_decaying_envelope(tmp_path):
+    # 2 % still to go with a 20 ns time constant in the last 10 ns
+    time, tank = ringing_tank(lambda t: 0.6 * (1 + 0.02 * np.exp(-(t - 50e-9) / 20e-9)))
+    write_tank(tmp_path / "run.tank", time, tank)
+    with pytest.raises(ValueError, match="envelope moves"):
+        osc.read_settled(tmp_path, "run")
+
+
+def test_read_settled_accepts_a_settled_envelope(tmp_path):
+    # the kick's overshoot dies within 25 ns, then the carrier holds
+    time, tank = ringing_tank(lambda t: 0.6 * (1 + 0.5 * np.exp(-t / 3e-9)))
+    write_tank(tmp_path / "run.tank", time, tank)
+    reading = osc.read_settled(tmp_path, "run")
+    assert reading["frequency"] == pytest.approx(2.9e9, rel=1e-5)
+    assert reading["amplitude"] == pytest.approx(0.3, rel=1e-3)
+    assert reading["motion"] < 1e-3
+    # 0.5 exp(-t / 3 ns) falls below 0.1 % after 3 ns ln(500), 18.6 ns
+    assert reading["settling"] == pytest.approx(18.6e-9, abs=0.5e-9)
+
+
+def test_read_settled_takes_a_tone_on_the_envelope_as_unsettled(tmp_path):
+    # a 17 ns ringing of 0.3 % peak, as at slow and -40 C, fails either way round
+    for sign in (1, -1):
+        time, tank = ringing_tank(lambda t: 0.6 * (1 + sign * 0.003 * np.sin(2 * np.pi * t / 17e-9)))
+        write_tank(tmp_path / "run.tank", time, tank)
+        with pytest.raises(ValueError):
+            osc.read_settled(tmp_path, "run")
+
+
+def test_read_settled_garbled_fails(tmp_path):
+    time, tank = ringing_tank(lambda t: 0.6 + 0 * t)
+    tank[len(tank) - 200] = np.nan
+    write_tank(tmp_path / "run.tank", time, tank)
+    with pytest.raises(ValueError):
+        osc.read_settled(tmp_path, "run")
+    write_tank(tmp_path / "flat.tank", time, np.zeros_like(time) + 0.1)
+    with pytest.raises(ValueError):
+        osc.read_settled(tmp_path, "flat")
+
+
+def write_startup(path, rise):
+    time = np.arange(0, 300e-9, 10e-12)
+    envelope = 0.6 / (1 + np.exp(-(time - rise) / 10e-9))
+    write_tank(path, time, envelope * np.sin(2 * np.pi * 2.9e9 * time))
+
+
+def test_read_startup_times_a_finished_start(tmp_path):
+    write_startup(tmp_path / "start.tank", 150e-9)
+    # 90 % of 0.6 V at rise + 10 ns ln 9
+    assert osc.read_startup(tmp_path, "start") == pytest.approx(150e-9 + 22.0e-9 - 2.1e-9,
+                                                                abs=1e-9)
+
+
+def test_read_startup_refuses_a_start_that_has_not_ended(tmp_path):
+    write_startup(tmp_path / "start.tank", 280e-9)
+    with pytest.raises(osc.SimulationError):
+        osc.read_startup(tmp_path, "start")

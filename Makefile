@@ -107,13 +107,14 @@ flow:
 
 # ---- crossings, outside CI ------------------------------------------------------------
 # Every block deck at slow and cold, fast and hot at low supply, and with the
-# passives against the transistors; the oscillator bench at the first two.
+# passives against the transistors; the oscillator bench at the first two,
+# with the coil's Q of that temperature (12 cold, 10 hot).
 
 crossings:
 	mkdir -p build/crossings
 	$(PYTHON) tools/crossings.py
-	signoff sim signoff/dietapline.toml vco --corner slow --at temp=-40 | tee build/crossings/vco_slow_cold.log
-	signoff sim signoff/dietapline.toml vco --corner fast --at temp=105 --at vdd=1.14 | tee build/crossings/vco_fast_hot_low.log
+	signoff sim signoff/dietapline.toml vco --corner slow --at temp=-40 --at coil_q=12 | tee build/crossings/vco_slow_cold.log
+	signoff sim signoff/dietapline.toml vco --corner fast --at temp=105 --at vdd=1.14 --at coil_q=10 | tee build/crossings/vco_fast_hot_low.log
 
 # ---- drawn tap array ----------------------------------------------------------------
 

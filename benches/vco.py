@@ -119,6 +119,11 @@ def main():
     drift_points = [(weakest, control, temp, current)
                     for temp in (osc.TEMP_COLD, osc.TEMP_HOT) for control in drift_controls
                     for current in (0.0, osc.CURRENT_STEP)]
+    # f(mid) settled at the corner's own temperature, against the tuning
+    # points' early window
+    own_point = (weakest, mid_here, corner.temp, 0.0)
+    if not any(same(corner.temp, temp) for temp in (osc.TEMP_COLD, osc.TEMP_HOT)):
+        drift_points.append(own_point)
     settled, lengths = osc.run_settled(corner, drift_points, name="drift")
     drift_seconds = child_seconds() - tune_seconds - startup_seconds - weakest_seconds
 
@@ -133,10 +138,12 @@ def main():
                      for control in drift_controls for temp in (osc.TEMP_COLD, osc.TEMP_HOT)}
     settling = max(value["settling"] for value in settled.values())
 
-    # the tuning points' early window, read in the settled runs of the
-    # corner's own temperature, where there is one
-    own = [point for point in drift_points if abs(point[2] - corner.temp) < 1e-6 and point[3] == 0]
+    # the tuning points' early window against the settled runs at the
+    # corner's own temperature
+    own = [point for point in settled if same(point[2], corner.temp) and point[3] == 0]
     early_error = [settled[point]["early"] - settled[point]["frequency"] for point in own]
+    own_mid = [point for point in own if same(point[1], mid_here)][0]
+    tuning_error = frequency(weakest, mid_here) - settled[own_mid]["frequency"]
 
     curves = {supply: {control: frequency(weakest, control, supply_key(supply))
                        for control in controls} for supply, controls in ends.items()}
@@ -170,12 +177,9 @@ def main():
     print(f"drift {', '.join(f'{d / 1e6:+.2f}' for d in drifts)} MHz at "
           f"{', '.join(f'{c:.4f}' for c in drift_controls)} V (f(mid) less half a step, "
           f"f(mid), f(mid) plus half a step)")
-    if early_error:
-        print("early window (2.5 to 6.5 ns) less settled, at the corner's own temperature: "
-              + ", ".join(f"{e / 1e6:+.2f}" for e in early_error) + " MHz")
-    else:
-        print("early window: the corner's temperature is no end of the range, so no "
-              "settled run shares it")
+    print("early window (2.5 to 6.5 ns) less settled, at the corner's own temperature: "
+          + ", ".join(f"{e / 1e6:+.2f}" for e in early_error) + " MHz; "
+          f"tuning point at f(mid) less settled {tuning_error / 1e6:+.2f} MHz")
     print(f"band margin: room {room / 1e6:.2f} MHz, half step {half_step / 1e6:.2f} MHz, "
           f"room less half step {(room - half_step) / 1e6:.2f} MHz, "
           f"search error {osc.SEARCH_ERROR / 1e6:.2f} MHz")
@@ -210,6 +214,7 @@ def main():
         "drift_swing_max_v": max(value["amplitude"] for value in settled.values()),
         "envelope_settling_max_ns": settling * 1e9,
         "room_less_half_step_mhz": (room - half_step) / 1e6,
+        "early_error_max_mhz": max(early_error, key=abs) / 1e6,
         "band_margin_mhz": margin / 1e6,
     })
 

@@ -265,12 +265,22 @@ def read_settled(folder, name, window=SETTLED_WINDOW, tolerance=ENVELOPE_TOLERAN
             "early": early}
 
 
+def coil_q_at(corner, temp):
+    """Coil Q at an end of the temperature range (COIL_Q), or the corner's
+    own at its temperature. Raises ValueError elsewhere."""
+    for end, value in COIL_Q.items():
+        if abs(temp - end) < 1e-6:
+            return value
+    if abs(temp - corner.temp) < 1e-6:
+        return corner.coil_q
+    raise ValueError(f"no coil Q for {temp} C: neither an end of the range nor the corner's")
+
+
 def run_settled(corner, points, name="settled", stop=SETTLED_STOP, chunks=None,
                 retries=SETTLED_RETRIES):
     """read_settled at every point of `points`, (code, control, temp,
-    current_step) tuples: band code, tuning voltage (V), temperature (C, an
-    end of the range, whose coil Q COIL_Q gives) and share of core current
-    added. Points of one temperature run in one ngspice process, split into
+    current_step) tuples: band code, tuning voltage (V), temperature (C,
+    with the coil Q that coil_q_at gives) and share of core current added. Points of one temperature run in one ngspice process, split into
     up to `chunks` (default DIETAPLINE_JOBS). A point whose envelope has not
     settled is run again at twice the length, up to `retries` times.
     Returns a dict from each point to its reading and a dict from each
@@ -278,13 +288,12 @@ def run_settled(corner, points, name="settled", stop=SETTLED_STOP, chunks=None,
     points = list(dict.fromkeys(points))
     workers = chunks or int(os.environ.get("DIETAPLINE_JOBS", "1"))
     readings, lengths, errors = {}, {}, {}
+    coil_q = {temp: coil_q_at(corner, temp) for temp in {point[2] for point in points}}
     pending = points
     for attempt in range(retries + 1):
         length = stop * 2 ** attempt
         groups = {}
         for point in pending:
-            if point[2] not in COIL_Q:
-                raise ValueError(f"{point}: temperature {point[2]} is not an end of the range")
             groups.setdefault(point[2], []).append(point)
         jobs = []
         for temp, members in groups.items():
@@ -293,7 +302,7 @@ def run_settled(corner, points, name="settled", stop=SETTLED_STOP, chunks=None,
                 part = members[chunk::count]
                 deck_name = f"{name}_{attempt}_{temp:+.0f}_{chunk}".replace("+", "p").replace("-", "m")
                 deck = batch_deck(corner, [(code, control, corner.vdd) for code, control, _, _ in part],
-                                  deck_name, temp=temp, stop=length, coil_q=COIL_Q[temp],
+                                  deck_name, temp=temp, stop=length, coil_q=coil_q[temp],
                                   current_steps=[step for *_, step in part])
                 jobs.append((deck, deck_name, part))
         with ThreadPoolExecutor(max_workers=workers) as pool:

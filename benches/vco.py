@@ -215,6 +215,7 @@ def main():
         "envelope_settling_max_ns": settling * 1e9,
         "room_less_half_step_mhz": (room - half_step) / 1e6,
         "early_error_max_mhz": max(early_error, key=abs) / 1e6,
+        "tuning_error_mhz": tuning_error / 1e6,
         "band_margin_mhz": margin / 1e6,
     })
 

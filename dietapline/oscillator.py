@@ -46,10 +46,10 @@ POINTS_PER_PROCESS = 6
 # envelope 20 to 100 ns from its own swing, and the frequency follows the
 # swing. Their frequency is read over the last SETTLED_WINDOW only where the
 # cycle amplitude moves by less than ENVELOPE_TOLERANCE, and a run that has
-# not settled is run once more at twice its length.
+# not settled is run again at twice its length, at most twice.
 SETTLED_STOP = 80e-9
 SETTLED_WINDOW = 10e-9
-SETTLED_RETRIES = 1
+SETTLED_RETRIES = 2
 ENVELOPE_TOLERANCE = measure.ENVELOPE_TOLERANCE
 
 # Coil loss against temperature: the specification's Q of 10 to 12 sits

@@ -354,10 +354,17 @@ def transistor_run(corner, code, preload, aim, name, target, cycles, settled, se
     shift = loop.count_window_shift(oscillator, feedback, vco_period)
     errors, _ = measure.count_errors(oscillator, feedback - shift, moduli)
 
+    # power over the last 8 cycles, total and by block
     state = read_table(folder / f"{name}.state", ["vtune", "supply", "vctrl", "c1"])
-    window = state["time"] >= ref[-1] - 8 * loop.PERIOD
-    supply = np.trapezoid(state["supply"][window], state["time"][window]) / \
-        (state["time"][window][-1] - state["time"][window][0])
+    since = ref[-1] - 8 * loop.PERIOD
+    supply = mean_since(state["time"], state["supply"], since)
+    names = loop.block_names()
+    currents = read_table(folder / f"{name}.blocks", names)
+    blocks = {block: mean_since(currents["time"], currents[block], since) * corner.vdd
+              for block in names}
+    summed = loop.check_block_sum(supply * corner.vdd, blocks)
+    print(f"{name}: blocks sum to {summed * 1e3:.4f} mW, "
+          f"{100 * (summed / (supply * corner.vdd) - 1):+.1e} % off the total")
 
     pump_current, loop_filter = model
     predicted = loop.phase_response(loop_filter, pump_current, settle["gain"],
@@ -374,9 +381,15 @@ def transistor_run(corner, code, preload, aim, name, target, cycles, settled, se
                                               gain_sign=osc.GAIN_SIGN)
 
     return {"start": residual[0], "count_errors": errors, "sign_errors": sign_errors,
-            "power": supply * corner.vdd, "residual": residual, "ref": ref,
+            "power": supply * corner.vdd, "blocks": blocks, "residual": residual, "ref": ref,
             "feedback": feedback, "moduli": moduli, "phase": phase,
             "model_pct": loop.step_error_pct(residual, predicted)}
+
+
+def mean_since(time, value, since):
+    """Time-weighted mean of `value` from `since` to the end of a run."""
+    window = time >= since
+    return np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def cpu_minutes():
@@ -430,9 +443,9 @@ def main():
           "buffer, PFD, pump and filter; behavioural oscillator and divider) over its "
           f"first {LOCK_CYCLES} cycles; the {loop.LONG_CYCLES}-cycle run of the whole "
           "loop on transistors is make loop-long")
-    print(f"count_errors, correction_sign_errors and power_mw are read from "
-          f"{loop.CHECK_CYCLES} cycles of the whole loop on transistors, started "
-          "check_start_error_ns off the settled phase")
+    print(f"count_errors, correction_sign_errors, power_mw and the power of each block "
+          f"are read from {loop.CHECK_CYCLES} cycles of the whole loop on transistors, "
+          "started check_start_error_ns off the settled phase")
     print("step_error_pct compares the linear model with the settling run over its "
           f"first {STEP_WINDOW * 1e6:.1f} us")
     print(f"ngspice CPU time of this corner: {cpu_minutes():.1f} min")
@@ -457,6 +470,7 @@ def main():
         "count_errors": check["count_errors"],
         "correction_sign_errors": check["sign_errors"],
         "power_mw": check["power"] * 1e3,
+        **{f"power_{block}_mw": power * 1e3 for block, power in check["blocks"].items()},
     })
 
 

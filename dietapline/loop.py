@@ -2,6 +2,7 @@
 # loop.py  Closed-loop decks, transistor and behavioural, and readings
 # ----------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -27,6 +28,9 @@ SETTLE_CYCLES = 440
 DIVIDER_LATENCY = 0                 # a word counts in the interval its edge starts
 DEAD_BAND = 0.1e-9                  # phase errors too small to judge a pulse's sign
 PFD_RESET = 0.5e-9                  # PFD reset pulse with margin
+TOP = ROOT / "cells" / "top.sp"
+METERED = "top_metered"
+BLOCK_SUM_TOLERANCE = 1e-3          # blocks against the total, relative
 
 VVP = "loop_logic_cosim.vvp"
 RTL = [ROOT / "rtl" / "mash111.sv", ROOT / "rtl" / "cosim" / "loop_logic_cosim.sv"]
@@ -113,16 +117,171 @@ def preload_line(prefix, voltage):
 
 
 # ----------------------------------------------------------------------------
+# Top with a supply port a block
+# ----------------------------------------------------------------------------
+
+def spice_statements(lines):
+    """Indices of the physical lines of each statement, comments and blank
+    lines left out. A continuation line joins the statement before it."""
+    grouped = []
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not grouped:
+                raise ValueError(f"line {index + 1}: continuation without a statement")
+            grouped[-1].append(index)
+        else:
+            grouped.append([index])
+    return grouped
+
+
+def statement_words(lines, indices):
+    """(line index, start, end, text) of each word of a statement, inline
+    comments and the continuation mark left out."""
+    found = []
+    for index in indices:
+        line = lines[index]
+        comment = re.search(r"(^|\s)[$;]", line)
+        code = line[:comment.start()] if comment else line
+        begin = code.index("+") + 1 if code.lstrip().startswith("+") else 0
+        for match in re.finditer(r"\S+", code[begin:]):
+            found.append((index, begin + match.start(), begin + match.end(), match.group()))
+    return found
+
+
+def before_parameters(words):
+    """Words of an instance before its parameters."""
+    for position, word in enumerate(words):
+        text = word[3]
+        if "=" in text or text.lower() == "params:":
+            return words[:position - 1] if text.startswith("=") else words[:position]
+    return words
+
+
+def meter_supplies(text, name="top", supply="vdd", renamed=METERED):
+    """The netlist `text` with subcircuit `name` renamed and the `supply`
+    pin of each of its X instances moved to a net of its own, brought out
+    as an extra port after the others. Returns the netlist and a dict from
+    each instance's subcircuit to its net, in netlist order.
+
+    Raises ValueError when `name` is missing or defined twice, has no
+    `supply` port or no instance on it, lacks .ends, holds a nested
+    .subckt, or when an instance is garbled, a subcircuit sits on the
+    supply twice, or a new net is already in use."""
+    lines = text.splitlines()
+    grouped = spice_statements(lines)
+    words = [statement_words(lines, indices) for indices in grouped]
+    for indices, statement in zip(grouped, words):
+        if not statement:
+            raise ValueError(f"line {indices[0] + 1}: empty continuation")
+
+    def keyword(statement):
+        return statement[0][3].lower()
+
+    headers = [k for k, statement in enumerate(words)
+               if keyword(statement) == ".subckt" and len(statement) > 1
+               and statement[1][3].lower() == name.lower()]
+    if not headers:
+        raise ValueError(f"no .subckt {name}")
+    if len(headers) > 1:
+        raise ValueError(f".subckt {name} is defined {len(headers)} times")
+    first = headers[0]
+    end = next((k for k in range(first + 1, len(words))
+                if keyword(words[k]) in (".ends", ".subckt")), None)
+    if end is None:
+        raise ValueError(f".subckt {name} has no .ends")
+    if keyword(words[end]) == ".subckt":
+        raise ValueError(f".subckt {name} holds a nested .subckt")
+
+    header = before_parameters(words[first])
+    ports = [word[3].lower() for word in header[2:]]
+    if supply.lower() not in ports:
+        raise ValueError(f".subckt {name} has no {supply} port")
+    used = set(ports)
+    for statement in words[first + 1:end]:
+        used.update(word[3].lower() for word in statement[1:])
+
+    edits = []
+    supplies = {}
+    for statement in words[first + 1:end]:
+        if not keyword(statement).startswith("x"):
+            continue
+        instance = before_parameters(statement)
+        if len(instance) < 3:
+            raise ValueError(f"{statement[0][3]}: an instance needs nodes and a subcircuit")
+        cell = instance[-1][3]
+        pins = [word for word in instance[1:-1] if word[3].lower() == supply.lower()]
+        if not pins:
+            continue
+        net = f"{supply}_{cell}"
+        if cell in supplies:
+            raise ValueError(f"{cell} sits on {supply} twice")
+        if net.lower() in used:
+            raise ValueError(f"{statement[0][3]}: net {net} is already in use")
+        supplies[cell] = net
+        edits += [(word[0], word[1], word[2], net) for word in pins]
+    if not supplies:
+        raise ValueError(f"no instance of {name} sits on {supply}")
+
+    title = words[first][1]
+    edits.append((title[0], title[1], title[2], renamed))
+    closing = words[end]
+    if len(closing) > 1 and closing[1][3].lower() == name.lower():
+        edits.append((closing[1][0], closing[1][1], closing[1][2], renamed))
+    for index, start, stop, replacement in sorted(edits, reverse=True):
+        lines[index] = lines[index][:start] + replacement + lines[index][stop:]
+    lines.insert(grouped[first][-1] + 1, "+ " + " ".join(supplies.values()))
+    return "\n".join(lines) + "\n", supplies
+
+
+def metered_top():
+    return meter_supplies(TOP.read_text())
+
+
+def block_names():
+    return list(metered_top()[1])
+
+
+def check_block_sum(total, blocks, tolerance=BLOCK_SUM_TOLERANCE):
+    """Sum of the blocks' powers (dict of name to W), which must meet the
+    total within `tolerance` of it. Raises SimulationError when it misses,
+    and for no blocks, values that are not finite or a total that is not
+    positive."""
+    values = np.array(list(blocks.values()), dtype=float)
+    if not len(values):
+        raise SimulationError("no block to sum")
+    if not (np.all(np.isfinite(values)) and np.isfinite(total)):
+        raise SimulationError("block or total power is not finite")
+    if not total > 0:
+        raise SimulationError(f"total power {total:.4g} W is not positive")
+    summed = float(np.sum(values))
+    if abs(summed - total) > tolerance * total:
+        raise SimulationError(f"blocks sum to {summed * 1e3:.4f} mW against a total of "
+                              f"{total * 1e3:.4f} mW")
+    return summed
+
+
+# ----------------------------------------------------------------------------
 # Transistor loop
 # ----------------------------------------------------------------------------
 
 def transistor_deck(corner, code, start, stop, name, released=True, preload=None):
-    """The whole synthesizer on transistors, coil model aside."""
+    """The whole synthesizer on transistors, coil model aside. Each block
+    takes its supply from vdd through a 0 V source of its own, which
+    name.blocks records in the order of block_names()."""
+    # The metered top keeps its vdd port, so a device that sits on vdd in
+    # top itself draws outside the meters and shows as a miss in the sum.
+    top, supplies = metered_top()
+    meters = "\n".join(f"vsupply_{cell} vdd {net} dc 0" for cell, net in supplies.items())
+    currents = " ".join(f"i(vsupply_{cell})" for cell in supplies)
     return f"""dietapline closed loop on transistors
 {corner.includes()}
 .include {ROOT}/cells/divider.sp
-.include {ROOT}/cells/top.sp
+{top}
 vsupply vdd 0 dc {{vdd}}
+{meters}
 {stimulus(start, released)}
 abridge_out [word4 word3 word2 word1 word0] [drive4 drive3 drive2 drive1 drive0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p
@@ -139,7 +298,8 @@ xbuf0 modulus0 pin0 vdd_logic 0 sg13g2_buf_1
 xdut ref_in lo_p lo_n ref_clock feedback up down
 + modulus0 modulus1 modulus2 modulus3 modulus4 {band_pins(code)}
 + {trim_pins()} 0 preset1 vdd_logic vdd 0
-+ state0 state1 state2 state3 below above top
++ state0 state1 state2 state3 below above
++ {" ".join(supplies.values())} {METERED}
 clo_p lo_p 0 50f
 clo_n lo_n 0 50f
 xloadstate0 logic_state0 state0 vdd_logic 0 sg13g2_buf_1
@@ -165,6 +325,7 @@ wrdata {name}.word v(modulus0) v(modulus1) v(modulus2) v(modulus3) v(modulus4)
 wrdata {name}.tank tank
 wrdata {name}.pump v(up) v(down)
 wrdata {name}.state v(xdut.vtune) supply v(xdut.vctrl) v(xdut.xfilter.c1_top)
+wrdata {name}.blocks {currents}
 .endc
 .end
 """

@@ -489,11 +489,11 @@ limit of -45 dBc.
 
 The loop bench reads the supply current of the analog blocks over the
 last eight cycles of the ten-cycle run of the whole loop on transistors,
-started near lock at 2.96 GHz. All analog blocks share the one vdd source in that
-bench, so the power is given as a total. No split by block is printed. The
-logic and the kit buffers that stand between it and the analog pins run
-from their own supply and are not included. The figures are given below
-(extracted tap array, other blocks schematic, CI run).
+started near lock at 2.96 GHz. In that bench each analog block takes vdd
+through a 0 V source of its own, so the power is read by block as well as
+in total. The logic and the kit buffers that stand between it and the
+analog pins run from their own supply and are not included. The totals
+are given below (extracted tap array, other blocks schematic, CI run).
 
 ====== ===== ===== ====
 Corner Power Limit Unit
@@ -505,6 +505,32 @@ fast   8.58        mW
 
 The specification holds power at the typical corner alone, so the slow
 and fast figures are for information.
+
+The power by block at typ is given below. It comes from a run of the
+loop bench outside CI (`make loop CORNER=typ`) over ten reference cycles
+of the whole loop on transistors at typ, with the extracted tap array and
+the other blocks schematic. The bench fails when the blocks miss the total by
+more than 0.1 %. In this run they sum to the total, 8.135 mW, which
+rounds to the 8.14 mW of the CI run.
+
+================= ==========
+Block             Power (mW)
+================= ==========
+vco_core          2.500
+output_buffer     2.395
+divider           1.481
+cml_buffer        0.848
+bias              0.468
+charge_pump       0.372
+pfd               0.033
+ref_buffer        0.022
+window_comparator 0.018
+tap_array         0.000
+Total             8.135
+================= ==========
+
+The extracted tap array has only wiring capacitance on vdd. Its 0.15 nW
+is the 10 Gohm shunt that the deck puts on every node.
 
 11. Area
 ========

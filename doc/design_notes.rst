@@ -1327,30 +1327,48 @@ holds NMOS varactors.
    part of the curve and the room to the high-frequency end is 14.4 MHz.
 
 13.2 Drift from the core current
-   Band 0 was run for 12 ns at -40 and 105 C (frequency read from 6 ns)
-   with the trial of 13.1, then with vbias_var held at its value at the
-   corner, then with the core also fed from an ideal 50 uA in place of the
-   bias block's current. The drift at the mid preset is given below (MHz).
+   An earlier split of the drift, read 6 ns after the kick, gave -13 to
+   -16.5 MHz at every corner with an ideal 50 uA core current. It was read
+   inside the envelope's settling (section 14) and is replaced by the runs
+   below. Band 0 was run at the mid preset at -40 and 105 C in the vco
+   bench's settled form (80 ns, 160 ns where that had not settled, read over
+   the last 10 ns) on the extracted array, in a copy outside CI (the cells
+   of 9dd84f2, the decks of 19b4b2e).
+   Each run removes one more cause than the one before: run 1 is as built
+   with the coil's Q at 12 when cold and 10 when hot, run 2 holds the coil's
+   Q at the corner's value, run 3 also holds vbias_var at its running value
+   at the corner's own temperature, and run 4 also feeds the core from an
+   ideal current equal to the bias block's at that temperature. The drift
+   of each run (MHz) and the shares that follow are given below.
 
    ============================== ====== ====== ======
-   Run                            typ    slow   fast
+   Run or share                   typ    slow   fast
    ============================== ====== ====== ======
-   as built                       -14.3  -16.0  +12.6
-   vbias_var held                 -58.5  -50.1  -40.9
-   vbias_var held, 50 uA ideal    -16.5  -13.0  -16.0
+   1 as built                     -7.3   -20.2  +22.2
+   2 coil held                    -11.5  -14.2  +15.5
+   3 and vbias_var held           -47.0  -50.2  -15.0
+   4 and core current held        -1.2   +4.6   +0.6
+   coil share (1 less 2)          +4.2   -6.0   +6.7
+   varactor bias share (2 less 3) +35.6  +36.0  +30.5
+   core current share (3 less 4)  -45.8  -54.8  -15.6
    ============================== ====== ====== ======
 
-   The bias block's current rises about 0.48 %/K (29.7 to 59.1 uA from -40
-   to 105 C at slow), so the tank's amplitude rises with temperature
-   (0.298 to 0.367 V at slow), and the varactor turns the amplitude into
-   frequency. With a fixed core current the amplitude falls instead (0.412
-   to 0.352 V) and the drift left is -13 to -16.5 MHz at every corner, so
-   a varactor bias slope a third of the present one would cancel it, and
-   the step would move less over temperature. A core current of about zero
-   temperature coefficient (the beta multiplier's current mixed with a
-   Vgs-over-rppd current, whose resistor has almost no temperature
-   coefficient here) is therefore the next change, ahead of the varactor
-   bias's slope.
+   The bias block's core current rises from 34.0 to 75.3 uA over the range
+   at typ (27.2 to 62.6 uA at slow, 42.4 to 91.1 uA at fast), and vbias_var
+   falls from 1.055 to 0.852 V at typ. The drift is therefore the small
+   difference of two terms of 15 to 55 MHz, one from the rising current and
+   one from the falling varactor bias, whose balance differs at each
+   corner. With both held, the oscillator drifts by only -1.2 to +4.6 MHz,
+   so the core and the passive tank contribute little at a constant current.
+   The coil's own share is 4 to 7 MHz, of a sign that follows the corner,
+   because its loss also moves the swing. +10 % of core current moved the
+   settled frequency by -5.9, -2.2 and -7.3 MHz at -40 C (swing +5 to +8 %)
+   and by +0.2, -2.1 and +6.1 MHz at 105 C (swing -0.4 to -14 %) at typ,
+   slow and fast, so at 105 C more current lowers the swing at every
+   corner and the core is headroom-limited there. A core current of about
+   zero temperature coefficient with a varactor bias that holds over
+   temperature is the combination these runs favour, and it is the next
+   design step.
 
 13.3 Drawn PMOS varactors
    layout/tap_array.py was redrawn with the kit's pmos PCell for each

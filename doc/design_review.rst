@@ -411,3 +411,125 @@ sign of the gain. DR-29 stays open until the varactor and its bias change.
        ratio, lookups, correction count, phase response) and a test that
        cells/top.sp matches the sign; every bench run once at typ with
        GAIN_SIGN = -1 on the PMOS trial (schematic), lock_correction 0.
+
+6. Findings of the fourth review
+================================
+
+The fourth review ran the oscillator of the vco bench on band 0 for 40 to
+150 ns at both temperature ends, reading frequency and amplitude cycle by
+cycle. Its findings are listed below. DR-36, DR-38, DR-39, DR-40 and DR-44's
+reading are built here. DR-37, DR-43 and DR-46 stay open until the core's
+current over temperature and the band plan change. DR-41, DR-42 and DR-45 are
+decisions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-36
+     - The drift points were read 2.5 to 6.5 ns after the kick, while the
+       envelope still settled away from the corner's own temperature
+       (band 0 at fast and 105 C: 2888.0 MHz early, 2906.2 settled), so
+       band_margin at fast read -1.3 MHz where about -14.7 was true.
+     - serious
+     - Drift points run 80 ns (160 ns where that has not settled) and are
+       read over their last 10 ns, where the cycle-by-cycle amplitude must
+       move by less than 0.2 %, or the bench fails. The bench prints each
+       point's settling time and the early reading's error at the
+       corner's own temperature.
+     - pytest cases of the settled reader (a decaying and a ringing
+       envelope refused, a settled one accepted, garbled input);
+       vco bench at every corner and both crossings.
+   * - DR-37
+     - The drift rides on the core's swing, whose sign follows the
+       corner: +10 % of core current moved band 0 by -8.1 MHz at typ and
+       -40 C but +3.3 MHz at fast and 105 C, where the core is
+       headroom-limited, while the bias block's current rises about 70 %
+       over the range.
+     - serious
+     - Open. The core's current over temperature is set from settled runs
+       in the next design step. The bench now prints the settled swing
+       and the frequency change for +10 % of core current at every drift
+       point (design notes, section 13.2).
+     - vco bench figures drift_current_shift_max_mhz, drift_swing_min_v
+       and drift_swing_max_v; row band_margin.
+   * - DR-38
+     - The drift runs held the coil's Q at the corner's value over 145 K.
+     - moderate
+     - Drift runs set coil_q to 12 at -40 C and 10 at 105 C, at every
+       corner and crossing.
+     - vco bench; pytest case of the batch deck's coil Q.
+   * - DR-39
+     - At slow and -40 C the envelope rings with a 17 ns period and
+       settles only after about 100 ns.
+     - moderate
+     - The settled reader waits for it (as DR-36), and the bench prints
+       the envelope's settling time at each corner
+       (envelope_settling_max_ns). The start-up run that has not ended in
+       0.3 us is run once more to 0.9 us, for the slow start at slow and
+       -40 C.
+     - vco bench at every corner and both crossings; pytest cases of the
+       start-up reader.
+   * - DR-40
+     - Only the total power was known.
+     - minor
+     - The loop bench's transistor run gives every block its own supply
+       source and prints power by block, which must sum to the total.
+     - loop bench at typ; datasheet, power section.
+   * - DR-41
+     - An amplitude loop fast enough to settle within the band search's
+       counts sits at the synthesizer's crossover and adds its own noise
+       through the swing's slope.
+     - decision
+     - No amplitude loop. The core's current is set statically over
+       temperature (DR-37).
+     - none needed while no loop is built.
+   * - DR-42
+     - No amplitude reference holds over temperature: a target from the
+       bias block's current across rppd rises about 0.48 %/K.
+     - decision
+     - As DR-41. A later reference would be a current of about zero
+       temperature coefficient across rppd, compared through a detector
+       replica.
+     - none needed while no loop is built.
+   * - DR-43
+     - Series capacitors at the varactor do not cut the swing's slope and
+       double the gain's spread.
+     - decision
+     - No series capacitors. A varactor in slices on staggered biases is
+       kept as an option for the gain's flatness that the trim needs.
+     - where a staggered varactor is built, the local gain ratio at the
+       corners and both crossings.
+   * - DR-44
+     - One bias node cannot both centre the varactor's step and cancel
+       the drift, the coil's loss lowers the resonance by itself (about
+       4.5 MHz from Q 12 to 10), and a band may lock half a step from its
+       f(mid).
+     - serious
+     - The drift is taken at f(mid) and at f(mid) plus and minus half a
+       step, with the coil following the temperature, and band_margin
+       uses the worst. A separate knob for the drift left is part of the
+       next design step.
+     - vco bench figures drift_below_mhz, drift_mid_mhz and
+       drift_above_mhz; row band_margin.
+   * - DR-45
+     - Benches with an amplitude loop would need 300 to 800 CPU-minutes a
+       corner.
+     - decision
+     - As DR-41. The drift runs stay open-loop, and their CPU time is
+       printed by the bench.
+     - vco bench CPU line.
+   * - DR-46
+     - The lowest-gain band leaves 1.8 to 5.9 MHz for drift after the
+       search error and the DC pushing, against a settled drift of
+       -20 MHz and more.
+     - serious
+     - Open. The band plan takes a larger span per band or finer steps
+       in the next design step. The bench prints the room less half a
+       step (room_less_half_step_mhz).
+     - row band_margin and the pending row crossing_band_margin.

@@ -50,7 +50,8 @@ def main():
             print(f"start-up of band {code} in {osc.STARTUP_STOP * 1e9:.0f} ns: {error}; "
                   f"run again to {osc.STARTUP_LONG_STOP * 1e9:.0f} ns")
             name = f"start_long_{code}"
-            run_deck(osc.startup_deck(corner, code, name, stop=osc.STARTUP_LONG_STOP), folder, name)
+            run_deck(osc.startup_deck(corner, code, name, stop=osc.STARTUP_LONG_STOP,
+                                      steps=osc.STARTUP_LONG_STEPS), folder, name)
             startup[code] = osc.read_startup(folder, name)
     startup_seconds = child_seconds() - tune_seconds
 

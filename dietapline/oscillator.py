@@ -63,6 +63,11 @@ COIL_Q = {TEMP_COLD: 12.0, TEMP_HOT: 10.0}
 STARTUP_STOP = 300e-9
 STARTUP_LONG_STOP = 900e-9
 STARTUP_TOLERANCE = 0.02
+# At slow and -40 C the envelope swings from 0.65 to 0.24 V after the start,
+# and trap at 15 ps steps stops on a time step near 0.42 us, so the longer
+# run takes 6 ps (output and largest step below)
+STARTUP_STEPS = (10e-12, 15e-12)
+STARTUP_LONG_STEPS = (5e-12, 6e-12)
 
 # Core current step of the swing sensitivity, a share of the bias block's
 # output
@@ -529,13 +534,14 @@ def read_q(folder, name):
     return frequency[peak], frequency[peak] / (upper - lower)
 
 
-def startup_deck(corner, code, name, stop=None):
+def startup_deck(corner, code, name, stop=STARTUP_STOP, steps=STARTUP_STEPS):
     """The core's enable steps at 2 ns from rest. The mirror slews the
     feed gate's filter in about 0.2 us, so the run lasts 0.3 us. A seeded
     random current of 1 uA rms in 50 ps steps across the tank, a little
     above the thermal noise of its 1 kohm over 10 GHz, stands for the
     device noise that starts a real oscillator. The envelope is all that is
-    read, so 20 steps a cycle do."""
+    read, so 20 steps a cycle do. steps holds the output step and the
+    largest step (s)."""
     return f"""oscillator start-up code {code}
 {corner.includes()}
 {circuit(code, CONTROL_MID, enable="pwl(0 0 2n 0 2.1n {vdd})", kick=False)}
@@ -543,7 +549,7 @@ inoise open_p open_n dc 0 trrandom(2 50p 0 1u 0)
 .options method=trap
 .save v(open_p) v(open_n)
 .control
-tran 10p {stop or STARTUP_STOP} 0 15p
+tran {steps[0]:.3g} {stop:.4g} 0 {steps[1]:.3g}
 let tank = v(open_p) - v(open_n)
 wrdata {name}.tank tank
 .endc

@@ -1381,3 +1381,48 @@ holds NMOS varactors.
    extracted vctrl carries no capacitance to ground, where the real well
    adds tens of femtofarads beside the 0.45 pF filter capacitor. The drawing
    goes into the product together with the varactor of 13.1.
+
+14. Settled oscillator readings
+===============================
+
+The batch runs of the oscillator start from a 0.7 pC kick and are read from
+2.5 to 6.5 ns. Away from the corner's own temperature the kick leaves the
+envelope far from its own swing, and the gates' self-bias and the feeds set
+an amplitude mode that takes 20 to 150 ns to settle, while the frequency
+follows the swing. The drift points are therefore run in a settled form.
+
+14.1 Settled reader
+   Each cycle's amplitude is half its peak-to-peak value, with each peak
+   refined by the parabola through its sample and the two beside it, since
+   at 50 samples a cycle the bare samples miss a peak by up to 0.2 %. A run
+   is read over its last 10 ns, about 29 cycles, only where the cycle
+   amplitudes spread by less than 0.2 % of their mean, and otherwise it is
+   run again at twice its length, at most twice (80, 160 and 320 ns). A
+   run that has still not settled fails the bench. The settling time
+   printed is the start of the first cycle from which the envelope stays
+   within 0.1 % of the window's mean. A change of the kick from 8 to 5.5
+   and 6.2 mA at slow and 105 C moved the envelope's settling by less than
+   1 ns, because the mode is excited by the bias network's start from its
+   non-oscillating operating point, not by the kick's size, so the runs
+   keep the kick and take the time instead.
+
+14.2 Early readings
+   The same runs read in the batch window show the early reading's error.
+   At the corner's own temperature it is +0.15 to +0.61 MHz at slow, and
+   -11.1 MHz at fast, 105 C, 1.14 V. Away from it, band 0 read up to 18 MHz
+   low at fast and 105 C. The tuning points, and the oscillator readings of
+   the model, loop, refspur and supply benches, still use the early window,
+   because settled runs at every point would take about four times the
+   tuning runs' CPU time. The vco bench prints the tuning point's error at
+   f(mid) against its settled run at every corner and crossing
+   (tuning_error_mhz), and the pending list carries it.
+
+14.3 Start-up at slow and -40 C
+   At slow_cold the tank starts about 0.34 us after enable, after the
+   0.3 us window. The start-up reader now also requires the envelope's peak
+   to lie within 2 % of its value 20 ns earlier, and a start that has not
+   ended gets one run to 0.9 us. In that run trap at 15 ps steps stopped on
+   a time step at 0.42 us, while the envelope swung from 0.65 to 0.24 V and
+   back. Gear at 15 ps and trap at 6 ps both ran through, with the start at
+   378 and 373 ns and within 1 % of each other at the end, so the longer run
+   uses trap at 6 ps (about 7 CPU-min a band).

@@ -318,3 +318,51 @@ tank grows from 0.36 us and reaches 0.52 V at 0.46 us, where that run
 stopped on a time step error. Start-up at slow_cold is therefore about
 0.45 us, within the logic's 1 us start wait but longer than the bench's
 window, so that crossing has no band figures on this core.
+
+6. Crossings read settled
+=========================
+
+The oscillator bench was run again at both oscillator crossings with its
+settled drift runs (design notes, section 14) and the coil's Q of the
+crossing's temperature (12 at slow_cold, 10 at fast_hot_low), by `make
+crossings`: fast_hot_low on commit 3cfb8bf and slow_cold on 6a10fb8, each
+in a checkout outside CI, on the extracted tap array with the other blocks
+as schematics. The cells are those of section 5. The figures are given
+below. The fast_hot_low run's printed DC pushing was not kept, so its
+figure is the remainder of its printed band_margin less the room less half
+step, the 1 MHz search error and the drift.
+
+==================================== ========= ============
+Figure                               slow_cold fast_hot_low
+==================================== ========= ============
+band_low (GHz)                       2.712     2.860
+band_high (GHz)                      3.212     3.378
+overlap_min (%)                      49.3      20.7
+step_min (%)                         0.98      1.11
+local gain ratio                     1.49      5.90
+startup_max (ns)                     391       77
+DC pushing (MHz)                     15.3      2.9 (from the margin)
+drift at f(mid) less half step (MHz) -17.9     +13.8
+drift at f(mid) (MHz)                -20.2     +13.4
+drift at f(mid) plus half step (MHz) -24.7     +5.0
+room (MHz)                           23.7      13.9
+half step (MHz)                      13.5      16.0
+room less half step (MHz)            10.2      -2.1
+tuning point less settled (MHz)      -7.1      -11.1
+band_margin (MHz)                    -30.7     -19.8
+==================================== ========= ============
+
+Both crossings miss band_margin. At slow_cold vbias_var clips at the
+supply, so the band follows the supply (15.3 MHz of DC pushing), and band 0
+drifts -24.7 MHz half a step above f(mid). At fast_hot_low the NMOS
+varactor's step sits at the bottom of the control range, so band 0 leaves
+less room than half its step and the least overlap is 20.7 %. The settled
+swing of the drift runs at slow_cold falls to 0.280 V at -40 C (the tuning
+points' least swing there is 0.349 V). The tank
+at slow_cold starts in 391 ns, within the logic's 1 us start wait, from the
+start-up run of 0.9 us at 6 ps steps. The tuning points read 7.1 and
+11.1 MHz below the settled run at the crossing's own temperature, because
+the kick leaves the envelope away from its own swing there; the band rows
+above come from those points. The vco bench printed 62.7 CPU-min at
+slow_cold, on a host that was also running CI, against 25 to 30 min
+alone.

@@ -613,29 +613,35 @@ Each block's shortest bench was also run once, outside CI, at the
 crossings of the specification's ranges that the sign-off corners do not
 pair (slow transistors cold, fast transistors hot at low supply, and
 passives against transistors), all on the schematic. The results are in
-the corner crossings document (dietapline corner crossings, sections 2 and
-3), and the cases that fail are listed below. Both stand in the pending
-list. These runs were made on the previous oscillator core, before the
-cascoded feeds and the filtered bias and code lines, and have not been
-repeated on the present one.
+the corner crossings document (dietapline corner crossings, sections 2 to
+6), and the cases that fail are listed below. Both stand in the pending
+list. The block decks were last run on the cascoded core (commit
+bd409fb), and the oscillator bench at both oscillator crossings with its
+settled drift runs and the coil's Q of the crossing's temperature
+(commits 3cfb8bf and 6a10fb8, extracted tap array, other blocks
+schematic).
 
 ===================================== ====================== ==================================================
 Case                                  Crossing               Result
 ===================================== ====================== ==================================================
 Divider with the bias block's current ss, wcs, -40 C, 1.14 V stops dividing (77 errors in 31 cycles) at 31.5 uA
 Divider with the bias block's current ss, bcs, 105 C, 1.14 V miscounts 22 of 81 cycles
-band_margin                           ff, bcs, 105 C, 1.14 V -28.0 MHz, with vbias_var at 0.71 V
+band_margin                           ss, wcs, -40 C, 1.14 V -30.7 MHz, vbias_var at the supply
+band_margin                           ff, bcs, 105 C, 1.14 V -19.8 MHz, varactor step at the bottom of the range
 ===================================== ====================== ==================================================
 
 At slow and cold the bias block's beta multiplier does not give the CML
 cells enough current, and a tail current of twice the pump reference cured
 it in a copy of the project. At ss, bcs and 105 C the first cell lost an
 input cycle in its swallow slot, which a toggle pair of half the width
-cured in the same copy, with no count error at any crossing. At fast, hot
-and low supply the best of three attempts on the varactor bias left
-band_margin at -20.1 MHz on the extracted array, because the core's DC
-pushing and drift exceed the room that the varactor leaves. No other
-block stops working or misses a row at a crossing.
+cured in the same copy, with no count error at any crossing. At slow and
+cold the NMOS varactor's bias clips at the supply, so band 0 moves 15.3 MHz
+over the supply range and drifts -24.7 MHz over temperature. At fast, hot
+and low supply its step sits at the bottom of the control range, so band 0
+leaves 2.1 MHz less room than half its step. Both crossings keep their
+band rows (least overlap 49.3 and 20.7 %). The tank starts in 391 ns at
+slow and cold, within the logic's 1 us start wait. No other block stops
+working or misses a row at a crossing.
 
 14. Layout
 ==========

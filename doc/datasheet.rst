@@ -233,7 +233,7 @@ on the extracted array with the coil model alone.
 Row             Limit            typ   slow  fast  Margin   Bench  Source                                      Status
 =============== ================ ===== ===== ===== ======== ====== =========================================== ===============
 band_step       at least 0.5 %   1.12  0.82  1.20  0.32 %   vco    extracted tap array, other blocks schematic met
-band_margin     at least 0 MHz   -4.1  -7.4  -1.3  -7.4 MHz vco    extracted tap array, other blocks schematic missed, pending
+band_margin     at least 0 MHz   -8.5  -19.4 -23.1 -23.1 MHz vco    extracted tap array, other blocks schematic missed, pending
 supply_dj_bands at most 4 ps p-p 1.03  2.45  2.41  1.55 ps  supply extracted tap array, other blocks schematic met
 pump_mismatch   at most 3 %      0.98  1.09  0.95  1.91 %   pump   schematic                                   met
 pump_droop      at most 3 %      0.89  0.95  0.92  2.05 %   pump   schematic                                   met
@@ -246,7 +246,7 @@ tap_step        at least 0.5 %   1.18  0.93  1.18  0.43 %   taps   extracted tap
 band_step is the least frequency step from one band code to the next at
 0.575 V. band_margin is the room that the lowest-gain band leaves at the
 mid preset for half its band step, 1 MHz of search error, DC pushing over
-the supply range and drift over the temperature range. The pump rows are
+the supply range and drift over the temperature range (section 4.4). The pump rows are
 taken over 0.40 to 0.75 V and every trim code. lock_correction counts the
 cycles of the transistor run whose pump charge has the wrong sign.
 supply_dj_bands is supply_dj's figure on the bands of worst static pushing
@@ -255,18 +255,44 @@ among those that can carry a channel (section 8).
 4.3 Rows that miss
 ------------------
 
-Two rows miss and stand in the pending list with their best figures,
-which are the CI run's. No limit has been changed for them.
+Two rows miss and stand in the pending list with their figures, which are
+the CI run's. No limit has been changed for them.
 
-============= ============================= =============================================================================================== ============================
-Row           Best figure (typ, slow, fast) Cause                                                                                           Design notes
-============= ============================= =============================================================================================== ============================
-bandwidth_low 0.94, 0.73, 1.10 MHz          the local gain falls to 40 to 60 % of its peak at 0.75 V, which a half-range trim cannot follow section 9.6, four attempts
-band_margin   -4.1, -7.4, -1.3 MHz          band 0 drifts -12.2 MHz at slow, as the varactor bias's slope was set for the old core          section 10.7, three attempts
-============= ============================= =============================================================================================== ============================
+============= ======================== ====================================================================================================================== ===================================
+Row           Figure (typ, slow, fast) Cause                                                                                                                  Design notes
+============= ======================== ====================================================================================================================== ===================================
+bandwidth_low 0.94, 0.73, 1.10 MHz     the local gain falls to 40 to 60 % of its peak at 0.75 V, which a half-range trim cannot follow                        section 9.6, four attempts
+band_margin   -8.5, -19.4, -23.1 MHz   band 0 drifts -12.4, -24.3 and +23.9 MHz, the small difference of the core current's rise and the varactor bias's fall sections 13.2 and 15, four attempts
+============= ======================== ====================================================================================================================== ===================================
 
 The stretch row jitter_stretch misses at every corner (1.17 to 1.35 ps
 rms) and gates nothing. The flow rows are given in section 12.
+
+4.4 Drift of the lowest-gain band
+---------------------------------
+
+The vco bench reads band 0's drift from settled runs at -40 and 105 C, with
+the coil's Q at 12 and 10, at f(mid) and half a band step either side of
+it (80 ns runs read over their last 10 ns once the cycle amplitude moves
+by less than 0.2 %). The figures below are the CI run's (extracted tap
+array, other blocks schematic). The current shift is the largest change of
+frequency for 10 % more core current at any of the six drift points.
+
+============================================ ====== ====== ======
+Figure                                       typ    slow   fast
+============================================ ====== ====== ======
+drift at f(mid) less half a step (MHz)       -5.3   -18.1  +23.9
+drift at f(mid) (MHz)                        -7.3   -20.2  +22.2
+drift at f(mid) plus half a step (MHz)       -12.4  -24.3  +14.1
+room less half a step (MHz)                  7.41   9.35   6.85
+DC pushing (MHz)                             2.43   3.45   5.02
+least settled swing (V)                      0.322  0.280  0.239
+greatest settled swing (V)                   0.397  0.344  0.448
+current shift (MHz)                          -6.9   -3.3   -7.8
+envelope settling, longest (ns)              34.8   54.7   96.8
+tuning point less settled, f(mid) (MHz)      +0.16  +0.42  -0.65
+band_margin (MHz)                            -8.5   -19.4  -23.1
+============================================ ====== ====== ======
 
 5. Tuning curves
 ================
@@ -506,12 +532,10 @@ fast   8.58        mW
 The specification holds power at the typical corner alone, so the slow
 and fast figures are for information.
 
-The power by block at typ is given below. It comes from a run of the
-loop bench outside CI (`make loop CORNER=typ`) over ten reference cycles
-of the whole loop on transistors at typ, with the extracted tap array and
-the other blocks schematic. The bench fails when the blocks miss the total by
-more than 0.1 %. In this run they sum to the total, 8.135 mW, which
-rounds to the 8.14 mW of the CI run.
+The power by block at typ is given below, from the CI run's loop bench
+(ten reference cycles of the whole loop on transistors, extracted tap array,
+other blocks schematic). The bench fails when the blocks miss the total by
+more than 0.1 %. In this run they sum to the total, 8.135 mW.
 
 ================= ==========
 Block             Power (mW)

@@ -1426,3 +1426,96 @@ follows the swing. The drift points are therefore run in a settled form.
    back. Gear at 15 ps and trap at 6 ps both ran through, with the start at
    378 and 373 ns and within 1 % of each other at the end, so the longer run
    uses trap at 6 ps (about 7 CPU-min a band).
+
+14.4 Sign-off time-outs
+   CI runs of e75251d and ec230d5 stopped on the vco bench's time-out of
+   45 min at two of the three corners, and the first also on the model
+   bench's 30 min at two, while other runs shared the host. In the second,
+   the vco bench at slow printed 34.9 CPU-min against 18.3 alone, so its
+   time-out was raised to 90 min. The CI run of e872ebf, alone on the host
+   but for two processes of a stopped run in its first ten minutes, then
+   passed the vco bench at every corner (35.6, 30.0 and 42.6 CPU-min at
+   typ, slow and fast) but stopped on the model bench's 30 min at fast,
+   where typ had taken 25.5 CPU-min and 28 min of wall against 9.2 CPU-min
+   alone. With eight runs at once this host gives each about a third of the
+   speed of a run alone. The time-outs of the model, loop and supply
+   benches were raised to 75, 90 and 40 min from that run's wall times.
+
+15. Core current and varactor over temperature
+==============================================
+
+The runs below were made outside CI in copies of e75251d, on the
+extracted tap array, band 0 at 0.575 V in the vco bench's settled form
+(coil_q 12, 11 and 10 at -40, 27 and 105 C, 80 ns read over the last
+10 ns). None of the changes is in the product yet, because the vco, model,
+supply and loop benches have not been run on them together.
+
+15.1 Core current of about zero temperature coefficient
+   ibias_vco was made the sum of two currents under the oscillator
+   branch's cascode. A threshold reference (an NMOS Vgs across 90 kohm of
+   rppd in a loop with its own start-up) gives about 38 uA at typ, falls
+   by about a quarter from -40 to 105 C and moves only about 2 % with
+   process, because a higher threshold at ss meets a higher rppd at wcs.
+   A copy of 0.27 of a beta multiplier unit adds about 13 uA, whose rise
+   cancels that fall. Every other output of the bias block stays on the
+   beta multiplier and was unchanged at typ to the printed digit. DC runs
+   of the bias block gave the currents below (uA at -40, 27 and 105 C) and
+   their supply coefficient over 1.14 to 1.26 V.
+
+   ====== ===================== ===================== ========== ==========
+   Corner As built (uA)         Summed (uA)           As built   Summed
+                                                      (%/V)      (%/V)
+   ====== ===================== ===================== ========== ==========
+   typ    34.0, 50.6, 75.3      51.0, 51.6, 51.2      16 to 19   12 to 13
+   slow   27.2, 41.4, 62.6      48.2, 48.9, 49.0      18 to 21   13 to 14
+   fast   42.4, 62.0, 91.1      54.7, 55.1, 53.8      15 to 17   12 to 13
+   ====== ===================== ===================== ========== ==========
+
+   Ideal currents of 38, 50 and 62 uA set the window for the level: at
+   105 C slow needs about 44 uA for a swing of 0.30 V, while at fast the
+   swing stops rising above about 62 uA, so the fast current may be at
+   most about 1.4 times the slow one. With the summed current, +10 % of
+   current raised the settled swing by 3.3 to 3.7 % at -40 C and by 1.8 to
+   2.9 % at 105 C at every corner (1.9 % at fast, 105 C, 1.14 V), so the
+   core is current-limited everywhere, and the least swing at slow is
+   0.324 V at 105 C. The drift of band 0 at 0.575 V (105 C less -40 C) is
+   given below.
+
+   ========================================= ====== ====== ======
+   Drift (MHz)                               typ    slow   fast
+   ========================================= ====== ====== ======
+   as built, bias block's current            -7.3   -20.2  +22.2
+   summed current, vbias_var from the block  +36.0  +18.1  +47.0
+   summed current, vbias_var held            +3.6   -3.3   +12.8
+   ========================================= ====== ====== ======
+
+   With vbias_var held the drift is small at typ and slow and +12.8 MHz at
+   fast, so the cores are within about +-8 MHz of one another. The NMOS
+   varactor bias's slope, set against the rising current, now adds 32 to
+   34 MHz at every corner and must be set again. Three references were
+   tried before and not kept: a beta multiplier on rsil (+0.31 %/K) cut
+   the rise only from +82 to +22 %, because a multiplier in moderate
+   inversion follows neither 1/R nor 1/R^2, and its process spread was
+   0.78 to 1.30 of typ; the same multiplier with a wider pair left its
+   start-up kick partly on until the sense device was scaled, and then
+   rose more; an rsil multiplier less a copy of the rppd one gave zero
+   slope with the same spread.
+
+15.2 Drawn PMOS varactors with their wells
+   layout/tap_array.py was redrawn again with the kit's pmos PCell for each
+   varactor (w 96 um, l 0.2 um, 48 fingers) in an n-well of its own, tied
+   to vctrl by an ntap row 0.8 um above the active area (the ntap's nBuLay
+   must stay 0.5 um from P+ active, rule NBL.f). signoff/tap_array.toml
+   passed: DRC clean, LVS 20 devices and 42 ports, the layout fault
+   caught, tap_step 1.18, 0.96 and 1.19 % at typ, slow and fast, outline
+   unchanged. Magic extracts no well capacitance for this kit, so the
+   wells' junction is estimated from the kit's isolbox junction model
+   (ddnwpsub, the only n-well to substrate model with area and perimeter
+   terms): 72.8 fF for the two wells (125.1 um2 and 66.2 um each) at
+   0.575 V, +5 and -4 % over the lock range. The svaricap's well diode
+   gives 1.6 times as much, so the figure is a low estimate. It adds 8 to
+   14 % to the 0.87 pF on vtune beside C3 and the varactors. With the gate
+   at the NMOS bias (0.96 V) the PMOS array moved band 0's peak by only
+   -4.7 MHz from 0.40 to 0.75 V on the coil model, against +112.7 MHz for
+   the NMOS array, so the drawing waits for a PMOS bias near ground, as in
+   13.1.

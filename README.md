@@ -53,7 +53,7 @@ the supply-induced jitter sweep, the spurs, power, area and layout.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
-clean clone through .ci/run (commit ae6b11e), with the tap array as its
+clean clone through .ci/run (commit e872ebf), with the tap array as its
 extracted layout (capacitance only) and every other block as its schematic.
 Model figures are estimates from block simulations at the same corner. Rows
 that miss, and parts not built yet, are listed with their reasons in
@@ -88,8 +88,8 @@ signoff/pending.
 The project adds rows of its own, given below from the same run. band_step
 holds every band code to a rise in frequency over the one below, so that a
 tap switch always shortens the line. band_margin is the room that the
-lowest-gain band leaves at the mid preset for search error, pushing and
-drift. supply_dj_bands holds the supply-induced jitter on the bands that
+lowest-gain band leaves at the mid preset for half its step, search
+error, pushing and drift, with the drift read from settled runs. supply_dj_bands holds the supply-induced jitter on the bands that
 are most sensitive to the supply, not only on the one that locks 2.96 GHz.
 The pump rows hold its currents matched over the lock range, and
 lock_correction checks that ten cycles of the whole loop on transistors
@@ -98,7 +98,7 @@ pull the phase back.
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
 | band_step | at least 0.5 % | 1.12 | 0.82 | 1.20 | vco bench |
-| band_margin | at least 0 MHz | -4.1 | -7.4 | -1.3 | vco bench |
+| band_margin | at least 0 MHz | -8.5 | -19.4 | -23.1 | vco bench, settled drift runs with the coil's Q following the temperature, worst of f(mid) and half a step either side |
 | supply_dj_bands | at most 4 ps p-p | 1.03 | 2.45 | 2.41 | supply bench, 10 MHz supply sine on the bands of worst static pushing that carry a channel and the 2.96 GHz band |
 | pump_mismatch | at most 3 % | 0.98 | 1.09 | 0.95 | pump bench |
 | pump_droop | at most 3 % | 0.89 | 0.95 | 0.92 | pump bench |
@@ -110,7 +110,12 @@ pull the phase back.
 
 The vco bench also prints local_gain_ratio_max, the largest ratio of local
 gains at 50 mV steps within one band (1.53, 1.80 and 1.58 at typ, slow and
-fast), which is why the least crossover misses. The jitter figure is broken
+fast), which is why the least crossover misses. Band 0's settled drift
+from -40 to 105 C is -12.4, -24.3 and +23.9 MHz at typ, slow and fast,
+against a room less half a step of 7.4, 9.3 and 6.8 MHz (datasheet,
+section 4.4). The loop bench prints the power of every analog block, which
+sums to the total (vco_core 2.50 mW and output_buffer 2.39 mW of 8.14 mW at
+typ). The jitter figure is broken
 out by source in the model bench's output and plotted in
 doc/img/phase_noise.png. The whole loop on transistors for forty cycles
 (`make loop-long`, outside CI) gave a lock error of 15.0 % at typ with no

@@ -155,12 +155,13 @@ fast   ff  bcs                        1.26 V -40 C       12
 =============================
 
 Every figure in this datasheet comes from one run, called the CI run
-below: .ci/run on a clean clone of commit ae6b11e, which runs `signoff run`
-on signoff/tap_array.toml and signoff/dietapline.toml. Its figures equal
-those of the run of 9b0d82d, from which the plots were drawn, except the
-reference spur's samples (section 9), whose runs now start with the
-feedback clear of the first reference edge. Section 12 gives
-the flow's own figures from a run of the flow bench alone at commit
+below: .ci/run on a clean clone of commit e872ebf, which runs `signoff run`
+on signoff/tap_array.toml and signoff/dietapline.toml. In that run the
+model bench at fast stopped on its time-out (design notes, 14.4), so the
+model figures at fast come from `signoff sim` of that bench alone at fast
+on the same cells; they equal those of the CI run of ae6b11e. The plots
+were drawn from the run of 9b0d82d, whose figures equal these. Section 12
+gives the flow's own figures from a run of the flow bench alone at commit
 21e1b8f, whose rows equal those of the CI run. In the CI run the tap
 array is its extracted layout (capacitance only, with each transistor's
 fingers joined) and every other analog block is its schematic. The source

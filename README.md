@@ -55,7 +55,9 @@ The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
 clean clone through .ci/run (commit e872ebf), with the tap array as its
 extracted layout (capacitance only) and every other block as its schematic.
-Model figures are estimates from block simulations at the same corner. Rows
+In that run the model bench at fast stopped on its time-out of 30 min, so
+the model figures at fast come from `signoff sim` of that bench alone on
+the same cells, and equal those of the CI run of ae6b11e. Model figures are estimates from block simulations at the same corner. Rows
 that miss, and parts not built yet, are listed with their reasons in
 signoff/pending.
 
@@ -162,7 +164,12 @@ installs the Python packages, runs `make test` and `make signoff`, and prints
 the sign-off's wall and CPU time and then signoff/pending. Its run of
 commit ae6b11e took 54.2 minutes of sign-off on 8 cores and 216.1
 CPU-minutes, both configurations, the flow and every planted fault
-included, over the budget of about 150 (ci_time in signoff/pending).
+included, over the budget of about 150 (ci_time in signoff/pending). The
+run of e872ebf, with the settled drift runs added to the vco bench, ended
+with SIGNOFF ERROR, because the model bench at fast passed its time-out of
+30 minutes; the time-outs have since been raised from that run's wall
+times (design notes, 14.4), and no CI run of the raised time-outs has been
+made yet.
 
 While designing, `make vco`, `make model`, `make supply`, `make loop` and
 `make pump` run one bench at one corner (`CORNER=slow`), `make supply-sweep`

@@ -166,8 +166,8 @@ commit ae6b11e took 54.2 minutes of sign-off on 8 cores and 216.1
 CPU-minutes, both configurations, the flow and every planted fault
 included, over the budget of about 150 (ci_time in signoff/pending). The
 run of e872ebf, with the settled drift runs added to the vco bench, ended
-with SIGNOFF ERROR, because the model bench at fast passed its time-out of
-30 minutes; the time-outs have since been raised from that run's wall
+with the model bench at fast past its time-out of 30 minutes, and with it
+the filter fault, after 95.0 minutes of sign-off and 441.4 CPU-minutes; the time-outs have since been raised from that run's wall
 times (design notes, 14.4), and no CI run of the raised time-outs has been
 made yet.
 

@@ -160,7 +160,8 @@ on signoff/tap_array.toml and signoff/dietapline.toml. In that run the
 model bench at fast stopped on its time-out (design notes, 14.4), so the
 model figures at fast come from `signoff sim` of that bench alone at fast
 on the same cells; they equal those of the CI run of ae6b11e. The plots
-were drawn from the run of 9b0d82d, whose figures equal these. Section 12
+were drawn from the run of 9b0d82d, whose figures equal these but for
+band_margin, which no plot shows. Section 12
 gives the flow's own figures from a run of the flow bench alone at commit
 21e1b8f, whose rows equal those of the CI run. In the CI run the tap
 array is its extracted layout (capacitance only, with each transistor's

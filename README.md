@@ -54,11 +54,12 @@ the supply-induced jitter sweep, the spurs, power, area and layout.
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
 clean clone through .ci/run (commit e872ebf), with the tap array as its
-extracted layout (capacitance only) and every other block as its schematic.
-In that run the model bench at fast stopped on its time-out of 30 min, so
-the model figures at fast come from `signoff sim` of that bench alone on
-the same cells, and equal those of the CI run of ae6b11e. Model figures are estimates from block simulations at the same corner. Rows
-that miss, and parts not built yet, are listed with their reasons in
+extracted layout (capacitance only) and every other block as its
+schematic. In that run the model bench at fast stopped on its time-out of
+30 min, so the model figures at fast come from `signoff sim` of that bench
+alone on the same cells, and equal those of the CI run of ae6b11e. Model
+figures are estimates from block simulations at the same corner. Rows that
+miss, and parts not built yet, are listed with their reasons in
 signoff/pending.
 
 | Row | Limit | typ | slow | fast | Run, source |
@@ -90,12 +91,12 @@ signoff/pending.
 The project adds rows of its own, given below from the same run. band_step
 holds every band code to a rise in frequency over the one below, so that a
 tap switch always shortens the line. band_margin is the room that the
-lowest-gain band leaves at the mid preset for half its step, search
-error, pushing and drift, with the drift read from settled runs. supply_dj_bands holds the supply-induced jitter on the bands that
-are most sensitive to the supply, not only on the one that locks 2.96 GHz.
-The pump rows hold its currents matched over the lock range, and
-lock_correction checks that ten cycles of the whole loop on transistors
-pull the phase back.
+lowest-gain band leaves at the mid preset for half its step, search error,
+pushing and drift, with the drift read from settled runs. supply_dj_bands
+holds the supply-induced jitter on the bands that are most sensitive to
+the supply, not only on the one that locks 2.96 GHz. The pump rows hold
+its currents matched over the lock range, and lock_correction checks that
+ten cycles of the whole loop on transistors pull the phase back.
 
 | Row | Limit | typ | slow | fast | Run, source |
 |---|---|---|---|---|---|
@@ -116,13 +117,12 @@ fast), which is why the least crossover misses. Band 0's settled drift
 from -40 to 105 C is -12.4, -24.3 and +23.9 MHz at typ, slow and fast,
 against a room less half a step of 7.4, 9.3 and 6.8 MHz (datasheet,
 section 4.4). The loop bench prints the power of every analog block, which
-sums to the total (vco_core 2.50 mW and output_buffer 2.39 mW of 8.14 mW at
-typ). The jitter figure is broken
-out by source in the model bench's output and plotted in
-doc/img/phase_noise.png. The whole loop on transistors for forty cycles
-(`make loop-long`, outside CI) gave a lock error of 15.0 % at typ with no
-count error in one run by hand, made before the presets moved to 0.40 and
-0.75 V and not repeated since.
+sums to the total (vco_core 2.50 mW and output_buffer 2.39 mW of 8.14 mW
+at typ). The jitter figure is broken out by source in the model bench's
+output and plotted in doc/img/phase_noise.png. The whole loop on
+transistors for forty cycles (`make loop-long`, outside CI) gave a lock
+error of 15.0 % at typ with no count error in one run by hand, made before
+the presets moved to 0.40 and 0.75 V and not repeated since.
 
 The tap array is drawn (layout/tap_array.py, `make gds`), 66.0 by 193.8 um
 (12,793 um2, tap_array.area_um2 from signoff). Its own configuration,
@@ -154,22 +154,23 @@ make test         # the tests of the measurement code, model and benches' arithm
 
 `make signoff` draws the tap array (`make gds`), extracts it with whole
 varactors (`make extracted`), and runs `signoff run` on
-signoff/tap_array.toml (DRC, LVS, the array's own row and the layout fault)
-and on signoff/dietapline.toml (every bench at typ, slow and fast, the logic,
-the flow and the planted faults). `signoff` is a tool that the project
-needs; it is installed on the machine, not in this repository. Only SIGNOFF
-PASS on its last line is signed off; SIGNOFF OPEN means that everything that
-failed is on the pending list, and the target passes on either. `.ci/run`
-installs the Python packages, runs `make test` and `make signoff`, and prints
-the sign-off's wall and CPU time and then signoff/pending. Its run of
-commit ae6b11e took 54.2 minutes of sign-off on 8 cores and 216.1
-CPU-minutes, both configurations, the flow and every planted fault
-included, over the budget of about 150 (ci_time in signoff/pending). The
-run of e872ebf, with the settled drift runs added to the vco bench, ended
-with the model bench at fast past its time-out of 30 minutes, and with it
-the filter fault, after 95.0 minutes of sign-off and 441.4 CPU-minutes; the time-outs have since been raised from that run's wall
-times (design notes, 14.4), and no CI run of the raised time-outs has been
-made yet.
+signoff/tap_array.toml (DRC, LVS, the array's own row and the layout
+fault) and on signoff/dietapline.toml (every bench at typ, slow and fast,
+the logic, the flow and the planted faults). `signoff` is a tool that the
+project needs; it is installed on the machine, not in this repository.
+Only SIGNOFF PASS on its last line is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list, and the target passes on
+either. `.ci/run` installs the Python packages, runs `make test` and `make
+signoff`, and prints the sign-off's wall and CPU time and then
+signoff/pending. Its run of commit ae6b11e took 54.2 minutes of sign-off
+on 8 cores and 216.1 CPU-minutes, both configurations, the flow and every
+planted fault included, over the budget of about 150 (ci_time in
+signoff/pending). The run of e872ebf, with the settled drift runs added to
+the vco bench, ended with the model bench at fast past its time-out of 30
+minutes, and with it the filter fault, after 95.0 minutes of sign-off and
+441.4 CPU-minutes; the time-outs have since been raised from that run's
+wall times (design notes, 14.4), and no CI run of the raised time-outs has
+been made yet.
 
 While designing, `make vco`, `make model`, `make supply`, `make loop` and
 `make pump` run one bench at one corner (`CORNER=slow`), `make supply-sweep`

@@ -1519,3 +1519,109 @@ supply and loop benches have not been run on them together.
    -4.7 MHz from 0.40 to 0.75 V on the coil model, against +112.7 MHz for
    the NMOS array, so the drawing waits for a PMOS bias near ground, as in
    13.1.
+
+16. The band held over temperature
+==================================
+
+The runs below were made outside CI in copies of 8210255 that carry the
+summed core current of 15.1, the drawn PMOS varactors of 15.2 and a new
+varactor bias, on the extracted tap array. Drift figures are band 0 in
+the vco bench's settled form with the coil following the temperature.
+None of it is in the product, for the reason given in 16.4. The cells and
+bench changes of these runs are kept on the branch pmos-varactor.
+
+16.1 Varactor bias with a set temperature slope
+   The PMOS varactor's C-V step lies one PMOS threshold above its gate,
+   so vbias_var is taken one replica VSG below a node var_top, and the
+   PMOS corner cancels. var_top is an NMOS diode plus a current across
+   rppd. With the beta multiplier's current alone the step rises with
+   temperature, and the drift at 0.575 V is large and positive, as the
+   table below shows (96 um varactor, slope of var_top from DC runs).
+
+   ============================== ===================== =====================
+   var_top source                 Slope (mV/K)          Drift (MHz)
+                                  typ, slow, fast       typ, slow, fast
+   ============================== ===================== =====================
+   5 uA rising, 216 um of rppd    +1.04, +0.94, +1.14   +22.6, +11.9, +35.8
+   5 uA rising, 72 um             +0.51, +0.45, +0.59   +11.9, +3.2, +21.9
+   2.5 uA rising and 2.5 uA       +0.11, +0.07, +0.15   +7.0, -0.6, +15.9
+   falling, 288 um
+   ============================== ===================== =====================
+
+   The third row takes half its current from the threshold reference of
+   15.1, which falls with temperature, so the ratio of the two sources is
+   the slope's knob (about 0.22 mV/K for 0.5 um of source width moved),
+   and the resistor sets the height. No slope serves every corner,
+   because fast drifts about 16 MHz more than slow at any setting. The
+   spread lies in the core and the tank, as with the NMOS varactor held
+   (15.1). The bias taken further (2.25 and 2.75 uA, 288 um) puts the
+   step of a 120 um varactor, small-signal at 3 GHz, at 0.527 to 0.625 V
+   over every corner and temperature and both crossings, with a supply
+   coefficient of 0.018 to 0.035 V/V and at least 0.267 V across each
+   source at 1.14 V. The step is inside 0.40 to 0.75 V with 0.2 V of
+   headroom, as DR-29 asks.
+
+16.2 Wider varactor
+   To widen the room per band the varactor was made 120 um (2.5 um
+   fingers) with its coupling capacitor scaled to 25.7 um square. The
+   drawing kept its outline, and signoff/tap_array.toml passed (DRC, LVS,
+   layout fault, n-well estimate 75.0 fF). The drift at 0.575 V hardly
+   moved (+7.0, -0.4 and +15.6 MHz). The vco bench gave the figures
+   below.
+
+   ========================= ========== ==========
+   Figure                    typ        slow
+   ========================= ========== ==========
+   band (GHz)                2.762 to   2.700 to
+                             3.256      3.175
+   overlap_min (%)           40.7       35.6
+   step (%)                  1.02-1.28  0.74-1.34
+   drift, worst of three     +6.8       -3.2
+   DC pushing (MHz)          4.56       3.70
+   room (MHz)                18.73      15.06
+   half step (MHz)           14.21      10.10
+   band_margin (MHz)         -7.86      -2.98
+   ========================= ========== ==========
+
+   The drift now fits at both corners, but the room does not grow. Band 0
+   spans only 55 MHz at typ, because the tank's swing of 0.39 to 0.47 V
+   spreads the step far beyond the 0.35 V lock range, and the mid preset,
+   a fraction of the supply, moves 0.06 V along the steepest part of the
+   curve over the supply range. Room now needs smaller steps (more taps)
+   or a mid preset that holds with the supply (issue of the loop gain,
+   DR-32).
+
+   At fast the bench ran to its end only once its start-up rerun was in
+   place (16.3), and its sign-off read then failed on the rerun's note,
+   which quoted the solver's message. The bench's own figures were
+   band 0 from 2.824 to 2.884 GHz, drift +7.3, +10.9 and +15.1 MHz, DC
+   pushing 5.17 MHz, room less half step 5.32 MHz (room 22.42, half step
+   17.11), and so band_margin -15.9 MHz. The note no longer quotes the
+   message.
+
+16.3 Loop and start-up runs on the new cells
+   The loop bench at slow stopped on its first transistor run. With the
+   preset ladder crossed for the negative gain, KLU stopped on the first
+   time step, while the default solver ran the same deck through, and
+   the operating points of the crossed and plain decks agreed to the
+   printed digit. The loop bench now repeats such a run once without
+   KLU. The crossing also puts the top tap (0.71 V) on an NMOS pass gate,
+   which cannot pass it at slow and -40 C, so every preset tap passes
+   through a transmission gate. The loop bench at slow then ran: lock
+   error 11.1 %, no count error, settle 19.7 ppm (limit 20), agreement
+   2.7 %, power 7.44 mW, but lock_correction counted one wrong correction
+   against none in the product.
+   The vco bench at fast stopped on a time step at 180 ns in band 12's
+   start-up (trap at 15 ps), where gear and trap at 6 ps both ran through,
+   so a start-up run that stops is repeated at 6 ps.
+
+16.4 Supply pushing of the PMOS varactor
+   The supply bench at slow gave supply_dj_bands 4.92 ps p-p against the
+   limit of 4 and the product's 2.45, with 42.4 MHz/V of pushing at
+   10 MHz, and the model bench at fast gave supply_dj 3.51 ps against
+   2.27. A 0.6 pF capacitor on the threshold reference's mirror node left
+   it at 4.92 ps, the old beta multiplier's current in place of the summed
+   one gave 5.18 ps, and the 96 um varactor gave 4.86 ps, so the rise
+   comes with the PMOS varactor and its bias, not with the core current
+   or the varactor's size. Its path is not yet found. Because a row met
+   in the product would be missed, the change stays out of the product.

@@ -389,7 +389,11 @@ sign of the gain. DR-29 stays open until the varactor and its bias change.
        built, because its bias follows the NMOS corner and the core's
        current rises 0.48 %/K. A core current of about zero temperature
        coefficient and a process-tracking bias come first (design notes,
-       section 13).
+       section 13). A bias from a rising and a falling current puts the
+       step of a 120 um PMOS varactor at 0.527 to 0.625 V at every
+       corner and both crossings with 0.267 V of headroom, but raises
+       supply_dj_bands at slow to 4.92 ps, so it is not in the product
+       (design notes, 16).
      - vco bench at every corner and at both crossings (corner
        crossings, section 5); row band_margin and the pending row
        crossing_band_margin.
@@ -452,10 +456,11 @@ decisions.
        headroom-limited, while the bias block's current rises about 70 %
        over the range.
      - serious
-     - Open. The core's current over temperature is set from settled runs
-       in the next design step. The bench now prints the settled swing
-       and the frequency change for +10 % of core current at every drift
-       point (design notes, section 13.2).
+     - Open. The bench prints the settled swing and the frequency change
+       for +10 % of core current at every drift point (design notes,
+       section 13.2). A summed core current holds within 1.5 % over
+       temperature and is current-limited at every corner (design notes,
+       15.1). It waits for the varactor of DR-29 (design notes, 16).
      - vco bench figures drift_current_shift_max_mhz, drift_swing_min_v
        and drift_swing_max_v; row band_margin.
    * - DR-38
@@ -529,7 +534,10 @@ decisions.
        search error and the DC pushing, against a settled drift of
        -20 MHz and more.
      - serious
-     - Open. The band plan takes a larger span per band or finer steps
-       in the next design step. The bench prints the room less half a
-       step (room_less_half_step_mhz).
+     - Open. The bench prints the room less half a step
+       (room_less_half_step_mhz). A 120 um varactor did not widen the
+       room (4.5 and 5.0 MHz at typ and slow), because the swing spreads
+       the step beyond the lock range and the mid preset moves with the
+       supply (design notes, 16.2). Smaller steps or a mid preset that
+       holds with the supply are left.
      - row band_margin and the pending row crossing_band_margin.

@@ -1565,9 +1565,9 @@ bench changes of these runs are kept on the branch pmos-varactor.
    To widen the room per band the varactor was made 120 um (2.5 um
    fingers) with its coupling capacitor scaled to 25.7 um square. The
    drawing kept its outline, and signoff/tap_array.toml passed (DRC, LVS,
-   layout fault, n-well estimate 75.0 fF). The drift at 0.575 V hardly
-   moved (+7.0, -0.4 and +15.6 MHz). The vco bench gave the figures
-   below.
+   layout fault, n-well estimate 75.0 fF). On the third bias of 16.1 the
+   drift at 0.575 V hardly moved (+7.0, -0.4 and +15.6 MHz). On the bias
+   taken further the vco bench gave the figures below.
 
    ========================= ========== ==========
    Figure                    typ        slow
@@ -1583,13 +1583,14 @@ bench changes of these runs are kept on the branch pmos-varactor.
    band_margin (MHz)         -7.86      -2.98
    ========================= ========== ==========
 
-   The drift now fits at both corners, but the room does not grow. Band 0
-   spans only 55 MHz at typ, because the tank's swing of 0.39 to 0.47 V
-   spreads the step far beyond the 0.35 V lock range, and the mid preset,
-   a fraction of the supply, moves 0.06 V along the steepest part of the
-   curve over the supply range. Room now needs smaller steps (more taps)
-   or a mid preset that holds with the supply (issue of the loop gain,
-   DR-32).
+   The drift is now small at typ and slow, but the room less half step
+   (4.5 and 5.0 MHz) is no more than the search error and the DC pushing
+   alone. Band 0 spans only 55 MHz at typ, and the mid preset, a fraction
+   of the supply, moves by 0.06 V over the supply range while the step
+   moves by less than 0.005 V, so at the supply ends f(mid) sits away
+   from the band's centre on the steep part of the curve. Room now needs
+   smaller steps (more taps) or a mid preset that holds with the supply
+   (DR-32, in the loop-gain work).
 
    At fast the bench ran to its end only once its start-up rerun was in
    place (16.3), and its sign-off read then failed on the rerun's note,

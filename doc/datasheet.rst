@@ -159,7 +159,9 @@ below: .ci/run on a clean clone of commit e872ebf, which runs `signoff run`
 on signoff/tap_array.toml and signoff/dietapline.toml. In that run the
 model bench at fast stopped on its time-out (design notes, 14.4), so the
 model figures at fast come from `signoff sim` of that bench alone at fast
-on the same cells; they equal those of the CI run of ae6b11e. The plots
+on the same cells; they equal those of the CI run of ae6b11e. The whole
+CI run of 7ffec8b gave the same figure at every corner of every row in
+the README's table, the model's at fast included. The plots
 were drawn from the run of 9b0d82d, whose figures equal these but for
 band_margin, which no plot shows. Section 12
 gives the flow's own figures from a run of the flow bench alone at commit

@@ -53,11 +53,10 @@ the supply-induced jitter sweep, the spurs, power, area and layout.
 
 The table below gives where every row of the specification stands. Every
 figure comes from one run of `signoff run signoff/dietapline.toml` in a
-clean clone through .ci/run (commit e872ebf), with the tap array as its
+clean clone through .ci/run (commit 7ffec8b), with the tap array as its
 extracted layout (capacitance only) and every other block as its
-schematic. In that run the model bench at fast stopped on its time-out of
-30 min, so the model figures at fast come from `signoff sim` of that bench
-alone on the same cells, and equal those of the CI run of ae6b11e. Model
+schematic. The CI run of e872ebf gave the same figures but for the model
+bench at fast, which stopped on its time-out there. Model
 figures are estimates from block simulations at the same corner. Rows that
 miss, and parts not built yet, are listed with their reasons in
 signoff/pending.
@@ -172,7 +171,10 @@ minutes, and with it the filter fault, after 95.0 minutes of sign-off and
 wall times (design notes, 14.4). The .ci/run of commit 835333c, with the
 raised time-outs, made on a clean clone when that work was handed in,
 passed in 6994 s of wall time, close to CI's limit of 120 minutes; its log
-was not kept, so its figures are not quoted here.
+was not kept. The .ci/run of 7ffec8b, alone on an 8-core host, passed
+(tap_array SIGNOFF PASS, dietapline SIGNOFF OPEN with 29 of 31 spec items
+and 3 of 3 faults) after 106.6 minutes of sign-off wall and 494.5
+CPU-minutes.
 
 While designing, `make vco`, `make model`, `make supply`, `make loop` and
 `make pump` run one bench at one corner (`CORNER=slow`), `make supply-sweep`

@@ -1550,15 +1550,16 @@ bench changes of these runs are kept on the branch pmos-varactor.
 
    The third row takes half its current from the threshold reference of
    15.1, which falls with temperature, so the ratio of the two sources is
-   the slope's knob (about 0.22 mV/K for 0.5 um of source width moved),
-   and the resistor sets the height. No slope serves every corner,
-   because fast drifts about 16 MHz more than slow at any setting. The
-   spread lies in the core and the tank, as with the NMOS varactor held
-   (15.1). The bias taken further (2.25 and 2.75 uA, 288 um) puts the
+   the slope's knob (about 0.22 mV/K of var_top for 0.5 um of source
+   width moved), and the resistor sets the height. No slope serves every
+   corner, because fast drifts about 16 MHz more than slow at every
+   setting, a spread of the same size as with the NMOS varactor's bias
+   held (15.1), so it does not come from the varactor bias. The bias taken
+   further (2.25 and 2.75 uA, 288 um) puts the
    step of a 120 um varactor, small-signal at 3 GHz, at 0.527 to 0.625 V
    over every corner and temperature and both crossings, with a supply
-   coefficient of 0.018 to 0.035 V/V and at least 0.267 V across each
-   source at 1.14 V. The step is inside 0.40 to 0.75 V with 0.2 V of
+   coefficient of 0.018 to 0.035 V/V and at least 0.267 V of VSD less
+   VDSAT on each source at 1.14 V. The step is inside 0.40 to 0.75 V with 0.2 V of
    headroom, as DR-29 asks.
 
 16.2 Wider varactor
@@ -1597,30 +1598,32 @@ bench changes of these runs are kept on the branch pmos-varactor.
    which quoted the solver's message. The bench's own figures were
    band 0 from 2.824 to 2.884 GHz, drift +7.3, +10.9 and +15.1 MHz, DC
    pushing 5.17 MHz, room less half step 5.32 MHz (room 22.42, half step
-   17.11), and so band_margin -15.9 MHz. The note no longer quotes the
-   message.
+   17.11), and so band_margin -15.9 MHz. On the branch the note no
+   longer quotes the message.
 
 16.3 Loop and start-up runs on the new cells
    The loop bench at slow stopped on its first transistor run. With the
    preset ladder crossed for the negative gain, KLU stopped on the first
    time step, while the default solver ran the same deck through, and
-   the operating points of the crossed and plain decks agreed to the
-   printed digit. The loop bench now repeats such a run once without
-   KLU. The crossing also puts the top tap (0.71 V) on an NMOS pass gate,
-   which cannot pass it at slow and -40 C, so every preset tap passes
-   through a transmission gate. The loop bench at slow then ran: lock
-   error 11.1 %, no count error, settle 19.7 ppm (limit 20), agreement
-   2.7 %, power 7.44 mW, but lock_correction counted one wrong correction
-   against none in the product.
+   the initial transient solutions with and without the crossed ladder
+   differed by less than 0.1 nV at every node. On the branch the loop
+   bench repeats such a run once without KLU. The crossing also puts the
+   top tap (0.71 V) on an NMOS pass gate with little overdrive at 1.14 V,
+   so every preset tap now passes through a transmission gate. KLU
+   stopped with and without that change. The loop bench at slow then
+   ran: lock error 11.1 %, no count error, settle 19.7 ppm (limit 20),
+   agreement 2.7 %, power 7.44 mW, but lock_correction counted one wrong
+   correction against none in the product.
    The vco bench at fast stopped on a time step at 180 ns in band 12's
    start-up (trap at 15 ps), where gear and trap at 6 ps both ran through,
-   so a start-up run that stops is repeated at 6 ps.
+   so on the branch a start-up run that stops is repeated at 6 ps.
 
 16.4 Supply pushing of the PMOS varactor
    The supply bench at slow gave supply_dj_bands 4.92 ps p-p against the
    limit of 4 and the product's 2.45, with 42.4 MHz/V of pushing at
    10 MHz, and the model bench at fast gave supply_dj 3.51 ps against
-   2.27. A 0.6 pF capacitor on the threshold reference's mirror node left
+   2.27. A MIM capacitor of 20 um square on the threshold reference's
+   mirror node left
    it at 4.92 ps, the old beta multiplier's current in place of the summed
    one gave 5.18 ps, and the 96 um varactor gave 4.86 ps, so the rise
    comes with the PMOS varactor and its bias, not with the core current

@@ -536,8 +536,9 @@ decisions.
      - serious
      - Open. The bench prints the room less half a step
        (room_less_half_step_mhz). A 120 um varactor did not widen the
-       room (4.5 and 5.0 MHz at typ and slow), because the swing spreads
-       the step beyond the lock range and the mid preset moves with the
-       supply (design notes, 16.2). Smaller steps or a mid preset that
-       holds with the supply are left.
+       room (4.5 and 5.0 MHz at typ and slow): band 0 spans only 55 MHz
+       at typ, and the mid preset, a fraction of the supply, moves 0.06 V
+       along the steep part of the curve over the supply range (design
+       notes, 16.2). Smaller steps or a mid preset that holds with the
+       supply are left.
      - row band_margin and the pending row crossing_band_margin.

@@ -542,3 +542,23 @@ decisions.
        notes, 16.2). Smaller steps or a mid preset that holds with the
        supply are left.
      - row band_margin and the pending row crossing_band_margin.
+
+7. Findings on the logic document
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-47
+     - With the band override set, every count and the retry use the
+       override band, not the neighbour that the logic document named.
+     - minor
+     - dietapline logic, sections 3.1 and 3.3, corrected; the logic is
+       unchanged.
+     - No bench case.

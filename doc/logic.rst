@@ -123,9 +123,9 @@ target count (128 times the division ratio, rounded) and the lowest band
 whose count does. Of these two the band whose count lies nearer the target
 is chosen. The other is the neighbour kept for a retry. Where the target
 lies below band 0 or above band 12 at mid, the neighbour is band 1 or 11.
-With the band override set, the search is skipped: the override band is
-counted once at mid and the band above it (below it for band 12) is kept
-for the retry.
+With the band override set, the search is skipped and the tap code stays
+at the override band. Every count and any retry use that band, and a target
+outside its measured range raises the search error.
 
 3.2 Gain measurement and trim
 -----------------------------
@@ -162,11 +162,13 @@ trim picks more units, each smaller by the same factor.
 vctrl returns to mid for RETURN_CYCLES before the loop is released, and the
 modulator leaves reset with the release. An attempt fails when lock has not
 come within LOCK_DEADLINE (375 cycles, 3.0 us, the loop's settling plus one
-lock window) or the slip count reaches 2 either way. One edge is allowed because the loop can move the feedback edge across the
-falling-edge sample during acquisition. A failed attempt retries once in the
-neighbouring band, after another return to mid. The direction comes from
-the sign of the slip count, then from the window comparator, then towards
-the neighbour. After a second failure the state is failed.
+lock window) or the slip count reaches 2 either way. One edge is allowed
+because the loop can move the feedback edge across the falling-edge sample
+during acquisition. A failed attempt retries once in the neighbouring band
+(the override band again while the band override is set), after another
+return to mid. The direction comes from the sign of the slip count, then
+from the window comparator, then towards the neighbour. After a second
+failure the state is failed.
 
 4. Frequency count
 ==================
